@@ -1,0 +1,65 @@
+# schooner-clock build
+
+BUILD    := build
+LOOP_RTL := rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
+
+CONFIG   := signoff/schooner.toml
+
+.PHONY: deps build lint synth-check cosim osdi test unit signoff loop bench clean
+
+build: lint synth-check cosim osdi
+
+deps:
+	scripts/setup
+
+# the main job: the transistor loop at 4.0 GHz, typical corner
+loop: deps build
+	signoff sim $(CONFIG) loop --corner tt
+
+# one bench at one corner: make bench BENCH=bands CORNER=ss
+BENCH  ?= bands
+CORNER ?= tt
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: build
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+	signoff run $(CONFIG)
+
+test: deps build unit signoff
+
+lint:
+	verilator --lint-only -Wall --top-module loop_core $(LOOP_RTL)
+
+# Yosys's abc can hang with a long TMPDIR, so it gets /tmp.
+synth-check:
+	mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/loop_core.log \
+	    -p 'read_slang $(LOOP_RTL) --top loop_core' \
+	    -p 'synth -top loop_core' \
+	    -p 'check -assert' \
+	    -p 'select -assert-none t:$$*latch* t:$$_DLATCH* t:$$_SR*' \
+	    -p 'tee -q -o $(BUILD)/synth/loop_core.stat stat'
+
+cosim: $(BUILD)/cosim/loop_core.so
+
+# vlnggen names its output after a .v source only, so with .sv sources it writes .so and _obj_dir.
+$(BUILD)/cosim/loop_core.so: $(LOOP_RTL)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module loop_core $(abspath $(LOOP_RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+osdi: $(BUILD)/osdi/vco.osdi
+
+$(BUILD)/osdi/vco.osdi: model/vco.va
+	mkdir -p $(BUILD)/osdi
+	openvaf $< -o $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,2 @@
+puts stderr [array get ::env SIGNOFF*]
+exit 1

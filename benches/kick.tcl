@@ -1,0 +1,3 @@
+lappend auto_path [file join [pwd] tcl]
+package require schooner::bench
+puts stderr [bench::dir]

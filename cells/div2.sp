@@ -1,0 +1,29 @@
+* TSPC divide-by-2
+.subckt div2 clk d2 vdd vss
+
+* input latch, transparent while clk is low
+Nlatchpu vdd q latchmid vdd pmos_lvt l=20n nfin=2
+Nlatchpc latchmid clk first vdd pmos_lvt l=20n nfin=2
+Nlatchpd first q vss vss nmos_lvt l=20n nfin=1
+
+* precharge stage
+Nprep second clk vdd vdd pmos_lvt l=20n nfin=2
+Npren second first prefoot vss nmos_lvt l=20n nfin=2
+Nprec prefoot clk vss vss nmos_lvt l=20n nfin=2
+
+* output stage
+Noutp q second vdd vdd pmos_lvt l=20n nfin=2
+Noutc q clk outfoot vss nmos_lvt l=20n nfin=2
+Noutn outfoot second vss vss nmos_lvt l=20n nfin=2
+
+* output inverter
+Nbufp d2 q vdd vdd pmos_lvt l=20n nfin=3
+Nbufn d2 q vss vss nmos_lvt l=20n nfin=2
+
+Cfirst first vss {cwire}
+Clatchmid latchmid vss {cwire}
+Csecond second vss {cwire}
+Cprefoot prefoot vss {cwire}
+Cq q vss {cwire}
+Coutfoot outfoot vss {cwire}
+.ends div2

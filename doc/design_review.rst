@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below
+was worked through with numbers against the plan, and the plan was fixed. The last column names the test or run that
+covers the finding in this project, or says that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bias current goes as 1/(µR²). Resistors alone move it from −24% to +38% over the corners, and the crossings
+       from about 0.5× to 2×. A fixed 2.0 to 5.2 GHz band range then reaches 4.02 GHz at ss and starts at 2.50 GHz at ff.
+     - high
+     - A 2-bit range code on the bias scales every DAC reference (×0.75 to ×1.8) and is chosen first.
+     - bands bench at tt, ss and ff in CI (range_low, range_high, band_overlap). The crossings are not run yet.
+   * - R2
+     - A binary band search with the fine code at mid-scale can leave the target up to a band step plus a count away,
+       beyond the fine reach, in about one start in five. The fine code then sits on a rail with no flag.
+     - high
+     - Band search with fine held, W = 256, nearest count kept, fine range 1.8 band steps, a rail retry, and an
+       acquisition gear on the integral path.
+     - Not built yet (frequency search, logic bench, model cold starts).
+   * - R3
+     - The ring swings 0 to vring (about 0.4 V at 2.5 GHz), but div2 and the buffers run from vdd. Their PMOS see
+       little gate drive, so the TSPC loses its dynamic node and the buffer draws crowbar current.
+     - high
+     - A differential level restorer (lvlup) before div2 and each output buffer, in identical instances.
+     - clocks bench at 2.5 and 4.0 GHz and dividers bench at the ring's lowest and highest frequency, at tt, ss and ff.
+   * - R4
+     - With a ±0.4 ps kick and 1.2 ps rms at the detector, the linearised gain gives about 15 MHz of tracking bandwidth
+       at ff, against the 10 MHz limit.
+     - high
+     - Tracking kick ±0.2 ps with a 2-bit trim, integral step a twentieth of it, budget taken at ff.
+     - kick bench (step_track_mhz at every corner). The bandwidth row of the model is not built yet.
+   * - R5
+     - A band hop learned from counts is good to ±3 LSB (7.8 MHz), but tracking holds only 0.2 MHz, so the phase runs
+       away and loss-of-lock fires at every hop.
+     - high
+     - Hop size learned from the accumulator across the previous hop, each hop in acquisition gear with the flags held.
+     - Not built yet (drift tracking, model long run).
+   * - R6
+     - A steered kick scaled ×10 drops its mean current by 9 Ip at the gear change, 3.6 MHz beyond what tracking holds.
+     - medium
+     - The kick sources +Ip or sinks −Ip, so its mean is zero in both gears. The gear changes before lock detection.
+     - kick bench (gear_shift_mhz) and the transistor loop run, which changes gear.
+   * - R7
+     - The modulator's carry wraps: a 6.10 accumulator gives 0 to 64, and 64 on six bits reads 0.
+     - medium
+     - The integer part is clamped to 0…62 so that the carry fits.
+     - RTL clamp in loop_filter. The logic bench at both rails is not built yet.
+   * - R8
+     - The detector's output changes 30 to 60 ps after the refclk edge on which the logic would capture it, so decisions
+       are lost or doubled.
+     - medium
+     - early is captured on the falling edge of refclk.
+     - RTL capture in loop_core, used in the transistor loop run. The flow's constraints are not built yet.
+   * - R9
+     - At about 3.6 ms a point the lock run takes 19 minutes and the step runs 25 and 52 minutes a corner.
+     - medium
+     - The lock run stays on transistors. The steps use the two-run form, and the transistor run measures the kick's
+       step against the model's.
+     - loop bench: kick_step_error_pct, and the cost per point and CPU time recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised five more cases. None was simulated when it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At 4 GHz the frequency search ends with fbclk up to 1.9 ns from refclk. In acquisition gear the phase first
+       crosses zero after about 93 cycles with the integrator 37 MHz off, and settling takes about 3.8 µs against a
+       1.5 µs budget. The transistor loop starts at 20 ps, so it can't show this.
+     - high
+     - Restart the dividers in step with refclk before acquisition, change gear on detected settling, and measure
+       lock_time from the worst starting phase.
+     - Not built yet (sequencer, model cold start). Listed as pending.
+   * - S2
+     - A binary fine DAC under mismatch: code 31 to 32 switches 63 units, so that step has a sigma of about 2.4 LSB. A
+       reversed step gives the integral path positive feedback, and a wide one adds dither jitter.
+     - high
+     - Segmented coding, so that a dithered step switches one small unit, and every fine step measured with the fixed
+       mismatch seeds.
+     - fine_dac and the bands bench (fine_step_min_lsb, fine_step_max_lsb).
+   * - S3
+     - A first drift hop with a counted estimate wrong by 7.8 MHz peaks the phase error at about 42 ps in acquisition
+       gear, with the lock flag held.
+     - high
+     - Ramp the band change in over many reference cycles while the loop tracks it, and hold the TIE limit across a
+       first hop in the model.
+     - Not built yet (drift tracking, model long run). Listed as pending.
+   * - S4
+     - The range code is fixed after start-up. A part started at 4 GHz near the top of its bank runs out of bands when
+       temperature drift forces two hops upward.
+     - medium
+     - Choose the range so that the starting band has room for the whole temperature drift both ways, and run ramps
+       between −40 and 125 °C both ways.
+     - Not built yet (frequency search, drift tracking, model ramps). Listed as pending.
+   * - S5
+     - After a band step the rail retry repeats only the last two fine steps, which move the code by at most 12 LSB,
+       against a needed move of about 35 LSB.
+     - medium
+     - Hold the fine code at 32 in the band search, and on a retry shift the fine code by the measured band step before
+       repeating the last steps.
+     - Not built yet (frequency search, logic bench). Listed as pending.

@@ -1,0 +1,171 @@
+# ngspice runs for the command benches
+package provide schooner::bench 1.0
+
+namespace eval ::bench {
+    variable kit_netlist {}
+}
+
+proc ::bench::env_path {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff (signoff sim signoff/schooner.toml BENCH --corner tt)"
+    }
+    return $::env($name)
+}
+
+proc ::bench::dir {} {
+    return [env_path SIGNOFF_DIR]
+}
+
+proc ::bench::corner {} {
+    return [env_path SIGNOFF_CORNER]
+}
+
+# Corner parameter from the environment, such as vdd or cwire
+proc ::bench::param {name} {
+    return [env_path SIGNOFF_[string toupper $name]]
+}
+
+proc ::bench::figure {name value {format %.6g}} {
+    if {![string is double -strict $value] || $value ne $value || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "figure $name has no numeric value ($value)"
+    }
+    puts "$name = [format $format $value]"
+    flush stdout
+}
+
+# Kit cells for bench loads, in the form that ngspice runs: devices named N*, no W.
+# Cells that the bench's netlist already holds are left out, since ngspice rejects a second definition.
+proc ::bench::kit_cells {names} {
+    variable kit_netlist
+    if {$kit_netlist eq ""} {
+        set path [file join [env_path PDK_ROOT] asap7 netlist asap7sc7p5t_28_R.sp]
+        if {![file readable $path]} {
+            error "kit netlist $path is missing"
+        }
+        set handle [open $path]
+        set kit_netlist [read $handle]
+        close $handle
+    }
+    set handle [open [env_path SIGNOFF_NETLIST]]
+    set cells [read $handle]
+    close $handle
+    set text ""
+    foreach name $names {
+        if {[regexp -nocase -line "^\\.subckt\\s+$name\\s" $cells]} {
+            continue
+        }
+        set wanted [list $name]
+        foreach part [regexp -all -inline -line "^\\.subckt (PM_${name}%\\S+) " $kit_netlist] {
+            if {[string match PM_* $part]} {
+                lappend wanted $part
+            }
+        }
+        foreach subckt $wanted {
+            set start [string first "\n.subckt $subckt " $kit_netlist]
+            if {$start < 0} {
+                error "kit cell $subckt is not in the kit netlist"
+            }
+            set end [string first "\n.ends" $kit_netlist $start]
+            set body [string range $kit_netlist [expr {$start + 1}] [expr {$end + 5}]]
+            append text [convert_kit_body $body] "\n"
+        }
+    }
+    return $text
+}
+
+proc ::bench::convert_kit_body {body} {
+    set lines {}
+    foreach line [split $body \n] {
+        if {[regexp {^M(\S+)\s+(.*)$} $line -> name rest]} {
+            regsub -all {\s+W=\S+} $rest {} rest
+            regsub -all {\s+\$[XY]=\S+} $rest {} rest
+            set line "NM$name $rest"
+        } else {
+            regsub -all {\s+\$[XY]=\S+} $line {} line
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Write a deck with the corner's header and the bench's cells, run it, and return the log.
+# Any ngspice error, abort or failed measure stops the bench with a message naming the log.
+proc ::bench::run {name body {allowed_failures {}}} {
+    set folder [dir]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set handle [open $deck w]
+    puts $handle "* $name at corner [corner]"
+    puts $handle ".include \"[env_path SIGNOFF_HEADER]\""
+    puts $handle ".include \"[env_path SIGNOFF_NETLIST]\""
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    check_log $name $text $log $allowed_failures
+    if {$status != 0 && ![string match "*child process exited abnormally*" $message]} {
+        error "$name: ngspice did not run: $message"
+    }
+    if {$status != 0} {
+        error "$name: ngspice exited with an error; see $log"
+    }
+    return $text
+}
+
+proc ::bench::check_log {name text log allowed_failures} {
+    set patterns {
+        {(?i)^\s*error\y}
+        {(?i)fatal}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {(?i)singular matrix}
+        {no such command}
+        {is not a valid .* line}
+        {Undefined parameter}
+        {Unable to open}
+        {(?i)^\s*\S+\s*=\s*failed\s*$}
+        {(?i)\.?meas\w*\s+\w+\s+\S+.*failed}
+        {Too (few|many) parameters for subcircuit}
+        {(?i)could not find a valid modelname}
+        {(?i)unknown (model|subckt|subcircuit)}
+    }
+    foreach line [split $text \n] {
+        if {[regexp {(?i)^\s*error:\s*measure\s+(\S+)} $line -> measure]
+            || [regexp {(?i)^\s*\.?meas\w*\s+\w+\s+(\S+).*failed} $line -> measure]
+            || [regexp {(?i)^\s*(\S+)\s*=\s*failed\s*$} $line -> measure]} {
+            if {[lsearch -exact $allowed_failures [string tolower $measure]] >= 0} {
+                continue
+            }
+        }
+        foreach pattern $patterns {
+            if {[regexp -- $pattern $line]} {
+                error "$name: ngspice reported '[string trim $line]'; see $log"
+            }
+        }
+    }
+    if {![regexp {(?m)^\s*(Note: )?Simulation executed} $text] && ![regexp {(?i)CPU time since last call} $text]} {
+        error "$name: ngspice ran no analysis to its end; see $log"
+    }
+}
+
+# Measured values printed by ngspice as 'name = number'
+proc ::bench::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(\s|$)} $line -> key value]} {
+            dict set found [string tolower $key] $value
+        }
+    }
+    return $found
+}
+
+proc ::bench::value {values key} {
+    set key [string tolower $key]
+    if {![dict exists $values $key]} {
+        error "ngspice printed no value for $key"
+    }
+    return [dict get $values $key]
+}

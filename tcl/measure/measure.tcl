@@ -1,0 +1,548 @@
+# Waveform measurements for the benches
+package require Tcl 8.6
+package require math::fourier
+package provide schooner::measure 1.0
+
+namespace eval ::measure {
+    variable largest 1.7976931348623157e308
+    variable pi 3.14159265358979323846
+    variable number_pattern {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+}
+
+# Input checks
+
+proc ::measure::fail {caller message} {
+    return -code error -errorcode [list MEASURE [string toupper $caller]] "measure::$caller: $message"
+}
+
+proc ::measure::show {text} {
+    if {[string length $text] > 40} {
+        return "[string range $text 0 39]..."
+    }
+    return $text
+}
+
+proc ::measure::number {caller name value} {
+    variable largest
+    if {![string is double -strict $value] || [catch {expr {abs($value) <= $largest}} finite] || !$finite} {
+        fail $caller "$name is not a finite number ([show $value])"
+    }
+    return $value
+}
+
+proc ::measure::numbers {caller name list minimum} {
+    variable largest
+    if {[catch {llength $list} count]} {
+        fail $caller "$name is not a list"
+    }
+    if {$count == 0} {
+        fail $caller "$name is empty"
+    }
+    if {$count < $minimum} {
+        fail $caller "$name has $count entries; at least $minimum are needed"
+    }
+    set index 0
+    foreach value $list {
+        if {![string is double -strict $value]} {
+            fail $caller "$name entry $index is not a number ([show $value])"
+        }
+        incr index
+    }
+
+    # string is double accepts NaN and Inf
+    if {[catch {tcl::mathfunc::max {*}$list} top] || [catch {tcl::mathfunc::min {*}$list} bottom]
+        || $top > $largest || $bottom < -$largest} {
+        set index 0
+        foreach value $list {
+            if {[catch {expr {abs($value) <= $largest}} finite] || !$finite} {
+                fail $caller "$name entry $index is not finite ($value)"
+            }
+            incr index
+        }
+    }
+    return $count
+}
+
+proc ::measure::ascending {caller name list strict} {
+    set previous [lindex $list 0]
+    set index 0
+    foreach value [lrange $list 1 end] {
+        incr index
+        if {$value < $previous || ($strict && $value == $previous)} {
+            set order [expr {$strict ? "increasing" : "non-decreasing"}]
+            fail $caller "$name is not $order at entry $index ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
+proc ::measure::edges {caller name list minimum} {
+    set count [numbers $caller $name $list $minimum]
+    ascending $caller $name $list 1
+    return $count
+}
+
+proc ::measure::waveform {caller times values} {
+    set count [numbers $caller TIMES $times 2]
+    set value_count [numbers $caller VALUES $values 2]
+    if {$count != $value_count} {
+        fail $caller "TIMES has $count entries and VALUES $value_count"
+    }
+    ascending $caller TIMES $times 0
+    if {[lindex $times end] <= [lindex $times 0]} {
+        fail $caller "TIMES spans no time"
+    }
+    return $count
+}
+
+# ngspice wrdata files
+
+proc ::measure::read_wrdata {path names} {
+    variable number_pattern
+    if {[catch {llength $names} name_count] || $name_count == 0} {
+        fail read_wrdata "NAMES is empty"
+    }
+    if {[llength [lsort -unique $names]] != $name_count} {
+        fail read_wrdata "NAMES holds a name twice ($names)"
+    }
+    if {![file isfile $path]} {
+        fail read_wrdata "$path does not exist"
+    }
+    if {[catch {open $path r} handle]} {
+        fail read_wrdata "cannot open $path: $handle"
+    }
+    set text [read $handle]
+    close $handle
+
+    # rows
+    set row_pattern "^\\s*(?:$number_pattern\\s+)*$number_pattern\\s*\$"
+    set rows {}
+    set columns 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp $row_pattern $line]} {
+            # wr_vecnames puts the vector names on the first line
+            if {[llength $rows] == 0 && $columns == 0 && [regexp {^\s*time\s} $line]
+                && ![regexp "(^|\\s)${number_pattern}(\\s|\$)" $line]} {
+                set columns [llength [regexp -all -inline {\S+} $line]]
+                continue
+            }
+            fail read_wrdata "$path line $line_number is not a row of numbers ([show [string trim $line]])"
+        }
+        set count [llength $line]
+        if {$columns == 0} {
+            set columns $count
+        } elseif {$count != $columns} {
+            fail read_wrdata "$path line $line_number has $count columns, not $columns"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        fail read_wrdata "$path holds no data"
+    }
+    if {[llength $rows] < 2} {
+        fail read_wrdata "$path holds only [llength $rows] row"
+    }
+
+    # layout: time value pairs, or one time column with wr_singlescale
+    if {$columns == 2 * $name_count} {
+        set single 0
+    } elseif {$columns == $name_count + 1} {
+        set single 1
+    } else {
+        fail read_wrdata "$path has $columns columns, which fits neither [expr {2 * $name_count}] (time value pairs) nor [expr {$name_count + 1}] (one time column) for $name_count names"
+    }
+
+    # The two layouts differ by column count only, so a pairs file read with one name too many
+    # would pass as single scale. Repeated time columns give it away.
+    if {$single && $name_count > 1 && $columns % 2 == 0} {
+        set repeated 1
+        foreach row $rows {
+            set time [lindex $row 0]
+            for {set column 2} {$column < $columns} {incr column 2} {
+                if {[lindex $row $column] != $time} {
+                    set repeated 0
+                    break
+                }
+            }
+            if {!$repeated} {
+                break
+            }
+        }
+        if {$repeated} {
+            fail read_wrdata "$path holds time value pairs for [expr {$columns / 2}] vectors, not $name_count"
+        }
+    }
+
+    # columns
+    set result [dict create]
+    set index 0
+    foreach name $names {
+        set times {}
+        set values {}
+        if {$single} {
+            set time_column 0
+            set value_column [expr {$index + 1}]
+        } else {
+            set time_column [expr {2 * $index}]
+            set value_column [expr {2 * $index + 1}]
+        }
+        foreach row $rows {
+            lappend times [lindex $row $time_column]
+            lappend values [lindex $row $value_column]
+        }
+        if {!$single && $index > 0 && $times ne [lindex [dict get $result [lindex $names 0]] 0]} {
+            fail read_wrdata "$path: time columns 1 and [expr {$time_column + 1}] differ"
+        }
+        ascending read_wrdata "$path time column [expr {$time_column + 1}]" $times 0
+        dict set result $name [list $times $values]
+        incr index
+    }
+    return $result
+}
+
+# Edges
+
+proc ::measure::crossings {times values level edge} {
+    set count [waveform crossings $times $values]
+    number crossings LEVEL $level
+    if {$edge ni {rise fall both}} {
+        fail crossings "EDGE must be rise, fall or both, not [show $edge]"
+    }
+    set want_rise [expr {$edge ne "fall"}]
+    set want_fall [expr {$edge ne "rise"}]
+
+    # a sample exactly at LEVEL counts as above
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    set above [expr {$previous_value >= $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set now_above [expr {$value >= $level}]
+        if {$now_above != $above} {
+            if {($now_above && $want_rise) || (!$now_above && $want_fall)} {
+                lappend result [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            }
+            set above $now_above
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $result
+}
+
+# Least-squares line through edge time against index: {intercept slope} with the
+# intercept at the first edge. Times are taken relative to the first edge to keep precision.
+proc ::measure::fit_line {edges} {
+    set count [llength $edges]
+    set first [lindex $edges 0]
+    set middle [expr {($count - 1) / 2.0}]
+    set sum 0.0
+    foreach time $edges {
+        set sum [expr {$sum + ($time - $first)}]
+    }
+    set mean [expr {$sum / $count}]
+    set covariance 0.0
+    set index 0
+    foreach time $edges {
+        set covariance [expr {$covariance + ($index - $middle) * ($time - $first - $mean)}]
+        incr index
+    }
+    set slope [expr {$covariance / ($count * ($count * $count - 1) / 12.0)}]
+    return [list [expr {$mean - $slope * $middle}] $slope]
+}
+
+proc ::measure::period {edges} {
+    edges period EDGES $edges 2
+    return [lindex [fit_line $edges] 1]
+}
+
+proc ::measure::frequency {edges} {
+    edges frequency EDGES $edges 2
+    return [expr {1.0 / [lindex [fit_line $edges] 1]}]
+}
+
+proc ::measure::tie {edges} {
+    edges tie EDGES $edges 3
+    lassign [fit_line $edges] intercept slope
+    set first [lindex $edges 0]
+    set result {}
+    set index 0
+    foreach time $edges {
+        lappend result [expr {($time - $first) - ($intercept + $slope * $index)}]
+        incr index
+    }
+    return $result
+}
+
+proc ::measure::peak_to_peak {list} {
+    numbers peak_to_peak LIST $list 2
+    return [expr {[tcl::mathfunc::max {*}$list] - [tcl::mathfunc::min {*}$list]}]
+}
+
+proc ::measure::worst_abs {list} {
+    numbers worst_abs LIST $list 1
+    set worst [lindex $list 0]
+    foreach value $list {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc ::measure::phase_errors {ref fb} {
+    set ref_count [edges phase_errors REF $ref 2]
+    set fb_count [edges phase_errors FB $fb 1]
+    set half [expr {[lindex [fit_line $ref] 1] / 2.0}]
+
+    set result {}
+    set index 0
+    foreach edge $ref {
+        while {$index + 1 < $fb_count && [lindex $fb [expr {$index + 1}]] <= $edge} {
+            incr index
+        }
+        set error [expr {[lindex $fb $index] - $edge}]
+        if {$index + 1 < $fb_count} {
+            set later [expr {[lindex $fb [expr {$index + 1}]] - $edge}]
+            if {abs($later) < abs($error)} {
+                set error $later
+            }
+        }
+        if {abs($error) > $half} {
+            fail phase_errors "REF edge at [format %.6g $edge] has no FB edge within half a REF period ([format %.6g [expr {2 * $half}]])"
+        }
+        lappend result $error
+    }
+    return $result
+}
+
+proc ::measure::duty_errors {rises falls} {
+    set rise_count [edges duty_errors RISES $rises 2]
+    set fall_count [edges duty_errors FALLS $falls 1]
+
+    set result {}
+    set index 0
+    for {set cycle 0} {$cycle + 1 < $rise_count} {incr cycle} {
+        set start [lindex $rises $cycle]
+        set end [lindex $rises [expr {$cycle + 1}]]
+        while {$index < $fall_count && [lindex $falls $index] <= $start} {
+            incr index
+        }
+        if {$index >= $fall_count || [lindex $falls $index] >= $end} {
+            fail duty_errors "no fall between the rises at [format %.6g $start] and [format %.6g $end]"
+        }
+        set fall [lindex $falls $index]
+        if {$index + 1 < $fall_count && [lindex $falls [expr {$index + 1}]] < $end} {
+            fail duty_errors "two falls between the rises at [format %.6g $start] and [format %.6g $end]"
+        }
+        lappend result [expr {100.0 * ($fall - $start) / ($end - $start) - 50.0}]
+    }
+    return $result
+}
+
+proc ::measure::spacing_errors {rises0 rises90 period} {
+    edges spacing_errors RISES0 $rises0 1
+    set count90 [edges spacing_errors RISES90 $rises90 1]
+    number spacing_errors PERIOD $period
+    if {$period <= 0} {
+        fail spacing_errors "PERIOD must be positive, not $period"
+    }
+
+    # RISES0 edges after the last RISES90 edge are left out
+    set result {}
+    set index 0
+    foreach edge $rises0 {
+        while {$index < $count90 && [lindex $rises90 $index] < $edge} {
+            incr index
+        }
+        if {$index >= $count90} {
+            break
+        }
+        set spacing [expr {[lindex $rises90 $index] - $edge}]
+        if {$spacing >= $period} {
+            fail spacing_errors "no RISES90 edge within PERIOD after the RISES0 edge at [format %.6g $edge]"
+        }
+        lappend result [expr {$spacing - $period / 4.0}]
+    }
+    if {[llength $result] == 0} {
+        fail spacing_errors "no RISES90 edge follows any RISES0 edge"
+    }
+    return $result
+}
+
+# Spectrum
+
+# Mean of the piecewise-linear waveform over each of COUNT bins of width STEP from START.
+# Averaging rather than point sampling keeps the clock's harmonics from folding onto the
+# carrier and its spurs.
+proc ::measure::resample {times values start step count} {
+    set last [expr {[llength $times] - 2}]
+    set segment 0
+    set time [lindex $times 0]
+    set value [lindex $values 0]
+    set next_time [lindex $times 1]
+    set next_value [lindex $values 1]
+    set total 0.0
+    set previous 0.0
+    set result {}
+    for {set bin 1} {$bin <= $count} {incr bin} {
+        if {$bin == $count} {
+            set edge [lindex $times end]
+        } else {
+            set edge [expr {$start + $bin * $step}]
+        }
+        while {$segment < $last && $next_time <= $edge} {
+            set total [expr {$total + 0.5 * ($next_time - $time) * ($value + $next_value)}]
+            incr segment
+            set time $next_time
+            set value $next_value
+            set next_time [lindex $times [expr {$segment + 1}]]
+            set next_value [lindex $values [expr {$segment + 1}]]
+        }
+        set offset [expr {$edge - $time}]
+        if {$next_time > $time} {
+            set edge_value [expr {$value + ($next_value - $value) * $offset / ($next_time - $time)}]
+        } else {
+            set edge_value $value
+        }
+        set integral [expr {$total + 0.5 * $offset * ($value + $edge_value)}]
+        lappend result [expr {($integral - $previous) / $step}]
+        set previous $integral
+    }
+    return $result
+}
+
+# Hann window. Each line is read as the power summed over its main lobe (two bins either
+# side), which holds for a line between bins, so carrier and spurs need not fall on bins.
+proc ::measure::spur_dbc {times values f0 fref} {
+    variable pi
+    waveform spur_dbc $times $values
+    number spur_dbc F0 $f0
+    number spur_dbc FREF $fref
+    if {$f0 <= 0 || $fref <= 0} {
+        fail spur_dbc "F0 and FREF must be positive ($f0, $fref)"
+    }
+
+    # span
+    set start [lindex $times 0]
+    set span [expr {[lindex $times end] - $start}]
+    set periods [expr {$span * $fref}]
+    set whole [expr {round($periods)}]
+    if {abs($periods - $whole) > 0.02} {
+        fail spur_dbc "the span holds [format %.3f $periods] FREF periods; cut it to a whole number"
+    }
+    if {$whole < 20} {
+        fail spur_dbc "the span holds $whole FREF periods; 20 are needed to part lines FREF/4 apart"
+    }
+    if {$f0 - 2 * $fref < 4 / $span} {
+        fail spur_dbc "F0 ($f0) lies too close to zero for spurs at 2 FREF ($fref)"
+    }
+
+    # resample at 64 points a carrier period or more
+    set count 1024
+    while {$count < 64 * $f0 * $span} {
+        set count [expr {2 * $count}]
+    }
+    set step [expr {$span / $count}]
+    set samples [resample $times $values $start $step $count]
+
+    # window
+    set mean [expr {[::tcl::mathop::+ {*}$samples] / $count}]
+    set windowed {}
+    set index 0
+    foreach sample $samples {
+        lappend windowed [expr {($sample - $mean) * 0.5 * (1.0 - cos(2.0 * $pi * $index / $count))}]
+        incr index
+    }
+
+    # power per bin up to the highest spur
+    set spectrum [math::fourier::dft $windowed]
+    set top [expr {int(round(($f0 + 2 * $fref) * $span)) + 3}]
+    set power {}
+    foreach bin [lrange $spectrum 0 $top] {
+        lassign $bin real imaginary
+        lappend power [expr {$real * $real + $imaginary * $imaginary}]
+    }
+
+    # carrier
+    set center [expr {int(round($f0 * $span))}]
+    set reach [expr {max(1, int($periods / 8))}]
+    set peak $center
+    for {set bin [expr {$center - $reach}]} {$bin <= $center + $reach} {incr bin} {
+        if {[lindex $power $bin] > [lindex $power $peak]} {
+            set peak $bin
+        }
+    }
+    if {abs($peak - $center) > 1} {
+        fail spur_dbc "no carrier at F0 ($f0); the strongest line near it is at [expr {$peak / $span}]"
+    }
+    set carrier [lobe $power $center]
+    if {$carrier <= 0} {
+        fail spur_dbc "no carrier at F0 ($f0)"
+    }
+
+    # spurs at F0 ± k·FREF/m for m = 1, 2, 4, which are the multiples of FREF/4 up to 2·FREF
+    set worst 0.0
+    for {set step_index 1} {$step_index <= 8} {incr step_index} {
+        foreach sign {-1 1} {
+            set frequency [expr {$f0 + $sign * $step_index * $fref / 4.0}]
+            set spur [lobe $power [expr {int(round($frequency * $span))}]]
+            if {$spur > $worst} {
+                set worst $spur
+            }
+        }
+    }
+
+    # a clean tone reads -300 dBc rather than failing on log of zero
+    return [expr {10.0 * log10(max($worst / $carrier, 1e-30))}]
+}
+
+proc ::measure::lobe {power center} {
+    return [::tcl::mathop::+ {*}[lrange $power [expr {$center - 2}] [expr {$center + 2}]]]
+}
+
+# Averages
+
+proc ::measure::average {times values from to} {
+    set count [waveform average $times $values]
+    number average FROM $from
+    number average TO $to
+    if {$from >= $to} {
+        fail average "FROM ($from) must lie before TO ($to)"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        fail average "window $from to $to lies outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+
+    # first segment holding FROM
+    set index [lsearch -sorted -real -bisect $times $from]
+    if {$index >= $count - 1} {
+        set index [expr {$count - 2}]
+    }
+    set total 0.0
+    while {$index < $count - 1} {
+        set left [lindex $times $index]
+        set right [lindex $times [expr {$index + 1}]]
+        if {$left >= $to} {
+            break
+        }
+        if {$right > $left} {
+            set left_value [lindex $values $index]
+            set slope [expr {([lindex $values [expr {$index + 1}]] - $left_value) / ($right - $left)}]
+            set low [expr {max($left, $from)}]
+            set high [expr {min($right, $to)}]
+            if {$high > $low} {
+                set low_value [expr {$left_value + $slope * ($low - $left)}]
+                set high_value [expr {$left_value + $slope * ($high - $left)}]
+                set total [expr {$total + 0.5 * ($high - $low) * ($low_value + $high_value)}]
+            }
+        }
+        incr index
+    }
+    return [expr {$total / ($to - $from)}]
+}
