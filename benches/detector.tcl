@@ -1,4 +1,4 @@
-# Detector bench: refrx and bbpd offset, window, delay and power
+# Detector bench: refrx and bbpd
 lappend auto_path [file join [pwd] tcl]
 package require schooner::bench
 
@@ -6,9 +6,11 @@ set vdd [bench::param vdd]
 set half [expr {$vdd / 2.0}]
 set period 4e-9
 set first_edge 1e-9
+set seeds 20
+
+# 50 ps from 10 to 90%, so a 62.5 ps linear ramp
 set ref_ramp 62.5e-12
 set fb_ramp 20e-12
-set seeds 20
 
 # fbclk source lag that puts the pin edges roughly together at tt
 set fb_lag 21e-12
@@ -17,18 +19,13 @@ proc cycle_time {index} {
     return [expr {$::first_edge + $index * $::period}]
 }
 
-# Deck for one run: cycle 0 is a clear early decision, then one cycle per delay.
-# Delays are the fbclk source's, relative to the nominal alignment.
-proc deck {delays mismatch seed {timed {}}} {
-    global vdd period first_edge ref_ramp fb_ramp fb_lag half
+# Cycle 0 is a clear early decision, then one cycle for each fbclk source delay
+# (relative to fb_lag). Cycles listed in timed get the delay to early and the
+# supply currents.
+proc deck {delays mismatch {timed {}}} {
+    global vdd half period first_edge ref_ramp fb_ramp fb_lag
     set count [expr {[llength $delays] + 1}]
-    set stop [cycle_time $count]
-
-    set body ""
-    if {$seed ne ""} {
-        append body ".option seed=$seed\n"
-    }
-    append body "[bench::kit_cells INVx2_ASAP7_75t_R]\n"
+    set body "[bench::kit_cells INVx2_ASAP7_75t_R]\n"
 
     # supplies
     append body "Vrefrx vdd_refrx 0 {vdd}\n"
@@ -43,7 +40,7 @@ proc deck {delays mismatch seed {timed {}}} {
     append body "Xreceiver ref_pad refclk vdd_refrx 0 refrx\n"
     append body "Xrefclk_logic 0 vdd refclk refclk_logic INVx2_ASAP7_75t_R\n"
 
-    # feedback clock, one edge a cycle at its own delay
+    # feedback clock, one edge a cycle
     set points [list 0 0]
     set index 0
     foreach delay [concat -30e-12 $delays] {
@@ -56,7 +53,7 @@ proc deck {delays mismatch seed {timed {}}} {
     append body "Xfb_first 0 vdd fb_source fb_mid INVx2_ASAP7_75t_R\n"
     append body "Xfb_second 0 vdd fb_mid fbclk INVx2_ASAP7_75t_R\n"
     append body "Xfbclk_logic 0 vdd fbclk fbclk_logic INVx2_ASAP7_75t_R\n"
-    append body "Cfbclk_wire fbclk 0 3f\n"
+    append body "Cfbclk_wire fbclk 0 2f\n"
 
     # detector, kick input and logic inverter on early
     append body "Xdetector refclk fbclk early vdd_bbpd 0 bbpd mm=$mismatch\n"
@@ -64,9 +61,12 @@ proc deck {delays mismatch seed {timed {}}} {
     append body "Nkick_p kick early vdd vdd pmos_lvt l=20n nfin=2\n"
     append body "Xearly_logic 0 vdd early early_logic INVx2_ASAP7_75t_R\n"
 
-    # trap with a tight charge tolerance; the default of 1e-14 C lets steps run over fF nodes
-    append body ".option method=trap chgtol=1e-19 trtol=1\n"
-    append body ".tran 0.5p $stop 0 20p\n"
+    # Tighten chgtol: at its default of 1e-14 C the step control ignores fF nodes,
+    # steps grow to tmax and the kit cells' parasitic nets stop converging.
+    append body ".option method=trap chgtol=1e-19 trtol=3\n"
+    append body ".tran 0.5p [cycle_time $count] 0 20p\n"
+
+    # pin delay and early's level from 1 ns after the edge to the next edge
     append body ".control\nrun\n"
     for {set index 1} {$index < $count} {incr index} {
         set edge [cycle_time $index]
@@ -75,11 +75,10 @@ proc deck {delays mismatch seed {timed {}}} {
         append body "meas tran low$index min v(early) from=[expr {$edge + 1e-9}] to=[expr {$edge + $period - 50e-12}]\n"
         append body "meas tran high$index max v(early) from=[expr {$edge + 1e-9}] to=[expr {$edge + $period - 50e-12}]\n"
     }
-
-    # delay to early and supply current over the cycles named in timed
     foreach index $timed {
         set edge [cycle_time $index]
-        append body "meas tran clock_to_early$index trig v(refclk) val=$half rise=[expr {$index + 1}] targ v(early) val=$half cross=1 td=$edge\n"
+        append body "meas tran clock_to_early$index trig v(refclk) val=$half rise=[expr {$index + 1}]\
+            targ v(early) val=$half cross=1 td=$edge\n"
     }
     if {[llength $timed] > 0} {
         set from [cycle_time [lindex $timed 0]]
@@ -91,11 +90,13 @@ proc deck {delays mismatch seed {timed {}}} {
     return $body
 }
 
-# One record per delay {source pin decision}, decision 1 early, 0 late, -1 not clean
+# One record {source pin decision} a cycle; decision 1 early, 0 late, -1 not clean
 proc decisions {values delays} {
     global vdd
     set records {}
-    for {set index 1} {$index <= [llength $delays]} {incr index} {
+    set index 0
+    foreach delay $delays {
+        incr index
         set low [bench::value $values low$index]
         set high [bench::value $values high$index]
         if {$low > 0.9 * $vdd} {
@@ -105,16 +106,20 @@ proc decisions {values delays} {
         } else {
             set decision -1
         }
-        lappend records [list [lindex $delays [expr {$index - 1}]] [bench::value $values delay$index] $decision]
+        lappend records [list $delay [bench::value $values delay$index] $decision]
     }
     return $records
 }
 
-# Last clean early and first clean late of an ascending sweep, or an error
+proc sweep {name delays mismatch} {
+    return [decisions [bench::values [bench::run $name [deck $delays $mismatch]]] $delays]
+}
+
+# Last clean early and first clean late by pin delay; early must not come back.
 proc bracket {name records} {
     set below {}
     set above {}
-    foreach record $records {
+    foreach record [lsort -real -index 1 $records] {
         set decision [lindex $record 2]
         if {$decision == 1} {
             if {$above ne ""} {
@@ -126,12 +131,13 @@ proc bracket {name records} {
         }
     }
     if {$below eq "" || $above eq ""} {
-        error "$name: early does not flip between [lindex $records 0 1] and [lindex $records end 1] s"
+        set pins [lmap record $records {lindex $record 1}]
+        error "$name: early does not flip between [tcl::mathfunc::min {*}$pins] and [tcl::mathfunc::max {*}$pins] s"
     }
     return [list $below $above]
 }
 
-# Source delays for pin targets, from the pin-minus-source skew of an earlier run
+# Source delays that land on pin targets, from the pin-minus-source skew seen so far
 proc placed {records targets} {
     set skew 0.0
     foreach record $records {
@@ -141,6 +147,7 @@ proc placed {records targets} {
     return [lmap target $targets {expr {$target - $skew}}]
 }
 
+# count points from one to the other, both ends included
 proc spaced {from to count} {
     set step [expr {($to - $from) / ($count - 1)}]
     set list {}
@@ -150,34 +157,118 @@ proc spaced {from to count} {
     return $list
 }
 
-# Coarse and 0.1 ps sweeps around center; returns the fine bracket
-proc locate {name center span step mismatch seed} {
+# Flip to 0.1 ps: a coarse sweep around a pin delay (eight times wider if it misses),
+# then up to nine points inside the bracket a run. Known records give the source delays
+# for pin targets; with none the targets are taken as source delays.
+proc locate {name center span step mismatch known} {
     set count [expr {int(round(2 * $span / $step)) + 1}]
-    set delays [spaced [expr {$center - $span}] [expr {$center + $span}] $count]
-    set coarse [decisions [bench::values [bench::run $name.coarse [deck $delays $mismatch $seed]]] $delays]
-    lassign [bracket $name.coarse $coarse] below above
-    set count [expr {int(round(([lindex $above 1] - [lindex $below 1]) / 0.1e-12)) + 1}]
-    set delays [placed $coarse [spaced [lindex $below 1] [lindex $above 1] $count]]
-    set fine [decisions [bench::values [bench::run $name.fine [deck $delays $mismatch $seed]]] $delays]
-    return [list $fine [bracket $name.fine $fine]]
+    set targets [spaced [expr {$center - $span}] [expr {$center + $span}] $count]
+    if {[llength $known] > 0} {
+        set targets [placed $known $targets]
+    }
+    set records [sweep $name.coarse $targets $mismatch]
+    if {[catch {bracket $name.coarse $records}]} {
+        set targets [spaced [expr {$center - 8 * $span}] [expr {$center + 8 * $span}] 17]
+        lappend records {*}[sweep $name.wide [placed $records $targets] $mismatch]
+    }
+    set pass 0
+    while 1 {
+        lassign [bracket $name $records] below above
+        set width [expr {[lindex $above 1] - [lindex $below 1]}]
+        if {$width < 0.11e-12} {
+            return $records
+        }
+        if {[incr pass] > 4} {
+            error "$name: the bracket is still [expr {$width * 1e12}] ps wide after four passes"
+        }
+        set count [expr {max(1, min(9, int(ceil($width / 0.1e-12)) - 1))}]
+        set inner [lrange [spaced [lindex $below 1] [lindex $above 1] [expr {$count + 2}]] 1 end-1]
+        lappend records {*}[sweep $name.fine$pass [placed $records $inner] $mismatch]
+    }
 }
 
-# nominal flip
-lassign [locate nominal 0 20e-12 2e-12 0 ""] fine fine_bracket
-lassign $fine_bracket below above
-set flip [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]
-foreach record $fine { puts stderr "fine $record" }
+proc midpoint {pair} {
+    return [expr {([lindex $pair 0 1] + [lindex $pair 1 1]) / 2.0}]
+}
 
-# 5 fs sweep up and back down, then 5 ps either side of the flip for the delay and power
-set targets [spaced [lindex $below 1] [lindex $above 1] 21]
-set up [placed $fine $targets]
-set down [lreverse $up]
-set sides [placed $fine [list [expr {$flip - 5e-12}] [expr {$flip + 5e-12}] [expr {$flip - 5e-12}] [expr {$flip + 5e-12}]]]
-set delays [concat $up $down $sides]
-set first_timed [expr {[llength $up] + [llength $down] + 1}]
-set timed [list $first_timed [expr {$first_timed + 1}] [expr {$first_timed + 2}] [expr {$first_timed + 3}]]
-set values [bench::values [bench::run nominal.finest [deck $delays 0 "" $timed]]]
-set records [decisions $values $delays]
-foreach record $records { puts stderr "finest $record" }
-foreach index $timed { puts stderr "clock_to_early $index [bench::value $values clock_to_early$index]" }
-puts stderr "currents [bench::value $values current_refrx] [bench::value $values current_bbpd]"
+# nominal flip to 0.1 ps
+set records [locate nominal 0 10e-12 2e-12 0 {}]
+set pair [bracket nominal $records]
+set flip [midpoint $pair]
+
+# 10 fs steps up through the bracket and back down, then 5 ps either side for delay and power
+set up [placed $records [spaced [lindex $pair 0 1] [lindex $pair 1 1] 11]]
+set sides [placed $records [list [expr {$flip + 5e-12}] [expr {$flip - 5e-12}] [expr {$flip + 5e-12}] [expr {$flip - 5e-12}]]]
+set delays [concat $up [lreverse $up] $sides]
+set first [expr {2 * [llength $up] + 1}]
+set timed [list $first [expr {$first + 1}] [expr {$first + 2}] [expr {$first + 3}]]
+set values [bench::values [bench::run nominal.finest [deck $delays 0 $timed]]]
+set finest [decisions $values $delays]
+set rising [lrange $finest 0 [expr {[llength $up] - 1}]]
+set falling [lrange $finest [llength $up] [expr {2 * [llength $up] - 1}]]
+
+# Offset: mean of the flips seen from either side. Window: from the lowest delay that is
+# not a clean early to the highest that is not a clean late, widened by a step each way;
+# a clean flip between neighbours leaves just one step, an upper bound.
+set offset [expr {([midpoint [bracket nominal.rising $rising]] + [midpoint [bracket nominal.falling $falling]]) / 2.0}]
+set pins [lsort -real [lmap record [concat $rising $falling] {lindex $record 1}]]
+set step [expr {([lindex $pins end] - [lindex $pins 0]) / ([llength $up] - 1)}]
+set not_early {}
+set not_late {}
+foreach record [concat $rising $falling] {
+    lassign $record source pin decision
+    if {$decision != 1} {
+        lappend not_early $pin
+    }
+    if {$decision != 0} {
+        lappend not_late $pin
+    }
+}
+set window [expr {[tcl::mathfunc::max {*}$not_late] - [tcl::mathfunc::min {*}$not_early] + 2 * $step}]
+
+set clock_to_early [tcl::mathfunc::max {*}[lmap index $timed {bench::value $values clock_to_early$index}]]
+if {$clock_to_early > 1e-9} {
+    error "early did not follow a 5 ps input within 1 ns ([expr {$clock_to_early * 1e12}] ps)"
+}
+set refrx_power [expr {-$vdd * [bench::value $values current_refrx]}]
+set bbpd_power [expr {-$vdd * [bench::value $values current_bbpd]}]
+
+# The corner header already fixes a seed, and ngspice keeps the first seed option it
+# reads, so each seed runs with a copy of the header that carries its own.
+set corner_header [bench::param header]
+set handle [open $corner_header]
+set header_text [read $handle]
+close $handle
+regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
+
+set offsets {}
+for {set seed 1} {$seed <= $seeds} {incr seed} {
+    set path [file join [bench::dir] header.seed$seed.spice]
+    set handle [open $path w]
+    puts $handle ".option seed=$seed"
+    puts -nonewline $handle $header_text
+    close $handle
+    set ::env(SIGNOFF_HEADER) $path
+    set seeded [locate seed$seed $offset 3e-12 1e-12 1 $records]
+    lappend offsets [midpoint [bracket seed$seed $seeded]]
+}
+set ::env(SIGNOFF_HEADER) $corner_header
+
+set sum 0.0
+foreach value $offsets {
+    set sum [expr {$sum + $value}]
+}
+set mean [expr {$sum / $seeds}]
+set squares 0.0
+foreach value $offsets {
+    set squares [expr {$squares + ($value - $mean) ** 2}]
+}
+set sigma [expr {sqrt($squares / ($seeds - 1))}]
+puts stderr "seed offsets (ps): [lmap value $offsets {format %.2f [expr {$value * 1e12}]}]"
+
+bench::figure offset_ps [expr {$offset * 1e12}]
+bench::figure window_ps [expr {$window * 1e12}]
+bench::figure clk_to_early_ps [expr {$clock_to_early * 1e12}]
+bench::figure refrx_power_mw [expr {$refrx_power * 1e3}]
+bench::figure bbpd_power_mw [expr {$bbpd_power * 1e3}]
+bench::figure offset_sigma_ps [expr {$sigma * 1e12}]

@@ -9,7 +9,7 @@ Xrange0b vss vdd range0_n range0_p INVx2_ASAP7_75t_R
 * core
 Ncore1 ncore ncore vss vss nmos_lvt l=100n nfin=2
 Ncore2 pcore ncore ndegen vss nmos_lvt l=100n nfin=8 $ K = 4
-Rcore ndegen vss {RCORE*rscale}
+Rcore ndegen vss {18k*rscale} $ 1 uA a unit fin at range x1.0, tt
 Ncoretop1 ncore pcore vdd vdd pmos_lvt l=100n nfin=4
 Ncoretop2 pcore pcore vdd vdd pmos_lvt l=100n nfin=4
 
@@ -19,22 +19,22 @@ Nstsense start ncore vss vss nmos_lvt l=20n nfin=4
 Nstkick pcore start ncore vss nmos_lvt l=20n nfin=2
 
 * range x1.0 / x1.8 (range1)
-Nmidbase nmid pcore vdd vdd pmos_lvt l=100n nfin=5
-Nmidextra nmidsw pcore vdd vdd pmos_lvt l=100n nfin=4
-Nmidswitch nmid range1_n nmidsw vdd pmos_lvt l=20n nfin=4
-Nmid nmid nmid vss vss nmos_lvt l=100n nfin=4
+Nmidbase nmid pcore vdd vdd pmos_lvt l=100n nfin=10
+Nmidextra nmidsw pcore vdd vdd pmos_lvt l=100n nfin=9 $ 9 not 8, makes up for the switch drop
+Nmidswitch nmid range1_n nmidsw vdd pmos_lvt l=20n nfin=8
+Nmid nmid nmid vss vss nmos_lvt l=100n nfin=8
 
 * range x0.75 / x1.0 (range0)
-Npbbase pbias nmid vss vss nmos_lvt l=100n nfin=12
-Npbextra pbias nmid npbsw vss nmos_lvt l=100n nfin=4
-Npbswitch npbsw range0_p vss vss nmos_lvt l=20n nfin=8 $ wide, keeps the leg's source near vss
+Npbbase pbias nmid vss vss nmos_lvt l=100n nfin=24
+Npbextra pbias nmid npbsw vss nmos_lvt l=100n nfin=8
+Npbswitch npbsw range0_p vss vss nmos_lvt l=20n nfin=16 $ wide, keeps the leg's source near vss
 
 * outputs
-Npbdiode pbias pbias vdd vdd pmos_lvt l=100n nfin=20
+Npbdiode pbias pbias vdd vdd pmos_lvt l=100n nfin=40 $ 40 uA, settles pbias in about 1 ns after a range or band step
 Nnbleg nbias pbias vdd vdd pmos_lvt l=100n nfin=10
 Nnbdiode nbias nbias vss vss nmos_lvt l=100n nfin=10
-Cpbias pbias vdd {500f*cscale} $ filters kick and code steps
-Cnbias nbias vss {500f*cscale}
+Cpbias pbias vdd {100f*cscale}
+Cnbias nbias vss {100f*cscale}
 
 * wire loads
 Cw1 ncore vss {cwire}

@@ -2,12 +2,12 @@
 .subckt refrx ref_pad refclk vdd vss
 
 * input stage
-Nin_p mid ref_pad vdd vdd pmos_lvt l=20n nfin=2
-Nin_n mid ref_pad vss vss nmos_lvt l=20n nfin=2
-Cmid mid vss {cwire}
+Nin_p middle ref_pad vdd vdd pmos_lvt l=20n nfin=6
+Nin_n middle ref_pad vss vss nmos_lvt l=20n nfin=6
+Cmiddle middle vss {cwire}
 
 * output stage
-Nout_p refclk mid vdd vdd pmos_lvt l=20n nfin=8
-Nout_n refclk mid vss vss nmos_lvt l=20n nfin=8
+Nout_p refclk middle vdd vdd pmos_lvt l=20n nfin=16
+Nout_n refclk middle vss vss nmos_lvt l=20n nfin=16
 
 .ends refrx

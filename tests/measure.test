@@ -24,10 +24,6 @@ proc within {actual expected tolerance} {
     return ok
 }
 
-proc repeat {count value} {
-    return [lrepeat $count $value]
-}
-
 # Uneven time steps, as an adaptive simulator writes them, ending exactly at END
 proc grid {end step} {
     set times {}
@@ -368,13 +364,13 @@ set ideal [clock_edges 21 250e-12 1e-9]
 
 test tie-1.1 {3 ps late on the middle edge} -body {
     set edges [lreplace $ideal 10 10 [expr {[lindex $ideal 10] + 3e-12}]]
-    set expected [lreplace [repeat 21 [expr {-3e-12 / 21}]] 10 10 [expr {3e-12 * 20 / 21}]]
+    set expected [lreplace [lrepeat 21 [expr {-3e-12 / 21}]] 10 10 [expr {3e-12 * 20 / 21}]]
     within [measure::tie $edges] $expected 1e-17
 } -result ok
 
 test tie-1.2 {3 ps early on the middle edge} -body {
     set edges [lreplace $ideal 10 10 [expr {[lindex $ideal 10] - 3e-12}]]
-    set expected [lreplace [repeat 21 [expr {3e-12 / 21}]] 10 10 [expr {-3e-12 * 20 / 21}]]
+    set expected [lreplace [lrepeat 21 [expr {3e-12 / 21}]] 10 10 [expr {-3e-12 * 20 / 21}]]
     within [measure::tie $edges] $expected 1e-17
 } -result ok
 
@@ -392,7 +388,7 @@ test tie-1.4 {mean is zero and the period does not matter} -body {
 } -result {ok ok}
 
 test tie-1.5 {ideal clock has no error} -body {
-    within [measure::tie $ideal] [repeat 21 0] 1e-18
+    within [measure::tie $ideal] [lrepeat 21 0] 1e-18
 } -result ok
 
 test tie-2.1 {two edges} -body {
@@ -430,11 +426,11 @@ test peak_to_peak-2.2 {value not a number} -body {
 set ref [clock_edges 10 4e-9 1e-9]
 
 test phase_errors-1.1 {feedback 12 ps late} -body {
-    within [measure::phase_errors $ref [shift $ref [repeat 10 12e-12]]] [repeat 10 12e-12] 1e-18
+    within [measure::phase_errors $ref [shift $ref [lrepeat 10 12e-12]]] [lrepeat 10 12e-12] 1e-18
 } -result ok
 
 test phase_errors-1.2 {feedback 7 ps early} -body {
-    within [measure::phase_errors $ref [shift $ref [repeat 10 -7e-12]]] [repeat 10 -7e-12] 1e-18
+    within [measure::phase_errors $ref [shift $ref [lrepeat 10 -7e-12]]] [lrepeat 10 -7e-12] 1e-18
 } -result ok
 
 test phase_errors-1.3 {per-edge errors keep their order and sign} -body {
@@ -444,21 +440,21 @@ test phase_errors-1.3 {per-edge errors keep their order and sign} -body {
 
 test phase_errors-1.4 {nearest of a fast feedback clock} -body {
     set fb [clock_edges 170 250e-12 [expr {1e-9 + 30e-12 - 250e-12}]]
-    within [measure::phase_errors $ref $fb] [repeat 10 30e-12] 1e-17
+    within [measure::phase_errors $ref $fb] [lrepeat 10 30e-12] 1e-17
 } -result ok
 
 test phase_errors-1.5 {nearest is the later edge} -body {
-    set fb [lsort -real [concat [shift $ref [repeat 10 -100e-12]] [shift $ref [repeat 10 60e-12]]]]
-    within [measure::phase_errors $ref $fb] [repeat 10 60e-12] 1e-17
+    set fb [lsort -real [concat [shift $ref [lrepeat 10 -100e-12]] [shift $ref [lrepeat 10 60e-12]]]]
+    within [measure::phase_errors $ref $fb] [lrepeat 10 60e-12] 1e-17
 } -result ok
 
 test phase_errors-1.6 {nearest is the earlier edge} -body {
-    set fb [lsort -real [concat [shift $ref [repeat 10 -60e-12]] [shift $ref [repeat 10 100e-12]]]]
-    within [measure::phase_errors $ref $fb] [repeat 10 -60e-12] 1e-17
+    set fb [lsort -real [concat [shift $ref [lrepeat 10 -60e-12]] [shift $ref [lrepeat 10 100e-12]]]]
+    within [measure::phase_errors $ref $fb] [lrepeat 10 -60e-12] 1e-17
 } -result ok
 
 test phase_errors-2.1 {feedback edge missing} -body {
-    measure::phase_errors $ref [lreplace [shift $ref [repeat 10 5e-12]] 6 6]
+    measure::phase_errors $ref [lreplace [shift $ref [lrepeat 10 5e-12]] 6 6]
 } -returnCodes error -match glob -result {measure::phase_errors: REF edge at 2.5e-08 has no FB edge within half a REF period*}
 
 test phase_errors-2.2 {feedback stops early} -body {
@@ -482,20 +478,20 @@ test phase_errors-2.5 {feedback out of order} -body {
 set rises [clock_edges 10 250e-12]
 
 test duty_errors-1.1 {48 percent} -body {
-    within [measure::duty_errors $rises [shift $rises [repeat 10 120e-12]]] [repeat 9 -2.0] 1e-9
+    within [measure::duty_errors $rises [shift $rises [lrepeat 10 120e-12]]] [lrepeat 9 -2.0] 1e-9
 } -result ok
 
 test duty_errors-1.2 {52 percent} -body {
-    within [measure::duty_errors $rises [shift $rises [repeat 10 130e-12]]] [repeat 9 2.0] 1e-9
+    within [measure::duty_errors $rises [shift $rises [lrepeat 10 130e-12]]] [lrepeat 9 2.0] 1e-9
 } -result ok
 
 test duty_errors-1.3 {rises and falls swapped on a 48 percent clock} -body {
-    within [measure::duty_errors [shift $rises [repeat 10 120e-12]] $rises] [repeat 9 2.0] 1e-9
+    within [measure::duty_errors [shift $rises [lrepeat 10 120e-12]] $rises] [lrepeat 9 2.0] 1e-9
 } -result ok
 
 test duty_errors-1.4 {falls before the first rise are left out} -body {
     set falls [clock_edges 11 250e-12 -130e-12]
-    within [measure::duty_errors $rises $falls] [repeat 9 -2.0] 1e-9
+    within [measure::duty_errors $rises $falls] [lrepeat 9 -2.0] 1e-9
 } -result ok
 
 test duty_errors-1.5 {per-cycle values in order} -body {
@@ -507,15 +503,15 @@ test duty_errors-1.5 {per-cycle values in order} -body {
 test duty_errors-1.6 {sine sliced at half its amplitude} -body {
     set duty [measure::duty_errors [measure::crossings $sine_times $sine_values 0.25 rise] \
         [measure::crossings $sine_times $sine_values 0.25 fall]]
-    within $duty [repeat 4 [expr {100.0 / 3 - 50}]] 1e-2
+    within $duty [lrepeat 4 [expr {100.0 / 3 - 50}]] 1e-2
 } -result ok
 
 test duty_errors-2.1 {no fall in a cycle} -body {
-    measure::duty_errors $rises [lreplace [shift $rises [repeat 10 120e-12]] 3 3]
+    measure::duty_errors $rises [lreplace [shift $rises [lrepeat 10 120e-12]] 3 3]
 } -returnCodes error -match glob -result {measure::duty_errors: no fall between the rises at 7.5e-10 and 1e-09*}
 
 test duty_errors-2.2 {two falls in a cycle} -body {
-    measure::duty_errors $rises [lsort -real [concat [shift $rises [repeat 10 120e-12]] {800e-12}]]
+    measure::duty_errors $rises [lsort -real [concat [shift $rises [lrepeat 10 120e-12]] {800e-12}]]
 } -returnCodes error -match glob -result {*two falls between the rises at 7.5e-10 and 1e-09*}
 
 test duty_errors-2.3 {one rise} -body {
@@ -535,34 +531,34 @@ test duty_errors-2.5 {rises out of order} -body {
 set rises0 [clock_edges 10 250e-12 1e-9]
 
 test spacing_errors-1.1 {90 degree clock 2 ps late} -body {
-    within [measure::spacing_errors $rises0 [shift $rises0 [repeat 10 64.5e-12]] 250e-12] [repeat 10 2e-12] 1e-18
+    within [measure::spacing_errors $rises0 [shift $rises0 [lrepeat 10 64.5e-12]] 250e-12] [lrepeat 10 2e-12] 1e-18
 } -result ok
 
 test spacing_errors-1.2 {90 degree clock 3 ps early} -body {
-    within [measure::spacing_errors $rises0 [shift $rises0 [repeat 10 59.5e-12]] 250e-12] [repeat 10 -3e-12] 1e-18
+    within [measure::spacing_errors $rises0 [shift $rises0 [lrepeat 10 59.5e-12]] 250e-12] [lrepeat 10 -3e-12] 1e-18
 } -result ok
 
 test spacing_errors-1.3 {clocks swapped} -body {
-    set rises90 [shift $rises0 [repeat 10 62.5e-12]]
-    within [measure::spacing_errors $rises90 $rises0 250e-12] [repeat 9 125e-12] 1e-18
+    set rises90 [shift $rises0 [lrepeat 10 62.5e-12]]
+    within [measure::spacing_errors $rises90 $rises0 250e-12] [lrepeat 9 125e-12] 1e-18
 } -result ok
 
 test spacing_errors-1.4 {quarter of the given period} -body {
-    within [measure::spacing_errors $rises0 [shift $rises0 [repeat 10 62.5e-12]] 400e-12] [repeat 10 -37.5e-12] 1e-18
+    within [measure::spacing_errors $rises0 [shift $rises0 [lrepeat 10 62.5e-12]] 400e-12] [lrepeat 10 -37.5e-12] 1e-18
 } -result ok
 
 test spacing_errors-1.5 {90 degree edges before the first 0 degree edge are left out} -body {
     set rises90 [clock_edges 12 250e-12 [expr {1e-9 + 62.5e-12 - 500e-12}]]
-    within [measure::spacing_errors $rises0 $rises90 250e-12] [repeat 10 0] 1e-18
+    within [measure::spacing_errors $rises0 $rises90 250e-12] [lrepeat 10 0] 1e-18
 } -result ok
 
 test spacing_errors-1.6 {last 0 degree edge without a 90 degree edge} -body {
-    set rises90 [lrange [shift $rises0 [repeat 10 62.5e-12]] 0 8]
-    within [measure::spacing_errors $rises0 $rises90 250e-12] [repeat 9 0] 1e-18
+    set rises90 [lrange [shift $rises0 [lrepeat 10 62.5e-12]] 0 8]
+    within [measure::spacing_errors $rises0 $rises90 250e-12] [lrepeat 9 0] 1e-18
 } -result ok
 
 test spacing_errors-2.1 {90 degree edge missing} -body {
-    measure::spacing_errors $rises0 [lreplace [shift $rises0 [repeat 10 62.5e-12]] 4 4] 250e-12
+    measure::spacing_errors $rises0 [lreplace [shift $rises0 [lrepeat 10 62.5e-12]] 4 4] 250e-12
 } -returnCodes error -match glob -result {measure::spacing_errors: no RISES90 edge within PERIOD after the RISES0 edge at 2e-09}
 
 test spacing_errors-2.2 {no 90 degree edge after any 0 degree edge} -body {
@@ -641,10 +637,27 @@ test spur_dbc-1.11 {2.5 GHz carrier, N = 10} -body {
     within [measure::spur_dbc $times $values 2.5e9 250e6] -40.0 0.2
 } -result ok
 
+test spur_dbc-1.12 {line between bins reads its full power} -body {
+    lassign [clock_wave sine [list tone [expr {4.25e9 + 0.5 / 128e-9}] 0.01]] times values
+    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.05
+} -result ok
+
+test spur_dbc-1.13 {span 0.01 periods off whole} -body {
+    lassign [clock_wave sine {} 32.01] times values
+    set clean [measure::spur_dbc $times $values 4e9 250e6]
+    lassign [clock_wave sine [list fm 250e6 $fm40] 32.01] times values
+    list [expr {$clean < -55}] [within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2]
+} -result {1 ok}
+
 test spur_dbc-2.1 {span not a whole number of reference periods} -body {
     lassign [clock_wave sine {} 32.5] times values
     measure::spur_dbc $times $values 4e9 250e6
 } -returnCodes error -match glob -result {measure::spur_dbc: the span holds 32.500 FREF periods; cut it to a whole number}
+
+test spur_dbc-2.7 {span 0.02 periods off whole} -body {
+    lassign [clock_wave sine {} 31.98] times values
+    measure::spur_dbc $times $values 4e9 250e6
+} -returnCodes error -match glob -result {*the span holds 31.980 FREF periods*}
 
 test spur_dbc-2.2 {too few reference periods} -body {
     lassign [clock_wave sine {} 16] times values
@@ -676,7 +689,11 @@ test average-1.1 {ramp with interpolated ends} -body {
     foreach time $times {
         lappend values [expr {3 + 2 * $time}]
     }
-    within [measure::average $times $values 0.35 0.75] 4.1 1e-12
+    within [measure::average $times $values 0.35 0.72] 4.07 1e-12
+} -result ok
+
+test average-1.5 {window ends inside a triangle} -body {
+    within [measure::average {0 1 2} {0 2 0} 0.5 1.5] 1.5 1e-12
 } -result ok
 
 test average-1.2 {supply current steps} -body {
@@ -748,6 +765,89 @@ test worst_abs-2.1 {empty list} -body {
 test worst_abs-2.2 {value not a number} -body {
     measure::worst_abs {1 -}
 } -returnCodes error -match glob -result {*LIST entry 1 is not a number*}
+
+# values_at, value_at
+
+test values_at-1.1 {ramp interpolated between samples} -body {
+    lmap value [measure::values_at {0 1e-9 2e-9} {0 1 3} {0.5e-9 1.5e-9}] {format %.6g $value}
+} -result {0.5 2}
+
+test values_at-1.2 {end points exactly} -body {
+    measure::values_at {0 1e-9 2e-9} {0 1 3} {0 2e-9}
+} -result {0.0 3.0}
+
+test value_at-1.1 {falling segment keeps its sign} -body {
+    format %.6g [measure::value_at {0 1e-9} {0.7 0.0} 0.25e-9]
+} -result 0.525
+
+test values_at-2.1 {time before the data} -body {
+    measure::values_at {0 1e-9} {0 1} {-1e-12}
+} -returnCodes error -match glob -result {*reach outside the data*}
+
+test values_at-2.2 {times out of order} -body {
+    measure::values_at {0 1e-9 2e-9} {0 1 2} {1.5e-9 0.5e-9}
+} -returnCodes error -match glob -result {*ATS is not non-decreasing*}
+
+test values_at-2.3 {garbled value} -body {
+    measure::values_at {0 1e-9} {0 x} {0.5e-9}
+} -returnCodes error -match glob -result {*VALUES entry 1 is not a number*}
+
+# window
+
+test window-1.1 {ends interpolated, inner samples kept} -body {
+    measure::window {0 1 2 3 4} {0 10 20 30 40} 0.5 2.5
+} -result {{0.5 1 2 2.5} {5.0 10 20 25.0}}
+
+test window-1.2 {span is exactly the request} -body {
+    lassign [measure::window {0 1e-9 2e-9 3e-9} {0 1 0 1} 0.25e-9 2.75e-9] times values
+    list [lindex $times 0] [lindex $times end]
+} -result {0.25e-9 2.75e-9}
+
+test window-2.1 {window past the data} -body {
+    measure::window {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*outside the data*}
+
+test window-2.2 {empty window} -body {
+    measure::window {0 1 2} {0 1 2} 1.5 1.5
+} -returnCodes error -match glob -result {*must lie before*}
+
+# step_fit
+
+proc planted_steps {early_step code_step offset} {
+    set deltas {}
+    set early {}
+    set codes {}
+    foreach decision {1 0 0 1 1 0 1 0 0 1 1 1 0 0} code {31 32 33 32 31 31 32 34 33 32 30 31 33 32} {
+        lappend deltas [expr {$early_step * (2 * $decision - 1) + $code_step * ($code - 31.9285714285714285) + $offset}]
+        lappend early $decision
+        lappend codes $code
+    }
+    return [list $deltas $early $codes]
+}
+
+test step_fit-1.1 {planted kick and code steps are found} -body {
+    lassign [planted_steps 0.2e-12 -2.5e-12 0.0] deltas early codes
+    set fit [measure::step_fit $deltas $early $codes]
+    list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit code]] [expr {abs([dict get $fit offset]) < 1e-18}]
+} -result {2e-13 -2.5e-12 1}
+
+test step_fit-1.2 {sign of the kick follows the decision} -body {
+    lassign [planted_steps -0.3e-12 -2.5e-12 0.05e-12] deltas early codes
+    set fit [measure::step_fit $deltas $early $codes]
+    list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit offset]]
+} -result {-3e-13 5e-14}
+
+test step_fit-2.1 {decisions never change} -body {
+    measure::step_fit {1 2 3 4} {1 1 1 1} {30 31 32 33}
+} -returnCodes error -match glob -result {*singular*}
+
+test step_fit-2.2 {decision not 0 or 1} -body {
+    measure::step_fit {1 2 3 4} {1 0 2 1} {30 31 32 33}
+} -returnCodes error -match glob -result {*decisions are 0 or 1*}
+
+test step_fit-2.3 {lengths differ} -body {
+    measure::step_fit {1 2 3 4 5} {1 0 1 0 1} {30 31 32 33}
+} -returnCodes error -match glob -result {*differ in length*}
 
 # Exit status for tests/all.tcl
 set failed $::tcltest::numTests(Failed)

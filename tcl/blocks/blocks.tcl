@@ -60,8 +60,9 @@ proc ::blocks::ring_frequencies {name code_sets {settle 3e-9} {periods 40}} {
         lappend lines "reset"
         set stop [expr {$settle + ($periods + 4) * 0.5e-9}]
         lappend lines "tran 1p $stop 0 1p"
-        lappend lines "meas tran start_$index when v(ph0,ph4)=0 rise=1 td=$settle"
-        lappend lines "meas tran end_$index when v(ph0,ph4)=0 rise=[expr {$periods + 1}] td=$settle"
+        lappend lines "let phase_pair = v(ph0) - v(ph4)"
+        lappend lines "meas tran start_$index when phase_pair=0 rise=1 td=$settle"
+        lappend lines "meas tran end_$index when phase_pair=0 rise=[expr {$periods + 1}] td=$settle"
         lappend lines "print start_$index end_$index"
         lappend lines "destroy all"
         incr index

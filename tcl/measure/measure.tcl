@@ -208,7 +208,7 @@ proc ::measure::read_wrdata {path names} {
 # Edges
 
 proc ::measure::crossings {times values level edge} {
-    set count [waveform crossings $times $values]
+    waveform crossings $times $values
     number crossings LEVEL $level
     if {$edge ni {rise fall both}} {
         fail crossings "EDGE must be rise, fall or both, not [show $edge]"
@@ -296,7 +296,7 @@ proc ::measure::worst_abs {list} {
 }
 
 proc ::measure::phase_errors {ref fb} {
-    set ref_count [edges phase_errors REF $ref 2]
+    edges phase_errors REF $ref 2
     set fb_count [edges phase_errors FB $fb 1]
     set half [expr {[lindex [fit_line $ref] 1] / 2.0}]
 
@@ -433,7 +433,8 @@ proc ::measure::spur_dbc {times values f0 fref} {
     set span [expr {[lindex $times end] - $start}]
     set periods [expr {$span * $fref}]
     set whole [expr {round($periods)}]
-    if {abs($periods - $whole) > 0.02} {
+    # A span 0.01 periods off whole leaves carrier leakage near -60 dBc on the spur lines.
+    if {abs($periods - $whole) > 0.01} {
         fail spur_dbc "the span holds [format %.3f $periods] FREF periods; cut it to a whole number"
     }
     if {$whole < 20} {
@@ -486,7 +487,7 @@ proc ::measure::spur_dbc {times values f0 fref} {
         fail spur_dbc "no carrier at F0 ($f0)"
     }
 
-    # spurs at F0 ± k·FREF/m for m = 1, 2, 4, which are the multiples of FREF/4 up to 2·FREF
+    # spurs at F0 +- k*FREF/m for m = 1, 2, 4, which are the multiples of FREF/4 up to 2*FREF
     set worst 0.0
     for {set step_index 1} {$step_index <= 8} {incr step_index} {
         foreach sign {-1 1} {
@@ -545,4 +546,144 @@ proc ::measure::average {times values from to} {
         incr index
     }
     return [expr {$total / ($to - $from)}]
+}
+
+# Windows and samples
+
+proc ::measure::value_at {times values at} {
+    return [lindex [values_at $times $values [list $at]] 0]
+}
+
+# Interpolated values at each of the ascending times ATS
+proc ::measure::values_at {times values ats} {
+    set count [waveform values_at $times $values]
+    numbers values_at ATS $ats 1
+    ascending values_at ATS $ats 0
+    if {[lindex $ats 0] < [lindex $times 0] || [lindex $ats end] > [lindex $times end]} {
+        fail values_at "times [lindex $ats 0] to [lindex $ats end] reach outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+    set result {}
+    set index 0
+    foreach at $ats {
+        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $at} {
+            incr index
+        }
+        set left [lindex $times $index]
+        set right [lindex $times [expr {$index + 1}]]
+        set left_value [lindex $values $index]
+        if {$right <= $left} {
+            lappend result $left_value
+        } else {
+            lappend result [expr {$left_value + ([lindex $values [expr {$index + 1}]] - $left_value) * ($at - $left) / ($right - $left)}]
+        }
+    }
+    return $result
+}
+
+# The samples inside [FROM, TO], with end points interpolated at exactly FROM and TO
+proc ::measure::window {times values from to} {
+    waveform window $times $values
+    number window FROM $from
+    number window TO $to
+    if {$from >= $to} {
+        fail window "FROM ($from) must lie before TO ($to)"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        fail window "window $from to $to lies outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+    lassign [values_at $times $values [list $from $to]] from_value to_value
+    set kept_times [list $from]
+    set kept_values [list $from_value]
+    set index [lsearch -sorted -real -bisect $times $from]
+    incr index
+    while {$index < [llength $times] && [lindex $times $index] < $to} {
+        if {[lindex $times $index] > $from} {
+            lappend kept_times [lindex $times $index]
+            lappend kept_values [lindex $values $index]
+        }
+        incr index
+    }
+    lappend kept_times $to
+    lappend kept_values $to_value
+    return [list $kept_times $kept_values]
+}
+
+# Least-squares fit of per-cycle phase steps: DELTAS = early·(2·EARLY − 1) + code·(CODES − mean) + offset.
+# EARLY holds the detector's decisions (0 or 1) and CODES the fine code, both over the same cycles.
+proc ::measure::step_fit {deltas early codes} {
+    set count [numbers step_fit DELTAS $deltas 4]
+    if {[numbers step_fit EARLY $early 4] != $count || [numbers step_fit CODES $codes 4] != $count} {
+        fail step_fit "DELTAS, EARLY and CODES differ in length"
+    }
+    foreach value $early {
+        if {$value != 0 && $value != 1} {
+            fail step_fit "EARLY holds $value; decisions are 0 or 1"
+        }
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$codes] / double($count)}]
+    set sums [dict create ss 0.0 sc 0.0 cc 0.0 s 0.0 c 0.0 ds 0.0 dc 0.0 d 0.0]
+    foreach delta $deltas decision $early code $codes {
+        set sign [expr {2.0 * $decision - 1.0}]
+        set centred [expr {$code - $mean}]
+        dict set sums ss [expr {[dict get $sums ss] + $sign * $sign}]
+        dict set sums sc [expr {[dict get $sums sc] + $sign * $centred}]
+        dict set sums cc [expr {[dict get $sums cc] + $centred * $centred}]
+        dict set sums s [expr {[dict get $sums s] + $sign}]
+        dict set sums c [expr {[dict get $sums c] + $centred}]
+        dict set sums ds [expr {[dict get $sums ds] + $delta * $sign}]
+        dict set sums dc [expr {[dict get $sums dc] + $delta * $centred}]
+        dict set sums d [expr {[dict get $sums d] + $delta}]
+    }
+    dict with sums {}
+    set matrix [list [list $ss $sc $s] [list $sc $cc $c] [list $s $c $count]]
+    set right [list $ds $dc $d]
+    set solution [solve3 $matrix $right]
+    if {$solution eq ""} {
+        fail step_fit "the fit is singular: EARLY or CODES never changes"
+    }
+    lassign $solution early_step code_step offset
+    return [dict create early $early_step code $code_step offset $offset]
+}
+
+# Gaussian elimination with partial pivoting; empty when singular
+proc ::measure::solve3 {matrix right} {
+    set rows {}
+    foreach row $matrix value $right {
+        lappend rows [concat $row $value]
+    }
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) <= 1e-9 * $scale} {
+            return {}
+        }
+        set swap [lindex $rows $column]
+        lset rows $column [lindex $rows $pivot]
+        lset rows $pivot $swap
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
+            for {set index $column} {$index < 4} {incr index} {
+                lset rows $row $index [expr {[lindex $rows $row $index] - $factor * [lindex $rows $column $index]}]
+            }
+        }
+    }
+    set solution {0 0 0}
+    for {set row 2} {$row >= 0} {incr row -1} {
+        set total [lindex $rows $row 3]
+        for {set index [expr {$row + 1}]} {$index < 3} {incr index} {
+            set total [expr {$total - [lindex $rows $row $index] * [lindex $solution $index]}]
+        }
+        lset solution $row [expr {$total / [lindex $rows $row $row]}]
+    }
+    return $solution
 }

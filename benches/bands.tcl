@@ -1,0 +1,276 @@
+# Band coverage, range choice and fine DAC steps
+lappend auto_path [file join [pwd] tcl]
+package require schooner::bench
+package require schooner::measure
+
+set vdd [bench::param vdd]
+set corner [bench::corner]
+set folder [bench::dir]
+set low_target 2.5e9
+set high_target 4.0e9
+
+# timing of each code setting
+set settle 0.5e-9
+set edge 20e-12
+set first_start 1.5e-9
+set step 4e-12
+
+proc note {text} {
+    puts stderr $text
+}
+
+proc bit_wave {name settings field width bit starts} {
+    global vdd edge
+    set points [list 0 [expr {$vdd * (([lindex $settings 0 $field] >> $bit) & 1)}]]
+    set level [lindex $points 1]
+    foreach setting [lrange $settings 1 end] start [lrange $starts 1 end] {
+        set next [expr {$vdd * (([lindex $setting $field] >> $bit) & 1)}]
+        if {$next != $level} {
+            lappend points [format %.6g $start] $level [format %.6g [expr {$start + $edge}]] $next
+            set level $next
+        }
+    }
+    return "v$name$bit $name$bit 0 pwl($points)"
+}
+
+# Ring with bias and both DACs, every phase pair on an lvlup, div2 on ph1/ph5.
+# Settings are {range band fine}; dwells are the time each one is held.
+proc tuning_run {name settings dwells} {
+    global first_start step folder
+    set starts {}
+    set time $first_start
+    foreach dwell $dwells {
+        lappend starts $time
+        set time [expr {$time + $dwell}]
+    }
+    set stop $time
+    set lines [list ".option method=trap chgtol=1e-19 trtol=3" "vsupply vdd 0 {vdd}"]
+    foreach bit {1 0} {
+        lappend lines [bit_wave range $settings 0 2 $bit $starts]
+    }
+    foreach bit {4 3 2 1 0} {
+        lappend lines [bit_wave band $settings 1 5 $bit $starts]
+    }
+    foreach bit {5 4 3 2 1 0} {
+        lappend lines [bit_wave fine $settings 2 6 $bit $starts]
+    }
+    lappend lines \
+        "xbias range1 range0 pbias nbias vdd 0 bias" \
+        "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac" \
+        "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac" \
+        "xring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring" \
+        "xclk0 ph0 ph4 clk0 clk0_n vdd 0 lvlup" \
+        "xclk90 ph2 ph6 clk90 clk90_n vdd 0 lvlup" \
+        "xdivider ph1 ph5 divclk divclk_n vdd 0 lvlup" \
+        "xspare ph3 ph7 spare spare_n vdd 0 lvlup" \
+        "xdiv2 divclk d2 vdd 0 div2" \
+        "xnext 0 vdd d2 next INVx2_ASAP7_75t_R"
+
+    # obuf inputs and the counter's first gate, estimated
+    foreach net {clk0 clk0_n clk90 clk90_n spare spare_n divclk_n next} {
+        lappend lines "cload_$net $net 0 {0.5f*cscale}"
+    }
+    lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
+
+    # An .ic on the phases stops the operating point from converging; a short charge starts the ring instead.
+    lappend lines "ikick 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
+    lappend lines ".tran 1p [format %.6g $stop] 0 $step"
+    lappend lines ".control" "run" "set wr_singlescale" \
+        "wrdata [file join $folder $name.data] v(d2) v(vring)" ".endc"
+    bench::run $name [join $lines \n]
+
+    set waves [measure::read_wrdata [file join $folder $name.data] {d2 vring}]
+    lassign [dict get $waves d2] times d2
+    set vring [lindex [dict get $waves vring] 1]
+    set rises [measure::crossings $times $d2 [expr {$::vdd / 2}] rise]
+    set results {}
+    foreach setting $settings start $starts dwell $dwells {
+        set from [expr {$start + $::settle}]
+        set to [expr {$start + $dwell}]
+        set edges {}
+        foreach rise $rises {
+            if {$rise >= $from && $rise <= $to} {
+                lappend edges $rise
+            }
+        }
+        if {[llength $edges] < 2} {
+            error "$name: setting $setting gave [llength $edges] div2 edges between $from and $to s"
+        }
+        set frequency [expr {2.0 * [measure::frequency $edges]}]
+        set level [measure::average $times $vring $from $to]
+        lappend results [list {*}$setting $frequency $level]
+    }
+    return $results
+}
+
+# Dwell for one setting: settle plus at least two div2 periods at the expected frequency
+proc dwell_for {frequency} {
+    global settle
+    return [expr {$settle + 1.0e-10 + 2.2 * 2.0 / $frequency}]
+}
+
+# Range choice. The counted range search keeps the code whose band span covers 2.5 to 4.0 GHz
+# with the most margin at its worse end: the largest min(2.5 GHz / fmin, fmax / 4.0 GHz),
+# fmin at band 0 and fine 0, fmax at band 31 and fine 63.
+set spans {}
+foreach code {0 1 2 3} {
+    lappend spans [list $code 0 0] [list $code 31 63]
+}
+set dwells [lrepeat [llength $spans] [dwell_for 2.0e9]]
+set span_results [tuning_run range_search $spans $dwells]
+set best_code -1
+set best_margin 0
+foreach code {0 1 2 3} {
+    set fmin [lindex $span_results [expr {2 * $code}] 3]
+    set fmax [lindex $span_results [expr {2 * $code + 1}] 3]
+    set margin [expr {min($low_target / $fmin, $fmax / $high_target)}]
+    note [format "range %d: band 0 fine 0 %.4f GHz, band 31 fine 63 %.4f GHz, margin %.4f" $code [expr {$fmin * 1e-9}] [expr {$fmax * 1e-9}] $margin]
+    if {$margin > $best_margin} {
+        set best_margin $margin
+        set best_code $code
+    }
+}
+
+# every band at fine 0 and 63, at range x1.0 and at the chosen code
+proc band_sweep {code fmin fmax} {
+    set settings {}
+    set dwells {}
+    for {set band 0} {$band < 32} {incr band} {
+        set expected [expr {$fmin + ($fmax - $fmin) * $band / 32.0}]
+        lappend settings [list $code $band 0] [list $code $band 63]
+        lappend dwells [dwell_for $expected] [dwell_for $expected]
+    }
+    return [tuning_run bands_range$code $settings $dwells]
+}
+
+set sweeps [dict create]
+foreach code [lsort -unique [list 1 $best_code]] {
+    set fmin [lindex $span_results [expr {2 * $code}] 3]
+    set fmax [lindex $span_results [expr {2 * $code + 1}] 3]
+    dict set sweeps $code [band_sweep $code $fmin $fmax]
+}
+
+# Overlap of bands b and b+1 over 2.5 to 4.0 GHz, as a share of the step between their fine-0 frequencies
+proc sweep_summary {code results} {
+    global low_target high_target
+    set least 1e9
+    set report {}
+    for {set band 0} {$band < 31} {incr band} {
+        set low [lindex $results [expr {2 * $band}] 3]
+        set high [lindex $results [expr {2 * $band + 1}] 3]
+        set next_low [lindex $results [expr {2 * $band + 2}] 3]
+        set next_high [lindex $results [expr {2 * $band + 3}] 3]
+        set band_step [expr {$next_low - $low}]
+        set overlap [expr {100.0 * ($high - $next_low) / $band_step}]
+        set covering [expr {$high >= $low_target && $low <= $high_target && $next_high >= $low_target && $next_low <= $high_target}]
+        if {$covering} {
+            set least [expr {min($least, $overlap)}]
+        }
+        append report [format "range %d band %2d: fine 0 %.4f GHz, fine 63 %.4f GHz, vring %.3f/%.3f V, step %.1f MHz, Kfine %.2f MHz, overlap %.1f%%%s\n" \
+            $code $band [expr {$low * 1e-9}] [expr {$high * 1e-9}] [lindex $results [expr {2 * $band}] 4] \
+            [lindex $results [expr {2 * $band + 1}] 4] [expr {$band_step * 1e-6}] [expr {($high - $low) / 63.0 * 1e-6}] \
+            $overlap [expr {$covering ? "" : " (outside 2.5 to 4.0 GHz)"}]]
+    }
+    set top [lindex $results end]
+    append report [format "range %d band 31: fine 0 %.4f GHz, fine 63 %.4f GHz, vring %.3f/%.3f V\n" $code \
+        [expr {[lindex $results end-1 3] * 1e-9}] [expr {[lindex $top 3] * 1e-9}] [lindex $results end-1 4] [lindex $top 4]]
+    return [list $least $report]
+}
+
+set handle [open [file join $folder bands.txt] w]
+dict for {code results} $sweeps {
+    lassign [sweep_summary $code $results] least report
+    puts $handle $report
+    note $report
+    dict set overlaps $code $least
+}
+close $handle
+
+# vring at 4.0 GHz on the chosen code, from the fine-0 points that bracket it
+set chosen [dict get $sweeps $best_code]
+set vring_target {}
+for {set index 0} {$index + 2 < [llength $chosen]} {incr index 2} {
+    lassign [lrange [lindex $chosen $index] 3 4] f0 v0
+    lassign [lrange [lindex $chosen [expr {$index + 2}]] 3 4] f1 v1
+    if {$f0 <= $high_target && $f1 >= $high_target} {
+        set vring_target [expr {$v0 + ($v1 - $v0) * ($high_target - $f0) / ($f1 - $f0)}]
+        break
+    }
+}
+if {$vring_target eq ""} {
+    error "bands: range $best_code does not reach 4.0 GHz at fine 0, so vring there is unknown"
+}
+note [format "vring at 4.0 GHz, range %d: %.4f V" $best_code $vring_target]
+
+# Fine DAC current at every code from DC operating points, vring held at its 4 GHz level.
+# Kit cells make every operating point fall back to gmin stepping; noopiter goes there at once,
+# and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations.
+proc fine_codes {name seed mismatch} {
+    global vdd vring_target best_code
+    set lines [list ".option seed=$seed" ".options noopiter gmin=1e-10" "vsupply vdd 0 {vdd}"]
+    foreach bit {1 0} {
+        lappend lines "vrange$bit range$bit 0 [expr {$vdd * (($best_code >> $bit) & 1)}]"
+    }
+    foreach bit {5 4 3 2 1 0} {
+        lappend lines "vfine$bit fine$bit 0 0"
+    }
+    lappend lines \
+        "xbias range1 range0 pbias nbias vdd 0 bias" \
+        "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac mm=$mismatch" \
+        "vring vring 0 [format %.6g $vring_target]"
+    lappend lines ".control" "let code = 0" "while code < 64"
+    foreach bit {5 4 3 2 1 0} {
+        lappend lines "  alter vfine$bit dc = [expr {$vdd}] * (floor(code / [expr {1 << $bit}]) - 2 * floor(code / [expr {2 << $bit}]))"
+    }
+    lappend lines "  op" {  echo "fine_current $&code $&i(vring)"} "  let code = code + 1" "end" ".endc"
+    set log [bench::run $name [join $lines \n]]
+    set currents {}
+    foreach {all code current} [regexp -all -inline -line {^fine_current (\S+) (\S+)$} $log] {
+        lappend currents [expr {-$current}]
+    }
+    if {[llength $currents] != 64} {
+        error "$name: [llength $currents] fine codes ran, not 64"
+    }
+    return $currents
+}
+
+# The header's seed line comes first and ngspice keeps the first one it reads, so each seed
+# gets a header without it.
+set header_path [file join $folder header.spice]
+set header_text [read [set handle [open $header_path]]][close $handle]
+regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
+set seedless [file join $folder header_seedless.spice]
+set handle [open $seedless w]
+puts -nonewline $handle $header_text
+close $handle
+set ::env(SIGNOFF_HEADER) $seedless
+
+set nominal [fine_codes fine_nominal 1 0]
+set lsb [expr {([lindex $nominal 63] - [lindex $nominal 0]) / 63.0}]
+note [format "fine DAC at vring %.4f V: code 0 %.4f uA, code 63 %.4f uA, LSB %.2f nA" $vring_target \
+    [expr {[lindex $nominal 0] * 1e6}] [expr {[lindex $nominal 63] * 1e6}] [expr {$lsb * 1e9}]]
+set step_min 1e9
+set step_max -1e9
+for {set seed 1} {$seed <= 20} {incr seed} {
+    set currents [fine_codes fine_seed$seed $seed 1]
+    set seed_min 1e9
+    set seed_max -1e9
+    for {set code 0} {$code < 63} {incr code} {
+        set size [expr {([lindex $currents [expr {$code + 1}]] - [lindex $currents $code]) / $lsb}]
+        set seed_min [expr {min($seed_min, $size)}]
+        set seed_max [expr {max($seed_max, $size)}]
+    }
+    note [format "seed %2d: fine steps %.3f to %.3f LSB, full scale %.3f of nominal" $seed $seed_min $seed_max \
+        [expr {([lindex $currents 63] - [lindex $currents 0]) / ($lsb * 63)}]]
+    set step_min [expr {min($step_min, $seed_min)}]
+    set step_max [expr {max($step_max, $seed_max)}]
+}
+
+set fmin [lindex $chosen 0 3]
+set fmax [lindex $chosen end 3]
+bench::figure range_code $best_code
+bench::figure fmin_ghz [expr {$fmin * 1e-9}]
+bench::figure fmax_ghz [expr {$fmax * 1e-9}]
+bench::figure overlap_pct [dict get $overlaps $best_code]
+bench::figure fine_step_min_lsb $step_min
+bench::figure fine_step_max_lsb $step_max
