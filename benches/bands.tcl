@@ -4,13 +4,12 @@ package require schooner::bench
 package require schooner::measure
 
 set vdd [bench::param vdd]
-set corner [bench::corner]
 set folder [bench::dir]
 set low_target 2.5e9
 set high_target 4.0e9
 
 # timing of each code setting
-set settle 0.5e-9
+set settle 0.3e-9
 set edge 20e-12
 set first_start 1.5e-9
 set step 4e-12
@@ -19,7 +18,8 @@ proc note {text} {
     puts stderr $text
 }
 
-proc bit_wave {name settings field width bit starts} {
+# Code bit as a PWL with 20 ps edges, switching at the start of each setting
+proc bit_wave {name settings field bit starts} {
     global vdd edge
     set points [list 0 [expr {$vdd * (([lindex $settings 0 $field] >> $bit) & 1)}]]
     set level [lindex $points 1]
@@ -34,8 +34,9 @@ proc bit_wave {name settings field width bit starts} {
 }
 
 # Ring with bias and both DACs, every phase pair on an lvlup, div2 on ph1/ph5.
-# Settings are {range band fine}; dwells are the time each one is held.
-proc tuning_run {name settings dwells} {
+# Settings are {range band fine}; dwells are the time each one is held, of which settles
+# (default the global settle) come before the edges that count.
+proc tuning_run {name settings dwells {settles {}}} {
     global first_start step folder
     set starts {}
     set time $first_start
@@ -44,15 +45,17 @@ proc tuning_run {name settings dwells} {
         set time [expr {$time + $dwell}]
     }
     set stop $time
-    set lines [list ".option method=trap chgtol=1e-19 trtol=3" "vsupply vdd 0 {vdd}"]
+    # The kit cells' parasitic nets ring under trap unless chgtol is tiny. reltol 2e-3 halves the
+    # run time and moves no frequency by more than 0.02%.
+    set lines [list ".option method=trap chgtol=1e-19 reltol=2e-3" "vsupply vdd 0 {vdd}"]
     foreach bit {1 0} {
-        lappend lines [bit_wave range $settings 0 2 $bit $starts]
+        lappend lines [bit_wave range $settings 0 $bit $starts]
     }
     foreach bit {4 3 2 1 0} {
-        lappend lines [bit_wave band $settings 1 5 $bit $starts]
+        lappend lines [bit_wave band $settings 1 $bit $starts]
     }
     foreach bit {5 4 3 2 1 0} {
-        lappend lines [bit_wave fine $settings 2 6 $bit $starts]
+        lappend lines [bit_wave fine $settings 2 $bit $starts]
     }
     lappend lines \
         "xbias range1 range0 pbias nbias vdd 0 bias" \
@@ -82,31 +85,42 @@ proc tuning_run {name settings dwells} {
     set waves [measure::read_wrdata [file join $folder $name.data] {d2 vring}]
     lassign [dict get $waves d2] times d2
     set vring [lindex [dict get $waves vring] 1]
-    set rises [measure::crossings $times $d2 [expr {$::vdd / 2}] rise]
+    set level [expr {$::vdd / 2}]
+    set rises [measure::crossings $times $d2 $level rise]
+    set falls [measure::crossings $times $d2 $level fall]
+    if {$settles eq ""} {
+        set settles [lrepeat [llength $settings] $::settle]
+    }
     set results {}
-    foreach setting $settings start $starts dwell $dwells {
-        set from [expr {$start + $::settle}]
-        set to [expr {$start + $dwell}]
-        set edges {}
-        foreach rise $rises {
-            if {$rise >= $from && $rise <= $to} {
-                lappend edges $rise
+    foreach setting $settings start $starts dwell $dwells wait $settles {
+        set from [expr {$start + $wait}]
+        set to [expr {min($start + $dwell, [lindex $times end])}]
+        set periods {}
+        foreach edges [list $rises $falls] {
+            set inside {}
+            foreach edge $edges {
+                if {$edge >= $from && $edge <= $to} {
+                    lappend inside $edge
+                }
+            }
+            if {[llength $inside] >= 2} {
+                lappend periods [measure::period $inside]
             }
         }
-        if {[llength $edges] < 2} {
-            error "$name: setting $setting gave [llength $edges] div2 edges between $from and $to s"
+        if {[llength $periods] == 0} {
+            error "$name: setting $setting gave too few div2 edges between $from and $to s"
         }
-        set frequency [expr {2.0 * [measure::frequency $edges]}]
-        set level [measure::average $times $vring $from $to]
-        lappend results [list {*}$setting $frequency $level]
+        set frequency [expr {2.0 * [llength $periods] / [tcl::mathop::+ {*}$periods]}]
+        lappend results [list {*}$setting $frequency [measure::average $times $vring $from $to]]
     }
     return $results
 }
 
-# Dwell for one setting: settle plus at least two div2 periods at the expected frequency
+# Dwell for one setting: settle, then 1.7 div2 periods at the expected frequency, which holds
+# two rising or two falling edges whatever the phase
 proc dwell_for {frequency} {
     global settle
-    return [expr {$settle + 1.0e-10 + 2.2 * 2.0 / $frequency}]
+    return [expr {$settle + 1.0e-10 + 1.7 * 2.0 / $frequency}]
 }
 
 # Range choice. The counted range search keeps the code whose band span covers 2.5 to 4.0 GHz
@@ -116,8 +130,17 @@ set spans {}
 foreach code {0 1 2 3} {
     lappend spans [list $code 0 0] [list $code 31 63]
 }
-set dwells [lrepeat [llength $spans] [dwell_for 2.0e9]]
-set span_results [tuning_run range_search $spans $dwells]
+# A range step moves the whole bias, and a jump from band 0 to band 31 kicks pbias through the
+# band switches, so both wait longer than a one-band step.
+set range_settle 1.5e-9
+set jump_settle 1.2e-9
+set dwells {}
+set settles {}
+foreach code {0 1 2 3} {
+    lappend dwells [expr {[dwell_for 1.5e9] + $range_settle - $settle}] [expr {[dwell_for 4.0e9] + $jump_settle - $settle}]
+    lappend settles $range_settle $jump_settle
+}
+set span_results [tuning_run range_search $spans $dwells $settles]
 set best_code -1
 set best_margin 0
 foreach code {0 1 2 3} {
@@ -225,8 +248,9 @@ proc fine_codes {name seed mismatch} {
     lappend lines "  op" {  echo "fine_current $&code $&i(vring)"} "  let code = code + 1" "end" ".endc"
     set log [bench::run $name [join $lines \n]]
     set currents {}
+    # the fine DAC's current flows into vring and out through the source
     foreach {all code current} [regexp -all -inline -line {^fine_current (\S+) (\S+)$} $log] {
-        lappend currents [expr {-$current}]
+        lappend currents $current
     }
     if {[llength $currents] != 64} {
         error "$name: [llength $currents] fine codes ran, not 64"

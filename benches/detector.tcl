@@ -1,6 +1,7 @@
 # Detector bench: refrx and bbpd
 lappend auto_path [file join [pwd] tcl]
 package require schooner::bench
+package require schooner::measure
 
 set vdd [bench::param vdd]
 set half [expr {$vdd / 2.0}]
@@ -20,9 +21,8 @@ proc cycle_time {index} {
 }
 
 # Cycle 0 is a clear early decision, then one cycle for each fbclk source delay
-# (relative to fb_lag). Cycles listed in timed get the delay to early and the
-# supply currents.
-proc deck {delays mismatch {timed {}}} {
+# (relative to fb_lag).
+proc deck {path delays mismatch} {
     global vdd half period first_edge ref_ramp fb_ramp fb_lag
     set count [expr {[llength $delays] + 1}]
     set body "[bench::kit_cells INVx2_ASAP7_75t_R]\n"
@@ -66,53 +66,61 @@ proc deck {delays mismatch {timed {}}} {
     append body ".option method=trap chgtol=1e-19 trtol=3\n"
     append body ".tran 0.5p [cycle_time $count] 0 20p\n"
 
-    # pin delay and early's level from 1 ns after the edge to the next edge
-    append body ".control\nrun\n"
-    for {set index 1} {$index < $count} {incr index} {
-        set edge [cycle_time $index]
-        set rise [expr {$index + 1}]
-        append body "meas tran delay$index trig v(refclk) val=$half rise=$rise targ v(fbclk) val=$half rise=$rise\n"
-        append body "meas tran low$index min v(early) from=[expr {$edge + 1e-9}] to=[expr {$edge + $period - 50e-12}]\n"
-        append body "meas tran high$index max v(early) from=[expr {$edge + 1e-9}] to=[expr {$edge + $period - 50e-12}]\n"
-    }
-    foreach index $timed {
-        set edge [cycle_time $index]
-        append body "meas tran clock_to_early$index trig v(refclk) val=$half rise=[expr {$index + 1}]\
-            targ v(early) val=$half cross=1 td=$edge\n"
-    }
-    if {[llength $timed] > 0} {
-        set from [cycle_time [lindex $timed 0]]
-        set to [cycle_time [expr {[lindex $timed end] + 1}]]
-        append body "meas tran current_refrx avg i(vrefrx) from=$from to=$to\n"
-        append body "meas tran current_bbpd avg i(vbbpd) from=$from to=$to\n"
-    }
-    append body ".endc\n"
+    append body ".control\nrun\nset wr_singlescale\n"
+    append body "wrdata $path v(refclk) v(fbclk) v(early) i(vrefrx) i(vbbpd)\n.endc\n"
     return $body
 }
 
-# One record {source pin decision} a cycle; decision 1 early, 0 late, -1 not clean
-proc decisions {values delays} {
-    global vdd
+proc simulate {name delays mismatch} {
+    set path [file join [bench::dir] $name.data]
+    bench::run $name [deck $path $delays $mismatch]
+    return [measure::read_wrdata $path {refclk fbclk early refrx_current bbpd_current}]
+}
+
+# Rising refclk edges at the pin, one a cycle
+proc reference_edges {name waves count} {
+    lassign [dict get $waves refclk] times values
+    set edges [measure::crossings $times $values $::half rise]
+    if {[llength $edges] != $count} {
+        error "$name: refclk rose [llength $edges] times in $count cycles"
+    }
+    return $edges
+}
+
+# One record {source pin decision} a cycle; decision 1 early, 0 late, -1 not clean,
+# judged from 1 ns after the edge to the next cycle
+proc decisions {name waves delays} {
+    global vdd half
+    set count [expr {[llength $delays] + 1}]
+    set reference [reference_edges $name $waves $count]
+    lassign [dict get $waves fbclk] times values
+    set feedback [measure::crossings $times $values $half rise]
+    if {[llength $feedback] != $count} {
+        error "$name: fbclk rose [llength $feedback] times in $count cycles"
+    }
+    set pins [measure::phase_errors $reference $feedback]
+    lassign [dict get $waves early] times values
     set records {}
     set index 0
     foreach delay $delays {
         incr index
-        set low [bench::value $values low$index]
-        set high [bench::value $values high$index]
-        if {$low > 0.9 * $vdd} {
+        set from [expr {[lindex $reference $index] + 1e-9}]
+        set to [expr {[cycle_time [expr {$index + 1}]] - 50e-12}]
+        set levels [lindex [measure::window $times $values $from $to] 1]
+        if {[tcl::mathfunc::min {*}$levels] > 0.9 * $vdd} {
             set decision 1
-        } elseif {$high < 0.1 * $vdd} {
+        } elseif {[tcl::mathfunc::max {*}$levels] < 0.1 * $vdd} {
             set decision 0
         } else {
             set decision -1
         }
-        lappend records [list $delay [bench::value $values delay$index] $decision]
+        lappend records [list $delay [lindex $pins $index] $decision]
     }
     return $records
 }
 
 proc sweep {name delays mismatch} {
-    return [decisions [bench::values [bench::run $name [deck $delays $mismatch]]] $delays]
+    return [decisions $name [simulate $name $delays $mismatch] $delays]
 }
 
 # Last clean early and first clean late by pin delay; early must not come back.
@@ -137,13 +145,14 @@ proc bracket {name records} {
     return [list $below $above]
 }
 
-# Source delays that land on pin targets, from the pin-minus-source skew seen so far
+# Source delays that land on pin targets. The pin-minus-source skew drifts a little with
+# the delay, so it is taken from the two known records nearest the targets' middle.
 proc placed {records targets} {
-    set skew 0.0
-    foreach record $records {
-        set skew [expr {$skew + [lindex $record 1] - [lindex $record 0]}]
-    }
-    set skew [expr {$skew / [llength $records]}]
+    set middle [expr {([tcl::mathfunc::min {*}$targets] + [tcl::mathfunc::max {*}$targets]) / 2.0}]
+    set nearest [lsort -real -index 0 [lmap record $records {
+        list [expr {abs([lindex $record 1] - $middle)}] [expr {[lindex $record 1] - [lindex $record 0]}]
+    }]]
+    set skew [expr {([lindex $nearest 0 1] + [lindex $nearest [expr {min(1, [llength $nearest] - 1)}] 1]) / 2.0}]
     return [lmap target $targets {expr {$target - $skew}}]
 }
 
@@ -196,14 +205,13 @@ set records [locate nominal 0 10e-12 2e-12 0 {}]
 set pair [bracket nominal $records]
 set flip [midpoint $pair]
 
-# 10 fs steps up through the bracket and back down, then 5 ps either side for delay and power
-set up [placed $records [spaced [lindex $pair 0 1] [lindex $pair 1 1] 11]]
+# 10 fs steps up through the bracket, a step beyond at each end, and back down; then
+# 5 ps either side for delay and power
+set up [placed $records [spaced [expr {[lindex $pair 0 1] - 0.01e-12}] [expr {[lindex $pair 1 1] + 0.01e-12}] 13]]
 set sides [placed $records [list [expr {$flip + 5e-12}] [expr {$flip - 5e-12}] [expr {$flip + 5e-12}] [expr {$flip - 5e-12}]]]
 set delays [concat $up [lreverse $up] $sides]
-set first [expr {2 * [llength $up] + 1}]
-set timed [list $first [expr {$first + 1}] [expr {$first + 2}] [expr {$first + 3}]]
-set values [bench::values [bench::run nominal.finest [deck $delays 0 $timed]]]
-set finest [decisions $values $delays]
+set waves [simulate nominal.finest $delays 0]
+set finest [decisions nominal.finest $waves $delays]
 set rising [lrange $finest 0 [expr {[llength $up] - 1}]]
 set falling [lrange $finest [llength $up] [expr {2 * [llength $up] - 1}]]
 
@@ -226,12 +234,32 @@ foreach record [concat $rising $falling] {
 }
 set window [expr {[tcl::mathfunc::max {*}$not_late] - [tcl::mathfunc::min {*}$not_early] + 2 * $step}]
 
-set clock_to_early [tcl::mathfunc::max {*}[lmap index $timed {bench::value $values clock_to_early$index}]]
-if {$clock_to_early > 1e-9} {
-    error "early did not follow a 5 ps input within 1 ns ([expr {$clock_to_early * 1e12}] ps)"
+# early toggles on each of the last four cycles
+set first [expr {2 * [llength $up] + 1}]
+set last [expr {$first + 3}]
+set reference [reference_edges nominal.finest $waves [expr {[llength $delays] + 1}]]
+lassign [dict get $waves early] times values
+set outputs [measure::crossings $times $values $half both]
+set clock_to_early 0.0
+for {set index $first} {$index <= $last} {incr index} {
+    set edge [lindex $reference $index]
+    set output [lsearch -inline -sorted -real -bisect $outputs [cycle_time [expr {$index + 1}]]]
+    if {$output eq "" || $output < $edge} {
+        error "early did not follow a 5 ps input in cycle $index"
+    }
+    set clock_to_early [expr {max($clock_to_early, $output - $edge)}]
 }
-set refrx_power [expr {-$vdd * [bench::value $values current_refrx]}]
-set bbpd_power [expr {-$vdd * [bench::value $values current_bbpd]}]
+if {$clock_to_early > 1e-9} {
+    error "early took [expr {$clock_to_early * 1e12}] ps to follow a 5 ps input"
+}
+
+# supply power over the same four cycles
+set from [cycle_time $first]
+set to [cycle_time [expr {$last + 1}]]
+lassign [dict get $waves refrx_current] times values
+set refrx_power [expr {-$vdd * [measure::average $times $values $from $to]}]
+lassign [dict get $waves bbpd_current] times values
+set bbpd_power [expr {-$vdd * [measure::average $times $values $from $to]}]
 
 # The corner header already fixes a seed, and ngspice keeps the first seed option it
 # reads, so each seed runs with a copy of the header that carries its own.

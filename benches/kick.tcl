@@ -7,14 +7,16 @@ set vdd [bench::param vdd]
 set corner [bench::corner]
 set target 4.0e9
 set step 2.5e-12
-set trim 2
 
-# Range code at each corner, one whose band bank reaches 4 GHz with room on both sides
+# Range code at each corner, one whose band bank reaches 4 GHz with room on both sides,
+# and the trim code that brings the tracking step nearest 0.2 MHz there
 set range_codes {tt 1 ss 2 ff 0}
+set trim_codes {tt 1 ss 2 ff 1}
 if {![dict exists $range_codes $corner]} {
     error "kick bench: no range code for corner $corner"
 }
 set range [dict get $range_codes $corner]
+set trim [dict get $trim_codes $corner]
 set fine 32
 
 proc bits {prefix value width} {
@@ -28,7 +30,7 @@ proc bits {prefix value width} {
 # Bias, DACs, ring and kick, each DAC and the kick through its own ammeter into vring
 proc core_lines {range band early_wave acq_wave fine_wave} {
     global trim fine
-    set lines [list ".option method=trap noopiter gminsteps=0" [bench::kit_cells {INVx2_ASAP7_75t_R}] "vsupply vdd 0 {vdd}"]
+    set lines [list ".option method=trap noopiter" [bench::kit_cells {INVx2_ASAP7_75t_R}] "vsupply vdd 0 {vdd}"]
     lappend lines {*}[bits range $range 2] {*}[bits band $band 5]
     foreach bit {5 4 3 2 1} {
         lappend lines "vfine$bit fine$bit 0 {vdd*[expr {($fine >> $bit) & 1}]}"
@@ -56,7 +58,10 @@ proc core_lines {range band early_wave acq_wave fine_wave} {
     foreach net {pbias nbias vring early drive fineout kickout} {
         lappend lines "cwire_$net $net 0 {cwire}"
     }
-    lappend lines ".ic v(ph0)=0 v(ph4)=0.4 v(ph2)=0.2 v(ph6)=0.2"
+
+    # A 40 ps pull on ph0 starts the ring. Initial conditions on the phases would do it too, but
+    # then gmin stepping reports a singular matrix at some corners and the log check fails.
+    lappend lines "istart ph0 0 pwl(0 0 5p 100u 45p 100u 50p 0)"
     return $lines
 }
 

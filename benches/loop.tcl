@@ -31,48 +31,95 @@ proc shift_for {lsb_per_cycle} {
 set shift_trk [shift_for [expr {$kprop / 20.0 / $kfine}]]
 set shift_acq [shift_for [expr {$kprop * $acq_ratio / 5.0 / $kfine}]]
 
-set acq_cycles 16
-set cycles [expr {$acq_cycles + 24 + $hold_cycles}]
 set start_error 20e-12
-
-# Behavioural loop on the measured gains
-set model [loopmodel::run model [dict create \
-    f0 [expr {[dict get $tuning f_at_preset] - $kfine * [dict get $codes fine]}] \
-    kfine $kfine kprop $kprop acq_ratio $acq_ratio n $ratio preset [dict get $codes fine] \
-    shift_trk $shift_trk shift_acq $shift_acq acq_cycles $acq_cycles cycles $cycles \
-    phase_error_ps [expr {$start_error * 1e12}] vdd $vdd]]
-bench::figure model_lock_error_ps [dict get $model lock_error_ps]
-
-# Open-loop run with the reference held low finds the feedback edges, so that the
-# reference can be placed a set error ahead of one. Both runs are identical until then.
 set shifts [dict create trk $shift_trk acq $shift_acq]
 set settle 6e-9
-set rst_end [expr {$settle - 1e-9}]
-set probe_stop [expr {$settle + 2 * $tref}]
-set text [bench::run loop_probe [string map {WAVES loop_probe} \
-    [loop::transistor_deck $codes $shifts 1 1 $rst_end $probe_stop]]]
-set probe [loop::read_waves loop_probe]
-lassign [dict get $probe fbclk] times values
-set fb_edges [measure::crossings $times $values [expr {$vdd / 2}] rise]
-set first {}
-foreach edge $fb_edges {
-    if {$edge > $settle} {
-        set first $edge
-        break
+
+# Open-loop probe of the whole deck with the reference held low: the feedback edges and the
+# ring's frequency with the loop's own loads, which the block runs above leave out.
+# The logic stays in reset until the reference's first edge has loaded the preset.
+proc probe {name codes} {
+    global shifts settle tref vdd
+    set start [loop::start_point $codes $shifts 1]
+    lassign [loop::run $name $codes $shifts 1 1 1 [expr {$settle + 1.2 * $tref}] $start] text probe
+    lassign [dict get $probe fbclk] times values
+    set first {}
+    foreach edge [measure::crossings $times $values [expr {$vdd / 2}] rise] {
+        if {$edge > $settle} {
+            set first $edge
+            break
+        }
     }
-}
-if {$first eq ""} {
-    error "loop: no feedback edge after [expr {$settle * 1e9}] ns in the probe run; the ring or dividers did not start"
+    if {$first eq ""} {
+        error "loop: no feedback edge after [expr {$settle * 1e9}] ns in $name; the ring or dividers did not start"
+    }
+    lassign [dict get $probe clk0] times values
+    set edges [lmap edge [measure::crossings $times $values [expr {$vdd / 2}] rise] {expr {$edge > $settle - 2e-9 ? $edge : [continue]}}]
+
+    # The kick holds its acquisition step on the detector's idle state; the loop's mean has none.
+    lassign [dict get $probe early] times values
+    set sign [expr {[lindex $values end] > $vdd / 2 ? 1 : -1}]
+    return [list $start $first [expr {[measure::frequency $edges] + $sign * $::kprop * $::acq_ratio}]]
 }
 
-# The pad-to-refclk delay is measured in the probe's own deck below, so the error is set at the detector's pins.
+# The probe's frequency moves the fine preset, and the band where the fine code would leave 8 to 55.
+lassign [probe loop_probe_tune $codes] start first frequency
+set fine [expr {[dict get $codes fine] + round(($fout - $frequency) / $kfine)}]
+set band [dict get $codes band]
+set band_step [expr {([lindex [dict get $tuning band_frequencies] end] - [lindex [dict get $tuning band_frequencies] 0]) / 31.0}]
+while {$fine > 55 && $band < 31} {
+    incr band
+    set fine [expr {$fine - round($band_step / $kfine)}]
+}
+while {$fine < 8 && $band > 0} {
+    incr band -1
+    set fine [expr {$fine + round($band_step / $kfine)}]
+}
+if {$fine < 0 || $fine > 62} {
+    error "loop: the probe ran at [format %.4f [expr {$frequency * 1e-9}]] GHz, beyond the fine reach at band $band"
+}
+dict set codes fine $fine
+dict set codes band $band
+lassign [probe loop_probe $codes] start first frequency
+set residual [expr {$frequency - $fout}]
+puts stderr "codes $codes: [format %.4f [expr {$frequency * 1e-9}]] GHz open loop"
+
+# Behavioural loop on the measured gains and residual. Its acquisition, run long, tells when the
+# gear may change: once the phase has crossed zero twice and stays within 5 ps.
+set model_params [dict create f0 [expr {$frequency - $kfine * $fine}] kfine $kfine kprop $kprop acq_ratio $acq_ratio \
+    n $ratio preset $fine shift_trk $shift_trk shift_acq $shift_acq phase_error_ps [expr {$start_error * 1e12}] vdd $vdd]
+set trial [loopmodel::run model_acquisition [dict merge $model_params [dict create acq_cycles 60 cycles 60]]]
+set crossings 0
+set acq_cycles 60
+set previous [lindex [dict get $trial phase_errors_ps] 0]
+set index 0
+foreach error [dict get $trial phase_errors_ps] {
+    if {$error * $previous < 0} {
+        incr crossings
+    }
+    if {$crossings >= 2 && abs($error) < 5.0} {
+        set acq_cycles [expr {max(8, $index + 2)}]
+        break
+    }
+    set previous $error
+    incr index
+}
+if {$acq_cycles >= 60} {
+    error "loop: the model did not settle in 60 acquisition cycles from a [format %.3f [expr {$residual * 1e-6}]] MHz residual"
+}
+set cycles [expr {$acq_cycles + 4 + $hold_cycles}]
+set model [loopmodel::run model [dict merge $model_params [dict create acq_cycles $acq_cycles cycles $cycles]]]
+bench::figure model_lock_error_ps [dict get $model lock_error_ps]
+bench::figure acq_cycles $acq_cycles
+bench::figure residual_mhz [expr {$residual * 1e-6}]
+
+# The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
 set rx_delay [blocks::refrx_delay]
 set reference_delay [expr {$first - $start_error - $rx_delay - 25e-12}]
 set acq_end [expr {$reference_delay + ($acq_cycles + 0.25) * $tref}]
 set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
-set text [bench::run loop_main [string map {WAVES loop_main} \
-    [loop::transistor_deck $codes $shifts $reference_delay $acq_end $rst_end $stop]]]
-set waves [loop::read_waves loop_main]
+set rst_end [expr {$reference_delay + 0.5 * $tref}]
+lassign [loop::run loop_main $codes $shifts $reference_delay $acq_end $rst_end $stop $start] text waves
 
 # Phase error per reference cycle at the detector's pins
 set half [expr {$vdd / 2}]

@@ -17,11 +17,11 @@ Nsource3 drain3 pbias vdd vdd pmos_lvt l=100n nfin=88
 Nsource2 drain2 pbias vdd vdd pmos_lvt l=100n nfin=44
 Nsource1 drain1 pbias vdd vdd pmos_lvt l=100n nfin=22
 Nsource0 drain0 pbias vdd vdd pmos_lvt l=100n nfin=11
-Nswitch4 vring band4_n drain4 vdd pmos_lvt l=20n nfin=32
-Nswitch3 vring band3_n drain3 vdd pmos_lvt l=20n nfin=16
-Nswitch2 vring band2_n drain2 vdd pmos_lvt l=20n nfin=8
-Nswitch1 vring band1_n drain1 vdd pmos_lvt l=20n nfin=4
-Nswitch0 vring band0_n drain0 vdd pmos_lvt l=20n nfin=2
+Nswitch4 vring band4_n drain4 vdd pmos_slvt l=20n nfin=64 $ slvt and wide, its source sits near vring
+Nswitch3 vring band3_n drain3 vdd pmos_slvt l=20n nfin=32
+Nswitch2 vring band2_n drain2 vdd pmos_slvt l=20n nfin=16
+Nswitch1 vring band1_n drain1 vdd pmos_slvt l=20n nfin=8
+Nswitch0 vring band0_n drain0 vdd pmos_slvt l=20n nfin=4
 
 * wire loads
 Cw1 band4_n vss {cwire}

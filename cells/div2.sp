@@ -2,12 +2,12 @@
 .subckt div2 clk d2 vdd vss
 
 * input latch, transparent while clk is low
-Nlatchpu vdd q latchmid vdd pmos_lvt l=20n nfin=2
+Nlatchpu vdd q latchmid vdd pmos_lvt l=20n nfin=2 $ series pair, 2 fins to charge first in half a period
 Nlatchpc latchmid clk first vdd pmos_lvt l=20n nfin=2
-Nlatchpd first q vss vss nmos_lvt l=20n nfin=1
+Nlatchpd first q vss vss nmos_lvt l=20n nfin=1 $ nothing to fight, 1 fin
 
 * precharge stage
-Nprep second clk vdd vdd pmos_lvt l=20n nfin=2
+Nprep second clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: toggles to 14 GHz at ss
 Npren second first prefoot vss nmos_lvt l=20n nfin=2
 Nprec prefoot clk vss vss nmos_lvt l=20n nfin=2
 
@@ -17,7 +17,7 @@ Noutc q clk outfoot vss nmos_lvt l=20n nfin=2
 Noutn outfoot second vss vss nmos_lvt l=20n nfin=2
 
 * output inverter
-Nbufp d2 q vdd vdd pmos_lvt l=20n nfin=3
+Nbufp d2 q vdd vdd pmos_lvt l=20n nfin=3 $ drives the four flip-flop clocks of div58
 Nbufn d2 q vss vss nmos_lvt l=20n nfin=2
 
 Cfirst first vss {cwire}

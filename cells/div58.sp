@@ -7,8 +7,10 @@ Xmodinv0 vss vdd mod0 mod0b INVx2_ASAP7_75t_R
 
 * The count runs up from 3 - mod to 7 and reloads there, so mod is read only
 * at the terminal state and a change mid-count takes effect at the next reload.
+* A change inside the reload edge's setup window can load a mix of old and new
+* bits, so one count may then take any of the four moduli.
 * Flip-flops hold the count inverted (QN).
-Xbit0 vss vdd clk next0 count0b DFFHQNx1_ASAP7_75t_R
+Xbit0 vss vdd clk next0 count0b DFFHQNx1_ASAP7_75t_R $ smallest flip-flop, the loop has slack at 2.5 GHz
 Xbit1 vss vdd clk next1 count1b DFFHQNx1_ASAP7_75t_R
 Xbit2 vss vdd clk next2 count2b DFFHQNx1_ASAP7_75t_R
 
@@ -29,7 +31,7 @@ Xout vss vdd clk outd outq DFFHQNx1_ASAP7_75t_R
 
 * output buffer
 Xbuffer1 vss vdd outq outqb INVx1_ASAP7_75t_R
-Xbuffer2 vss vdd outqb fbclk INVx3_ASAP7_75t_R
+Xbuffer2 vss vdd outqb fbclk INVx3_ASAP7_75t_R $ detector's 6-fin input and a logic INVx2
 
 Cmod1b mod1b vss {cwire}
 Cmod0b mod0b vss {cwire}

@@ -20,12 +20,13 @@ Rreplica sref vss {18.75k*rscale}
 
 * units, 8 fins and 75k a LSB of 2 uA
 * Degeneration drops 0.15 V, so a unit matches about three times better than its fins alone.
+* Each unit steers between fsum and vdd, so its source and fgate stay still when the code moves.
 Nunit_keep fsum fgate s_keep vss nmos_lvt l=500n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ always on, keeps fsum alive at code 0
 Rdegen_keep s_keep vss {37.5k*rscale}
 Nunit_bit0 d_bit0 fgate s_bit0 vss nmos_lvt l=500n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ long gate for a low current density
 Rdegen_bit0 s_bit0 vss {75k*rscale}
 Non_bit0 d_bit0 fine0_n fsum vdd pmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-Ndump_bit0 vdd fine0_n d_bit0 vss nmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
+Ndump_bit0 vdd fine0_n d_bit0 vss nmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)} $ NMOS dump holds the drain near fsum
 Nunit_bit1 d_bit1 fgate s_bit1 vss nmos_lvt l=500n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
 Rdegen_bit1 s_bit1 vss {37.5k*rscale}
 Non_bit1 d_bit1 fine1_n fsum vdd pmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
@@ -40,7 +41,7 @@ Non_bit3 d_bit3 fine3_n fsum vdd pmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqr
 Ndump_bit3 vdd fine3_n d_bit3 vss nmos_slvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Nunit_either d_either fgate s_either vss nmos_lvt l=500n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)}
 Rdegen_either s_either vss {4.6875k*rscale}
-Non_either fsum either d_either vss nmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+Non_either fsum either d_either vss nmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ active-high units switch with the opposite pair
 Ndump_either d_either either vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
 Nunit_upper d_upper fgate s_upper vss nmos_lvt l=500n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)}
 Rdegen_upper s_upper vss {4.6875k*rscale}

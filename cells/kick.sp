@@ -11,7 +11,8 @@ Xlate vss vdd early late INVx2_ASAP7_75t_R
 Xlead vss vdd late lead INVx2_ASAP7_75t_R
 
 * reference, trim units 7 + 2 + 4
-* Trim code 2 (11 units) gives the nominal step, so codes 0, 1 and 3 give 0.64, 0.82 and 1.18 of it.
+* Codes 0 to 3 give 7, 9, 11 and 13 units. Code 1 gives the planned 0.2 MHz at tt and ff, code 2 at ss,
+* where the ring gains less for a bias unit.
 Nrefbase reference pbias vdd vdd pmos_lvt l=500n nfin=7 $ long gate, about a quarter of a bias unit a fin
 Nreflow reflow pbias vdd vdd pmos_lvt l=500n nfin=2
 Nrefhigh refhigh pbias vdd vdd pmos_lvt l=500n nfin=4
@@ -19,12 +20,12 @@ Nswitchlow reference trim0_n reflow vdd pmos_lvt l=20n nfin=2
 Nswitchhigh reference trim1_n refhigh vdd pmos_lvt l=20n nfin=2
 
 * diode, one tenth of it alone in acquisition
-Ndiodeacq reference reference vss vss nmos_lvt l=100n nfin=10 $ 10 of 100 fins sets the gear ratio
-Ndiodetrack trackdrain reference vss vss nmos_lvt l=100n nfin=90
+Ndiodeacq reference reference vss vss nmos_lvt l=100n nfin=8 $ 8 of 80 fins sets the gear ratio
+Ndiodetrack trackdrain reference vss vss nmos_lvt l=100n nfin=72
 Nswitchtrack reference acq_n trackdrain vss nmos_lvt l=20n nfin=8 $ wide, little drop at the full reference
 
 * sink and its replica
-Nsink sinkdrain reference vss vss nmos_lvt l=100n nfin=1 $ 1/100 of the reference, 25 nA at tt and trim 2
+Nsink sinkdrain reference vss vss nmos_lvt l=100n nfin=1 $ 1/80 of the reference, 26 nA at tt and trim 1
 Nreplicasink replicasink reference vss vss nmos_lvt l=100n nfin=1
 Nreplicasinkswitch replica vdd replicasink vss nmos_lvt l=20n nfin=1 $ copies the steering drop
 

@@ -4,7 +4,8 @@
 // single output vector because the bridge generator reorders separate ports. The detector's
 // early bit is captured on the falling edge of refclk, half a cycle after the detector
 // resolves, and acted on at the next rising edge. The band, range, modulus, trim and gear
-// outputs are registered copies of their inputs until the register block drives them.
+// outputs follow their inputs until the register block drives them, and fine holds the preset
+// while rst is high, so the ring runs at its preset codes before the reference's first edge.
 module loop_core (
     input  logic [28:0] inputs,
     output logic [17:0] outputs
@@ -24,13 +25,10 @@ module loop_core (
 
     logic       early_captured;
     logic       acq;
-    logic [4:0] band;
-    logic [1:0] range;
-    logic [1:0] mod;
-    logic [1:0] trim;
     logic [5:0] next_whole;
     logic [9:0] next_fraction;
     logic [5:0] fine;
+    logic [5:0] preset_fine;
 
     // input fields; clock and early arrive through kit inverters
     assign refclk    = ~inputs[0];
@@ -50,13 +48,9 @@ module loop_core (
         early_captured <= early;
     end
 
-    // control copies
+    // integral gear, registered
     always_ff @(posedge refclk) begin
-        acq   <= acq_in;
-        band  <= band_in;
-        range <= range_in;
-        mod   <= mod_in;
-        trim  <= trim_in;
+        acq <= acq_in;
     end
 
     loop_filter filter (
@@ -80,6 +74,7 @@ module loop_core (
     );
 
     // output fields
-    assign outputs = {acq, trim, mod, range, band, fine};
+    assign preset_fine = (preset > 6'd62) ? 6'd62 : preset;
+    assign outputs = {acq_in, trim_in, mod_in, range_in, band_in, rst ? preset_fine : fine};
 
 endmodule

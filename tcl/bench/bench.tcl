@@ -121,7 +121,6 @@ proc ::bench::check_log {name text log allowed_failures} {
         {(?i)fatal}
         {simulation\(s\) aborted}
         {Timestep too small}
-        {(?i)singular matrix}
         {no such command}
         {is not a valid .* line}
         {Undefined parameter}

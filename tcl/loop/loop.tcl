@@ -11,14 +11,16 @@ namespace eval ::loop {
                           refrx bias band fine kick lvlup div bbpd obuf}
 }
 
-proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop} {
+# The deck of the whole loop. With START empty it computes the operating point without the
+# counter and prints every node; otherwise START holds that point as .ic lines, and the deck runs
+# the transient from it.
+proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop start waves} {
     variable tref
     variable step
     set vdd [bench::param vdd]
-    set cwire [bench::param cwire]
     set lines {}
     # Kit cells send every operating point to gmin stepping; noopiter goes there at once.
-    lappend lines ".option method=trap noopiter gmin=1e-10"
+    lappend lines ".option method=trap klu noopiter gmin=1e-10"
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R}]
 
     # supplies, one ammeter a block
@@ -45,7 +47,9 @@ proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop}
     lappend lines "xleveldiv ph1 ph5 div_p div_n vdd_lvlup 0 lvlup"
     lappend lines "xleveldummy ph3 ph7 dummy_p dummy_n vdd_lvlup 0 lvlup"
     lappend lines "xdiv2 div_p d2 vdd_div 0 div2"
-    lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd_div 0 div58"
+    if {$start ne ""} {
+        lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd_div 0 div58"
+    }
     lappend lines "xbbpd refclk fbclk early vdd_bbpd 0 bbpd"
     lappend lines "xobuf0 clk0_p clk0_n clk0 vdd_obuf 0 obuf"
     lappend lines "xobuf90 clk90_p clk90_n clk90 vdd_obuf 0 obuf"
@@ -82,6 +86,11 @@ proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop}
 
     # An .ic on the phases stops the operating point from converging, so a short charge starts the ring.
     lappend lines "istart 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
+    if {$start eq ""} {
+        lappend lines ".control" "op" "print all"
+        return [join [concat $lines ".endc"] \n]
+    }
+    lappend lines $start
     lappend lines ".save v(refclk) v(fbclk) v(clk0) v(clk90) v(early) v(vring) v(acq)"
     foreach bit {0 1 2 3 4 5} {
         lappend lines ".save v(fine$bit)"
@@ -90,17 +99,44 @@ proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop}
         lappend lines ".save i(vmeter_$block)"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-    lappend lines "tran $step $stop 0 $step"
+    lappend lines "tran $step $stop 0 $step uic"
     lappend lines "rusage everything"
-    lappend lines "wrdata [file join [bench::dir] WAVES.txt] v(refclk) v(fbclk) v(clk0) v(clk90) v(early) v(acq) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) i(vmeter_refrx) i(vmeter_bias) i(vmeter_band) i(vmeter_fine) i(vmeter_kick) i(vmeter_lvlup) i(vmeter_div) i(vmeter_bbpd) i(vmeter_obuf)"
+    lappend lines "wrdata $waves v(refclk) v(fbclk) v(clk0) v(clk90) v(early) v(acq) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) i(vmeter_refrx) i(vmeter_bias) i(vmeter_band) i(vmeter_fine) i(vmeter_kick) i(vmeter_lvlup) i(vmeter_div) i(vmeter_bbpd) i(vmeter_obuf)"
     lappend lines ".endc"
     return [join $lines \n]
 }
 
 
-proc ::loop::read_waves {name} {
-    variable waves_names
-    set path [file join [bench::dir] $name.txt]
-    return [measure::read_wrdata $path $waves_names]
+
+
+# The operating point of the loop without its counter, whose kit flip-flops stop ngspice's
+# operating point from converging, as .ic lines for a transient with uic. The counter's nodes
+# start at 0 and settle within its first clock cycles.
+proc ::loop::start_point {codes shifts rst_end} {
+    # Nets driven by sources and bridges take no .ic: KLU has no matrix entry for them.
+    set analog_nets {ref_pad refclk pbias nbias vring early d2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+                     clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n clk0 clk90 refclk_b early_b}
+    set log [bench::run loop_start [transistor_deck $codes $shifts 1 1 $rst_end 1 {} {}]]
+    set lines {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
+            regsub {^v\((.*)\)$} $node {\1} node
+            if {[string match -nocase xdiv58.* $node] || !([string match *.* $node] || $node in $analog_nets)} {
+                continue
+            }
+            lappend lines ".ic v($node)=$value"
+        }
+    }
+    if {[llength $lines] < 100} {
+        error "loop: the operating point printed only [llength $lines] nodes; see loop_start.log"
+    }
+    return [join $lines \n]
 }
 
+# Run the deck from START and read its waveforms
+proc ::loop::run {name codes shifts reference_delay acq_end rst_end stop start} {
+    variable waves_names
+    set path [file join [bench::dir] $name.txt]
+    set log [bench::run $name [transistor_deck $codes $shifts $reference_delay $acq_end $rst_end $stop $start $path]]
+    return [list $log [measure::read_wrdata $path $waves_names]]
+}
