@@ -45,9 +45,11 @@ proc tuning_run {name settings dwells {settles {}}} {
         set time [expr {$time + $dwell}]
     }
     set stop $time
-    # The kit cells' parasitic nets ring under trap unless chgtol is tiny. reltol 2e-3 halves the
-    # run time and moves no frequency by more than 0.02%.
-    set lines [list ".option method=trap chgtol=1e-19 reltol=2e-3" "vsupply vdd 0 {vdd}"]
+    # The kit cells' parasitic nets ring under trap and stop the run unless chgtol is tiny.
+    # reltol 2e-3 would halve the run time but still stopped at ff. The operating point needs
+    # gmin stepping anyway, so noopiter starts there; gmin 1e-10 S is 40 pA at 0.4 V and rshunt
+    # 1e12 ohm well under 1 pA.
+    set lines [list ".option method=trap chgtol=1e-19 noopiter gmin=1e-10 rshunt=1e12" "vsupply vdd 0 {vdd}"]
     foreach bit {1 0} {
         lappend lines [bit_wave range $settings 0 $bit $starts]
     }
@@ -79,15 +81,17 @@ proc tuning_run {name settings dwells {settles {}}} {
     lappend lines "ikick 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
     lappend lines ".tran 1p [format %.6g $stop] 0 $step"
     lappend lines ".control" "run" "set wr_singlescale" \
-        "wrdata [file join $folder $name.data] v(d2) v(vring)" ".endc"
+        "wrdata [file join $folder $name.data] v(d2) v(vring) v(ph1) v(ph5)" ".endc"
     bench::run $name [join $lines \n]
 
-    set waves [measure::read_wrdata [file join $folder $name.data] {d2 vring}]
+    set waves [measure::read_wrdata [file join $folder $name.data] {d2 vring ph1 ph5}]
     lassign [dict get $waves d2] times d2
     set vring [lindex [dict get $waves vring] 1]
+    set phase [lmap plus [lindex [dict get $waves ph1] 1] minus [lindex [dict get $waves ph5] 1] {expr {$plus - $minus}}]
     set level [expr {$::vdd / 2}]
     set rises [measure::crossings $times $d2 $level rise]
     set falls [measure::crossings $times $d2 $level fall]
+    set ring_rises [measure::crossings $times $phase 0 rise]
     if {$settles eq ""} {
         set settles [lrepeat [llength $settings] $::settle]
     }
@@ -97,27 +101,44 @@ proc tuning_run {name settings dwells {settles {}}} {
         set to [expr {min($start + $dwell, [lindex $times end])}]
         set periods {}
         foreach edges [list $rises $falls] {
-            set inside {}
-            foreach edge $edges {
-                if {$edge >= $from && $edge <= $to} {
-                    lappend inside $edge
-                }
-            }
+            set inside [window $edges $from $to]
             if {[llength $inside] >= 2} {
                 lappend periods [measure::period $inside]
             }
         }
-        if {[llength $periods] == 0} {
-            error "$name: setting $setting gave too few div2 edges between $from and $to s"
+        set ring_edges [window $ring_rises $from $to]
+        if {[llength $ring_edges] < 2} {
+            error "$name: the ring gave [llength $ring_edges] edges on ph1/ph5 for setting $setting between $from and $to s"
         }
-        set frequency [expr {2.0 * [llength $periods] / [tcl::mathop::+ {*}$periods]}]
-        lappend results [list {*}$setting $frequency [measure::average $times $vring $from $to]]
+        set ring [measure::frequency $ring_edges]
+        set frequency {}
+        if {[llength $periods] > 0} {
+            set divided [expr {2.0 * [llength $periods] / [tcl::mathop::+ {*}$periods]}]
+            if {abs($divided / $ring - 1) < 0.005} {
+                set frequency $divided
+            }
+        }
+        if {$frequency eq ""} {
+            note [format "%s: setting %s: the ring runs at %.4f GHz but div2 does not follow it" $name $setting [expr {$ring * 1e-9}]]
+        }
+        lappend results [list {*}$setting $frequency [measure::average $times $vring $from $to] $ring]
     }
     return $results
 }
 
+proc window {edges from to} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} {
+            lappend inside $edge
+        }
+    }
+    return $inside
+}
+
 # Dwell for one setting: settle, then 1.7 div2 periods at the expected frequency, which holds
-# two rising or two falling edges whatever the phase
+# two rising or two falling edges whatever the phase. A setting whose div2 output does not
+# follow the ring (lvlup short of swing at the bottom of a range) gets an empty frequency.
 proc dwell_for {frequency} {
     global settle
     return [expr {$settle + 1.0e-10 + 1.7 * 2.0 / $frequency}]
@@ -141,17 +162,30 @@ foreach code {0 1 2 3} {
     lappend settles $range_settle $jump_settle
 }
 set span_results [tuning_run range_search $spans $dwells $settles]
+
+# A code whose band 0 or band 31 gives no divided clock would give the search a false count,
+# so it is never picked.
 set best_code -1
 set best_margin 0
 foreach code {0 1 2 3} {
-    set fmin [lindex $span_results [expr {2 * $code}] 3]
-    set fmax [lindex $span_results [expr {2 * $code + 1}] 3]
+    set low [lindex $span_results [expr {2 * $code}]]
+    set high [lindex $span_results [expr {2 * $code + 1}]]
+    set fmin [lindex $low 3]
+    set fmax [lindex $high 3]
+    if {$fmin eq "" || $fmax eq ""} {
+        note [format "range %d: no divided clock at band 0 or 31 (ring %.4f and %.4f GHz), not a candidate" $code \
+            [expr {[lindex $low 5] * 1e-9}] [expr {[lindex $high 5] * 1e-9}]]
+        continue
+    }
     set margin [expr {min($low_target / $fmin, $fmax / $high_target)}]
     note [format "range %d: band 0 fine 0 %.4f GHz, band 31 fine 63 %.4f GHz, margin %.4f" $code [expr {$fmin * 1e-9}] [expr {$fmax * 1e-9}] $margin]
     if {$margin > $best_margin} {
         set best_margin $margin
         set best_code $code
     }
+}
+if {$best_code < 0} {
+    error "bands: no range code gives a divided clock at both ends of its bands"
 }
 
 # every band at fine 0 and 63, at range x1.0 and at the chosen code
@@ -166,19 +200,36 @@ proc band_sweep {code fmin fmax} {
     return [tuning_run bands_range$code $settings $dwells]
 }
 
+# The ring's own frequency sets the dwells, since the divided one may be missing.
 set sweeps [dict create]
 foreach code [lsort -unique [list 1 $best_code]] {
-    set fmin [lindex $span_results [expr {2 * $code}] 3]
-    set fmax [lindex $span_results [expr {2 * $code + 1}] 3]
+    set fmin [lindex $span_results [expr {2 * $code}] 5]
+    set fmax [lindex $span_results [expr {2 * $code + 1}] 5]
     dict set sweeps $code [band_sweep $code $fmin $fmax]
 }
 
-# Overlap of bands b and b+1 over 2.5 to 4.0 GHz, as a share of the step between their fine-0 frequencies
+# Bands count from the lowest one whose own and all higher settings give a divided clock.
+# Overlap of bands b and b+1 over 2.5 to 4.0 GHz is a share of the step between their fine-0
+# frequencies.
 proc sweep_summary {code results} {
     global low_target high_target
+    set first 32
+    for {set band 31} {$band >= 0} {incr band -1} {
+        if {[lindex $results [expr {2 * $band}] 3] eq "" || [lindex $results [expr {2 * $band + 1}] 3] eq ""} {
+            break
+        }
+        set first $band
+    }
+    if {$first > 30} {
+        error "bands: range $code gives a divided clock on fewer than two bands"
+    }
     set least 1e9
-    set report {}
-    for {set band 0} {$band < 31} {incr band} {
+    set report ""
+    for {set band 0} {$band < $first} {incr band} {
+        append report [format "range %d band %2d: not counted, no divided clock at fine 0 or 63 (ring %.4f GHz at fine 0, vring %.3f V)\n" $code $band \
+            [expr {[lindex $results [expr {2 * $band}] 5] * 1e-9}] [lindex $results [expr {2 * $band}] 4]]
+    }
+    for {set band $first} {$band < 31} {incr band} {
         set low [lindex $results [expr {2 * $band}] 3]
         set high [lindex $results [expr {2 * $band + 1}] 3]
         set next_low [lindex $results [expr {2 * $band + 2}] 3]
@@ -197,22 +248,24 @@ proc sweep_summary {code results} {
     set top [lindex $results end]
     append report [format "range %d band 31: fine 0 %.4f GHz, fine 63 %.4f GHz, vring %.3f/%.3f V\n" $code \
         [expr {[lindex $results end-1 3] * 1e-9}] [expr {[lindex $top 3] * 1e-9}] [lindex $results end-1 4] [lindex $top 4]]
-    return [list $least $report]
+    return [list $least $report $first]
 }
 
 set handle [open [file join $folder bands.txt] w]
 dict for {code results} $sweeps {
-    lassign [sweep_summary $code $results] least report
+    lassign [sweep_summary $code $results] least report first
     puts $handle $report
     note $report
     dict set overlaps $code $least
+    dict set first_bands $code $first
 }
 close $handle
 
 # vring at 4.0 GHz on the chosen code, from the fine-0 points that bracket it
 set chosen [dict get $sweeps $best_code]
+set first_band [dict get $first_bands $best_code]
 set vring_target {}
-for {set index 0} {$index + 2 < [llength $chosen]} {incr index 2} {
+for {set index [expr {2 * $first_band}]} {$index + 2 < [llength $chosen]} {incr index 2} {
     lassign [lrange [lindex $chosen $index] 3 4] f0 v0
     lassign [lrange [lindex $chosen [expr {$index + 2}]] 3 4] f1 v1
     if {$f0 <= $high_target && $f1 >= $high_target} {
@@ -227,10 +280,18 @@ note [format "vring at 4.0 GHz, range %d: %.4f V" $best_code $vring_target]
 
 # Fine DAC current at every code from DC operating points, vring held at its 4 GHz level.
 # Kit cells make every operating point fall back to gmin stepping; noopiter goes there at once,
-# and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations.
-proc fine_codes {name seed mismatch} {
+# and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations. Even so an odd code
+# at ff finds no operating point; any small change of these options finds it, so such codes run
+# again with the next set. rshunt stays under 1 pA at these levels.
+set op_options {
+    "noopiter gmin=1e-10 rshunt=1e12"
+    "noopiter gmin=1e-10 rshunt=1e11"
+    "noopiter gmin=1e-11 rshunt=1e12"
+}
+
+proc fine_deck {seed mismatch options codes} {
     global vdd vring_target best_code
-    set lines [list ".option seed=$seed" ".options noopiter gmin=1e-10" "vsupply vdd 0 {vdd}"]
+    set lines [list ".option seed=$seed" ".options $options" "vsupply vdd 0 {vdd}"]
     foreach bit {1 0} {
         lappend lines "vrange$bit range$bit 0 [expr {$vdd * (($best_code >> $bit) & 1)}]"
     }
@@ -241,21 +302,53 @@ proc fine_codes {name seed mismatch} {
         "xbias range1 range0 pbias nbias vdd 0 bias" \
         "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac mm=$mismatch" \
         "vring vring 0 [format %.6g $vring_target]"
-    lappend lines ".control" "let code = 0" "while code < 64"
+    lappend lines ".control" "foreach code $codes"
     foreach bit {5 4 3 2 1 0} {
-        lappend lines "  alter vfine$bit dc = [expr {$vdd}] * (floor(code / [expr {1 << $bit}]) - 2 * floor(code / [expr {2 << $bit}]))"
+        lappend lines "  alter vfine$bit dc = [expr {$vdd}] * (floor(\$code / [expr {1 << $bit}]) - 2 * floor(\$code / [expr {2 << $bit}]))"
     }
-    lappend lines "  op" {  echo "fine_current $&code $&i(vring)"} "  let code = code + 1" "end" ".endc"
-    set log [bench::run $name [join $lines \n]]
-    set currents {}
-    # the fine DAC's current flows into vring and out through the source
-    foreach {all code current} [regexp -all -inline -line {^fine_current (\S+) (\S+)$} $log] {
-        lappend currents $current
+    lappend lines "  op" {  echo "fine_current $code $&i(vring)"} "end" ".endc"
+    return [join $lines \n]
+}
+
+# An operating point that fails leaves its code without a current; any other error stops the bench.
+proc fine_codes {name seed mismatch} {
+    global folder op_options
+    set currents [dict create]
+    set missing {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend missing $code
     }
-    if {[llength $currents] != 64} {
-        error "$name: [llength $currents] fine codes ran, not 64"
+    set attempt 0
+    foreach options $op_options {
+        if {[llength $missing] == 0} {
+            break
+        }
+        set run_name [expr {$attempt == 0 ? $name : "${name}_retry$attempt"}]
+        if {[catch {bench::run $run_name [fine_deck $seed $mismatch $options $missing]} message]} {
+            set log [file join $folder $run_name.log]
+            set text [read [set handle [open $log]]][close $handle]
+            foreach line [split $text \n] {
+                if {[regexp {(?i)^\s*error} $line] && ![regexp {Transient op failed|operating point could not be simulated|incomplete or empty netlist} $line]} {
+                    error $message
+                }
+            }
+        } else {
+            set text $message
+        }
+        # the fine DAC's current flows into vring and out through the source
+        foreach {all code current} [regexp -all -inline -line {^fine_current (\d+) (\S+)$} $text] {
+            dict set currents $code $current
+        }
+        set missing [lmap code $missing {expr {[dict exists $currents $code] ? [continue] : $code}}]
+        if {[llength $missing] > 0} {
+            note "$run_name: no operating point at fine codes $missing"
+        }
+        incr attempt
     }
-    return $currents
+    if {[llength $missing] > 0} {
+        error "$name: fine codes $missing found no operating point with any option set"
+    }
+    return [lmap code [lsort -integer [dict keys $currents]] {dict get $currents $code}]
 }
 
 # The header's seed line comes first and ngspice keeps the first one it reads, so each seed
@@ -290,8 +383,11 @@ for {set seed 1} {$seed <= 20} {incr seed} {
     set step_max [expr {max($step_max, $seed_max)}]
 }
 
-set fmin [lindex $chosen 0 3]
+set fmin [lindex $chosen [expr {2 * $first_band}] 3]
 set fmax [lindex $chosen end 3]
+if {$first_band > 0} {
+    note [format "range %d: bands 0 to %d give no divided clock; fmin is band %d at fine 0" $best_code [expr {$first_band - 1}] $first_band]
+}
 bench::figure range_code $best_code
 bench::figure fmin_ghz [expr {$fmin * 1e-9}]
 bench::figure fmax_ghz [expr {$fmax * 1e-9}]

@@ -295,6 +295,7 @@ set sigma [expr {sqrt($squares / ($seeds - 1))}]
 puts stderr "seed offsets (ps): [lmap value $offsets {format %.2f [expr {$value * 1e12}]}]"
 
 bench::figure offset_ps [expr {$offset * 1e12}]
+bench::figure offset_abs_ps [expr {abs($offset) * 1e12}]
 bench::figure window_ps [expr {$window * 1e12}]
 bench::figure clk_to_early_ps [expr {$clock_to_early * 1e12}]
 bench::figure refrx_power_mw [expr {$refrx_power * 1e3}]

@@ -143,9 +143,12 @@ if {$best_code < 0} {
 }
 note "range code $best_code"
 
-# Count run at one ring setting. The modulus steps through 8, 5, 6, 7 at times unrelated to the
-# count. Each segment holds the in-flight period of the old modulus and one more new period than
-# is checked, since a change near a reload edge leaves that period's modulus open.
+# Count run at one ring setting. The modulus steps through 8, 5, 6, 7. Each segment holds the
+# in-flight period of the old modulus and one more new period than is checked, since a change
+# near a reload edge leaves that period's modulus open. Segments are whole d2 periods long, so
+# every change would fall at the same place in the count; two extra d2 periods before the last
+# change put at least one of the three changes two d2 periods clear of both reloads, whatever
+# the counter's phase after start-up.
 proc count_run {name band fine expected} {
     global best_code folder step periods_per_modulus vdd edge half
     set d2_period [expr {2.0 / $expected}]
@@ -154,9 +157,9 @@ proc count_run {name band fine expected} {
     set time [expr {$check_from + ($periods_per_modulus + 1) * 8 * $d2_period}]
     set changes [list 0 3]
     set previous 8
-    foreach modulus {5 6 7} {
+    foreach modulus {5 6 7} shift {0 2 0} {
         lappend changes [format %.6g $time] [expr {$modulus - 5}]
-        set time [expr {$time + ($previous + ($periods_per_modulus + 1) * $modulus) * $d2_period}]
+        set time [expr {$time + ($previous + ($periods_per_modulus + 1) * $modulus + $shift) * $d2_period}]
         set previous $modulus
     }
     set stop [expr {$time + $d2_period}]
@@ -300,8 +303,8 @@ set fmin [lindex $spans [expr {2 * $best_code}]]
 set fmax [lindex $spans [expr {2 * $best_code + 1}]]
 lassign [count_run count_low 0 0 $fmin] f_low low_errors low_mid
 lassign [count_run count_high 31 63 $fmax] f_high high_errors high_mid
-if {$low_mid + $high_mid == 0} {
-    error "dividers: no mod change landed mid-count, so the reload rule went untested"
+if {$low_mid == 0 || $high_mid == 0} {
+    error "dividers: a run had no mod change mid-count, so the reload rule went untested there"
 }
 
 bench::figure count_errors [expr {$low_errors + $high_errors}] %d

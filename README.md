@@ -43,7 +43,23 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 Each analog block is one hand-written SPICE subcircuit in `cells/`, with the reasons for its sizes beside the
 devices. Digital inputs from the logic enter each block through a kit inverter inside it.
 
-BLOCK_TABLE
+| Block | Ports | Function |
+|---|---|---|
+| refrx | ref_pad refclk vdd vss | two inverters, sharp refclk edges from the 50 Ω reference |
+| bias | range1 range0 pbias nbias vdd vss | beta-multiplier with start-up; the range code scales every DAC reference |
+| ring | vring ph0…ph7 vss | four pseudo-differential current-starved stages, eight phases, swing 0 to vring |
+| band_dac | band4…band0 pbias vring vdd vss | binary PMOS current DAC with a base current |
+| fine_dac | fine5…fine0 pbias vring vdd vss | segmented current DAC, three thermometer and three binary bits |
+| kick | early acq trim1 trim0 pbias nbias vring vdd vss | sources +Ip or sinks −Ip, steered, ×10 in acquisition, 2-bit trim |
+| lvlup | inp inn outp outn vdd vss | differential restorer from 0-to-vring to full swing, one on each phase pair |
+| div2 | clk d2 vdd vss | TSPC divide-by-2 |
+| div58 | clk mod1 mod0 fbclk vdd vss | /5 to /8 counter of kit cells, modulus read at its terminal count |
+| bbpd | refclk fbclk early vdd vss | sense-amplifier flip-flop and NAND latch; early = 1 when fbclk leads |
+| obuf | inp inn clk vdd vss | cross-coupled inverter chains driving eight kit INVx4 inputs and 10 fF |
+
+The ring's supply is the current that band_dac, fine_dac and kick push into vring, so the frequency follows that
+current. Four lvlup instances keep the ring's phases equally loaded: ph0/ph4 feed clk0, ph2/ph6 feed clk90, ph1/ph5
+feed div2, and ph3/ph7 feed a dummy.
 
 ## Logic
 
@@ -59,7 +75,24 @@ detector resolves 30 to 60 ps after the rising edge.
 
 ## Benches
 
-BENCH_TABLE
+Every bench is a command bench: a Tcl script that writes plain ngspice decks around the corner's header and the
+bench's cells, runs them, reads the waveforms through the measurement package, and prints its figures. A bench
+stops with an error when ngspice reports an error, aborts, or prints a failed measure.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| bands | bias, DACs, ring, lvlup and div2 over every band at fine 0 and 63; the fine DAC at every code with 20 mismatch seeds | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb |
+| clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds | duty_error_pct, quadrature_error_ps |
+| dividers | the chain from the ring to fbclk at the ring's lowest and highest frequency, every modulus | count_errors |
+| kick | the kick on the ring near 4 GHz, both gears, early held and toggling | step_track_mhz, step_acq_mhz, gear_shift_mhz |
+| detector | refrx and bbpd with a swept fbclk delay | offset_ps, window_ps, clk_to_early_ps |
+| loop | block runs, the behavioural loop, then the whole transistor loop at 4.0 GHz | lock_error_ps, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct |
+
+The loop bench tunes the ring from block runs, probes the whole deck open loop to correct the fine preset, runs the
+behavioural loop on the measured gains to find when acquisition has settled, and then runs the transistor loop: trap
+at 1.25 ps (200 steps a 4 GHz cycle), acquisition gear from a 20 ps phase error, the gear change, and 32 held
+reference cycles. The transistor run starts from the operating point of the loop without its counter (see
+doc/design_notes.md).
 
 ## Layout of the project
 
