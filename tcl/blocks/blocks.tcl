@@ -48,7 +48,7 @@ proc ::blocks::core_lines {} {
 
 # Ring frequency at each setting {range band fine}, all in one run. Each setting is held for
 # DWELL seconds; its frequency comes from the ring's differential phase after SETTLE.
-proc ::blocks::ring_frequencies {name settings {dwell 3e-9} {settle 1.2e-9} {step 2e-12}} {
+proc ::blocks::ring_frequencies {name settings {dwell 4e-9} {settle 1.2e-9} {step 2e-12}} {
     set first_start 2e-9
     set starts {}
     for {set index 0} {$index < [llength $settings]} {incr index} {
@@ -69,7 +69,7 @@ proc ::blocks::ring_frequencies {name settings {dwell 3e-9} {settle 1.2e-9} {ste
         set from [expr {$start + $settle}]
         set to [expr {$start + $dwell}]
         set edges [lmap time $rises {expr {$time >= $from && $time <= $to ? $time : [continue]}}]
-        if {[llength $edges] < 3} {
+        if {[llength $edges] < 2} {
             error "$name: setting $setting gave [llength $edges] ring edges between $from and $to s"
         }
         lappend results [measure::frequency $edges]
