@@ -84,31 +84,26 @@ lassign [probe loop_probe $codes] start first frequency
 set residual [expr {$frequency - $fout}]
 puts stderr "codes $codes: [format %.4f [expr {$frequency * 1e-9}]] GHz open loop"
 
-# Behavioural loop on the measured gains and residual. Its acquisition, run long, tells when the
-# gear may change: once the phase has crossed zero twice and stays within 5 ps.
+# Behavioural loop on the measured gains and residual. It chooses the gear change: the earliest of
+# the candidate acquisition lengths after which the model holds its phase within 8 ps over the last
+# 32 cycles. An earlier change leaves the integrator further off than the tracking kick can hold.
 set model_params [dict create f0 [expr {$frequency - $kfine * $fine}] kfine $kfine kprop $kprop acq_ratio $acq_ratio \
     n $ratio preset $fine shift_trk $shift_trk shift_acq $shift_acq phase_error_ps [expr {$start_error * 1e12}] vdd $vdd]
-set trial [loopmodel::run model_acquisition [dict merge $model_params [dict create acq_cycles 60 cycles 60]]]
-set crossings 0
-set acq_cycles 60
-set previous [lindex [dict get $trial phase_errors_ps] 0]
-set index 0
-foreach error [dict get $trial phase_errors_ps] {
-    if {$error * $previous < 0} {
-        incr crossings
+# Where none does, the best one is taken, and the lock rows judge the transistor run.
+set acq_cycles {}
+foreach candidate {12 16 20 24 28 32 40} {
+    set trial [loopmodel::run model_acq$candidate [dict merge $model_params \
+        [dict create acq_cycles $candidate cycles [expr {$candidate + 4 + $hold_cycles}]]]]
+    puts stderr "model: gear change after $candidate cycles, lock error [format %.2f [dict get $trial lock_error_ps]] ps"
+    if {$acq_cycles eq "" || [dict get $trial lock_error_ps] < [dict get $model lock_error_ps]} {
+        set acq_cycles $candidate
+        set model $trial
     }
-    if {$crossings >= 2 && abs($error) < 5.0} {
-        set acq_cycles [expr {max(8, $index + 2)}]
+    if {[dict get $trial lock_error_ps] <= 8.0} {
         break
     }
-    set previous $error
-    incr index
-}
-if {$acq_cycles >= 60} {
-    error "loop: the model did not settle in 60 acquisition cycles from a [format %.3f [expr {$residual * 1e-6}]] MHz residual"
 }
 set cycles [expr {$acq_cycles + 4 + $hold_cycles}]
-set model [loopmodel::run model [dict merge $model_params [dict create acq_cycles $acq_cycles cycles $cycles]]]
 bench::figure model_lock_error_ps [dict get $model lock_error_ps]
 bench::figure acq_cycles $acq_cycles
 bench::figure residual_mhz [expr {$residual * 1e-6}]

@@ -23,7 +23,37 @@ the target.
 
 ## Results
 
-RESULTS_TABLE
+Figures below come from the schematic netlists (no block is drawn), in the benches named, run through
+`signoff run` at each corner on this revision of the cells. The loop's transistor run had not finished at any
+corner when these were taken, so its rows are listed as open in signoff/pending, and the table says so.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 1.883 | 2.236 | 1.859 | bands, schematic |
+| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 4.601 | 4.413 | 4.966 | bands, schematic |
+| least band overlap | ≥ 20 % | 68.2 | 37.6 | 74.5 | bands, schematic |
+| range code picked | | ×1.0 | ×1.35 | ×1.0 | bands, schematic |
+| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.355 | 0.459 | 0.205 (missed) | bands, schematic |
+| largest fine step, 20 seeds | ≤ 2 LSB | 1.58 | 1.43 | 1.72 | bands, schematic |
+| tracking kick step | 0.1 to 0.4 MHz | 0.206 | 0.221 | 0.199 | kick, schematic |
+| kick mean shift at the gear change | ≤ 0.05 MHz | 0.0005 | 0.0002 | 0.0005 | kick, schematic |
+| ring gain near 4 GHz | | 7.84 MHz/µA | 4.39 MHz/µA | 10.67 MHz/µA | kick, schematic |
+| detector offset | ≤ 1 ps | 0.051 | 0.012 | open | detector, schematic |
+| detector window | ≤ 1 ps | 0.0085 | 0.0087 | open | detector, schematic |
+| detector offset sigma, 20 seeds | | 0.48 ps | 0.71 ps | open | detector, schematic |
+| duty cycle, 2.5 and 4.0 GHz, 20 seeds | 50 ± 2 % | open | open | open | clocks: the mismatch runs stop on an operating point |
+| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | open | open | open | clocks: as above |
+| feedback count errors | 0 | open | open | open | dividers: the bench stops (see signoff/pending) |
+| lock error, last 32 cycles | ≤ 20 ps | open | open | open | loop: the transistor run had not finished; ff has no operating point |
+| TIE, power, spur | 10 ps, 12 mW, −30 dBc | open | open | open | loop: as above |
+
+The behavioural loop on each corner's measured gains (loop bench, model) holds the phase within 4.7 ps at tt and
+0.75 ps at ss over its last 32 cycles, with the gear change that the bench chooses.
+
+The whole transistor deck holds 666 FinFETs, about 38% of them in kit cells (the PHY load, the counter and the
+logic interfaces). ngspice took 21 ms a time point on it (169 s of analysis for 8,065 points of a 10 ns open-loop
+run at tt, KLU, one thread, with other runs sharing the machine), with 3.7 Newton iterations a point. The lock run
+of about 50 reference cycles at 1.25 ps steps is some 170,000 points, near an hour of CPU a corner.
 
 ## Running it
 

@@ -33,6 +33,8 @@ to 55) with the measured Kfine, and probes again.
 ## A fixed six-cycle acquisition lost lock in the model
 
 On the measured gains, the behavioural loop changed gear after six acquisition cycles with the integrator still
-about 1 MHz off. The tracking kick (0.2 MHz) could not hold that, and the phase ran to −18 ps within 32 cycles. The
-loop bench now runs the model's acquisition first and changes gear once its phase has crossed zero twice and stays
-within 5 ps, so the transistor run uses the gear change that the model found at that corner.
+about 1 MHz off. The tracking kick (0.2 MHz) could not hold that, and the phase ran to −18 ps within 32 cycles. A
+rule that changed gear once the model's phase had crossed zero twice and stood within 5 ps was no better: at tt it
+chose 13 cycles and the model ended 23 ps off. The lock error against the gear change is not monotonic either (at tt,
+4.7 ps after 12 cycles, 11.1 ps after 16, 5.1 ps after 20). The loop bench now runs the model for each candidate
+length (12 to 40 cycles) and takes the first whose last 32 cycles stay within 8 ps, or the best of them.
