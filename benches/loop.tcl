@@ -156,11 +156,11 @@ set tie_pp [measure::peak_to_peak [measure::tie $clk_edges]]
 lassign [measure::window $times $values $window_start $window_end] span_times span_values
 set spur [measure::spur_dbc $span_times $span_values [measure::frequency $clk_edges] $fref]
 
-# supply power of the analog blocks
+# Supply power of the analog blocks. Each ammeter carries its block's current from vdd into its + node.
 set current 0.0
 foreach block {refrx bias band fine kick lvlup div bbpd obuf} {
     lassign [dict get $waves $block] times values
-    set current [expr {$current - [measure::average $times $values $window_start $window_end]}]
+    set current [expr {$current + [measure::average $times $values $window_start $window_end]}]
 }
 set power [expr {$current * $vdd}]
 
@@ -180,9 +180,15 @@ for {set index 0} {$index + 1 < [llength $errors]} {incr index} {
     lappend deltas [expr {[lindex $errors [expr {$index + 1}]] - [lindex $errors $index]}]
 }
 set from [expr {$acq_cycles + 1}]
-set fit [measure::step_fit [lrange $deltas $from end] [lrange $early_levels $from end-[expr {[llength $early_levels] - [llength $deltas]}]] \
-    [lrange $fine_codes $from end-[expr {[llength $fine_codes] - [llength $deltas]}]]]
-set kick_step [dict get $fit early]
+# A loop that never toggles early in tracking gives no kick step: the figure is then left out, so
+# its row reads as not measured.
+set kick_step {}
+if {[catch {measure::step_fit [lrange $deltas $from end] [lrange $early_levels $from end-[expr {[llength $early_levels] - [llength $deltas]}]] \
+        [lrange $fine_codes $from end-[expr {[llength $fine_codes] - [llength $deltas]}]]} fit]} {
+    puts stderr "loop: no kick step from the transistor run: $fit"
+} else {
+    set kick_step [dict get $fit early]
+}
 set model_step [expr {$kprop / $fout * $tref}]
 
 set cpu [blocks::cpu_seconds $text]
@@ -194,8 +200,10 @@ bench::figure spur_dbc $spur
 bench::figure power_mw [expr {$power * 1e3}]
 bench::figure settle_cycle $settle_cycle
 bench::figure held_cycles $held
-bench::figure kick_step_ps [expr {$kick_step * 1e12}]
 bench::figure kick_model_step_ps [expr {$model_step * 1e12}]
-bench::figure kick_step_error_pct [expr {100.0 * abs($kick_step - $model_step) / $model_step}]
+if {$kick_step ne ""} {
+    bench::figure kick_step_ps [expr {$kick_step * 1e12}]
+    bench::figure kick_step_error_pct [expr {100.0 * abs($kick_step - $model_step) / $model_step}]
+}
 bench::figure loop_cpu_s $cpu
 bench::figure cost_ms_per_point [expr {1e3 * $cpu / $points}]

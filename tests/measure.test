@@ -837,9 +837,18 @@ test step_fit-1.2 {sign of the kick follows the decision} -body {
     list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit offset]]
 } -result {-3e-13 5e-14}
 
+test step_fit-1.3 {fine code holds still: kick alone} -body {
+    set fit [measure::step_fit {0.3 -0.1 -0.1 0.3 -0.1} {1 0 0 1 0} {32 32 32 32 32}]
+    list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit code]] [format %.4g [dict get $fit offset]]
+} -result {0.2 0 0.1}
+
 test step_fit-2.1 {decisions never change} -body {
     measure::step_fit {1 2 3 4} {1 1 1 1} {30 31 32 33}
 } -returnCodes error -match glob -result {*singular*}
+
+test step_fit-2.4 {decisions never change, code still} -body {
+    measure::step_fit {1 2 3 4} {0 0 0 0} {30 30 30 30}
+} -returnCodes error -match glob -result {*EARLY never changes*}
 
 test step_fit-2.2 {decision not 0 or 1} -body {
     measure::step_fit {1 2 3 4} {1 0 2 1} {30 31 32 33}

@@ -635,11 +635,22 @@ proc ::measure::step_fit {deltas early codes} {
         dict set sums d [expr {[dict get $sums d] + $delta}]
     }
     dict with sums {}
+
+    # A fine code that holds still has no step to fit; the kick alone is fitted then.
+    if {$cc == 0.0} {
+        set matrix [list [list $ss $s 0.0] [list $s $count 0.0] [list 0.0 0.0 1.0]]
+        set solution [solve3 $matrix [list $ds $d 0.0]]
+        if {$solution eq ""} {
+            fail step_fit "the fit is singular: EARLY never changes"
+        }
+        lassign $solution early_step offset
+        return [dict create early $early_step code 0.0 offset $offset]
+    }
     set matrix [list [list $ss $sc $s] [list $sc $cc $c] [list $s $c $count]]
     set right [list $ds $dc $d]
     set solution [solve3 $matrix $right]
     if {$solution eq ""} {
-        fail step_fit "the fit is singular: EARLY or CODES never changes"
+        fail step_fit "the fit is singular: EARLY never changes, or follows the code"
     }
     lassign $solution early_step code_step offset
     return [dict create early $early_step code $code_step offset $offset]

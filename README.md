@@ -38,9 +38,9 @@ corner when these were taken, so its rows are listed as open in signoff/pending,
 | tracking kick step | 0.1 to 0.4 MHz | 0.206 | 0.221 | 0.199 | kick, schematic |
 | kick mean shift at the gear change | ≤ 0.05 MHz | 0.0005 | 0.0002 | 0.0005 | kick, schematic |
 | ring gain near 4 GHz | | 7.84 MHz/µA | 4.39 MHz/µA | 10.67 MHz/µA | kick, schematic |
-| detector offset | ≤ 1 ps | 0.051 | 0.012 | open | detector, schematic |
-| detector window | ≤ 1 ps | 0.0085 | 0.0087 | open | detector, schematic |
-| detector offset sigma, 20 seeds | | 0.48 ps | 0.71 ps | open | detector, schematic |
+| detector offset | ≤ 1 ps | 0.051 | 0.012 | 0.096 | detector, schematic |
+| detector window | ≤ 1 ps | 0.0085 | 0.0087 | 0.0089 | detector, schematic |
+| detector offset sigma, 20 seeds | | 0.48 ps | 0.71 ps | 0.33 ps | detector, schematic |
 | duty cycle, 2.5 and 4.0 GHz, 20 seeds | 50 ± 2 % | open | open | open | clocks: the mismatch runs stop on an operating point |
 | 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | open | open | open | clocks: as above |
 | feedback count errors | 0 | open | open | open | dividers: the bench stops (see signoff/pending) |
