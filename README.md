@@ -68,6 +68,10 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 
 `make bench BENCH=bands CORNER=ss` runs one bench at one corner while designing.
 
+CI runs `.ci/run`, which calls `make deps` and `make test`. Its time has not been measured on a finished run yet.
+The loop bench dominates it, at near an hour of CPU a corner with the three corners in parallel, so it stands above
+the 60-minute aim.
+
 ## Blocks
 
 Each analog block is one hand-written SPICE subcircuit in `cells/`, with the reasons for its sizes beside the
