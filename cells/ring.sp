@@ -1,5 +1,35 @@
 * four-stage pseudo-differential ring
-.subckt ring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss mm=0
+.subckt ring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss mm=0
+
+* enable from the logic
+Xenable vss vdd enable enable_n INVx2_ASAP7_75t_R
+Xenable_buffer vss vdd enable_n enable_p INVx2_ASAP7_75t_R
+
+* Held, ph0 is pulled low and ph4 high, so every phase pair is complementary and the ring sits
+* at one edge. Released from there it runs in its differential mode, never the latched DC state
+* of the main loop's eight inversions. Each hold fights a stage-4 main inverter, and with no
+* other path the whole DAC current would flow through that fight and lift ph0 off the rail
+* (0.19 V at 1 mA, ff), so a diode clamp takes that current while held.
+Nstop0 ph0 enable_n vss vss nmos_slvt l=20n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)} $ ph0 under 0.06 V against 40 main fins, ss
+Nstop4 ph4 enable_p vdd vdd pmos_slvt l=20n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)} $ slvt, since its gate drive at ss is small
+Nclamp vring vring clamp_foot vss nmos_slvt l=20n nfin=64 $ holds vring near its running level, 0.29 to 0.44 V
+Nclamp_on clamp_foot enable_n vss vss nmos_lvt l=20n nfin=32 $ lvt for low leakage while running
+
+* the same off drains on every other phase
+Ndummyn1 ph1 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyn2 ph2 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyn3 ph3 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyn4 ph4 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyn5 ph5 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyn6 ph6 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyn7 ph7 vss vss vss nmos_slvt l=20n nfin=32
+Ndummyp0 ph0 vdd vdd vdd pmos_slvt l=20n nfin=32
+Ndummyp1 ph1 vdd vdd vdd pmos_slvt l=20n nfin=32
+Ndummyp2 ph2 vdd vdd vdd pmos_slvt l=20n nfin=32
+Ndummyp3 ph3 vdd vdd vdd pmos_slvt l=20n nfin=32
+Ndummyp5 ph5 vdd vdd vdd pmos_slvt l=20n nfin=32
+Ndummyp6 ph6 vdd vdd vdd pmos_slvt l=20n nfin=32
+Ndummyp7 ph7 vdd vdd vdd pmos_slvt l=20n nfin=32
 
 * stage 1
 Nmain1p ph5 ph0 vring vring pmos_slvt l=40n nfin=40 delvtrand={mm*sigvt1/sqrt(40)*agauss(0,1,1)} $ slvt and 40 fins keep vring near 0.42 V at 4 GHz, ss
@@ -42,12 +72,15 @@ Nhold4bp ph0 ph4 vring vring pmos_slvt l=40n nfin=15 delvtrand={mm*sigvt1/sqrt(1
 Nhold4bn ph0 ph4 vss vss nmos_slvt l=40n nfin=15 delvtrand={mm*sigvt1/sqrt(15)*agauss(0,1,1)}
 
 * load for 4 GHz at tt
-Cload0 ph0 vss {14f*cscale} $ sets Kvco against self load
-Cload1 ph1 vss {14f*cscale}
-Cload2 ph2 vss {14f*cscale}
-Cload3 ph3 vss {14f*cscale}
-Cload4 ph4 vss {14f*cscale}
-Cload5 ph5 vss {14f*cscale}
-Cload6 ph6 vss {14f*cscale}
-Cload7 ph7 vss {14f*cscale}
+Cload0 ph0 vss {13.6f*cscale} $ sets Kvco against self load; 0.4 fF less for the hold drains
+Cload1 ph1 vss {13.6f*cscale}
+Cload2 ph2 vss {13.6f*cscale}
+Cload3 ph3 vss {13.6f*cscale}
+Cload4 ph4 vss {13.6f*cscale}
+Cload5 ph5 vss {13.6f*cscale}
+Cload6 ph6 vss {13.6f*cscale}
+Cload7 ph7 vss {13.6f*cscale}
+Cw_enable enable_n vss {cwire}
+Cw_enable_p enable_p vss {cwire}
+Cw_clamp clamp_foot vss {cwire}
 .ends ring
