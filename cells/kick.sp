@@ -1,86 +1,65 @@
 * proportional kick into vring
-.subckt kick early acq trim1 trim0 pbias nbias vring vdd vss
+.subckt kick early trim1 trim0 pbias nbias vring vdd vss mm=0
 
 * logic inputs
-Xacq vss vdd acq acq_n INVx2_ASAP7_75t_R
+Xearly_n vss vdd early early_n INVx2_ASAP7_75t_R
+Xearly_b vss vdd early_n early_b INVx2_ASAP7_75t_R
 Xtrim1 vss vdd trim1 trim1_n INVx2_ASAP7_75t_R
 Xtrim0 vss vdd trim0 trim0_n INVx2_ASAP7_75t_R
 
-* early and its complement
-Xlate vss vdd early late INVx2_ASAP7_75t_R
-Xlead vss vdd late lead INVx2_ASAP7_75t_R
+* reference, a copy of the bias current
+Nreference rgate pbias vdd vdd pmos_lvt l=400n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)} $ about 30 uA at range x1.0; 4% sigma; a longer gate would load pbias
+Nreplica rgate rgate rsource vss nmos_slvt l=800n nfin=1024 delvtrand={mm*sigvt1/sqrt(1024)*agauss(0,1,1)} $ slvt keeps rgate low, so the reference stays saturated at range x1.8, ss
+Rreplica rsource vss {3.75k*rscale} $ 0.12 V drop at range x1.0, 0.22 V at x1.8
 
-* reference, trim units 7 + 2 + 4
-* Codes 0 to 3 give 7, 9, 11 and 13 units. Code 1 gives the planned 0.2 MHz at tt and ff, code 2 at ss,
-* where the ring gains less for a bias unit.
-Nrefbase reference pbias vdd vdd pmos_lvt l=500n nfin=7 $ long gate, about a quarter of a bias unit a fin
-Nreflow reflow pbias vdd vdd pmos_lvt l=500n nfin=2
-Nrefhigh refhigh pbias vdd vdd pmos_lvt l=500n nfin=4
-Nswitchlow reference trim0_n reflow vdd pmos_lvt l=20n nfin=2
-Nswitchhigh reference trim1_n refhigh vdd pmos_lvt l=20n nfin=2
+* sink, 20/1024 of the reference
+Nsink pgate rgate ssource vss nmos_slvt l=800n nfin=20 delvtrand={mm*sigvt1/sqrt(20)*agauss(0,1,1)}
+Rsink ssource vss {192k*rscale} $ the replica's density and drop
 
-* diode, one tenth of it alone in acquisition
-Ndiodeacq reference reference vss vss nmos_lvt l=100n nfin=8 $ 8 of 80 fins sets the gear ratio
-Ndiodetrack trackdrain reference vss vss nmos_lvt l=100n nfin=72
-Nswitchtrack reference acq_n trackdrain vss nmos_lvt l=20n nfin=8 $ wide, little drop at the full reference
+* source gate
+Ndiode pgate pgate pdiode vdd pmos_lvt l=200n nfin=1024 delvtrand={mm*sigvt1/sqrt(1024)*agauss(0,1,1)} $ 16 times the base leg
+Rdiode vdd pdiode {96k*rscale} $ 0.06 V drop at range x1.0, 0.11 V at x1.8, what vring leaves at ss
 
-* sink and its replica
-Nsink sinkdrain reference vss vss nmos_lvt l=100n nfin=1 $ 1/80 of the reference, 26 nA at tt and trim 1
-Nreplicasink replicasink reference vss vss nmos_lvt l=100n nfin=1
-Nreplicasinkswitch replica vdd replicasink vss nmos_lvt l=20n nfin=1 $ copies the steering drop
+* source legs, the same density and drop as the diode
+Nbase source pgate pbase vdd pmos_lvt l=200n nfin=64 delvtrand={mm*sigvt1/sqrt(64)*agauss(0,1,1)} $ 64 fins at the diode's density
+Rbase vdd pbase {1.54meg*rscale}
+Ntrim0 trimdrain0 pgate ptrim0 vdd pmos_lvt l=200n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ a quarter of the base leg
+Rtrim0 vdd ptrim0 {6.14meg*rscale}
+Ntrimswitch0 source trim0_n trimdrain0 vdd pmos_lvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
+Ntrim1 trimdrain1 pgate ptrim1 vdd pmos_lvt l=200n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)} $ half the base leg
+Rtrim1 vdd ptrim1 {3.07meg*rscale}
+Ntrimswitch1 source trim1_n trimdrain1 vdd pmos_lvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
 
-* source and its replica
-* The servo sets pgate so that the replica source equals the replica sink with both drains at vring,
-* so the kick's up and down currents match in every gear and at any vring.
-Nsource sourcedrain pgate vdd vdd pmos_lvt l=100n nfin=2
-Nreplicasource replicasource pgate vdd vdd pmos_lvt l=100n nfin=2
-Nreplicasourceswitch replica vss replicasource vdd pmos_lvt l=20n nfin=1
-
-* servo amplifier
-Nservoin servomirror replica servotail vss nmos_slvt l=20n nfin=2 $ slvt, inputs sit near 0.4 V
-Nservoref pgate vring servotail vss nmos_slvt l=20n nfin=2
-Nservoload servomirror servomirror vdd vdd pmos_lvt l=20n nfin=2
-Nservoout pgate servomirror vdd vdd pmos_lvt l=20n nfin=2
-Nservotail servotail nbias vss vss nmos_lvt l=100n nfin=2 $ 2 uA, slews pgate within 0.5 ns at a gear change
-Rzero pgate pgatezero {100k*rscale} $ zero for the pole at replica
-Ccompensation pgatezero vdd {20f*cscale}
-
-* steering
-Nsourceon vring lead sourcedrain vdd pmos_lvt l=20n nfin=1
-Nsourceoff dump late sourcedrain vdd pmos_lvt l=20n nfin=1
-Nsinkon vring lead sinkdrain vss nmos_lvt l=20n nfin=1
-Nsinkoff dump late sinkdrain vss nmos_lvt l=20n nfin=1
+* steering, into vring while early is low
+Non vring early_b source vdd pmos_lvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
+Noff dump early_n source vdd pmos_lvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
 
 * dump held at vring
-* The idle current goes to dump rather than being stopped, so neither drain node swings
-* and no stored charge reaches vring when early changes.
-Ndumpin dumpmirror vring dumptail vss nmos_slvt l=20n nfin=2
-Ndumpfeedback dump dump dumptail vss nmos_slvt l=20n nfin=2
-Ndumpload dumpmirror dumpmirror vdd vdd pmos_lvt l=20n nfin=2
-Ndumpout dump dumpmirror vdd vdd pmos_lvt l=20n nfin=2
-Ndumptail dumptail nbias vss vss nmos_lvt l=100n nfin=1
-Cdump dump vss {20f*cscale} $ takes the idle current's ripple
+* The idle current goes to dump rather than being stopped, so the source's drain never swings
+* and its current is the same in both states.
+Ndumpin dumpmirror vring dumptail vss nmos_slvt l=40n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ slvt, inputs sit near 0.4 V
+Ndumpfeedback dump dump dumptail vss nmos_slvt l=40n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
+Ndumpload dumpmirror dumpmirror vdd vdd pmos_lvt l=100n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
+Ndumpout dump dumpmirror vdd vdd pmos_lvt l=100n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
+Ndumptail dumptail nbias vss vss nmos_lvt l=100n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)} $ about 1 uA
+Cdump dump vss {20f*cscale}
 
 * wire loads
-Cw1 acq_n vss {cwire}
-Cw2 trim1_n vss {cwire}
-Cw3 trim0_n vss {cwire}
-Cw4 late vss {cwire}
-Cw5 lead vss {cwire}
-Cw6 reference vss {cwire}
-Cw7 reflow vss {cwire}
-Cw8 refhigh vss {cwire}
-Cw9 trackdrain vss {cwire}
-Cw10 sinkdrain vss {cwire}
-Cw11 replicasink vss {cwire}
-Cw12 replica vss {cwire}
-Cw13 sourcedrain vss {cwire}
-Cw14 replicasource vss {cwire}
-Cw15 pgate vss {cwire}
-Cw16 pgatezero vss {cwire}
-Cw17 servomirror vss {cwire}
-Cw18 servotail vss {cwire}
-Cw19 dump vss {cwire}
-Cw20 dumpmirror vss {cwire}
-Cw21 dumptail vss {cwire}
+Cw1 early_n vss {cwire}
+Cw2 early_b vss {cwire}
+Cw3 trim1_n vss {cwire}
+Cw4 trim0_n vss {cwire}
+Cw5 rgate vss {cwire}
+Cw6 rsource vss {cwire}
+Cw7 ssource vss {cwire}
+Cw8 pgate vss {cwire}
+Cw9 pdiode vss {cwire}
+Cw10 source vss {cwire}
+Cw11 pbase vss {cwire}
+Cw12 ptrim0 vss {cwire}
+Cw13 ptrim1 vss {cwire}
+Cw14 trimdrain0 vss {cwire}
+Cw15 trimdrain1 vss {cwire}
+Cw16 dumpmirror vss {cwire}
+Cw17 dumptail vss {cwire}
 .ends kick

@@ -27,13 +27,15 @@ proc ::blocks::code_waves {settings starts} {
     return [join $lines \n]
 }
 
-# Bias, both DACs and the ring with an lvlup on every phase pair, as in the loop
-proc ::blocks::core_lines {} {
+# Bias, both DACs and the ring with an lvlup on every phase pair, as in the loop. The ring is
+# held until RELEASE, as the sequencer holds it until the bias has settled.
+proc ::blocks::core_lines {{release 0.2e-9}} {
     set lines [list "vsupply vdd 0 {vdd}"]
     lappend lines "xbias range1 range0 pbias nbias vdd 0 bias"
     lappend lines "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac"
     lappend lines "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac"
-    lappend lines "xring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring"
+    lappend lines "xring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring"
+    lappend lines "venable enable 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + 20e-12}]] {vdd})"
     foreach {name plus minus} {0 ph0 ph4 90 ph2 ph6 div ph1 ph5 dummy ph3 ph7} {
         lappend lines "xlevel$name $plus $minus level${name}_p level${name}_n vdd 0 lvlup"
     }
@@ -41,8 +43,6 @@ proc ::blocks::core_lines {} {
         lappend lines "cwire_$net $net 0 {cwire}"
     }
 
-    # An .ic on the phases stops the operating point from converging, so a short charge starts the ring.
-    lappend lines "istart 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
     return [join $lines \n]
 }
 
@@ -56,11 +56,31 @@ proc ::blocks::ring_frequencies {name settings {dwell 4e-9} {settle 1.2e-9} {ste
     }
     set stop [expr {$first_start + [llength $settings] * $dwell}]
     set data [file join [bench::dir] $name.data]
-    set lines [list ".option method=trap klu noopiter gmin=1e-10" [core_lines] [code_waves $settings $starts]]
-    lappend lines ".tran 1p [format %.6g $stop] 0 $step"
-    lappend lines ".control" "run" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
-        "wrdata $data differential v(vring)" ".endc"
-    bench::run $name [join $lines \n]
+
+    # Solver settings, tried in turn when the held operating point fails. With the DACs' kit
+    # cells and four lvlups, gmin stepping misses the held point at some codes and corners,
+    # where a small change of settings finds it; every other error stops the run.
+    set solvers {
+        "method=trap klu noopiter gmin=1e-10"
+        "method=trap noopiter gmin=1e-10"
+        "method=trap gmin=1e-10 itl1=500"
+    }
+    foreach solver $solvers {
+        set lines [list ".option $solver" [core_lines] [code_waves $settings $starts]]
+        lappend lines ".tran 1p [format %.6g $stop] 0 $step"
+        lappend lines ".control" "run" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
+            "wrdata $data differential v(vring)" ".endc"
+        if {![catch {bench::run $name [join $lines \n]} message]} {
+            break
+        }
+        set handle [open [file join [bench::dir] $name.log]]
+        set log [read $handle]
+        close $handle
+        if {![string match "*operating point could not be simulated*" $log] || $solver eq [lindex $solvers end]} {
+            error $message
+        }
+        puts stderr "$name: no operating point with $solver, run again with the next setting"
+    }
     set waves [measure::read_wrdata $data {differential vring}]
     lassign [dict get $waves differential] times values
     set rises [measure::crossings $times $values 0.0 rise]
@@ -100,16 +120,32 @@ proc ::blocks::tune {target} {
         error "tune: no range code covers 2.5 to 4.0 GHz (best margin [format %.3f $best])"
     }
 
-    # every band at fine 32, then the chosen band across fine codes
-    set settings {}
-    for {set band 0} {$band < 32} {incr band} {
-        lappend settings [list $range $band 32]
+    # Bands at fine 32: a coarse set first, then the estimate and its neighbours, so that the
+    # search costs eight settings rather than all 32.
+    set coarse {0 8 16 24 31}
+    set found [ring_frequencies tune_coarse [lmap band $coarse {list $range $band 32}]]
+    set estimate [lindex $coarse end]
+    foreach low_band [lrange $coarse 0 end-1] high_band [lrange $coarse 1 end] \
+            low [lrange $found 0 end-1] high [lrange $found 1 end] {
+        if {$high <= $low} {
+            error "tune: band $high_band runs no faster than band $low_band at range $range"
+        }
+        if {$target <= $high} {
+            set estimate [expr {max($low_band, min($high_band, round($low_band + ($target - $low) / ($high - $low) * ($high_band - $low_band))))}]
+            break
+        }
     }
-    set bands [ring_frequencies tune_bands $settings]
-    set band 0
-    foreach frequency $bands index [lsearch -all [lrepeat 32 x] x] {
-        if {abs($frequency - $target) < abs([lindex $bands $band] - $target)} {
-            set band $index
+    set candidates [lsort -integer -unique [lmap band [list [expr {$estimate - 1}] $estimate [expr {$estimate + 1}]] {
+        expr {max(0, min(31, $band))}}]]
+    set nearby [ring_frequencies tune_bands [lmap band $candidates {list $range $band 32}]]
+    set bands [dict create]
+    foreach band [concat $coarse $candidates] frequency [concat $found $nearby] {
+        dict set bands $band $frequency
+    }
+    set band [lindex $candidates 0]
+    foreach candidate $candidates frequency $nearby {
+        if {abs($frequency - $target) < abs([dict get $bands $band] - $target)} {
+            set band $candidate
         }
     }
     set fines {0 16 32 48 63}
@@ -127,53 +163,133 @@ proc ::blocks::tune {target} {
         kfine $kfine f_at_preset $f_preset band_frequencies $bands fine_frequencies $measured]
 }
 
-# Kick steps at the loop's codes: the ring's frequency with early held low and high, in each
-# gear, halved. Windows share one count of ring cycles so that their errors cancel.
-proc ::blocks::kick_steps {codes} {
+# Trim code of the kick for a range code: the range code itself. The kick's current follows the
+# bias unit, which the range code scales with the DAC banks, and each trim step adds a quarter of
+# the base leg. The ring's gain near 4 GHz was about 8.6 MHz/uA at ff (range 1) but 6.5 at tt and
+# 3.5 at ss, which share range 2, so the higher code takes the higher trim.
+proc ::blocks::kick_trim {range} {
+    if {$range ni {0 1 2 3}} {
+        error "kick_trim: no range code $range"
+    }
+    return $range
+}
+
+# Kick step at CODES {range band fine trim}: the ring's frequency with early held low, high, low
+# and, with REPEAT, high again, over windows of one common count of ring cycles. The step is the
+# mean of the first two low windows less the high one between them, halved, which cancels a
+# linear drift; the gain is that difference over the kick's current. The ring's start leaves a
+# drift of about 10 kHz a nanosecond at ss, so the repeat compares the two low windows less the
+# drift that the two high windows show over the same span. A SEED above 0 draws the mismatch of
+# every cell that takes it, and needs a header with no seed line.
+proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
     set vdd [bench::param vdd]
     set setting [list [dict get $codes range] [dict get $codes band] [dict get $codes fine]]
-    set windows {track_low 6 16 track_high 19 29 acq_low 32 42 acq_high 45 55}
-    set stop 56e-9
-    set data [file join [bench::dir] kick_steps.data]
+    set trim [dict get $codes trim]
+    # The repeat's windows are longer and start later, where the drift has slowed.
+    if {$repeat} {
+        lassign {12.0 2.0 0.8} start width settle
+    } else {
+        lassign {3.5 1.5 0.7} start width settle
+    }
+    set states {low_first high low_again}
+    if {$repeat} {
+        lappend states high_again
+    }
+    set windows {}
+    set from $start
+    foreach window $states {
+        lappend windows $window $from [expr {$from + $width}]
+        set from [expr {$from + $width + $settle}]
+    }
+    set stop [format %.6g [expr {($from - $settle + 0.1) * 1e-9}]]
+    set data [file join [bench::dir] $name.data]
+
+    set handle [open [bench::env_path SIGNOFF_NETLIST]]
+    set cells [read $handle]
+    close $handle
+    set lines {}
+    if {$seed > 0} {
+        set handle [open [bench::env_path SIGNOFF_HEADER]]
+        set header [read $handle]
+        close $handle
+        if {[regexp -line {^\s*\.option\s+seed=} $header]} {
+            error "kick_steps: the header sets its own seed, which ngspice would keep over seed $seed"
+        }
+        lappend lines ".option seed=$seed"
+    }
+
+    # KLU missed the kick's operating point at some ff seeds; the default solver finds it.
+    lappend lines ".option method=trap noopiter gmin=1e-10"
+    foreach line [split [core_lines] \n] {
+        if {$seed > 0 && [regexp {^x\S+\s.*\s(\S+)$} $line -> subckt]
+            && [regexp -nocase -line "^\\.subckt\\s+$subckt\\s.*\\ymm=" $cells]} {
+            append line " mm=1"
+        }
+        lappend lines $line
+    }
+
+    # With the ring held the operating point misses at high bands (ss, range 2, band 27), so it
+    # is found at band 0 and the band steps up before the ring's release. The fine code stays
+    # put: a step of it disturbs the fine DAC's slow unit gate for tens of nanoseconds.
+    lappend lines [code_waves [list [lreplace $setting 1 1 0] $setting] {0 0.05e-9}]
+    lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
 
     # early from a kit inverter, as from the detector's latch; the drive is inverted
-    set drive "pwl(0 $vdd 16.5n $vdd 16.52n 0 29.5n 0 29.52n $vdd 42.5n $vdd 42.52n 0)"
-    set acq "pwl(0 0 29.5n 0 29.52n $vdd)"
-    set lines [list ".option method=trap klu noopiter gmin=1e-10" [core_lines] [code_waves [list $setting] {0}]]
-    lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
-    lappend lines "vdrive drive 0 $drive" "vacq acq 0 $acq"
-    lappend lines "vtrim1 trim1 0 {vdd*[expr {([dict get $codes trim] >> 1) & 1}]}"
-    lappend lines "vtrim0 trim0 0 {vdd*[expr {[dict get $codes trim] & 1}]}"
-    lappend lines "xdrive 0 vdd drive early INVx2_ASAP7_75t_R"
-    lappend lines "xkick early acq trim1 trim0 pbias nbias vring vdd 0 kick"
-    lappend lines "cwire_early early 0 {cwire}"
-    lappend lines ".tran 1p [format %.6g $stop] 0 2p"
-    lappend lines ".control" "run" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
-        "wrdata $data differential" ".endc"
-    bench::run kick_steps [join $lines \n]
-    set waves [measure::read_wrdata $data {differential}]
+    set drive [list 0 $vdd]
+    set level $vdd
+    foreach {window from to} [lrange $windows 0 end-3] {
+        set next [expr {$level == 0 ? $vdd : 0}]
+        lappend drive [format %.6gn [expr {$to + 0.1}]] $level [format %.6gn [expr {$to + 0.12}]] $next
+        set level $next
+    }
+    lappend lines "vdrive drive 0 pwl($drive)" "xdrive 0 vdd drive early INVx2_ASAP7_75t_R"
+    lappend lines "vtrim1 trim1 0 {vdd*[expr {($trim >> 1) & 1}]}" "vtrim0 trim0 0 {vdd*[expr {$trim & 1}]}"
+    lappend lines "xkick early trim1 trim0 pbias nbias kickout vdd 0 kick[expr {$seed > 0 ? " mm=1" : ""}]"
+    lappend lines "vmeter_kick kickout vring 0"
+    lappend lines "cwire_early early 0 {cwire}" "cwire_kickout kickout 0 {cwire}"
+    lappend lines ".tran 1p $stop 0 2p"
+    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
+        "wrdata $data differential i(vmeter_kick) v(vring)" ".endc"
+    set log [bench::run $name [join $lines \n]]
+
+    set waves [measure::read_wrdata $data {differential kick vring}]
     lassign [dict get $waves differential] times values
+    lassign [dict get $waves kick] current_times currents
+    lassign [dict get $waves vring] vring_times vring
     set rises [measure::crossings $times $values 0.0 rise]
     set edges [dict create]
     set count 1000000
-    foreach {name from to} $windows {
+    foreach {window from to} $windows {
         set inside [lmap time $rises {expr {$time >= $from * 1e-9 && $time <= $to * 1e-9 ? $time : [continue]}}]
-        dict set edges $name $inside
+        dict set edges $window $inside
         set count [expr {min($count, [llength $inside])}]
     }
-    if {$count < 20} {
+    if {$count < 5} {
         error "kick_steps: only $count ring cycles in a window"
     }
-    set frequency [dict create]
-    dict for {name inside} $edges {
-        dict set frequency $name [measure::frequency [lrange $inside 0 [expr {$count - 1}]]]
+    set result [dict create cpu [cpu_seconds $log] points [time_points $log] cycles $count]
+    foreach {window from to} $windows {
+        dict set result f_$window [measure::frequency [lrange [dict get $edges $window] 0 [expr {$count - 1}]]]
+        dict set result i_$window [measure::average $current_times $currents [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
     }
-    set track [expr {([dict get $frequency track_low] - [dict get $frequency track_high]) / 2.0}]
-    set acq [expr {([dict get $frequency acq_low] - [dict get $frequency acq_high]) / 2.0}]
-    if {$track <= 0 || $acq <= 0} {
-        error "kick_steps: early low must speed the ring (tracking [format %.4g $track] Hz, acquisition [format %.4g $acq] Hz)"
+    set low [expr {([dict get $result f_low_first] + [dict get $result f_low_again]) / 2.0}]
+    dict set result track [expr {($low - [dict get $result f_high]) / 2.0}]
+    dict set result frequency $low
+    if {$repeat} {
+        dict set result repeat [expr {[dict get $result f_low_again] - [dict get $result f_low_first]
+            - ([dict get $result f_high_again] - [dict get $result f_high])}]
     }
-    return [dict create track $track acq $acq]
+
+    # The ammeter reads the current into vring.
+    set low_current [expr {([dict get $result i_low_first] + [dict get $result i_low_again]) / 2.0}]
+    set current [expr {$low_current - [dict get $result i_high]}]
+    if {abs($current) < 1e-9} {
+        error "kick_steps: the kick's current changed by [format %.4g $current] A between the states of early"
+    }
+    dict set result current $current
+    dict set result gain [expr {2.0 * [dict get $result track] / $current}]
+    dict set result vring [measure::average $vring_times $vring [expr {[lindex $windows 1] * 1e-9}] [expr {[lindex $windows 2] * 1e-9}]]
+    return $result
 }
 
 # Delay from the reference source's 50% point to refclk's, with the detector and the logic's
