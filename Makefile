@@ -1,20 +1,25 @@
 # schooner-clock build
 
 BUILD    := build
-LOOP_RTL := rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
+LOOP_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
 
 CONFIG   := signoff/schooner.toml
 
-.PHONY: deps build lint synth-check cosim osdi test unit signoff loop bench clean
+.PHONY: deps build lint synth-check cosim osdi test unit signoff loop loop-full bench clean
 
 build: lint synth-check cosim osdi
 
 deps:
 	scripts/setup
 
-# the main job: the transistor loop at 4.0 GHz, typical corner
+# the main job: block measurements and the behavioural loop at 4.0 GHz, typical corner
 loop: deps build
 	signoff sim $(CONFIG) loop --corner tt
+
+# The whole transistor loop after the same script, about two hours a corner, so outside CI.
+# Its figures are named full_*; record them, failures too: make loop-full CORNER=ss
+loop-full: build
+	LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss
 BENCH  ?= bands

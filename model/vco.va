@@ -3,17 +3,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco(fine5, fine4, fine3, fine2, fine1, fine0, early, acq, fbclk, clk0, lead, lag);
-    input fine5, fine4, fine3, fine2, fine1, fine0, early, acq;
+module vco(fine5, fine4, fine3, fine2, fine1, fine0, early, fbclk, clk0, lead, lag);
+    input fine5, fine4, fine3, fine2, fine1, fine0, early;
     output fbclk, clk0, lead, lag;
-    electrical fine5, fine4, fine3, fine2, fine1, fine0, early, acq;
+    electrical fine5, fine4, fine3, fine2, fine1, fine0, early;
     electrical fbclk, clk0, lead, lag;
 
     // tuning
     parameter real f0 = 3.92e9 from (0:inf);
     parameter real kfine = 2.5e6 from [0:inf);
     parameter real kprop = 0.2e6 from [0:inf);
-    parameter real acq_ratio = 10 from [0:inf);
     parameter integer n = 16 from [1:inf);
     parameter real phase0 = 0;
 
@@ -26,7 +25,7 @@ module vco(fine5, fine4, fine3, fine2, fine1, fine0, early, acq, fbclk, clk0, le
     parameter real tedge = 10e-12 from (0:inf);
     parameter real tlead = 10e-15 from (0:inf);
 
-    real code, gear, direction, frequency, phase, fnominal, behind;
+    real code, direction, frequency, phase, fnominal, behind;
 
     // smooth threshold at vdd/2
     analog function real level;
@@ -40,9 +39,8 @@ module vco(fine5, fine4, fine3, fine2, fine1, fine0, early, acq, fbclk, clk0, le
     analog begin
         code = level(V(fine0), vdd) + 2 * level(V(fine1), vdd) + 4 * level(V(fine2), vdd)
              + 8 * level(V(fine3), vdd) + 16 * level(V(fine4), vdd) + 32 * level(V(fine5), vdd);
-        gear = 1 + (acq_ratio - 1) * level(V(acq), vdd);
         direction = 1 - 2 * level(V(early), vdd);
-        frequency = f0 + kfine * code + kprop * gear * direction;
+        frequency = f0 + kfine * code + kprop * direction;
 
         // Oscillator phase in cycles. phase0 is added outside idt because OpenVAF applies idt's
         // initial condition at the operating point only and drops it from the first time step.

@@ -3,18 +3,20 @@
 // Integral path of the loop as one block for ngspice's d_cosim, with a single input and a
 // single output vector because the bridge generator reorders separate ports. The detector's
 // early bit is captured on the falling edge of refclk, half a cycle after the detector
-// resolves, and acted on at the next rising edge. The band, range, modulus, trim and gear
-// outputs follow their inputs until the register block drives them, and fine holds the preset
-// while rst is high, so the ring runs at its preset codes before the reference's first edge.
+// resolves, and acted on at the next rising edge. The ring enable, band, range, modulus and
+// trim outputs follow their inputs until the register block drives them, and fine shows the
+// preset while rst is high, so the ring runs at its preset codes before the reference's first
+// edge.
 module loop_core (
-    input  logic [28:0] inputs,
-    output logic [17:0] outputs
+    input  logic [31:0] inputs,
+    output logic [18:0] outputs
 );
 
     logic       refclk;
     logic       early;
     logic       rst;
-    logic       acq_in;
+    logic       track_request;
+    logic       enable_in;
     logic [5:0] preset;
     logic [4:0] band_in;
     logic [1:0] range_in;
@@ -22,44 +24,58 @@ module loop_core (
     logic [1:0] trim_in;
     logic [3:0] shift_trk;
     logic [3:0] shift_acq;
+    logic [1:0] k_acq;
 
     logic       early_captured;
-    logic       acq;
+    logic [3:0] shift;
+    logic [1:0] k;
+    logic       tracking;
     logic [5:0] next_whole;
     logic [9:0] next_fraction;
     logic [5:0] fine;
-    logic [5:0] preset_fine;
 
     // input fields; clock and early arrive through kit inverters
-    assign refclk    = ~inputs[0];
-    assign early     = ~inputs[1];
-    assign rst       = inputs[2];
-    assign acq_in    = inputs[3];
-    assign preset    = inputs[9:4];
-    assign band_in   = inputs[14:10];
-    assign range_in  = inputs[16:15];
-    assign mod_in    = inputs[18:17];
-    assign trim_in   = inputs[20:19];
-    assign shift_trk = inputs[24:21];
-    assign shift_acq = inputs[28:25];
+    assign refclk        = ~inputs[0];
+    assign early         = ~inputs[1];
+    assign rst           = inputs[2];
+    assign track_request = inputs[3];
+    assign enable_in     = inputs[4];
+    assign preset        = inputs[10:5];
+    assign band_in       = inputs[15:11];
+    assign range_in      = inputs[17:16];
+    assign mod_in        = inputs[19:18];
+    assign trim_in       = inputs[21:20];
+    assign shift_trk     = inputs[25:22];
+    assign shift_acq     = inputs[29:26];
+    // Acquisition step in fine LSB. k = 2 is ±5 MHz at 2.5 MHz a LSB, two thirds of the
+    // search's one count (7.8 MHz at N = 16), so the phase runs at most about 3 ps a cycle
+    // while the acquisition integral (about 0.6 MHz a cycle) takes up the rest.
+    assign k_acq         = inputs[31:30];
 
     // early capture, falling edge
     always_ff @(negedge refclk) begin
         early_captured <= early;
     end
 
-    // integral gear, registered
-    always_ff @(posedge refclk) begin
-        acq <= acq_in;
-    end
+    gear shifter (
+        .clk       (refclk),
+        .rst       (rst),
+        .request   (track_request),
+        .shift_acq (shift_acq),
+        .shift_trk (shift_trk),
+        .k_acq     (k_acq),
+        .shift     (shift),
+        .k         (k),
+        .tracking  (tracking)
+    );
 
+    // the clamp keeps room for the acquisition step in both gears
     loop_filter filter (
         .clk           (refclk),
         .rst           (rst),
         .early         (early_captured),
-        .acq           (acq),
-        .shift_trk     (shift_trk),
-        .shift_acq     (shift_acq),
+        .shift         (shift),
+        .k             (k_acq),
         .preset        (preset),
         .next_whole    (next_whole),
         .next_fraction (next_fraction)
@@ -68,13 +84,14 @@ module loop_core (
     dsm modulator (
         .clk      (refclk),
         .rst      (rst),
+        .early    (early_captured),
+        .k        (k),
         .whole    (next_whole),
         .fraction (next_fraction),
         .fine     (fine)
     );
 
-    // output fields
-    assign preset_fine = (preset > 6'd62) ? 6'd62 : preset;
-    assign outputs = {acq_in, trim_in, mod_in, range_in, band_in, rst ? preset_fine : fine};
+    // output fields; next_whole is the clamped preset during reset
+    assign outputs = {tracking, enable_in, trim_in, mod_in, range_in, band_in, rst ? next_whole : fine};
 
 endmodule

@@ -2,42 +2,52 @@
 
 // Integral path accumulator of the bang-bang loop, with 6 integer and 10 fraction bits of fine
 // code. Once per reference cycle it moves by 1 << shift fraction LSBs against the detector's
-// decision (down when the feedback clock was early), with one shift for acquisition and one for
-// tracking. The integer part stays within 0 to 62 so that the modulator's carry always fits the
-// 6-bit fine code.
+// decision (down when the feedback clock was early). The integer part stays within k to 62 - k,
+// so that neither the modulator's carry nor the acquisition step of k LSB takes the fine code
+// past 0 or 63.
 module loop_filter (
     input  logic        clk,
     input  logic        rst,
     input  logic        early,
-    input  logic        acq,
-    input  logic [3:0]  shift_trk,
-    input  logic [3:0]  shift_acq,
+    input  logic [3:0]  shift,
+    input  logic [1:0]  k,
     input  logic [5:0]  preset,
     output logic [5:0]  next_whole,
     output logic [9:0]  next_fraction
 );
 
-    localparam logic [5:0]  WholeMax = 6'd62;
-    localparam logic [15:0] Ceiling  = {WholeMax, 10'h3ff};
+    localparam logic [5:0] WholeMax = 6'd62;
 
+    logic [5:0]  low_whole;
+    logic [5:0]  high_whole;
+    logic [15:0] floor;
+    logic [15:0] ceiling;
     logic [15:0] level;
     logic [15:0] step;
-    logic [15:0] lowered;
+    logic [16:0] lowered;
     logic [16:0] raised;
     logic [5:0]  start;
     logic [15:0] next;
 
+    // clamp from k
+    assign low_whole  = {4'd0, k};
+    assign high_whole = WholeMax - {4'd0, k};
+    assign floor      = {low_whole, 10'h000};
+    assign ceiling    = {high_whole, 10'h3ff};
+
+    assign start = (preset < low_whole) ? low_whole
+                 : (preset > high_whole) ? high_whole
+                 : preset;
+
     // step by gear
-    assign step = 16'd1 << (acq ? shift_acq : shift_trk);
+    assign step = 16'd1 << shift;
 
     // clamped update
-    assign lowered = level - step;
+    assign lowered = {1'b0, level} - {1'b0, step};
     assign raised  = {1'b0, level} + {1'b0, step};
-    assign next    = rst   ? {start, 10'd0}
-                   : early ? ((level < step) ? 16'd0 : lowered)
-                   : ((raised > {1'b0, Ceiling}) ? Ceiling : raised[15:0]);
-
-    assign start = (preset > WholeMax) ? WholeMax : preset;
+    assign next    = rst   ? {start, 10'h000}
+                   : early ? ((lowered[16] || lowered[15:0] < floor) ? floor : lowered[15:0])
+                   : ((raised > {1'b0, ceiling}) ? ceiling : raised[15:0]);
 
     always_ff @(posedge clk) begin
         level <= next;

@@ -3,20 +3,45 @@ package provide schooner::loop 1.0
 package require schooner::bench
 package require schooner::measure
 package require schooner::loopmodel
+package require schooner::blocks
 
 namespace eval ::loop {
     variable tref 4e-9
     variable step 1.25e-12
-    variable waves_names {refclk fbclk clk0 clk90 early acq fine0 fine1 fine2 fine3 fine4 fine5
-                          refrx bias band fine kick lvlup div bbpd obuf}
+    variable blocks {refrx bias band fine kick ring lvlup div bbpd obuf}
+
+    # Logic outputs that reach the analog blocks through a kit inverter each; tracking is a
+    # status output with no analog load.
+    variable driven {enable trim1 trim0 mod1 mod0 range1 range0 band4 band3 band2 band1 band0
+                     fine5 fine4 fine3 fine2 fine1 fine0}
+
+    # the logic's ring enable rises here, once the codes have reached the DACs
+    variable enable_at 0.5e-9
+    # first feedback edge counted after this
+    variable settle 6e-9
 }
 
-# The deck of the whole loop. With START empty it computes the operating point without the
+# Each dac_bridge output of the deck: the nets the rail check reads
+proc ::loop::logic_nets {} {
+    variable driven
+    return [concat [lmap net $driven {string cat $net _b}] tracking]
+}
+
+proc ::loop::waves_names {} {
+    variable blocks
+    return [concat {refclk fbclk clk0 clk90 early} [lmap bit {0 1 2 3 4 5} {string cat fine $bit}] $blocks [logic_nets]]
+}
+
+# The deck of the whole loop. SETTINGS holds the codes (range band fine trim mod) and the gear
+# fields (k shift_acq shift_trk). With START empty it computes the operating point without the
 # counter and prints every node; otherwise START holds that point as .ic lines, and the deck runs
 # the transient from it.
-proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop start waves} {
+proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop start waves} {
     variable tref
     variable step
+    variable blocks
+    variable driven
+    variable enable_at
     set vdd [bench::param vdd]
     set lines {}
     # Kit cells send every operating point to gmin stepping; noopiter goes there at once.
@@ -25,7 +50,7 @@ proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop 
 
     # supplies, one ammeter a block
     lappend lines "vsupply vdd 0 {vdd}"
-    foreach block {refrx bias band fine kick lvlup div bbpd obuf} {
+    foreach block $blocks {
         lappend lines "vmeter_$block vdd vdd_$block 0"
     }
     lappend lines "vload vdd_load 0 {vdd}" "vlogic vdd_logic 0 {vdd}"
@@ -40,8 +65,8 @@ proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop 
     lappend lines "xbias range1 range0 pbias nbias vdd_bias 0 bias"
     lappend lines "xband band4 band3 band2 band1 band0 pbias vring vdd_band 0 band_dac"
     lappend lines "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd_fine 0 fine_dac"
-    lappend lines "xkick early acq trim1 trim0 pbias nbias vring vdd_kick 0 kick"
-    lappend lines "xring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring"
+    lappend lines "xkick early trim1 trim0 pbias nbias vring vdd_kick 0 kick"
+    lappend lines "xring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring 0 ring"
     lappend lines "xlevel0 ph0 ph4 clk0_p clk0_n vdd_lvlup 0 lvlup"
     lappend lines "xlevel90 ph2 ph6 clk90_p clk90_n vdd_lvlup 0 lvlup"
     lappend lines "xleveldiv ph1 ph5 div_p div_n vdd_lvlup 0 lvlup"
@@ -63,60 +88,80 @@ proc ::loop::transistor_deck {codes shifts reference_delay acq_end rst_end stop 
     }
 
     # wire load on every net between blocks
-    foreach net {ref_pad refclk pbias nbias vring early fbclk d2 clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n
-                 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} {
+    foreach net [concat {ref_pad refclk pbias nbias vring early fbclk d2 clk0_p clk0_n clk90_p clk90_n div_p div_n
+                 dummy_p dummy_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7} $driven] {
         lappend lines "cwire_$net $net 0 {cwire}"
     }
 
-    # logic
+    # logic inputs through kit inverters
     lappend lines "xlogic_clock 0 vdd_logic refclk refclk_b INVx2_ASAP7_75t_R"
     lappend lines "xlogic_early 0 vdd_logic early early_b INVx2_ASAP7_75t_R"
+    foreach net $driven {
+        lappend lines "xlogic_$net 0 vdd_logic ${net}_b $net INVx2_ASAP7_75t_R"
+    }
+
+    # XSPICE's digital nets have no defined state at the operating point, so there every logic
+    # output is low, as before the logic's first event, and the codes arrive in the transient
+    # with the ring held. The operating point converges at code 0 as the block runs start, but
+    # not at every code. The counter is left out there and its output held low as it starts,
+    # since a floating fbclk stops the operating point from converging.
+    if {$start eq ""} {
+        lappend lines "vstart_fbclk fbclk 0 0"
+        foreach net $driven {
+            lappend lines "vstart_$net ${net}_b 0 {vdd}"
+        }
+        lappend lines ".control" "op" "print all" ".endc"
+        return [join $lines \n]
+    }
+
     set half [expr {$vdd / 2}]
     lappend lines "vhigh high 0 {vdd}" "vlow low 0 0"
     lappend lines "vrst rst 0 pwl(0 {vdd} $rst_end {vdd} [expr {$rst_end + 20e-12}] 0)"
-    lappend lines "vacq acq_request 0 pwl(0 {vdd} $acq_end {vdd} [expr {$acq_end + 20e-12}] 0)"
-    lappend lines "aconvert \[refclk_b early_b high low rst acq_request\] \[dref_b dearly_b dhigh dlow drst dacq\] to_digital"
+    lappend lines "vtrack track 0 pwl(0 0 $track_start 0 [expr {$track_start + 20e-12}] {vdd})"
+    lappend lines "venable enable_request 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})"
+    lappend lines "aconvert \[refclk_b early_b high low rst track enable_request\]\
+        \[dref_b dearly_b dhigh dlow drst dtrack denable_request\] to_digital"
     lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p"
-    set settings [dict create shift_acq [dict get $shifts acq] shift_trk [dict get $shifts trk] trim [dict get $codes trim] \
-        mod [dict get $codes mod] range [dict get $codes range] band [dict get $codes band] preset [dict get $codes fine]]
-    set outputs {acq trim1 trim0 mod1 mod0 range1 range0 band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0}
-    lappend lines [loopmodel::core $settings {dacq drst dearly_b dref_b} [lmap net $outputs {string cat d $net}]]
-    lappend lines "aanalog \[[join [lmap net $outputs {string cat d $net}]]\] \[[join $outputs]\] to_analog"
+
+    # the RTL, and its outputs through kit inverters
+    set core_settings [dict create]
+    foreach key {k shift_acq shift_trk trim mod range band} {
+        dict set core_settings $key [dict get $settings $key]
+    }
+    dict set core_settings preset [dict get $settings fine]
+    set outputs [concat tracking $driven]
+    lappend lines [loopmodel::core $core_settings {denable_request dtrack drst dearly_b dref_b} \
+        [lmap net $outputs {string cat d $net}]]
+    foreach net $driven {
+        lappend lines "ainvert_$net d$net d${net}_b logic_inverter"
+    }
+    lappend lines ".model logic_inverter d_inverter rise_delay=1p fall_delay=1p"
+    lappend lines "aanalog \[[join [lmap net [logic_nets] {string cat d $net}]]\] \[[join [logic_nets]]\] to_analog"
     lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p"
 
-    # An .ic on the phases stops the operating point from converging, so a short charge starts the ring.
-    lappend lines "istart 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
-    if {$start eq ""} {
-        lappend lines ".control" "op" "print all"
-        return [join [concat $lines ".endc"] \n]
-    }
     lappend lines $start
-    lappend lines ".save v(refclk) v(fbclk) v(clk0) v(clk90) v(early) v(vring) v(acq)"
-    foreach bit {0 1 2 3 4 5} {
-        lappend lines ".save v(fine$bit)"
-    }
-    foreach block {refrx bias band fine kick lvlup div bbpd obuf} {
-        lappend lines ".save i(vmeter_$block)"
-    }
+    set names [waves_names]
+    lappend lines ".save [join [lmap name $names {expr {$name in $blocks ? "i(vmeter_$name)" : "v($name)"}}]]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     lappend lines "tran $step $stop 0 $step uic"
     lappend lines "rusage everything"
-    lappend lines "wrdata $waves v(refclk) v(fbclk) v(clk0) v(clk90) v(early) v(acq) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) i(vmeter_refrx) i(vmeter_bias) i(vmeter_band) i(vmeter_fine) i(vmeter_kick) i(vmeter_lvlup) i(vmeter_div) i(vmeter_bbpd) i(vmeter_obuf)"
+    lappend lines "wrdata $waves [join [lmap name $names {expr {$name in $blocks ? "i(vmeter_$name)" : "v($name)"}}]]"
     lappend lines ".endc"
-    return [join $lines \n]
+    set text [join $lines \n]
+    loopmodel::check_drivers loop $text
+    return $text
 }
-
-
-
 
 # The operating point of the loop without its counter, whose kit flip-flops stop ngspice's
 # operating point from converging, as .ic lines for a transient with uic. The counter's nodes
-# start at 0 and settle within its first clock cycles.
-proc ::loop::start_point {codes shifts rst_end} {
+# start at 0 and settle within its first clock cycles. The ring's enable is held low
+# there, as the logic holds it in reset, so the ring has one DC state.
+proc ::loop::start_point {settings} {
+    variable driven
     # Nets driven by sources and bridges take no .ic: KLU has no matrix entry for them.
-    set analog_nets {ref_pad refclk pbias nbias vring early d2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-                     clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n clk0 clk90 refclk_b early_b}
-    set log [bench::run loop_start [transistor_deck $codes $shifts 1 1 $rst_end 1 {} {}]]
+    set analog_nets [concat {ref_pad refclk pbias nbias vring early d2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+                     clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n clk0 clk90 refclk_b early_b} $driven]
+    set log [bench::run loop_start [transistor_deck $settings 1 1 1 1 {} {}]]
     set lines {}
     foreach line [split $log \n] {
         if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
@@ -134,9 +179,102 @@ proc ::loop::start_point {codes shifts rst_end} {
 }
 
 # Run the deck from START and read its waveforms
-proc ::loop::run {name codes shifts reference_delay acq_end rst_end stop start} {
-    variable waves_names
+proc ::loop::run {name settings reference_delay track_start rst_end stop start} {
     set path [file join [bench::dir] $name.txt]
-    set log [bench::run $name [transistor_deck $codes $shifts $reference_delay $acq_end $rst_end $stop $start $path]]
-    return [list $log [measure::read_wrdata $path $waves_names]]
+    set log [bench::run $name [transistor_deck $settings $reference_delay $track_start $rst_end $stop $start $path]]
+    return [list $log [measure::read_wrdata $path [waves_names]]]
+}
+
+# Open-loop probe with the reference held low: the first feedback edge after the ring has
+# settled, and the ring's frequency with the loop's own loads. The kick's step on the
+# detector's idle state is taken out with KPROP.
+proc ::loop::probe {name settings kprop} {
+    variable settle
+    variable tref
+    set vdd [bench::param vdd]
+    set start [start_point $settings]
+    lassign [run $name $settings 1 1 1 [expr {$settle + 1.2 * $tref}] $start] log waves
+    lassign [dict get $waves fbclk] times values
+    set first {}
+    foreach edge [measure::crossings $times $values [expr {$vdd / 2}] rise] {
+        if {$edge > $settle} {
+            set first $edge
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "loop: no feedback edge after [expr {$settle * 1e9}] ns in $name; the ring or dividers did not start"
+    }
+    lassign [dict get $waves clk0] times values
+    set edges [lmap edge [measure::crossings $times $values [expr {$vdd / 2}] rise] {expr {$edge > $settle - 2e-9 ? $edge : [continue]}}]
+    lassign [dict get $waves early] times values
+    set sign [expr {[lindex $values end] > $vdd / 2 ? 1 : -1}]
+    return [list $start $first [expr {[measure::frequency $edges] + $sign * $kprop}]]
+}
+
+# The whole loop on transistors from the codes of the block runs: two open-loop probes place the
+# fine preset and the first reference edge, then the loop runs from START_ERROR_PS with the
+# fine code one count (3 LSB) below the probe's lock point, the gear request at TRACK_CYCLE and
+# the RTL's gear change. Returns its figures.
+proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold_cycles limit_ps} {
+    variable tref
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set fout [expr {16.0 / $tref}]
+    set settings [dict merge $codes $gear]
+
+    lassign [probe loop_probe_tune $settings $kprop] start first frequency
+    set offset [expr {round(16.0 / $tref / 512.0 / $kfine)}]
+    set fine [expr {[dict get $codes fine] + round(($fout - $frequency) / $kfine) - $offset}]
+    if {$fine < [dict get $gear k] || $fine > 62 - [dict get $gear k]} {
+        error "loop: the probe ran at [format %.4f [expr {$frequency * 1e-9}]] GHz, beyond the fine reach"
+    }
+    dict set settings fine $fine
+    lassign [probe loop_probe $settings $kprop] start first frequency
+
+    # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
+    set rx_delay [blocks::refrx_delay]
+    set reference_delay [expr {$first - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
+    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
+    set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
+    set rst_end [expr {$reference_delay + 0.5 * $tref}]
+    lassign [run loop_main $settings $reference_delay $track_start $rst_end $stop $start] log waves
+
+    # reference edges at the detector's pins; the rail check from the first after reset
+    lassign [dict get $waves refclk] times values
+    set ref_edges [measure::crossings $times $values $half rise]
+    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
+    loopmodel::check_rails loop_main $waves [logic_nets] $checked $vdd
+
+    lassign [dict get $waves fbclk] times values
+    set errors [measure::phase_errors $ref_edges [measure::crossings $times $values $half rise]]
+    if {[llength $errors] < $hold_cycles + 8} {
+        error "loop: only [llength $errors] reference cycles were measured"
+    }
+    set errors_ps [lmap error $errors {expr {$error * 1e12}}]
+    set held [measure::held_cycles $errors_ps $limit_ps]
+    set window_start [lindex $ref_edges end-$hold_cycles]
+    set window_end [expr {$window_start + $hold_cycles * $tref}]
+
+    # clk0 over the last 32 cycles
+    lassign [dict get $waves clk0] times values
+    set clk_edges [lmap edge [measure::crossings $times $values $half rise] \
+        {expr {$edge >= $window_start && $edge <= $window_end ? $edge : [continue]}}]
+    set tie_pp [measure::peak_to_peak [measure::tie $clk_edges [expr {$tref / 16.0}]]]
+    lassign [measure::window $times $values $window_start $window_end] span_times span_values
+    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $clk_edges] [expr {1.0 / $tref}]]
+
+    # supply power of the analog blocks; each ammeter carries its block's current from vdd
+    set current 0.0
+    foreach block $::loop::blocks {
+        lassign [dict get $waves $block] times values
+        set current [expr {$current + [measure::average $times $values $window_start $window_end]}]
+    }
+
+    set cpu [blocks::cpu_seconds $log]
+    set points [blocks::time_points $log]
+    return [dict create lock_error_ps [expr {abs([measure::worst_abs [lrange $errors_ps end-[expr {$hold_cycles - 1}] end]])}] \
+        held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] tie_pp_ps [expr {$tie_pp * 1e12}] \
+        spur_dbc $spur power_mw [expr {$current * $vdd * 1e3}] fine_preset $fine \
+        cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]]
 }

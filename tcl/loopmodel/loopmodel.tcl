@@ -18,13 +18,22 @@ namespace eval ::loopmodel {
     # output grid of the interpolated data
     variable sample 25e-12
 
+    # The RTL's vectors, most significant bit first. Settings are constants of a run; the
+    # input nets and outputs are digital nets of the deck.
+    variable settings_fields {k 2 shift_acq 4 shift_trk 4 trim 2 mod 2 range 2 band 5 preset 6}
+    variable input_fields {enable track rst early_b refclk_b}
+    variable output_fields {tracking enable trim1 trim0 mod1 mod0 range1 range0
+                            band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0}
+
+    # The phase error comes from the integrated phase, not from traced edges, so 10 ps steps
+    # give the 2 ps result within 0.1 ps; edge crossings need 2 ps.
     variable defaults {
-        acq_ratio 10
-        max_step_ps 2.0
+        k 2
+        max_step_ps 10.0
         crossings 0
     }
     variable required {
-        f0 kfine kprop n preset shift_trk shift_acq acq_cycles cycles phase_error_ps
+        f0 kfine kprop n preset shift_trk shift_acq track_cycle cycles phase_error_ps
     }
 }
 
@@ -46,15 +55,19 @@ proc ::loopmodel::bits {value width} {
     return $nets
 }
 
-# The RTL's d_cosim instance. Settings are constants; inputs are the digital nets acq, rst,
-# early_b and refclk_b; outputs are the 18 digital nets acq, trim, mod, range, band, fine, most significant first.
+# The RTL's d_cosim instance. SETTINGS holds the constant fields; INPUTS are the digital nets of
+# input_fields and OUTPUTS those of output_fields, in that order. The deck must drive the digital
+# nets dhigh and dlow.
 proc ::loopmodel::core {settings inputs outputs} {
     variable bridge_delay
-    if {[llength $inputs] != 4 || [llength $outputs] != 18} {
-        error "loopmodel: the core takes 4 inputs and 18 outputs"
+    variable settings_fields
+    variable input_fields
+    variable output_fields
+    if {[llength $inputs] != [llength $input_fields] || [llength $outputs] != [llength $output_fields]} {
+        error "loopmodel: the core takes [llength $input_fields] input nets ($input_fields) and [llength $output_fields] outputs"
     }
     set vector {}
-    foreach {key width} {shift_acq 4 shift_trk 4 trim 2 mod 2 range 2 band 5 preset 6} {
+    foreach {key width} $settings_fields {
         set value [dict get $settings $key]
         if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $width)} {
             error "loopmodel: $key $value does not fit $width bits"
@@ -62,8 +75,97 @@ proc ::loopmodel::core {settings inputs outputs} {
         lappend vector {*}[bits $value $width]
     }
     lappend vector {*}$inputs
+    if {[llength $vector] != 32} {
+        error "loopmodel: the input vector has [llength $vector] bits, not 32"
+    }
     return "Acore \[[join $vector]\] \[[join $outputs]\] core
 .model core d_cosim simulation=\"[library]\" delay=$bridge_delay"
+}
+
+# Every digital net of a deck must have one driver: two XSPICE outputs on one node resolve to
+# unknown without a warning. Reads the A lines of TEXT by their model's type.
+proc ::loopmodel::check_drivers {name text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set types [dict create]
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.model\s+(\S+)\s+(\w+)} $line -> model type]} {
+            dict set types [string tolower $model] [string tolower $type]
+        }
+    }
+    set drivers [dict create]
+    set control 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.(control|endc)\y} $line -> word]} {
+            set control [string equal -nocase $word control]
+            continue
+        }
+        if {$control || ![regexp -nocase {^\s*(a\S*)\s+(.*)$} $line -> instance rest]} {
+            continue
+        }
+        # bracketed vectors become single tokens
+        set tokens {}
+        foreach {all group word} [regexp -all -inline {\[([^\]]*)\]|(\S+)} $rest] {
+            if {[string index $all 0] eq "\["} {
+                lappend tokens [regexp -all -inline {\S+} $group]
+            } else {
+                lappend tokens $word
+            }
+        }
+        set model [string tolower [lindex $tokens end]]
+        if {![dict exists $types $model]} {
+            error "$name: instance $instance uses model $model, which the deck does not define"
+        }
+        switch -- [dict get $types $model] {
+            adc_bridge - d_cosim {set outputs [lindex $tokens 1]}
+            dac_bridge {set outputs {}}
+            d_inverter - d_buffer {set outputs [lindex $tokens 1]}
+            d_dff {set outputs [lrange $tokens 4 5]}
+            default {
+                error "$name: the driver check does not know model type [dict get $types $model] of $instance"
+            }
+        }
+        foreach net $outputs {
+            if {[string equal -nocase $net NULL]} {
+                continue
+            }
+            if {[dict exists $drivers $net]} {
+                error "$name: digital net $net is driven by both [dict get $drivers $net] and $instance"
+            }
+            dict set drivers $net $instance
+        }
+    }
+    if {[dict size $drivers] == 0} {
+        error "$name: the driver check found no digital outputs"
+    }
+    return [dict size $drivers]
+}
+
+# Each net that the logic drives must sit within 10% of a rail at every reference edge after
+# reset. A digital net driven twice reads unknown, and its dac_bridge then gives VDD/2.
+proc ::loopmodel::check_rails {name waves nets edges vdd} {
+    if {[llength $edges] == 0} {
+        error "$name: no reference edges for the rail check"
+    }
+    foreach net $nets {
+        if {![dict exists $waves $net]} {
+            error "$name: the rail check has no waveform of $net"
+        }
+        lassign [dict get $waves $net] times values
+        foreach edge $edges value [measure::values_at $times $values $edges] {
+            if {$value > 0.1 * $vdd && $value < 0.9 * $vdd} {
+                error "$name: logic net $net sits at [format %.3f $value] V at [format %.3f [expr {$edge * 1e9}]] ns,\
+                    not within 10% of a rail (a digital net with two drivers reads unknown)"
+            }
+        }
+    }
+    return [llength $nets]
 }
 
 proc ::loopmodel::check_params {params} {
@@ -87,21 +189,29 @@ proc ::loopmodel::check_params {params} {
     if {$n ni {10 12 14 16}} {
         error "loopmodel: n must be 10, 12, 14 or 16 (got $n)"
     }
-    foreach {key low high} {preset 0 63 shift_trk 0 15 shift_acq 0 15} {
+    foreach {key low high} {preset 0 63 shift_trk 0 15 shift_acq 0 15 k 0 3} {
         set value [dict get $merged $key]
         if {![string is integer -strict $value] || $value < $low || $value > $high} {
             error "loopmodel: $key must be an integer from $low to $high (got $value)"
         }
     }
-    foreach key {cycles acq_cycles} {
-        if {![string is integer -strict [dict get $merged $key]] || [dict get $merged $key] < 0} {
-            error "loopmodel: $key must be a count (got [dict get $merged $key])"
+    foreach key {cycles track_cycle} {
+        if {![string is integer -strict [dict get $merged $key]] || [dict get $merged $key] < 1} {
+            error "loopmodel: $key must be a count of 1 or more (got [dict get $merged $key])"
         }
     }
-    if {[dict get $merged cycles] < 40} {
-        error "loopmodel: cycles must be 40 or more, to cover the 32-cycle lock window"
+    if {[dict get $merged crossings] && [dict get $merged max_step_ps] > 2.0} {
+        error "loopmodel: edge crossings need max_step_ps of 2 or less"
+    }
+    if {[dict get $merged cycles] < [dict get $merged track_cycle] + 40} {
+        error "loopmodel: cycles must reach 40 past track_cycle, to cover the 32-cycle lock window"
     }
     return $merged
+}
+
+# The fine code that the RTL loads at reset: the preset within its clamp
+proc ::loopmodel::start_code {preset k} {
+    return [expr {max($k, min(62 - $k, $preset))}]
 }
 
 proc ::loopmodel::deck {params} {
@@ -111,6 +221,7 @@ proc ::loopmodel::deck {params} {
     variable bridge_edge
     variable detector_delay
     variable sample
+    variable output_fields
 
     dict with params {}
     set period [expr {1.0 / $fref}]
@@ -121,25 +232,20 @@ proc ::loopmodel::deck {params} {
     set start_error [expr {$phase_error_ps * 1e-12}]
 
     # Start the oscillator so that fbclk's rising edge lags the first reference edge by
-    # phase_error_ps. It runs at fine 0 in tracking gear until the logic acts on that edge.
+    # phase_error_ps. Before that edge the logic has had no input event and its outputs are low.
     set reset_frequency [expr {$f0 + $kprop}]
-    set frequency [expr {$f0 + $kfine * $preset + $kprop * ($acq_cycles > 0 ? $acq_ratio : 1)}]
+    set frequency [expr {$f0 + $kfine * [start_code $preset $k] + $kprop}]
     set phase0 [expr {-$frequency * $start_error - $reset_frequency * $tref}]
 
-    # reset covers the first edge, acquisition the first acq_cycles edges
+    # reset covers edge 0; the tracking request rises before edge track_cycle
     set reset_end [expr {$tref + $period / 4}]
-    set acq_end [expr {$tref + ($acq_cycles - 0.5) * $period}]
-    if {$acq_cycles == 0} {
-        set acq_source "Vacq acq 0 0"
-    } else {
-        set acq_source "Vacq acq 0 PWL(0 $vdd $acq_end $vdd [expr {$acq_end + $edge}] 0)"
-    }
+    set track_start [expr {$tref + ($track_cycle - 0.5) * $period}]
 
-    # The d_cosim vectors run from the most significant bit down. Trim, range and band only pass
-    # through the logic here, so they get fixed codes.
-    set settings [dict create shift_acq $shift_acq shift_trk $shift_trk trim 0 mod [expr {$n / 2 - 5}] range 1 band 16 preset $preset]
-    set core [core $settings {dacq drst dearly_b dref_b} \
-        {dacq_out dtrim1 dtrim0 dmod1 dmod0 drange1 drange0 dband4 dband3 dband2 dband1 dband0 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0}]
+    # Trim, range and band only pass through the logic here, so they get fixed codes.
+    set settings [dict create k $k shift_acq $shift_acq shift_trk $shift_trk trim 0 mod [expr {$n / 2 - 5}] \
+        range 1 band 16 preset $preset]
+    set digital [lmap net $output_fields {string cat d $net}]
+    set core [core $settings {dhigh dtrack drst dearly_b dref_b} $digital]
 
     set max_step [expr {$max_step_ps * 1e-12}]
 
@@ -153,16 +259,16 @@ Vref ref 0 PULSE(0 $vdd 0 $edge $edge [expr {$period / 2 - $edge}] $period)
 Vhigh high 0 $vdd
 Vlow low 0 0
 Vrst rst 0 PWL(0 $vdd $reset_end $vdd [expr {$reset_end + $edge}] 0)
-$acq_source
+Vtrack track 0 PWL(0 0 $track_start 0 [expr {$track_start + $edge}] $vdd)
 
 * oscillator and divider
-Nvco fine5 fine4 fine3 fine2 fine1 fine0 early acq_out fbclk clk0 lead lag vco_model
-.model vco_model vco f0=$f0 kfine=$kfine kprop=$kprop acq_ratio=$acq_ratio n=$n phase0=$phase0
+Nvco fine5 fine4 fine3 fine2 fine1 fine0 early fbclk clk0 lead lag vco_model
+.model vco_model vco f0=$f0 kfine=$kfine kprop=$kprop n=$n phase0=$phase0
 + fref=$fref tref=$tref vdd=$vdd
 
 * Sampled detector. lead changes slowly, so the bridge's step quantisation does not move the decision.
 .model to_digital adc_bridge in_low=$half in_high=$half rise_delay=$bridge_delay fall_delay=$bridge_delay
-Aconvert \[ref high low rst acq lead\] \[dref dhigh dlow drst dacq dlead\] to_digital
+Aconvert \[ref high low rst track lead\] \[dref dhigh dlow drst dtrack dlead\] to_digital
 Adetector dlead dref NULL NULL dearly dlate detector
 .model detector d_dff clk_delay=$detector_delay set_delay=$bridge_delay reset_delay=$bridge_delay
 + rise_delay=$bridge_delay fall_delay=$bridge_delay
@@ -175,32 +281,13 @@ Ainvert_early dearly dearly_b inverter
 * integral path
 $core
 .model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=$bridge_edge t_fall=$bridge_edge
-Aanalog \[dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 dacq_out dearly\]
-+ \[fine5 fine4 fine3 fine2 fine1 fine0 acq_out early\] to_analog
+Alogic \[[join $digital]\]
++ \[[join $output_fields]\] to_analog
+Aearly \[dearly\] \[early\] to_analog
 Bcode code 0 V = (32*v(fine5) + 16*v(fine4) + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0)) / $vdd
 "
+    check_drivers loopmodel $text
     return [list $text $tref $period $tstop $sample $max_step]
-}
-
-# Linear interpolation of a sorted waveform at sorted times
-proc ::loopmodel::sample_at {times values at} {
-    set result {}
-    set index 0
-    set last [expr {[llength $times] - 1}]
-    foreach time $at {
-        while {$index < $last - 1 && [lindex $times $index+1] < $time} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times $index+1]
-        if {$time < $t0 || $time > $t1} {
-            error "loopmodel: no data at [format %.4g $time] s"
-        }
-        set v0 [lindex $values $index]
-        set v1 [lindex $values $index+1]
-        lappend result [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-    }
-    return $result
 }
 
 # Phase error wrapped to the nearest reference edge
@@ -208,23 +295,25 @@ proc ::loopmodel::wrap {error_ps period_ps} {
     return [expr {$error_ps - $period_ps * round($error_ps / $period_ps)}]
 }
 
-# Run the behavioural loop and return phase_errors_ps, fine_codes, lock_error_ps, settle_cycle
-# (-1 when the error never stays under 20 ps), cpu_seconds, points (time points simulated) and
-# the parameters used.
+# Run the behavioural loop. Returns phase_errors_ps (one a reference edge from edge 0),
+# fine_codes (held over each cycle), tracking_cycle (the first edge after which the RTL shows
+# tracking gear, -1 if never), cpu_seconds, points (time points simulated) and the parameters used.
 proc ::loopmodel::run {name params} {
+    variable output_fields
     set params [check_params $params]
     lassign [deck $params] text tref period tstop sample max_step
+    set vdd [dict get $params vdd]
     set data [file join [bench::dir] $name.data]
     file delete -force $data
+    set logic_nets [concat $output_fields early]
+    set vectors [concat {lag code} $logic_nets]
     if {[dict get $params crossings]} {
-        set vectors {v(lag) v(code) v(ref) v(fbclk)}
-    } else {
-        set vectors {v(lag) v(code)}
+        lappend vectors ref fbclk
     }
     append text "
 .control
 tran $sample $tstop 0 $max_step
-wrdata $data $vectors
+wrdata $data [lmap vector $vectors {string cat v( $vector )}]
 rusage time
 rusage tranpoints
 .endc
@@ -235,8 +324,7 @@ rusage tranpoints
         error "loopmodel: $name: ngspice printed no analysis time or time point count"
     }
 
-    set names [lmap vector $vectors {string range $vector 2 end-1}]
-    set waves [measure::read_wrdata $data $names]
+    set waves [measure::read_wrdata $data $vectors]
     lassign [dict get $waves lag] times lags
     lassign [dict get $waves code] code_times codes
 
@@ -248,36 +336,35 @@ rusage tranpoints
         lappend edges [expr {$tref + $cycle * $period}]
         lappend middles [expr {$tref + ($cycle + 0.5) * $period}]
     }
+    check_rails $name $waves $logic_nets [lrange $edges 1 end] $vdd
 
     # per-cycle phase error and code
     if {[dict get $params crossings]} {
-        set half [expr {[dict get $params vdd] / 2}]
         lassign [dict get $waves ref] ref_times ref_values
         lassign [dict get $waves fbclk] fb_times fb_values
-        set ref_edges [measure::crossings $ref_times $ref_values $half rise]
-        set fb_edges [measure::crossings $fb_times $fb_values $half rise]
+        set ref_edges [measure::crossings $ref_times $ref_values [expr {$vdd / 2}] rise]
+        set fb_edges [measure::crossings $fb_times $fb_values [expr {$vdd / 2}] rise]
         if {[llength $ref_edges] != $cycles} {
             error "loopmodel: $name: [llength $ref_edges] reference edges for $cycles cycles"
         }
         set phase_errors [lmap value [measure::phase_errors $ref_edges $fb_edges] {expr {$value * 1e12}}]
     } else {
-        set phase_errors [lmap value [sample_at $times $lags $edges] {wrap $value $period_ps}]
+        set phase_errors [lmap value [measure::values_at $times $lags $edges] {wrap $value $period_ps}]
     }
-    set fine_codes [lmap code [sample_at $code_times $codes $middles] {expr {round($code)}}]
+    set fine_codes [lmap code [measure::values_at $code_times $codes $middles] {expr {round($code)}}]
 
-    # lock and settling
-    set lock_error 0.0
-    foreach value [lrange $phase_errors end-31 end] {
-        set lock_error [expr {max($lock_error, abs($value))}]
-    }
-    set settle -1
-    for {set cycle [expr {$cycles - 1}]} {$cycle >= 0} {incr cycle -1} {
-        if {abs([lindex $phase_errors $cycle]) >= 20.0} {
+    # the RTL's own gear state
+    lassign [dict get $waves tracking] tracking_times tracking_values
+    set tracking_cycle -1
+    set cycle 0
+    foreach value [measure::values_at $tracking_times $tracking_values $middles] {
+        if {$value > $vdd / 2} {
+            set tracking_cycle $cycle
             break
         }
-        set settle $cycle
+        incr cycle
     }
 
-    return [dict create phase_errors_ps $phase_errors fine_codes $fine_codes lock_error_ps $lock_error \
-        settle_cycle $settle cpu_seconds $cpu points $points params $params]
+    return [dict create phase_errors_ps $phase_errors fine_codes $fine_codes tracking_cycle $tracking_cycle \
+        cpu_seconds $cpu points $points params $params]
 }
