@@ -16,15 +16,21 @@ set fb_ramp 20e-12
 # fbclk source lag that puts the pin edges roughly together at tt
 set fb_lag 21e-12
 
+# probes
+set reach 25e-12
+set resolution 0.01e-12
+set seed_reach 3e-12
+set seed_resolution 0.1e-12
+set clear 60e-12
+
 proc cycle_time {index} {
     return [expr {$::first_edge + $index * $::period}]
 }
 
-# Cycle 0 is a clear early decision, then one cycle for each fbclk source delay
-# (relative to fb_lag).
-proc deck {path delays mismatch} {
-    global vdd half period first_edge ref_ramp fb_ramp fb_lag
-    set count [expr {[llength $delays] + 1}]
+# One reference cycle for each fbclk source delay (relative to fb_lag). The latch starts
+# with early at START (1 or 0), and the run ends at STOP.
+proc deck {path delays mismatch start stop} {
+    global vdd period first_edge ref_ramp fb_ramp fb_lag
     set body "[bench::kit_cells INVx2_ASAP7_75t_R]\n"
 
     # supplies
@@ -43,7 +49,7 @@ proc deck {path delays mismatch} {
     # feedback clock, one edge a cycle
     set points [list 0 0]
     set index 0
-    foreach delay [concat -30e-12 $delays] {
+    foreach delay $delays {
         set rise [expr {[cycle_time $index] + $fb_lag + $delay}]
         set fall [expr {$rise + $period / 2.0}]
         lappend points $rise 0 [expr {$rise + $fb_ramp}] $vdd $fall $vdd [expr {$fall + $fb_ramp}] 0
@@ -61,183 +67,140 @@ proc deck {path delays mismatch} {
     append body "Nkick_p kick early vdd vdd pmos_lvt l=20n nfin=2\n"
     append body "Xearly_logic 0 vdd early early_logic INVx2_ASAP7_75t_R\n"
 
+    # The set-reset latch has two operating points, so its state is given.
+    set early_level [expr {$start ? $vdd : 0}]
+    set late_level [expr {$start ? 0 : $vdd}]
+    append body ".ic v(early)=$early_level v(xdetector.late)=$late_level\n"
+
     # Tighten chgtol: at its default of 1e-14 C the step control ignores fF nodes,
     # steps grow to tmax and the kit cells' parasitic nets stop converging.
     append body ".option method=trap chgtol=1e-19 trtol=3\n"
-    append body ".tran 0.5p [cycle_time $count] 0 20p\n"
+    append body ".tran 0.5p [format %.12g $stop] 0 20p\n"
 
     append body ".control\nrun\nset wr_singlescale\n"
     append body "wrdata $path v(refclk) v(fbclk) v(early) i(vrefrx) i(vbbpd)\n.endc\n"
     return $body
 }
 
-proc simulate {name delays mismatch} {
+proc simulate {name delays mismatch start stop} {
     set path [file join [bench::dir] $name.data]
-    bench::run $name [deck $path $delays $mismatch]
+    bench::run $name [deck $path $delays $mismatch $start $stop]
     return [measure::read_wrdata $path {refclk fbclk early refrx_current bbpd_current}]
 }
 
-# Rising refclk edges at the pin, one a cycle
-proc reference_edges {name waves count} {
-    lassign [dict get $waves refclk] times values
+proc rises {name waves node count} {
+    lassign [dict get $waves $node] times values
     set edges [measure::crossings $times $values $::half rise]
     if {[llength $edges] != $count} {
-        error "$name: refclk rose [llength $edges] times in $count cycles"
+        error "$name: $node rose [llength $edges] times in $count cycles"
     }
     return $edges
 }
 
-# One record {source pin decision} a cycle; decision 1 early, 0 late, -1 not clean,
-# judged from 1 ns after the edge to the next cycle
-proc decisions {name waves delays} {
-    global vdd half
-    set count [expr {[llength $delays] + 1}]
-    set reference [reference_edges $name $waves $count]
-    lassign [dict get $waves fbclk] times values
-    set feedback [measure::crossings $times $values $half rise]
-    if {[llength $feedback] != $count} {
-        error "$name: fbclk rose [llength $feedback] times in $count cycles"
+# Each probe is two cycles: a clear decision of one sign, then the delay under test, so the
+# detector has run a whole cycle and a latch that keeps its previous decision shows. The
+# decision is the level of early at refclk's falling edge, where the logic captures it:
+# 1 within 10% of vdd, 0 within 10% of ground, -1 between.
+
+set probes [dict create]
+set runs 0
+
+proc decision {level} {
+    if {$level > 0.9 * $::vdd} {
+        return 1
+    } elseif {$level < 0.1 * $::vdd} {
+        return 0
     }
-    set pins [measure::phase_errors $reference $feedback]
+    return -1
+}
+
+# Source DELAY after a clear decision BEFORE; returns {pin decision}, pin being fbclk against
+# refclk at the detector's pins
+proc probe {name mismatch before delay} {
+    global probes runs period half clear
+    set key [list $name $before $delay]
+    if {[dict exists $probes $key]} {
+        return [dict get $probes $key]
+    }
+    set run $name.[incr runs]
+    set previous [expr {$before ? -$clear : $clear}]
+    set stop [expr {[cycle_time 1] + $period / 2.0 + 0.3e-9}]
+    set waves [simulate $run [list $previous $delay] $mismatch [expr {!$before}] $stop]
+    set reference [rises $run $waves refclk 2]
+    set feedback [rises $run $waves fbclk 2]
+
+    lassign [dict get $waves refclk] times values
+    set falls [measure::crossings $times $values $half fall]
+    if {[llength $falls] != 2 || [lindex $falls 0] < [lindex $reference 0] || [lindex $falls 1] < [lindex $reference 1]} {
+        error "$run: refclk fell [llength $falls] times in two cycles"
+    }
     lassign [dict get $waves early] times values
-    set records {}
-    set index 0
-    foreach delay $delays {
-        incr index
-        set from [expr {[lindex $reference $index] + 1e-9}]
-        set to [expr {[cycle_time [expr {$index + 1}]] - 50e-12}]
-        set levels [lindex [measure::window $times $values $from $to] 1]
-        if {[tcl::mathfunc::min {*}$levels] > 0.9 * $vdd} {
-            set decision 1
-        } elseif {[tcl::mathfunc::max {*}$levels] < 0.1 * $vdd} {
-            set decision 0
-        } else {
-            set decision -1
-        }
-        lappend records [list $delay [lindex $pins $index] $decision]
+    lassign [measure::values_at $times $values $falls] first second
+    if {[decision $first] != $before} {
+        error "$run: early read [format %.3f $first] V after a clear [expr {$before ? "early" : "late"}] input"
     }
-    return $records
+    set result [list [expr {[lindex $feedback 1] - [lindex $reference 1]}] [decision $second]]
+    dict set probes $key $result
+    return $result
 }
 
-proc sweep {name delays mismatch} {
-    return [decisions $name [simulate $name $delays $mismatch] $delays]
+proc early_settled {name mismatch delay} {
+    return [expr {[lindex [probe $name $mismatch 0 $delay] 1] == 1}]
 }
 
-# Last clean early and first clean late by pin delay; early must not come back.
-proc bracket {name records} {
-    set below {}
-    set above {}
-    foreach record [lsort -real -index 1 $records] {
-        set decision [lindex $record 2]
-        if {$decision == 1} {
-            if {$above ne ""} {
-                error "$name: early again at [format %.4f [expr {[lindex $record 1] * 1e12}]] ps after a late decision"
-            }
-            set below $record
-        } elseif {$decision == 0 && $above eq ""} {
-            set above $record
+proc late_settled {name mismatch delay} {
+    return [expr {[lindex [probe $name $mismatch 1 $delay] 1] == 0}]
+}
+
+proc pin {name before delay} {
+    return [lindex [dict get $::probes [list $name $before $delay]] 0]
+}
+
+# Boundary of PREDICATE by source delay around CENTER: the pair of delays that brackets it.
+# A bracket that misses is widened eight times, once.
+proc boundary {predicate name mismatch center reach resolution} {
+    foreach span [list $reach [expr {8 * $reach}]] {
+        set low [expr {$center - $span}]
+        set high [expr {$center + $span}]
+        if {![catch {measure::bisect [list $predicate $name $mismatch] $low $high $resolution} pair options]} {
+            return $pair
+        }
+        if {[dict get $options -errorcode] ne {MEASURE BISECT} || ![string match {*at both LOW*} $pair]} {
+            return -options $options $pair
         }
     }
-    if {$below eq "" || $above eq ""} {
-        set pins [lmap record $records {lindex $record 1}]
-        error "$name: early does not flip between [tcl::mathfunc::min {*}$pins] and [tcl::mathfunc::max {*}$pins] s"
-    }
-    return [list $below $above]
+    error "$name: early does not flip between source delays [expr {$low * 1e12}] and [expr {$high * 1e12}] ps"
 }
 
-# Source delays that land on pin targets. The pin-minus-source skew drifts a little with
-# the delay, so it is taken from the two known records nearest the targets' middle.
-proc placed {records targets} {
-    set middle [expr {([tcl::mathfunc::min {*}$targets] + [tcl::mathfunc::max {*}$targets]) / 2.0}]
-    set nearest [lsort -real -index 0 [lmap record $records {
-        list [expr {abs([lindex $record 1] - $middle)}] [expr {[lindex $record 1] - [lindex $record 0]}]
-    }]]
-    set skew [expr {([lindex $nearest 0 1] + [lindex $nearest [expr {min(1, [llength $nearest] - 1)}] 1]) / 2.0}]
-    return [lmap target $targets {expr {$target - $skew}}]
+proc middle {name before pair} {
+    return [expr {([pin $name $before [lindex $pair 0]] + [pin $name $before [lindex $pair 1]]) / 2.0}]
 }
 
-# count points from one to the other, both ends included
-proc spaced {from to count} {
-    set step [expr {($to - $from) / ($count - 1)}]
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list [expr {$from + $index * $step}]
-    }
-    return $list
+# Offset: the mean of the flips seen after either decision. Window: the span of both
+# brackets, from the lower of their clean ends to the higher, so slow settling or a latch that
+# keeps the previous decision widens it. Two clean flips give the resolution or a little more.
+set early_pair [boundary early_settled nominal 0 0.0 $reach $resolution]
+set late_pair [boundary late_settled nominal 0 0.0 $reach $resolution]
+set offset [expr {([middle nominal 0 $early_pair] + [middle nominal 1 $late_pair]) / 2.0}]
+set ends [list [pin nominal 0 [lindex $early_pair 0]] [pin nominal 0 [lindex $early_pair 1]] \
+    [pin nominal 1 [lindex $late_pair 0]] [pin nominal 1 [lindex $late_pair 1]]]
+set window [expr {[tcl::mathfunc::max {*}$ends] - [tcl::mathfunc::min {*}$ends]}]
+puts stderr "early flips between [join [lmap value [lrange $ends 0 1] {format %.4f [expr {$value * 1e12}]}] { and }] ps after a late decision,\
+    late between [join [lmap value [lrange $ends 2 3] {format %.4f [expr {$value * 1e12}]}] { and }] ps after an early one, $runs runs"
+
+# 5 ps either side of the flip, after a clear early decision
+set flip [expr {([lindex $early_pair 0] + [lindex $early_pair 1] + [lindex $late_pair 0] + [lindex $late_pair 1]) / 4.0}]
+set delays [list [expr {-$clear}]]
+foreach side {5e-12 -5e-12 5e-12 -5e-12} {
+    lappend delays [expr {$flip + $side}]
 }
-
-# Flip to 0.1 ps: a coarse sweep around a pin delay (eight times wider if it misses),
-# then up to nine points inside the bracket a run. Known records give the source delays
-# for pin targets; with none the targets are taken as source delays.
-proc locate {name center span step mismatch known} {
-    set count [expr {int(round(2 * $span / $step)) + 1}]
-    set targets [spaced [expr {$center - $span}] [expr {$center + $span}] $count]
-    if {[llength $known] > 0} {
-        set targets [placed $known $targets]
-    }
-    set records [sweep $name.coarse $targets $mismatch]
-    if {[catch {bracket $name.coarse $records}]} {
-        set targets [spaced [expr {$center - 8 * $span}] [expr {$center + 8 * $span}] 17]
-        lappend records {*}[sweep $name.wide [placed $records $targets] $mismatch]
-    }
-    set pass 0
-    while 1 {
-        lassign [bracket $name $records] below above
-        set width [expr {[lindex $above 1] - [lindex $below 1]}]
-        if {$width < 0.11e-12} {
-            return $records
-        }
-        if {[incr pass] > 4} {
-            error "$name: the bracket is still [expr {$width * 1e12}] ps wide after four passes"
-        }
-        set count [expr {max(1, min(9, int(ceil($width / 0.1e-12)) - 1))}]
-        set inner [lrange [spaced [lindex $below 1] [lindex $above 1] [expr {$count + 2}]] 1 end-1]
-        lappend records {*}[sweep $name.fine$pass [placed $records $inner] $mismatch]
-    }
-}
-
-proc midpoint {pair} {
-    return [expr {([lindex $pair 0 1] + [lindex $pair 1 1]) / 2.0}]
-}
-
-# nominal flip to 0.1 ps
-set records [locate nominal 0 10e-12 2e-12 0 {}]
-set pair [bracket nominal $records]
-set flip [midpoint $pair]
-
-# 10 fs steps up through the bracket, a step beyond at each end, and back down; then
-# 5 ps either side for delay and power
-set up [placed $records [spaced [expr {[lindex $pair 0 1] - 0.01e-12}] [expr {[lindex $pair 1 1] + 0.01e-12}] 13]]
-set sides [placed $records [list [expr {$flip + 5e-12}] [expr {$flip - 5e-12}] [expr {$flip + 5e-12}] [expr {$flip - 5e-12}]]]
-set delays [concat $up [lreverse $up] $sides]
-set waves [simulate nominal.finest $delays 0]
-set finest [decisions nominal.finest $waves $delays]
-set rising [lrange $finest 0 [expr {[llength $up] - 1}]]
-set falling [lrange $finest [llength $up] [expr {2 * [llength $up] - 1}]]
-
-# Offset: mean of the flips seen from either side. Window: from the lowest delay that is
-# not a clean early to the highest that is not a clean late, widened by a step each way;
-# a clean flip between neighbours leaves just one step, an upper bound.
-set offset [expr {([midpoint [bracket nominal.rising $rising]] + [midpoint [bracket nominal.falling $falling]]) / 2.0}]
-set pins [lsort -real [lmap record [concat $rising $falling] {lindex $record 1}]]
-set step [expr {([lindex $pins end] - [lindex $pins 0]) / ([llength $up] - 1)}]
-set not_early {}
-set not_late {}
-foreach record [concat $rising $falling] {
-    lassign $record source pin decision
-    if {$decision != 1} {
-        lappend not_early $pin
-    }
-    if {$decision != 0} {
-        lappend not_late $pin
-    }
-}
-set window [expr {[tcl::mathfunc::max {*}$not_late] - [tcl::mathfunc::min {*}$not_early] + 2 * $step}]
+set count [llength $delays]
+set waves [simulate nominal.sides $delays 0 1 [cycle_time $count]]
 
 # early toggles on each of the last four cycles
-set first [expr {2 * [llength $up] + 1}]
-set last [expr {$first + 3}]
-set reference [reference_edges nominal.finest $waves [expr {[llength $delays] + 1}]]
+set first 1
+set last [expr {$count - 1}]
+set reference [rises nominal.sides $waves refclk $count]
 lassign [dict get $waves early] times values
 set outputs [measure::crossings $times $values $half both]
 set clock_to_early 0.0
@@ -269,6 +232,7 @@ set header_text [read $handle]
 close $handle
 regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
 
+# Each seed's offset is its flip after an early decision, to 0.1 ps.
 set offsets {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     set path [file join [bench::dir] header.seed$seed.spice]
@@ -277,8 +241,7 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     puts -nonewline $handle $header_text
     close $handle
     set ::env(SIGNOFF_HEADER) $path
-    set seeded [locate seed$seed $offset 3e-12 1e-12 1 $records]
-    lappend offsets [midpoint [bracket seed$seed $seeded]]
+    lappend offsets [middle seed$seed 1 [boundary late_settled seed$seed 1 $flip $seed_reach $seed_resolution]]
 }
 set ::env(SIGNOFF_HEADER) $corner_header
 
@@ -293,6 +256,7 @@ foreach value $offsets {
 }
 set sigma [expr {sqrt($squares / ($seeds - 1))}]
 puts stderr "seed offsets (ps): [lmap value $offsets {format %.2f [expr {$value * 1e12}]}]"
+puts stderr "$runs runs"
 
 bench::figure offset_ps [expr {$offset * 1e12}]
 bench::figure offset_abs_ps [expr {abs($offset) * 1e12}]

@@ -90,7 +90,7 @@ proc fm_index {dbc} {
     return $index
 }
 
-# A 4 GHz clock over 32 reference periods of 250 MHz, 0 to 0.7 V. MODULATION holds
+# A clock of CARRIER over PERIODS reference periods of 250 MHz, 0 to 0.7 V. MODULATION holds
 # {kind frequency size}: fm (peak phase in radians), am (depth) or tone (an added line at
 # that absolute frequency, amplitude relative to the carrier).
 proc clock_wave {shape modulation {periods 32} {carrier 4e9}} {
@@ -365,39 +365,98 @@ set ideal [clock_edges 21 250e-12 1e-9]
 test tie-1.1 {3 ps late on the middle edge} -body {
     set edges [lreplace $ideal 10 10 [expr {[lindex $ideal 10] + 3e-12}]]
     set expected [lreplace [lrepeat 21 [expr {-3e-12 / 21}]] 10 10 [expr {3e-12 * 20 / 21}]]
-    within [measure::tie $edges] $expected 1e-17
+    within [measure::tie $edges 250e-12] $expected 1e-17
 } -result ok
 
 test tie-1.2 {3 ps early on the middle edge} -body {
     set edges [lreplace $ideal 10 10 [expr {[lindex $ideal 10] - 3e-12}]]
     set expected [lreplace [lrepeat 21 [expr {3e-12 / 21}]] 10 10 [expr {-3e-12 * 20 / 21}]]
-    within [measure::tie $edges] $expected 1e-17
+    within [measure::tie $edges 250e-12] $expected 1e-17
 } -result ok
 
 test tie-1.3 {peak to peak of a planted 3 ps error} -body {
     set edges [lreplace $ideal 10 10 [expr {[lindex $ideal 10] + 3e-12}]]
-    within [measure::peak_to_peak [measure::tie $edges]] 3e-12 1e-17
+    within [measure::peak_to_peak [measure::tie $edges 250e-12]] 3e-12 1e-17
 } -result ok
 
-test tie-1.4 {mean is zero and the period does not matter} -body {
-    set edges [clock_edges 21 251e-12 1e-9]
-    set edges [lreplace $edges 4 4 [expr {[lindex $edges 4] + 3e-12}]]
-    set errors [measure::tie $edges]
-    list [within [expr {[::tcl::mathop::+ {*}$errors] / 21}] 0 1e-18] \
-        [within [lindex $errors 4] [expr {[lindex $errors 3] + 3e-12 * (1 + 6 / 770.0)}] 1e-16]
+test tie-1.4 {clock 0.4 percent slow drifts 1 ps an edge} -body {
+    set expected {}
+    for {set index 0} {$index < 21} {incr index} {
+        lappend expected [expr {($index - 10) * 1e-12}]
+    }
+    set errors [measure::tie [clock_edges 21 251e-12 1e-9] 250e-12]
+    list [within $errors $expected 1e-17] [within [measure::peak_to_peak $errors] 20e-12 1e-17]
 } -result {ok ok}
 
-test tie-1.5 {ideal clock has no error} -body {
-    within [measure::tie $ideal] [lrepeat 21 0] 1e-18
+test tie-1.5 {clock 0.4 percent fast drifts the other way} -body {
+    set expected {}
+    for {set index 0} {$index < 21} {incr index} {
+        lappend expected [expr {(10 - $index) * 1e-12}]
+    }
+    within [measure::tie [clock_edges 21 249e-12 1e-9] 250e-12] $expected 1e-17
 } -result ok
 
-test tie-2.1 {two edges} -body {
-    measure::tie {0 1e-9}
-} -returnCodes error -result {measure::tie: EDGES has 2 entries; at least 3 are needed}
+test tie-1.6 {slow ramp of 10 ps over the second half} -body {
+    set ramp {}
+    for {set index 0} {$index < 21} {incr index} {
+        lappend ramp [expr {max(0, $index - 10) * 1e-12}]
+    }
+    set mean [expr {55e-12 / 21}]
+    set errors [measure::tie [shift $ideal $ramp] 250e-12]
+    list [within $errors [lmap value $ramp {expr {$value - $mean}}] 1e-17] \
+        [within [measure::peak_to_peak $errors] 10e-12 1e-17]
+} -result {ok ok}
+
+test tie-1.7 {ideal clock has no error} -body {
+    within [measure::tie $ideal 250e-12] [lrepeat 21 0] 1e-18
+} -result ok
+
+test tie-1.8 {1 MHz offset over ten reference cycles reads about 10 ps} -body {
+    set edges {}
+    for {set index 0} {$index <= 160} {incr index} {
+        lappend edges [expr {$index / 4.001e9}]
+    }
+    set errors [measure::tie $edges [expr {4e-9 / 16}]]
+    set size [expr {160 * (250e-12 - 1 / 4.001e9)}]
+    list [within [list [lindex $errors 0] [lindex $errors end] [measure::peak_to_peak $errors]] \
+        [list [expr {$size / 2}] [expr {-$size / 2}] $size] 1e-16] [within $size 10e-12 0.01e-12]
+} -result {ok ok}
+
+test tie-1.9 {two edges of a 2.5 GHz clock} -body {
+    within [measure::tie {1e-9 1.401e-9} 400e-12] {-0.5e-12 0.5e-12} 1e-18
+} -result ok
+
+test tie-2.1 {one edge} -body {
+    measure::tie {0} 250e-12
+} -returnCodes error -result {measure::tie: EDGES has 1 entries; at least 2 are needed}
 
 test tie-2.2 {edges out of order} -body {
-    measure::tie {0 2e-9 1e-9 3e-9}
+    measure::tie {0 500e-12 250e-12 750e-12} 250e-12
 } -returnCodes error -match glob -result {*not increasing*}
+
+test tie-2.3 {missing edge} -body {
+    measure::tie [lreplace $ideal 10 10] 250e-12
+} -returnCodes error -match glob -result {measure::tie: edges 9 and 10 lie 5e-10 apart, more than half a PERIOD*}
+
+test tie-2.4 {reference period given for the clock} -body {
+    measure::tie $ideal 4e-9
+} -returnCodes error -match glob -result {measure::tie: edges 0 and 1 lie 2.5e-10 apart*}
+
+test tie-2.5 {period zero} -body {
+    measure::tie $ideal 0
+} -returnCodes error -result {measure::tie: PERIOD must be positive, not 0}
+
+test tie-2.6 {period not a number} -body {
+    measure::tie $ideal 250ps
+} -returnCodes error -match glob -result {*PERIOD is not a finite number*}
+
+test tie-2.7 {period missing} -body {
+    measure::tie $ideal
+} -returnCodes error -match glob -result {wrong # args*}
+
+test tie-2.8 {no edges} -body {
+    measure::tie {} 250e-12
+} -returnCodes error -result {measure::tie: EDGES is empty}
 
 # peak_to_peak
 
@@ -584,90 +643,95 @@ set fm46 [fm_index -46.0]
 
 test spur_dbc-1.1 {FM at 250 MHz, -40 dBc} -body {
     lassign [clock_wave sine [list fm 250e6 $fm40]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2
 } -result ok
 
 test spur_dbc-1.2 {FM at 250 MHz on a clock with sharp edges} -body {
     lassign [clock_wave square [list fm 250e6 $fm40]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2
 } -result ok
 
 test spur_dbc-1.3 {FM at 62.5 MHz, -46 dBc} -body {
     lassign [clock_wave sine [list fm 62.5e6 $fm46]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -46.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -46.0 0.2
 } -result ok
 
 test spur_dbc-1.4 {AM at 125 MHz, -40 dBc} -body {
     lassign [clock_wave sine {am 125e6 0.02}] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2
 } -result ok
 
 test spur_dbc-1.5 {larger spur on the FM line} -body {
     lassign [clock_wave sine [list fm 250e6 $fm40 am 125e6 [expr {2 * 10 ** (-46 / 20.0)}]]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2
 } -result ok
 
 test spur_dbc-1.6 {larger spur on the AM line} -body {
     lassign [clock_wave sine [list fm 250e6 $fm46 am 125e6 0.02]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2
 } -result ok
 
 test spur_dbc-1.7 {single lines at the edges of the range, larger above} -body {
     lassign [clock_wave sine [list tone 3.9375e9 0.005 tone 4.5e9 0.0125]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] [expr {20 * log10(0.0125)}] 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] [expr {20 * log10(0.0125)}] 0.2
 } -result ok
 
 test spur_dbc-1.8 {single lines at the edges of the range, larger below} -body {
     lassign [clock_wave sine [list tone 3.9375e9 0.0125 tone 4.5e9 0.005]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] [expr {20 * log10(0.0125)}] 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] [expr {20 * log10(0.0125)}] 0.2
 } -result ok
 
 test spur_dbc-1.9 {line beyond two reference offsets is left out} -body {
     lassign [clock_wave sine [list tone 4.75e9 0.1 fm 250e6 $fm46]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -46.0 0.2
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -46.0 0.2
 } -result ok
 
 test spur_dbc-1.10 {clean carrier} -body {
     lassign [clock_wave sine {}] times values
-    expr {[measure::spur_dbc $times $values 4e9 250e6] < -100}
+    expr {[measure::spur_dbc $times $values 4e9 250e6 8] < -100}
 } -result 1
 
 test spur_dbc-1.11 {2.5 GHz carrier, N = 10} -body {
     lassign [clock_wave square [list fm 250e6 $fm40] 32 2.5e9] times values
-    within [measure::spur_dbc $times $values 2.5e9 250e6] -40.0 0.2
+    within [measure::spur_dbc $times $values 2.5e9 250e6 8] -40.0 0.2
 } -result ok
 
 test spur_dbc-1.12 {line between bins reads its full power} -body {
     lassign [clock_wave sine [list tone [expr {4.25e9 + 0.5 / 128e-9}] 0.01]] times values
-    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.05
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.05
 } -result ok
 
 test spur_dbc-1.13 {span 0.01 periods off whole} -body {
     lassign [clock_wave sine {} 32.01] times values
-    set clean [measure::spur_dbc $times $values 4e9 250e6]
+    set clean [measure::spur_dbc $times $values 4e9 250e6 8]
     lassign [clock_wave sine [list fm 250e6 $fm40] 32.01] times values
-    list [expr {$clean < -55}] [within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2]
+    list [expr {$clean < -100}] [within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2]
 } -result {1 ok}
 
-test spur_dbc-2.1 {span not a whole number of reference periods} -body {
-    lassign [clock_wave sine {} 32.5] times values
-    measure::spur_dbc $times $values 4e9 250e6
-} -returnCodes error -match glob -result {measure::spur_dbc: the span holds 32.500 FREF periods; cut it to a whole number}
+test spur_dbc-1.14 {span of 32.5 reference periods} -body {
+    lassign [clock_wave sine [list fm 250e6 $fm40] 32.5] times values
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -40.0 0.2
+} -result ok
 
-test spur_dbc-2.7 {span 0.02 periods off whole} -body {
+test spur_dbc-1.15 {FM at three eighths of the reference} -body {
+    lassign [clock_wave sine [list fm 93.75e6 $fm46]] times values
+    within [measure::spur_dbc $times $values 4e9 250e6 8] -46.0 0.2
+} -result ok
+
+test spur_dbc-2.1 {span just short of four bins a line} -body {
     lassign [clock_wave sine {} 31.98] times values
-    measure::spur_dbc $times $values 4e9 250e6
-} -returnCodes error -match glob -result {*the span holds 31.980 FREF periods*}
+    measure::spur_dbc $times $values 4e9 250e6 8
+} -returnCodes error -result {measure::spur_dbc: the span holds 31.980 FREF periods; lines FREF/8 apart need 32}
 
 test spur_dbc-2.2 {too few reference periods} -body {
     lassign [clock_wave sine {} 16] times values
-    measure::spur_dbc $times $values 4e9 250e6
-} -returnCodes error -match glob -result {*holds 16 FREF periods; 20 are needed*}
+    measure::spur_dbc $times $values 4e9 250e6 8
+} -returnCodes error -match glob -result {*holds 16.000 FREF periods; lines FREF/8 apart need 32}
 
 test spur_dbc-2.3 {carrier not at F0} -body {
     lassign [clock_wave sine {}] times values
-    measure::spur_dbc $times $values 3.9e9 250e6
-} -returnCodes error -match glob -result {*no carrier at F0 (3.9e9)*}
+    measure::spur_dbc $times $values 3.9e9 250e6 8
+} -returnCodes error -match glob -result {*no carrier within a bin of F0 (3.9e9)*}
 
 test spur_dbc-2.4 {more times than values} -body {
     measure::spur_dbc {0 1 2} {0 1} 4e9 250e6
@@ -680,6 +744,57 @@ test spur_dbc-2.5 {more values than times} -body {
 test spur_dbc-2.6 {reference frequency not a number} -body {
     measure::spur_dbc {0 1} {0 1} 4e9 {}
 } -returnCodes error -match glob -result {*FREF is not a finite number*}
+
+test spur_dbc-2.7 {division not a number} -body {
+    lassign [clock_wave sine {}] times values
+    measure::spur_dbc $times $values 4e9 250e6 8x
+} -returnCodes error -result {measure::spur_dbc: DIVISION must be a positive integer, not 8x}
+
+test spur_dbc-2.8 {division zero} -body {
+    lassign [clock_wave sine {}] times values
+    measure::spur_dbc $times $values 4e9 250e6 0
+} -returnCodes error -result {measure::spur_dbc: DIVISION must be a positive integer, not 0}
+
+test spur_dbc-2.9 {lines down to FREF/32 by default need 128 periods} -body {
+    lassign [clock_wave sine {}] times values
+    measure::spur_dbc $times $values 4e9 250e6
+} -returnCodes error -result {measure::spur_dbc: the span holds 32.000 FREF periods; lines FREF/32 apart need 128}
+
+test spur_dbc-2.10 {empty waveform} -body {
+    measure::spur_dbc {} {} 4e9 250e6
+} -returnCodes error -result {measure::spur_dbc: TIMES is empty}
+
+test spur_dbc-2.11 {garbled sample} -body {
+    lassign [clock_wave sine {}] times values
+    measure::spur_dbc $times [lreplace $values 100 100 0.3.5] 4e9 250e6 8
+} -returnCodes error -match glob -result {*VALUES entry 100 is not a number*}
+
+# 128 reference periods, lines down to FREF/32
+
+test spur_dbc-3.1 {phase tone at FREF/8, -40 dBc} -body {
+    lassign [clock_wave sine [list fm 31.25e6 $fm40] 128] times values
+    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+} -result ok
+
+test spur_dbc-3.2 {phase tone at FREF/32, -40 dBc} -body {
+    lassign [clock_wave sine [list fm 7.8125e6 $fm40] 128] times values
+    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+} -result ok
+
+test spur_dbc-3.3 {larger tone at FREF/32 than at FREF/8} -body {
+    lassign [clock_wave square [list fm 7.8125e6 $fm40 fm 31.25e6 $fm46] 128] times values
+    within [measure::spur_dbc $times $values 4e9 250e6] -40.0 0.2
+} -result ok
+
+test spur_dbc-3.4 {clock 1 MHz off F0 with a -30 dBc tone at FREF/32} -body {
+    lassign [clock_wave square [list fm 7.8125e6 [fm_index -30.0]] 128 4.001e9] times values
+    within [measure::spur_dbc $times $values 4e9 250e6] -30.0 0.2
+} -result ok
+
+test spur_dbc-3.5 {clean clock 1 MHz off F0 leaks nothing onto the lines} -body {
+    lassign [clock_wave sine {} 128 4.001e9] times values
+    expr {[measure::spur_dbc $times $values 4e9 250e6] < -100}
+} -result 1
 
 # average
 
@@ -766,6 +881,60 @@ test worst_abs-2.2 {value not a number} -body {
     measure::worst_abs {1 -}
 } -returnCodes error -match glob -result {*LIST entry 1 is not a number*}
 
+# held_cycles
+
+test held_cycles-1.1 {last excursion early in the run} -body {
+    measure::held_cycles {8e-12 3e-12 -6e-12 2e-12 -1e-12 4e-12} 5e-12
+} -result 3
+
+test held_cycles-1.2 {same values reversed: last entry exceeds} -body {
+    measure::held_cycles {4e-12 -1e-12 2e-12 -6e-12 3e-12 8e-12} 5e-12
+} -result 0
+
+test held_cycles-1.3 {larger excursion first} -body {
+    measure::held_cycles {9e-12 6e-12 1e-12 2e-12} 5e-12
+} -result 2
+
+test held_cycles-1.4 {larger excursion last} -body {
+    measure::held_cycles {6e-12 9e-12 1e-12 2e-12} 5e-12
+} -result 2
+
+test held_cycles-1.5 {negative excursion counts} -body {
+    measure::held_cycles {1e-12 -5.5e-12 1e-12 -2e-12 3e-12} 5e-12
+} -result 3
+
+test held_cycles-1.6 {never beyond the limit: whole length} -body {
+    measure::held_cycles {1e-12 -4e-12 4.9e-12 -2e-12} 5e-12
+} -result 4
+
+test held_cycles-1.7 {exactly at the limit is held} -body {
+    measure::held_cycles {6e-12 5e-12 -5e-12} 5e-12
+} -result 2
+
+test held_cycles-1.8 {limit sets the count} -body {
+    list [measure::held_cycles {12e-12 8e-12 3e-12 1e-12} 5e-12] [measure::held_cycles {12e-12 8e-12 3e-12 1e-12} 10e-12]
+} -result {2 3}
+
+test held_cycles-2.1 {empty list} -body {
+    measure::held_cycles {} 5e-12
+} -returnCodes error -result {measure::held_cycles: ERRORS is empty}
+
+test held_cycles-2.2 {garbled entry} -body {
+    measure::held_cycles {1e-12 2e-12x 3e-12} 5e-12
+} -returnCodes error -match glob -result {*ERRORS entry 1 is not a number*}
+
+test held_cycles-2.3 {NaN entry} -body {
+    measure::held_cycles {1e-12 NaN 3e-12} 5e-12
+} -returnCodes error -match glob -result {*ERRORS entry 1 is not finite*}
+
+test held_cycles-2.4 {limit not a number} -body {
+    measure::held_cycles {1e-12 2e-12} 5ps
+} -returnCodes error -match glob -result {*LIMIT is not a finite number*}
+
+test held_cycles-2.5 {limit zero} -body {
+    measure::held_cycles {1e-12 2e-12} 0
+} -returnCodes error -result {measure::held_cycles: LIMIT must be positive, not 0}
+
 # values_at, value_at
 
 test values_at-1.1 {ramp interpolated between samples} -body {
@@ -810,6 +979,76 @@ test window-2.1 {window past the data} -body {
 test window-2.2 {empty window} -body {
     measure::window {0 1 2} {0 1 2} 1.5 1.5
 } -returnCodes error -match glob -result {*must lie before*}
+
+# bisect
+
+set probes 0
+
+proc squared_above {limit value} {
+    incr ::probes
+    expr {$value * $value >= $limit}
+}
+
+proc below {limit value} {
+    incr ::probes
+    expr {$value < $limit}
+}
+
+test bisect-1.1 {square root of two to 1e-9} -body {
+    set probes 0
+    lassign [measure::bisect {squared_above 2.0} 0 2 1e-9] low high
+    list [expr {$low < sqrt(2) && sqrt(2) <= $high}] [expr {$high - $low <= 1e-9}] [expr {$high - $low > 0.5e-9}] $probes
+} -result {1 1 1 33}
+
+test bisect-1.2 {predicate true below the boundary} -body {
+    lassign [measure::bisect {below 0.3e-12} -10e-12 10e-12 0.01e-12] low high
+    list [below 0.3e-12 $low] [below 0.3e-12 $high] [within [list $low $high] {0.3e-12 0.3e-12} 0.01e-12]
+} -result {1 0 ok}
+
+test bisect-1.3 {boundary near the low end} -body {
+    within [measure::bisect {below -9.99} -10 10 0.001] {-9.99 -9.99} 0.001
+} -result ok
+
+test bisect-1.4 {boundary near the high end} -body {
+    within [measure::bisect {below 9.99} -10 10 0.001] {9.99 9.99} 0.001
+} -result ok
+
+test bisect-1.5 {resolution as wide as the range} -body {
+    set probes 0
+    list [measure::bisect {below 0.5} 0 1 1] $probes
+} -result {{0 1} 2}
+
+test bisect-2.1 {no change between the ends} -body {
+    measure::bisect {below 20} -10 10 0.01
+} -returnCodes error -result {measure::bisect: PREDICATE is true at both LOW (-10) and HIGH (10)}
+
+test bisect-2.2 {ends reversed} -body {
+    measure::bisect {below 0} 10 -10 0.01
+} -returnCodes error -result {measure::bisect: LOW (10) must lie below HIGH (-10)}
+
+test bisect-2.3 {resolution zero} -body {
+    measure::bisect {below 0} -10 10 0
+} -returnCodes error -result {measure::bisect: RESOLUTION must be positive, not 0}
+
+test bisect-2.4 {resolution finer than the number spacing} -body {
+    measure::bisect {below 1.0} 0 2 1e-30
+} -returnCodes error -match glob -result {measure::bisect: RESOLUTION (1e-30) is finer than the number spacing*}
+
+test bisect-2.5 {end not a number} -body {
+    measure::bisect {below 0} low 10 0.01
+} -returnCodes error -match glob -result {*LOW is not a finite number*}
+
+test bisect-2.6 {predicate gives no boolean} -body {
+    measure::bisect {expr 0.5 +} 0 1 0.1
+} -returnCodes error -match glob -result {measure::bisect: PREDICATE gave 0.5 at 0, not a boolean}
+
+test bisect-2.7 {predicate fails} -body {
+    measure::bisect {error "simulation aborted"} 0 1 0.1
+} -returnCodes error -result {simulation aborted}
+
+test bisect-2.8 {no predicate} -body {
+    measure::bisect {} 0 1 0.1
+} -returnCodes error -result {measure::bisect: PREDICATE is not a command}
 
 # step_fit
 

@@ -266,17 +266,38 @@ proc ::measure::frequency {edges} {
     return [expr {1.0 / [lindex [fit_line $edges] 1]}]
 }
 
-proc ::measure::tie {edges} {
-    edges tie EDGES $edges 3
-    lassign [fit_line $edges] intercept slope
-    set first [lindex $edges 0]
-    set result {}
+# Error of each edge against an ideal clock of PERIOD, with only the mean removed, so a
+# frequency error or a slow wander shows. An interval off PERIOD by half a period means a
+# missing or extra edge, or the wrong PERIOD, and fails.
+proc ::measure::tie {edges period} {
+    set count [edges tie EDGES $edges 2]
+    number tie PERIOD $period
+    if {$period <= 0} {
+        fail tie "PERIOD must be positive, not $period"
+    }
+    set previous [lindex $edges 0]
     set index 0
-    foreach time $edges {
-        lappend result [expr {($time - $first) - ($intercept + $slope * $index)}]
+    foreach time [lrange $edges 1 end] {
+        set interval [expr {$time - $previous}]
+        if {abs($interval - $period) > 0.5 * $period} {
+            fail tie "edges $index and [expr {$index + 1}] lie [format %.6g $interval] apart, more than half a PERIOD ($period) off it"
+        }
+        set previous $time
         incr index
     }
-    return $result
+
+    set first [lindex $edges 0]
+    set errors {}
+    set sum 0.0
+    set index 0
+    foreach time $edges {
+        set error [expr {($time - $first) - $index * $period}]
+        lappend errors $error
+        set sum [expr {$sum + $error}]
+        incr index
+    }
+    set mean [expr {$sum / $count}]
+    return [lmap error $errors {expr {$error - $mean}}]
 }
 
 proc ::measure::peak_to_peak {list} {
@@ -293,6 +314,24 @@ proc ::measure::worst_abs {list} {
         }
     }
     return $worst
+}
+
+# Entries after the last one whose magnitude exceeds LIMIT
+proc ::measure::held_cycles {errors limit} {
+    numbers held_cycles ERRORS $errors 1
+    number held_cycles LIMIT $limit
+    if {$limit <= 0} {
+        fail held_cycles "LIMIT must be positive, not $limit"
+    }
+    set held 0
+    foreach error $errors {
+        if {abs($error) > $limit} {
+            set held 0
+        } else {
+            incr held
+        }
+    }
+    return $held
 }
 
 proc ::measure::phase_errors {ref fb} {
@@ -377,11 +416,12 @@ proc ::measure::spacing_errors {rises0 rises90 period} {
 
 # Spectrum
 
-# Mean of the piecewise-linear waveform over each of COUNT bins of width STEP from START.
-# Averaging rather than point sampling keeps the clock's harmonics from folding onto the
-# carrier and its spurs.
+# Mean of the piecewise-linear waveform over each of COUNT bins of width STEP from START,
+# which is the first sample. Averaging rather than point sampling keeps the clock's harmonics
+# from folding onto the carrier and its spurs.
 proc ::measure::resample {times values start step count} {
     set last [expr {[llength $times] - 2}]
+    set end [lindex $times end]
     set segment 0
     set time [lindex $times 0]
     set value [lindex $values 0]
@@ -391,11 +431,7 @@ proc ::measure::resample {times values start step count} {
     set previous 0.0
     set result {}
     for {set bin 1} {$bin <= $count} {incr bin} {
-        if {$bin == $count} {
-            set edge [lindex $times end]
-        } else {
-            set edge [expr {$start + $bin * $step}]
-        }
+        set edge [expr {min($start + $bin * $step, $end)}]
         while {$segment < $last && $next_time <= $edge} {
             set total [expr {$total + 0.5 * ($next_time - $time) * ($value + $next_value)}]
             incr segment
@@ -417,82 +453,113 @@ proc ::measure::resample {times values start step count} {
     return $result
 }
 
-# Hann window. Each line is read as the power summed over its main lobe (two bins either
-# side), which holds for a line between bins, so carrier and spurs need not fall on bins.
-proc ::measure::spur_dbc {times values f0 fref} {
+# Power in bins 0 to TOP of the Hann-windowed waveform over LENGTH from START, sampled at
+# SAMPLES points or the next power of two
+proc ::measure::spectrum {times values start length samples top} {
     variable pi
+    set count 1024
+    while {$count < $samples} {
+        set count [expr {2 * $count}]
+    }
+    set resampled [resample $times $values $start [expr {double($length) / $count}] $count]
+
+    set mean [expr {[::tcl::mathop::+ {*}$resampled] / $count}]
+    set windowed {}
+    set index 0
+    foreach sample $resampled {
+        lappend windowed [expr {($sample - $mean) * 0.5 * (1.0 - cos(2.0 * $pi * $index / $count))}]
+        incr index
+    }
+
+    set power {}
+    foreach bin [lrange [math::fourier::dft $windowed] 0 $top] {
+        lassign $bin real imaginary
+        lappend power [expr {$real * $real + $imaginary * $imaginary}]
+    }
+    return $power
+}
+
+# Fraction of a bin by which a single Hann-windowed line lies above PEAK, from the ratio of
+# the larger neighbour to the peak
+proc ::measure::hann_offset {power peak} {
+    set middle [expr {sqrt([lindex $power $peak])}]
+    set left [expr {sqrt([lindex $power [expr {$peak - 1}]])}]
+    set right [expr {sqrt([lindex $power [expr {$peak + 1}]])}]
+    if {$middle <= 0} {
+        return 0.0
+    }
+    if {$right >= $left} {
+        set ratio [expr {$right / $middle}]
+        return [expr {(2.0 * $ratio - 1.0) / ($ratio + 1.0)}]
+    }
+    set ratio [expr {$left / $middle}]
+    return [expr {-(2.0 * $ratio - 1.0) / ($ratio + 1.0)}]
+}
+
+# Largest line at a multiple of FREF/DIVISION up to 2 FREF either side of the carrier, in dBc.
+# The waveform is cut to a whole number of carrier periods and Hann-windowed, so the carrier
+# sits on a bin and leaks nothing two bins away. Each line is read as the power summed over its
+# main lobe (two bins either side), which holds for a line between bins, so the span need not
+# hold whole FREF periods. F0 need only lie within a bin of the carrier; the carrier's own
+# frequency is taken from its lobe, and the cut is made again when it lies off the bin.
+proc ::measure::spur_dbc {times values f0 fref {division 32}} {
     waveform spur_dbc $times $values
     number spur_dbc F0 $f0
     number spur_dbc FREF $fref
     if {$f0 <= 0 || $fref <= 0} {
         fail spur_dbc "F0 and FREF must be positive ($f0, $fref)"
     }
+    if {![string is integer -strict $division] || $division < 1} {
+        fail spur_dbc "DIVISION must be a positive integer, not [show $division]"
+    }
 
     # span
     set start [lindex $times 0]
     set span [expr {[lindex $times end] - $start}]
     set periods [expr {$span * $fref}]
-    set whole [expr {round($periods)}]
-    # A span 0.01 periods off whole leaves carrier leakage near -60 dBc on the spur lines.
-    if {abs($periods - $whole) > 0.01} {
-        fail spur_dbc "the span holds [format %.3f $periods] FREF periods; cut it to a whole number"
-    }
-    if {$whole < 20} {
-        fail spur_dbc "the span holds $whole FREF periods; 20 are needed to part lines FREF/4 apart"
+    # Lobes reach two bins either side, so lines FREF/DIVISION apart need four bins.
+    set needed [expr {4 * $division}]
+    if {$periods < $needed - 0.01} {
+        fail spur_dbc "the span holds [format %.3f $periods] FREF periods; lines FREF/$division apart need $needed"
     }
     if {$f0 - 2 * $fref < 4 / $span} {
         fail spur_dbc "F0 ($f0) lies too close to zero for spurs at 2 FREF ($fref)"
     }
 
-    # resample at 64 points a carrier period or more
-    set count 1024
-    while {$count < 64 * $f0 * $span} {
-        set count [expr {2 * $count}]
-    }
-    set step [expr {$span / $count}]
-    set samples [resample $times $values $start $step $count]
-
-    # window
-    set mean [expr {[::tcl::mathop::+ {*}$samples] / $count}]
-    set windowed {}
-    set index 0
-    foreach sample $samples {
-        lappend windowed [expr {($sample - $mean) * 0.5 * (1.0 - cos(2.0 * $pi * $index / $count))}]
-        incr index
-    }
-
-    # power per bin up to the highest spur
-    set spectrum [math::fourier::dft $windowed]
-    set top [expr {int(round(($f0 + 2 * $fref) * $span)) + 3}]
-    set power {}
-    foreach bin [lrange $spectrum 0 $top] {
-        lassign $bin real imaginary
-        lappend power [expr {$real * $real + $imaginary * $imaginary}]
-    }
-
-    # carrier
-    set center [expr {int(round($f0 * $span))}]
-    set reach [expr {max(1, int($periods / 8))}]
-    set peak $center
-    for {set bin [expr {$center - $reach}]} {$bin <= $center + $reach} {incr bin} {
-        if {[lindex $power $bin] > [lindex $power $peak]} {
-            set peak $bin
+    # carrier on a bin
+    set carrier $f0
+    set reach [expr {max(1, int($periods / $division / 2))}]
+    for {set pass 0} {1} {incr pass} {
+        set cycles [expr {int($carrier * $span)}]
+        set length [expr {$cycles / $carrier}]
+        set top [expr {int(($carrier + 2 * $fref) * $length) + 3}]
+        set power [spectrum $times $values $start $length [expr {64 * $cycles}] $top]
+        set peak $cycles
+        for {set bin [expr {$cycles - $reach}]} {$bin <= $cycles + $reach} {incr bin} {
+            if {[lindex $power $bin] > [lindex $power $peak]} {
+                set peak $bin
+            }
         }
+        if {abs($peak - $cycles) > 1 || [lindex $power $peak] <= 0} {
+            fail spur_dbc "no carrier within a bin of F0 ($f0); the strongest line near it is at [format %.6g [expr {$peak / $length}]]"
+        }
+        set found [expr {$peak + [hann_offset $power $peak]}]
+        if {abs($found - $cycles) <= 0.01} {
+            break
+        }
+        if {$pass > 0} {
+            fail spur_dbc "the carrier still lies [format %.3f [expr {$found - $cycles}]] bins off its bin after a second cut; it does not hold one frequency"
+        }
+        set carrier [expr {$found / $length}]
     }
-    if {abs($peak - $center) > 1} {
-        fail spur_dbc "no carrier at F0 ($f0); the strongest line near it is at [expr {$peak / $span}]"
-    }
-    set carrier [lobe $power $center]
-    if {$carrier <= 0} {
-        fail spur_dbc "no carrier at F0 ($f0)"
-    }
+    set carrier_power [lobe $power $cycles]
 
-    # spurs at F0 +- k*FREF/m for m = 1, 2, 4, which are the multiples of FREF/4 up to 2*FREF
+    # spurs
     set worst 0.0
-    for {set step_index 1} {$step_index <= 8} {incr step_index} {
+    for {set step 1} {$step <= 2 * $division} {incr step} {
         foreach sign {-1 1} {
-            set frequency [expr {$f0 + $sign * $step_index * $fref / 4.0}]
-            set spur [lobe $power [expr {int(round($frequency * $span))}]]
+            set frequency [expr {$carrier + $sign * $step * $fref / $division}]
+            set spur [lobe $power [expr {int(round($frequency * $length))}]]
             if {$spur > $worst} {
                 set worst $spur
             }
@@ -500,11 +567,55 @@ proc ::measure::spur_dbc {times values f0 fref} {
     }
 
     # a clean tone reads -300 dBc rather than failing on log of zero
-    return [expr {10.0 * log10(max($worst / $carrier, 1e-30))}]
+    return [expr {10.0 * log10(max($worst / $carrier_power, 1e-30))}]
 }
 
 proc ::measure::lobe {power center} {
     return [::tcl::mathop::+ {*}[lrange $power [expr {$center - 2}] [expr {$center + 2}]]]
+}
+
+# Boundary of PREDICATE, a command prefix called with one value that gives a boolean, between
+# LOW and HIGH where it differs. Returns the last value with LOW's outcome and the first with
+# HIGH's, no more than RESOLUTION apart.
+proc ::measure::bisect {predicate low high resolution} {
+    number bisect LOW $low
+    number bisect HIGH $high
+    number bisect RESOLUTION $resolution
+    if {[catch {llength $predicate} words] || $words == 0} {
+        fail bisect "PREDICATE is not a command"
+    }
+    if {$low >= $high} {
+        fail bisect "LOW ($low) must lie below HIGH ($high)"
+    }
+    if {$resolution <= 0} {
+        fail bisect "RESOLUTION must be positive, not $resolution"
+    }
+
+    set at_low [truth $predicate $low]
+    set at_high [truth $predicate $high]
+    if {$at_low == $at_high} {
+        fail bisect "PREDICATE is [expr {$at_low ? "true" : "false"}] at both LOW ($low) and HIGH ($high)"
+    }
+    while {$high - $low > $resolution} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle <= $low || $middle >= $high} {
+            fail bisect "RESOLUTION ($resolution) is finer than the number spacing near $middle"
+        }
+        if {[truth $predicate $middle] == $at_low} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list $low $high]
+}
+
+proc ::measure::truth {predicate value} {
+    set result [uplevel #0 [linsert $predicate end $value]]
+    if {![string is boolean -strict $result]} {
+        fail bisect "PREDICATE gave [show $result] at $value, not a boolean"
+    }
+    return [expr {$result ? 1 : 0}]
 }
 
 # Averages
