@@ -8,21 +8,37 @@ set folder [bench::dir]
 set low_target 2.5e9
 set high_target 4.0e9
 
-# timing of each code setting
-set settle 0.3e-9
+# Timing of each code setting. After a fine step of 63 codes at band 0 the ring runs 0.6% slow
+# 0.8 ns later and 0.2% slow 1.5 ns later (tt), so fine 63 on the lowest bands reads a few
+# tenths of a percent low. That errs toward less overlap and a lower fmax.
+set settle 0.8e-9
 set edge 20e-12
-set first_start 1.5e-9
 set step 4e-12
+
+# Each run powers up from 0 V, holds the ring while the bias settles, then releases it. The
+# bias and the fine DAC's gate take about 4 ns to settle from power-up at tt.
+set power_up 0.1e-9
+set release 1.0e-9
+set first_start 4.0e-9
 
 proc note {text} {
     puts stderr $text
 }
 
+# ngspice's own count of analysis time, from 'rusage everything'
+set cpu_total 0.0
+proc add_cpu {name log} {
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log -> seconds]} {
+        error "$name: the log holds no total analysis time"
+    }
+    set ::cpu_total [expr {$::cpu_total + $seconds}]
+}
+
 # Code bit as a PWL with 20 ps edges, switching at the start of each setting
 proc bit_wave {name settings field bit starts} {
-    global vdd edge
-    set points [list 0 [expr {$vdd * (([lindex $settings 0 $field] >> $bit) & 1)}]]
-    set level [lindex $points 1]
+    global vdd edge power_up
+    set level [expr {$vdd * (([lindex $settings 0 $field] >> $bit) & 1)}]
+    set points [list 0 0 [format %.6g $power_up] $level]
     foreach setting [lrange $settings 1 end] start [lrange $starts 1 end] {
         set next [expr {$vdd * (([lindex $setting $field] >> $bit) & 1)}]
         if {$next != $level} {
@@ -37,7 +53,7 @@ proc bit_wave {name settings field bit starts} {
 # Settings are {range band fine}; dwells are the time each one is held, of which settles
 # (default the global settle) come before the edges that count.
 proc tuning_run {name settings dwells {settles {}}} {
-    global first_start step folder
+    global first_start step folder power_up release edge
     set starts {}
     set time $first_start
     foreach dwell $dwells {
@@ -45,11 +61,9 @@ proc tuning_run {name settings dwells {settles {}}} {
         set time [expr {$time + $dwell}]
     }
     set stop $time
-    # The kit cells' parasitic nets ring under trap and stop the run unless chgtol is tiny.
-    # reltol 2e-3 would halve the run time but still stopped at ff. The operating point needs
-    # gmin stepping anyway, so noopiter starts there; gmin 1e-10 S is 40 pA at 0.4 V and rshunt
-    # 1e12 ohm well under 1 pA.
-    set lines [list ".option method=trap chgtol=1e-19 noopiter gmin=1e-10 rshunt=1e12" "vsupply vdd 0 {vdd}"]
+    # With the ring held and div2 loaded, the operating point fails for most gmin and rshunt
+    # settings, so the run starts from 0 V (uic) with the supply and codes ramped, as at power-up.
+    set lines [list ".option method=trap @chgtol@" "vsupply vdd 0 pwl(0 0 [format %.6g $power_up] {vdd})"]
     foreach bit {1 0} {
         lappend lines [bit_wave range $settings 0 $bit $starts]
     }
@@ -63,7 +77,7 @@ proc tuning_run {name settings dwells {settles {}}} {
         "xbias range1 range0 pbias nbias vdd 0 bias" \
         "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac" \
         "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac" \
-        "xring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring" \
+        "xring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring" \
         "xclk0 ph0 ph4 clk0 clk0_n vdd 0 lvlup" \
         "xclk90 ph2 ph6 clk90 clk90_n vdd 0 lvlup" \
         "xdivider ph1 ph5 divclk divclk_n vdd 0 lvlup" \
@@ -77,12 +91,23 @@ proc tuning_run {name settings dwells {settles {}}} {
     }
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
 
-    # An .ic on the phases stops the operating point from converging; a short charge starts the ring instead.
-    lappend lines "ikick 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
-    lappend lines ".tran 1p [format %.6g $stop] 0 $step"
-    lappend lines ".control" "run" "set wr_singlescale" \
+    # no source on the ring's phases; the enable starts it
+    lappend lines "venable enable 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + $edge}]] {vdd})"
+    lappend lines ".tran 1p [format %.6g $stop] 0 $step uic"
+    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" \
         "wrdata [file join $folder $name.data] v(d2) v(vring) v(ph1) v(ph5)" ".endc"
-    bench::run $name [join $lines \n]
+    # The kit cells' parasitic nets can ring under trap and stop the run with a time step too
+    # small. A tiny chgtol cures that at about 1.5 times the run time, so it is the second try.
+    # Both give the same frequencies within 0.01% at tt.
+    set deck [join $lines \n]
+    if {[catch {bench::run $name [string map {@chgtol@ {}} $deck]} log]} {
+        if {![regexp -nocase {timestep too small|simulation\(s\) aborted} $log]} {
+            error $log
+        }
+        note "$name: stopped with a time step too small, run again with chgtol 1e-19"
+        set log [bench::run $name [string map {@chgtol@ chgtol=1e-19} $deck]]
+    }
+    add_cpu $name $log
 
     set waves [measure::read_wrdata [file join $folder $name.data] {d2 vring ph1 ph5}]
     lassign [dict get $waves d2] times d2
@@ -152,9 +177,10 @@ foreach code {0 1 2 3} {
     lappend spans [list $code 0 0] [list $code 31 63]
 }
 # A range step moves the whole bias, and a jump from band 0 to band 31 kicks pbias through the
-# band switches, so both wait longer than a one-band step.
-set range_settle 1.5e-9
-set jump_settle 1.2e-9
+# band switches, so both wait longer than a one-band step: the ring is within about 0.1% of its
+# final frequency 2 ns after the jump.
+set range_settle 2.0e-9
+set jump_settle 2.0e-9
 set dwells {}
 set settles {}
 foreach code {0 1 2 3} {
@@ -188,7 +214,7 @@ if {$best_code < 0} {
     error "bands: no range code gives a divided clock at both ends of its bands"
 }
 
-# every band at fine 0 and 63, at range x1.0 and at the chosen code
+# every band at fine 0 and 63 at the chosen code; the range search has run every code at its ends
 proc band_sweep {code fmin fmax} {
     set settings {}
     set dwells {}
@@ -202,7 +228,7 @@ proc band_sweep {code fmin fmax} {
 
 # The ring's own frequency sets the dwells, since the divided one may be missing.
 set sweeps [dict create]
-foreach code [lsort -unique [list 1 $best_code]] {
+foreach code [list $best_code] {
     set fmin [lindex $span_results [expr {2 * $code}] 5]
     set fmax [lindex $span_results [expr {2 * $code + 1}] 5]
     dict set sweeps $code [band_sweep $code $fmin $fmax]
@@ -282,7 +308,7 @@ note [format "vring at 4.0 GHz, range %d: %.4f V" $best_code $vring_target]
 # Kit cells make every operating point fall back to gmin stepping; noopiter goes there at once,
 # and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations. Even so an odd code
 # at ff finds no operating point; any small change of these options finds it, so such codes run
-# again with the next set. rshunt stays under 1 pA at these levels.
+# again with the next set. rshunt stays under 5 pA at these levels.
 set op_options {
     "noopiter gmin=1e-10 rshunt=1e12"
     "noopiter gmin=1e-10 rshunt=1e11"
@@ -306,7 +332,7 @@ proc fine_deck {seed mismatch options codes} {
     foreach bit {5 4 3 2 1 0} {
         lappend lines "  alter vfine$bit dc = [expr {$vdd}] * (floor(\$code / [expr {1 << $bit}]) - 2 * floor(\$code / [expr {2 << $bit}]))"
     }
-    lappend lines "  op" {  echo "fine_current $code $&i(vring)"} "end" ".endc"
+    lappend lines "  op" {  echo "fine_current $code $&i(vring)"} "end" "rusage everything" ".endc"
     return [join $lines \n]
 }
 
@@ -334,6 +360,7 @@ proc fine_codes {name seed mismatch} {
             }
         } else {
             set text $message
+            add_cpu $run_name $text
         }
         # the fine DAC's current flows into vring and out through the source
         foreach {all code current} [regexp -all -inline -line {^fine_current (\d+) (\S+)$} $text] {
@@ -388,6 +415,7 @@ set fmax [lindex $chosen end 3]
 if {$first_band > 0} {
     note [format "range %d: bands 0 to %d give no divided clock; fmin is band %d at fine 0" $best_code [expr {$first_band - 1}] $first_band]
 }
+note [format "ngspice analysis time %.1f s" $cpu_total]
 bench::figure range_code $best_code
 bench::figure fmin_ghz [expr {$fmin * 1e-9}]
 bench::figure fmax_ghz [expr {$fmax * 1e-9}]

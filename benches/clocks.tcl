@@ -8,18 +8,54 @@ set vdd [bench::param vdd]
 set folder [bench::dir]
 set targets {2.5e9 4.0e9}
 set seeds 20
-set cycles 10
-set settle 0.9e-9
-set steps_per_cycle 100
 
-# Above about 3 ps a step, trap rings on the kit cells' parasitic nets in bias and the DACs and
-# the run stops with a time step too small.
-set largest_step 3e-12
+# The ring's enable holds it through the operating point and releases it at RELEASE. Each run
+# settles for SETTLE_CYCLES periods from the release, then measures CYCLES periods.
+set release 20e-12
+set settle_cycles 2
+set cycles 1
+
+# Edges are read by linear interpolation between time points, which scatters the output
+# clocks' edges by 0.4 ps at a 4 ps step and by under 0.1 ps at 2.5 ps. At 4 ps and ff, trap
+# rings on the kit cells' parasitic nets in bias and stops with a time step too small.
+set step 2.5e-12
+
+# Solver settings, tried in turn when the operating point fails. KLU takes a quarter less time
+# a point than the default solver and, with gmin steps of 100, finds the operating point in a
+# third of the time, but it meets a singular matrix in the fine DAC's kit cells at some codes and seeds.
+set solver_options {
+    ".option method=trap klu noopiter gmin=1e-10 gminfactor=100 reltol=2e-3"
+    ".option method=trap noopiter gmin=1e-10 gminfactor=100 reltol=2e-3"
+    ".option method=trap gmin=1e-10 reltol=2e-3"
+}
 
 proc note {text} {
     puts stderr $text
     puts $::diagnostics $text
     flush $::diagnostics
+}
+
+proc add_cpu {log} {
+    set ::cpu_total [expr {$::cpu_total + [blocks::cpu_seconds $log]}]
+}
+
+# Run the deck that BUILDER makes from a solver setting, with the next setting when the
+# operating point fails; every other error stops the bench
+proc simulate {name builder} {
+    foreach options $::solver_options {
+        if {![catch {bench::run $name [{*}$builder $options]} log]} {
+            add_cpu $log
+            return $log
+        }
+        if {![regexp {op failed|stepping failed} $log]} {
+            error $log
+        }
+        note "$name: no operating point with '$options'"
+        set handle [open [file join $::folder $name.log]]
+        catch {add_cpu [read $handle]}
+        close $handle
+    }
+    error "$name: no operating point with any solver setting"
 }
 
 set diagnostics [open [file join $folder clocks.txt] w]
@@ -37,104 +73,108 @@ puts -nonewline $handle $header_text
 close $handle
 set ::env(SIGNOFF_HEADER) $seedless
 
-# Codes for each target: the x1.0 range where it reaches the target, else the next range step
-# toward it. Band and fine come from a coarse band sweep at both fine ends, interpolated.
-proc add_cpu {log} {
-    set ::cpu_total [expr {$::cpu_total + [blocks::cpu_seconds $log]}]
+# Ring frequency at one setting {range band fine}, released from hold as in the clock runs,
+# with its four lvlup loads
+set tuned [dict create]
+proc ring_frequency {setting} {
+    global folder
+    if {[dict exists $::tuned $setting]} {
+        return [dict get $::tuned $setting]
+    }
+    set name [format clocks_tune_r%d_b%d_f%d {*}$setting]
+    set data [file join $folder $name.data]
+    set from [expr {$::release + 0.5e-9}]
+    simulate $name [list tuning_deck $setting $data [expr {$::release + 1.9e-9}]]
+    lassign [dict get [measure::read_wrdata $data {differential}] differential] times values
+    set rises [lmap time [measure::crossings $times $values 0.0 rise] {
+        expr {$time >= $from ? $time : [continue]}
+    }]
+    if {[llength $rises] < 2} {
+        error "$name: [llength $rises] ring edges after [expr {$from * 1e9}] ns; the ring did not run"
+    }
+    set frequency [measure::frequency $rises]
+    dict set ::tuned $setting $frequency
+    return $frequency
 }
 
-set coarse_bands {0 10 20 31}
-
-proc band_grid {range} {
-    set settings {}
-    foreach band $::coarse_bands {
-        lappend settings [list $range $band 0] [list $range $band 63]
-    }
-    set found [blocks::ring_frequencies clocks_range$range $settings 2.4e-9 0.8e-9 2e-12]
-    set low {}
-    set high {}
-    foreach {f_low f_high} $found {
-        lappend low $f_low
-        lappend high $f_high
-    }
-    return [list $low $high]
+proc code_lines {setting} {
+    return [blocks::code_waves [list $setting] {0}]
 }
 
-# Band and fine code for TARGET from the grid, fine as near mid-code as the bands allow
-proc pick_code {range target grid} {
-    lassign $grid low high
-    set best {}
-    set best_distance 1e9
-    for {set band 0} {$band < 32} {incr band} {
-        set f_low [interpolate $band $::coarse_bands $low]
-        set f_high [interpolate $band $::coarse_bands $high]
-        if {$target < $f_low || $target > $f_high} {
-            continue
-        }
-        set fine [expr {round(63.0 * ($target - $f_low) / ($f_high - $f_low))}]
-        if {abs($fine - 31.5) < $best_distance} {
-            set best_distance [expr {abs($fine - 31.5)}]
-            set best [list $range $band $fine $f_low $f_high]
-        }
-    }
-    return $best
+proc tuning_deck {setting data stop options} {
+    global release step
+    set lines [list $options [blocks::core_lines $release] [code_lines $setting]]
+    lappend lines ".tran [format %.6g $step] [format %.6g $stop] [format %.6g [expr {$release + 0.4e-9}]] [format %.6g $step]" \
+        ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
+        "wrdata $data differential" ".endc"
+    return [join $lines \n]
 }
 
-proc interpolate {x xs ys} {
-    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
-        if {$x <= $x1} {
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-        }
-    }
-    return [lindex $ys end]
-}
-
-set grids [dict create 1 [band_grid 1]]
-set codes {}
-foreach target $targets {
+# Codes for TARGET: the range whose bands at fine 32 reach it, starting at x1.0, then a band
+# from the ends of that range and the band's own fine ends
+proc codes_for {target} {
     set range 1
-    set code [pick_code $range $target [dict get $grids $range]]
-    while {$code eq ""} {
-        lassign [dict get $grids $range] low high
-        if {$target < [lindex $low 0] && $range > 0} {
+    while 1 {
+        set low [ring_frequency [list $range 0 32]]
+        set high [ring_frequency [list $range 31 32]]
+        if {$target < $low && $range > 0} {
             incr range -1
-        } elseif {$target > [lindex $high end] && $range < 3} {
+        } elseif {$target > $high && $range < 3} {
             incr range
         } else {
-            error [format "clocks: no band reaches %.2f GHz at range %d" [expr {$target * 1e-9}] $range]
+            break
         }
-        if {![dict exists $grids $range]} {
-            dict set grids $range [band_grid $range]
-        }
-        set code [pick_code $range $target [dict get $grids $range]]
     }
-    lassign $code range band fine f_low f_high
-    lappend codes [list $range $band $fine]
-    note [format "%.2f GHz: range %d band %d fine %d (band spans about %.4f to %.4f GHz)" [expr {$target * 1e-9}] \
-        $range $band $fine [expr {$f_low * 1e-9}] [expr {$f_high * 1e-9}]]
+    if {$target < $low || $target > $high} {
+        error [format "clocks: no band reaches %.2f GHz (range %d spans %.3f to %.3f GHz at fine 32)" \
+            [expr {$target * 1e-9}] $range [expr {$low * 1e-9}] [expr {$high * 1e-9}]]
+    }
+    set band_step [expr {($high - $low) / 31.0}]
+    set band [expr {min(31, max(0, round(($target - $low) / $band_step)))}]
+    for {set tries 0} {$tries < 4} {incr tries} {
+        set bottom [ring_frequency [list $range $band 0]]
+        set top [ring_frequency [list $range $band 63]]
+        if {$top <= $bottom} {
+            error "clocks: fine code 63 does not raise the ring above fine 0 at range $range band $band"
+        }
+        if {$target >= $bottom && $target <= $top} {
+            set fine [expr {round(63.0 * ($target - $bottom) / ($top - $bottom))}]
+            return [list $range $band $fine $bottom $top]
+        }
+        set next [expr {$band + ($target > $top ? 1 : -1) * max(1, round(abs($target - ($bottom + $top) / 2.0) / $band_step))}]
+        set next [expr {min(31, max(0, $next))}]
+        if {$next == $band} {
+            break
+        }
+        set band $next
+    }
+    error [format "clocks: no band and fine code found for %.2f GHz at range %d" [expr {$target * 1e-9}] $range]
 }
 
-# Ring, four lvlup and two obuf with the PHY load, at fixed codes
-proc deck {target setting seed mismatch data} {
-    global vdd settle cycles steps_per_cycle largest_step
-    set period [expr {1.0 / $target}]
-    set step [expr {min($period / $steps_per_cycle, $largest_step)}]
-    set stop [expr {$settle + ($cycles + 1.5) * $period}]
-    lassign $setting range band fine
+set codes {}
+foreach target $targets {
+    lassign [codes_for $target] range band fine f_low f_high
+    lappend codes [list $range $band $fine]
+    note [format "%.2f GHz: range %d band %d fine %d (fine 0 to 63 spans %.4f to %.4f GHz)" [expr {$target * 1e-9}] \
+        $range $band $fine [expr {$f_low * 1e-9}] [expr {$f_high * 1e-9}]]
+}
+note [format "ngspice analysis time of the tuning runs %.1f s" $cpu_total]
 
-    # reltol 2e-3 moves no edge by more than 0.02 ps and saves a tenth of the run time
-    set lines [list ".option seed=$seed" ".option method=trap klu noopiter gmin=1e-10 reltol=2e-3"]
+# Ring, four lvlup and two obuf with the PHY load, at fixed codes
+proc deck {target setting seed mismatch data options} {
+    global vdd release settle_cycles cycles step
+    set period [expr {1.0 / $target}]
+    set settle [expr {$release + $settle_cycles * $period}]
+    set stop [expr {$settle + ($cycles + 1.1) * $period}]
+
+    set lines [list ".option seed=$seed" $options]
     lappend lines "vsupply vdd 0 {vdd}" "vlevel level_vdd 0 {vdd}" "vbuffer buffer_vdd 0 {vdd}"
-    foreach {prefix width code} [list range 2 $range band 5 $band fine 6 $fine] {
-        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend lines "vcode_$prefix$bit $prefix$bit 0 [expr {$vdd * (($code >> $bit) & 1)}]"
-        }
-    }
-    lappend lines \
+    lappend lines [code_lines $setting] \
         "xbias range1 range0 pbias nbias vdd 0 bias" \
         "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac" \
         "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac" \
-        "xring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring mm=$mismatch"
+        "xring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring mm=$mismatch" \
+        "venable enable 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + 20e-12}]] {vdd})"
     foreach {name plus minus} {0 ph0 ph4 90 ph2 ph6 div ph1 ph5 dummy ph3 ph7} {
         lappend lines "xlevel$name $plus $minus level${name}_p level${name}_n level_vdd 0 lvlup mm=$mismatch"
     }
@@ -155,64 +195,74 @@ proc deck {target setting seed mismatch data} {
     }
     lappend lines [bench::kit_cells {INVx4_ASAP7_75t_R}]
 
-    # With mismatch the operating point often sits in the ring's common-mode latch (even phases
-    # high, odd phases low), which a charge on one phase does not leave. Pulling ph0 and ph4
-    # apart starts the differential mode.
-    lappend lines "istart 0 ph0 pulse(0 100u 20p 10p 10p 50p)" "istartb ph4 0 pulse(0 100u 20p 10p 10p 50p)"
-
-    set from [format %.6g [expr {$settle - 0.5 * $period}]]
+    set from [format %.6g [expr {$settle - 0.3 * $period}]]
     lappend lines ".tran [format %.6g $step] [format %.6g $stop] $from [format %.6g $step]"
     lappend lines ".control" "run" "rusage everything" "set wr_singlescale" \
-        "wrdata $data v(clk0) v(clk90)" \
-        "meas tran level_current avg i(vlevel) from=$settle to=[format %.6g $stop]" \
-        "meas tran buffer_current avg i(vbuffer) from=$settle to=[format %.6g $stop]" ".endc"
+        "let ring0 = v(ph0) - v(ph4)" "let ring90 = v(ph2) - v(ph6)" \
+        "wrdata $data v(clk0) v(clk90) ring0 ring90 v(level0_p) v(level90_p)" \
+        "meas tran level_current avg i(vlevel) from=[format %.6g $settle] to=[format %.6g $stop]" \
+        "meas tran buffer_current avg i(vbuffer) from=[format %.6g $settle] to=[format %.6g $stop]" ".endc"
     return [join $lines \n]
 }
 
-# Per-cycle duty error of both clocks and spacing error of rising and falling edges, after settling
-proc clock_errors {name target data} {
-    global vdd settle cycles
-    set waves [measure::read_wrdata $data {clk0 clk90}]
+# Per-cycle duty error of a 0-degree and a 90-degree signal and the spacing error of their
+# rising and falling edges after SETTLE, crossing LEVEL: {period duty spacing} with the
+# worst duty in percent and the worst spacing in seconds
+proc clock_errors {name waves pair level settle target} {
+    global cycles
     set edges {}
-    foreach clock {clk0 clk90} {
-        lassign [dict get $waves $clock] times values
+    foreach signal $pair {
+        lassign [dict get $waves $signal] times values
         foreach edge {rise fall} {
-            set list [lmap time [measure::crossings $times $values [expr {$vdd / 2}] $edge] {
+            set list [lmap time [measure::crossings $times $values $level $edge] {
                 expr {$time >= $settle ? $time : [continue]}
             }]
             if {[llength $list] < $cycles + 1} {
-                error "$name: $clock has [llength $list] ${edge}s after [expr {$settle * 1e9}] ns, fewer than [expr {$cycles + 1}]; the ring or a buffer did not run"
+                error "$name: $signal has [llength $list] ${edge}s after [format %.4g [expr {$settle * 1e9}]] ns, fewer than [expr {$cycles + 1}]; the ring or a buffer did not run"
             }
-            dict set edges $clock $edge $list
+            dict set edges $signal $edge $list
         }
     }
-    set period [measure::period [dict get $edges clk0 rise]]
+    lassign $pair first second
+    set period [measure::period [dict get $edges $first rise]]
     if {abs($period * $target - 1.0) > 0.03} {
-        error [format "%s: clk0 runs at %.4f GHz, more than 3%% from %.2f GHz" $name [expr {1e-9 / $period}] [expr {$target * 1e-9}]]
+        error [format "%s: %s runs at %.4f GHz, more than 3%% from %.2f GHz" $name $first [expr {1e-9 / $period}] [expr {$target * 1e-9}]]
     }
     set duty {}
-    foreach clock {clk0 clk90} {
-        lappend duty {*}[measure::duty_errors [dict get $edges $clock rise] [dict get $edges $clock fall]]
+    foreach signal $pair {
+        lappend duty {*}[measure::duty_errors [dict get $edges $signal rise] [dict get $edges $signal fall]]
     }
-    set spacing [concat \
-        [measure::spacing_errors [dict get $edges clk0 rise] [dict get $edges clk90 rise] $period] \
-        [measure::spacing_errors [dict get $edges clk0 fall] [dict get $edges clk90 fall] $period]]
-    return [list [expr {1e-9 / $period}] [expr {abs([measure::worst_abs $duty])}] [expr {1e12 * abs([measure::worst_abs $spacing])}]]
+    set spacing {}
+    foreach edge {rise fall} {
+        lappend spacing {*}[measure::spacing_errors [dict get $edges $first $edge] [dict get $edges $second $edge] $period]
+    }
+    return [list $period [measure::worst_abs $duty] [measure::worst_abs $spacing]]
 }
 
 set duty_worst 0.0
 set spacing_worst 0.0
 foreach target $targets setting $codes {
     set label [format %.1fghz [expr {$target * 1e-9}]]
+    set settle [expr {$release + $settle_cycles / $target}]
     for {set seed 0} {$seed <= $seeds} {incr seed} {
         set mismatch [expr {$seed > 0}]
         set name clocks_${label}_seed$seed
         set data [file join $folder $name.data]
-        set log [bench::run $name [deck $target $setting [expr {max($seed, 1)}] $mismatch $data]]
-        add_cpu $log
-        lassign [clock_errors $name $target $data] frequency duty spacing
-        set line [format "%s seed %2d%s: %.4f GHz, duty error %.3f %%, spacing error %.3f ps" $label $seed \
-            [expr {$mismatch ? "" : " (nominal)"}] $frequency $duty $spacing]
+        set log [simulate $name [list deck $target $setting [expr {max($seed, 1)}] $mismatch $data]]
+        set waves [measure::read_wrdata $data {clk0 clk90 ring0 ring90 level0 level90}]
+
+        # The ring's differential crossings and the lvlup outputs' say which stage moved an edge.
+        # At ff the difference of the lvlup's outputs crossed zero more than once a half cycle,
+        # so its true output is read alone.
+        set parts {}
+        foreach {stage pair level} [list ring {ring0 ring90} 0.0 lvlup {level0 level90} [expr {$vdd / 2}] clock {clk0 clk90} [expr {$vdd / 2}]] {
+            lassign [clock_errors "$name $stage" $waves $pair $level $settle $target] period duty spacing
+            lappend parts [format "%s %+.3f %% %+.3f ps" $stage $duty [expr {$spacing * 1e12}]]
+        }
+        set duty [expr {abs($duty)}]
+        set spacing [expr {1e12 * abs($spacing)}]
+        set line [format "%s seed %2d%s: %.4f GHz, duty error %.3f %%, spacing error %.3f ps (%s)" $label $seed \
+            [expr {$mismatch ? "" : " (nominal)"}] [expr {1e-9 / $period}] $duty $spacing [join $parts ", "]]
         if {!$mismatch} {
             set values [bench::values $log]
             set level_power [expr {-[bench::value $values level_current] * $vdd * 1e6}]

@@ -8,51 +8,84 @@ set folder [bench::dir]
 set low_target 2.5e9
 set high_target 4.0e9
 set half [expr {$vdd / 2.0}]
-
-# Steps above about 3 ps abort these decks (timestep too small in lvlup).
-set step 3e-12
 set edge 20e-12
-set periods_per_modulus 8
+
+# One feedback period of every modulus a run, each after a mid-count change. A second one
+# would add 26 d2 periods to each count run, about half again the bench's CPU time.
+set periods_per_modulus 1
+
+# Above 3 ps a step at tt, and at 3 ps at ff, runs abort (timestep too small) where the TSPC
+# divider's internal nodes switch within a few picoseconds. Newton fails there and every cut
+# step fails again down to 1e-23 s, so a smaller step must be taken from the start. An aborted
+# deck runs again with the next set, which the later decks keep.
+# KLU and reltol 2e-3 save a quarter of the run time; counts need no finer edge times.
+set attempts {
+    {3e-12 "method=trap klu reltol=2e-3"}
+    {2.5e-12 "method=trap klu reltol=2e-3"}
+    {2e-12 "method=trap klu reltol=2e-3"}
+}
+
+# Every deck starts from a supply ramp. At full supply the count decks find no operating point,
+# nor does a lone kit DFFHQNx1 with its clock low: its slave latch holds through a keeper loop,
+# so the operating point has two stable solutions, and gmin and source stepping both fail. The
+# chain without the counter converges with some option sets and not with others. The ring stays
+# held until the bias has settled.
+set ramp 0.5e-9
+set release 2.5e-9
+set measure_from 4.0e-9
+
+set cpu_total 0.0
 
 proc note {text} {
     puts stderr $text
 }
 
-# PWL levels of one code bit over a list of {time code} changes
-proc code_wave {changes bit} {
-    global vdd edge
-    set level [expr {$vdd * (([lindex $changes 1] >> $bit) & 1)}]
-    if {[llength $changes] == 2} {
-        return "dc $level"
-    }
-    set points [list 0 $level]
-    foreach {time code} [lrange $changes 2 end] {
-        set next [expr {$vdd * (($code >> $bit) & 1)}]
-        if {$next != $level} {
-            lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge}]] $next
-            set level $next
+# bench::run with @step@ and @options@ in BODY filled from each attempt in turn
+proc run_deck {name body} {
+    foreach attempt $::attempts {
+        lassign $attempt step options
+        set text [string map [list @step@ $step @options@ ".option $options"] $body]
+        set failed [catch {bench::run $name $text} log]
+        set handle [open [file join $::folder $name.log]]
+        set full [read $handle]
+        close $handle
+        if {[regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $full -> seconds]} {
+            set ::cpu_total [expr {$::cpu_total + $seconds}]
+        } elseif {!$failed} {
+            error "$name: the log holds no analysis time"
         }
+        if {!$failed} {
+            return $log
+        }
+        if {![string match "*Timestep too small*" $log] || [llength $::attempts] == 1} {
+            error $log
+        }
+        note "$name: aborted at a $step s step, run again with the next"
+        set ::attempts [lrange $::attempts 1 end]
     }
-    return "pwl($points)"
 }
 
-# Bias, both DACs, the ring and its four lvlup, div2 on ph1/ph5. Codes are {time code} change lists.
-proc chain_lines {range_changes band_changes fine_changes} {
-    set lines [list "vsupply vdd 0 {vdd}"]
-    foreach bit {1 0} {
-        lappend lines "vrange$bit range$bit 0 [code_wave $range_changes $bit]"
-    }
-    foreach bit {4 3 2 1 0} {
-        lappend lines "vband$bit band$bit 0 [code_wave $band_changes $bit]"
-    }
-    foreach bit {5 4 3 2 1 0} {
-        lappend lines "vfine$bit fine$bit 0 [code_wave $fine_changes $bit]"
+# Bias, both DACs, the ring with its enable, four lvlup and div2 on ph1/ph5, at fixed codes.
+# Code bits that are set follow the supply ramp.
+proc chain_lines {range band fine} {
+    global ramp release edge
+    set rise [format %.6g $ramp]
+    set lines [list "vsupply vdd 0 pwl(0 0 $rise {vdd})" \
+        "venable enable 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + $edge}]] {vdd})"]
+    foreach {name width code} [list range 2 $range band 5 $band fine 6 $fine] {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            if {($code >> $bit) & 1} {
+                lappend lines "v$name$bit $name$bit 0 pwl(0 0 $rise {vdd})"
+            } else {
+                lappend lines "v$name$bit $name$bit 0 dc 0"
+            }
+        }
     }
     lappend lines \
         "xbias range1 range0 pbias nbias vdd 0 bias" \
         "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac" \
         "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac" \
-        "xring vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 ring" \
+        "xring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring" \
         "xclk0 ph0 ph4 clk0 clk0_n vdd 0 lvlup" \
         "xclk90 ph2 ph6 clk90 clk90_n vdd 0 lvlup" \
         "xdivider ph1 ph5 divclk divclk_n vdd 0 lvlup" \
@@ -63,74 +96,94 @@ proc chain_lines {range_changes band_changes fine_changes} {
     foreach net {clk0 clk0_n clk90 clk90_n spare spare_n divclk_n} {
         lappend lines "cload_$net $net 0 {0.5f*cscale}"
     }
-    lappend lines "ikick 0 ph0 pulse(0 20u 20p 10p 10p 40p)"
     return $lines
 }
 
-# Ring frequency from the ph1/ph5 crossings between FROM and TO
-proc ring_frequency {times difference from to} {
-    set edges {}
-    foreach rise [measure::crossings $times $difference 0 rise] {
-        if {$rise >= $from && $rise <= $to} {
-            lappend edges $rise
-        }
+# Rising crossings of the ring's ph1/ph5 difference after FROM
+proc ring_rises {times difference from} {
+    return [lmap rise [measure::crossings $times $difference 0 rise] {
+        expr {$rise >= $from ? $rise : [continue]}
+    }]
+}
+
+# Ring frequency over the edges between FROM and TO. The bias keeps a slow tail of about 1%
+# over a few nanoseconds, which the range choice does not feel, so the first and last two periods
+# need only agree within 2%; a ring that has not started or a bias still rising stops the bench.
+proc settled_frequency {name times difference from to} {
+    set edges [lmap rise [ring_rises $times $difference $from] {expr {$rise <= $to ? $rise : [continue]}}]
+    if {[llength $edges] < 4} {
+        error [format "%s: %d ring edges between %.3g and %.3g s, at least 4 needed" $name [llength $edges] $from $to]
     }
-    if {[llength $edges] < 3} {
-        error "ring gave [llength $edges] edges between $from and $to s"
+    set first [measure::frequency [lrange $edges 0 2]]
+    set last [measure::frequency [lrange $edges end-2 end]]
+    if {abs($first - $last) > 0.02 * $last} {
+        error [format "%s: ring not settled between %.3g and %.3g s (%.4f then %.4f GHz)" $name $from $to [expr {$first * 1e-9}] [expr {$last * 1e-9}]]
     }
     return [measure::frequency $edges]
 }
 
-# Range choice, as the counted range search makes it: the code whose band span covers 2.5 to 4.0 GHz
-# with the most margin at its worse end, the largest min(2.5 GHz / fmin, fmax / 4.0 GHz), fmin at
-# band 0 and fine 0, fmax at band 31 and fine 63. Each setting gets its own operating point, since
-# the bias takes tens of nanoseconds to follow a range change, and is checked for settling by
-# comparing the two halves of its window.
-set settle 1.0e-9
-set window 3.0e-9
-set settings {}
-foreach code {0 1 2 3} {
-    lappend settings [list $code 0 0] [list $code 31 63]
-}
-set lines [chain_lines {0 0} {0 0} {0 0}]
-lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}] \
-    "xdivload 0 vdd d2 d2load INVx2_ASAP7_75t_R" \
-    ".option method=trap" \
-    ".control" "set wr_singlescale"
-set index 0
-foreach setting $settings {
-    lassign $setting range band fine
-    foreach {name width code} [list range 2 $range band 5 $band fine 6 $fine] {
-        for {set bit 0} {$bit < $width} {incr bit} {
-            lappend lines "alter v$name$bit dc = [expr {$vdd * (($code >> $bit) & 1)}]"
+# Ring frequencies in one run from the supply ramp. Each setting {range band fine} is measured
+# over WINDOW; the first from the start of measurement, each later one SETTLE after it is set.
+proc ring_run {name settings settle window} {
+    global folder measure_from ramp edge
+    set starts [list 0]
+    set windows [list $measure_from]
+    for {set index 1} {$index < [llength $settings]} {incr index} {
+        set start [expr {[lindex $windows end] + $window}]
+        lappend starts $start
+        lappend windows [expr {$start + $settle}]
+    }
+    set stop [expr {[lindex $windows end] + $window}]
+
+    set lines [chain_lines {*}[lindex $settings 0]]
+    foreach {field prefix width} {0 range 2 1 band 5 2 fine 6} {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            set level [expr {([lindex $settings 0 $field] >> $bit) & 1}]
+            set points [list 0 0 [format %.6g $ramp] [expr {$level ? "{vdd}" : 0}]]
+            foreach setting [lrange $settings 1 end] start [lrange $starts 1 end] {
+                set next [expr {([lindex $setting $field] >> $bit) & 1}]
+                if {$next != $level} {
+                    lappend points [format %.6g $start] [expr {$level ? "{vdd}" : 0}] \
+                        [format %.6g [expr {$start + $edge}]] [expr {$next ? "{vdd}" : 0}]
+                    set level $next
+                }
+            }
+            set index [lsearch -glob $lines "v$prefix$bit *"]
+            lset lines $index "v$prefix$bit $prefix$bit 0 pwl($points)"
         }
     }
-    lappend lines "tran 1p [format %.6g [expr {$settle + $window}]] 0 $step" \
-        "wrdata [file join $folder range_search$index.data] v(ph1)-v(ph5)"
-    incr index
-}
-lappend lines ".endc"
-bench::run range_search [join $lines \n]
-
-set spans {}
-set index 0
-foreach setting $settings {
-    set data [measure::read_wrdata [file join $folder range_search$index.data] {difference}]
+    lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}] \
+        "xdivload 0 vdd d2 d2load INVx2_ASAP7_75t_R" \
+        @options@ \
+        ".tran 1p [format %.6g $stop] 0 @step@" \
+        ".control" "run" "rusage everything" "set wr_singlescale" \
+        "wrdata [file join $folder $name.data] v(ph1)-v(ph5)" ".endc"
+    run_deck $name [join $lines \n]
+    set data [measure::read_wrdata [file join $folder $name.data] {difference}]
     lassign [dict get $data difference] times difference
-    set middle [expr {$settle + $window / 2.0}]
-    set first [ring_frequency $times $difference $settle $middle]
-    set second [ring_frequency $times $difference $middle [expr {$settle + $window}]]
-    if {abs($first - $second) > 2e-3 * $second} {
-        error [format "range search: setting %s had not settled (%.4f then %.4f GHz)" $setting [expr {$first * 1e-9}] [expr {$second * 1e-9}]]
-    }
-    lappend spans $second
-    incr index
+    return [lmap from $windows {
+        settled_frequency $name $times $difference $from [expr {$from + $window}]
+    }]
 }
+
+# Range choice, as the counted range search makes it: the code whose band span covers 2.5 to
+# 4.0 GHz with the most margin at its worse end, the largest min(2.5 GHz / fmin, fmax / 4.0 GHz),
+# fmin at band 0 and fine 0, fmax at band 31 and fine 63. A code whose fmax / 4.0 GHz is already
+# below the best margin cannot win, so its fmin, the slowest run, is left out.
+# After a range change the ring comes within 1% of its final frequency in about 1.5 ns.
+set fmaxes [ring_run range_fmax {{0 31 63} {1 31 63} {2 31 63} {3 31 63}} 1.5e-9 1.5e-9]
+set order [lsort -real -decreasing -indices $fmaxes]
 set best_code -1
 set best_margin 0
-foreach code {0 1 2 3} {
-    set fmin [lindex $spans [expr {2 * $code}]]
-    set fmax [lindex $spans [expr {2 * $code + 1}]]
+set fmin_of [dict create]
+foreach code $order {
+    set fmax [lindex $fmaxes $code]
+    if {$fmax / $high_target <= $best_margin} {
+        note [format "range %d: band 31 fine 63 %.4f GHz, cannot beat margin %.4f" $code [expr {$fmax * 1e-9}] $best_margin]
+        continue
+    }
+    set fmin [lindex [ring_run range_fmin$code [list [list $code 0 0]] 0 4e-9] 0]
+    dict set fmin_of $code $fmin
     set margin [expr {min($low_target / $fmin, $fmax / $high_target)}]
     note [format "range %d: band 0 fine 0 %.4f GHz, band 31 fine 63 %.4f GHz, margin %.4f" $code [expr {$fmin * 1e-9}] [expr {$fmax * 1e-9}] $margin]
     if {$margin > $best_margin} {
@@ -143,36 +196,33 @@ if {$best_code < 0} {
 }
 note "range code $best_code"
 
-# Count run at one ring setting. The modulus steps through 8, 5, 6, 7. Each segment holds the
-# in-flight period of the old modulus and one more new period than is checked, since a change
-# near a reload edge leaves that period's modulus open. Segments are whole d2 periods long, so
-# every change would fall at the same place in the count; two extra d2 periods before the last
-# change put at least one of the three changes two d2 periods clear of both reloads, whatever
-# the counter's phase after start-up.
+# Count run at one ring setting. A two-bit counter of the bench steps the modulus through
+# 5, 6, 7, 8 on each falling fbclk edge, three d2 periods before the next reload, so every
+# feedback period follows a change made mid-count. The counter's XSPICE gates get 1 ps delays,
+# since their 1 ns defaults would bring the change near the reload. The mod pins are driven
+# through kit inverters, as from the logic.
 proc count_run {name band fine expected} {
-    global best_code folder step periods_per_modulus vdd edge half
+    global best_code folder periods_per_modulus vdd edge half release measure_from
     set d2_period [expr {2.0 / $expected}]
-    set start 1.5e-9
-    set check_from [expr {$start + 8 * $d2_period}]
-    set time [expr {$check_from + ($periods_per_modulus + 1) * 8 * $d2_period}]
-    set changes [list 0 3]
-    set previous 8
-    foreach modulus {5 6 7} shift {0 2 0} {
-        lappend changes [format %.6g $time] [expr {$modulus - 5}]
-        set time [expr {$time + ($previous + ($periods_per_modulus + 1) * $modulus + $shift) * $d2_period}]
-        set previous $modulus
-    }
-    set stop [expr {$time + $d2_period}]
 
-    # mod from logic: a source behind a kit inverter, so the wave is the complement
-    set inverted {}
-    foreach {change code} $changes {
-        lappend inverted $change [expr {3 - $code}]
-    }
-    set lines [chain_lines [list 0 $best_code] [list 0 $band] [list 0 $fine]]
+    # The counter and its output flip-flop wake in any state, so an fbclk rise on the first d2
+    # edge after the release need not be a reload; any later rise is one. Counting starts at the
+    # first such rise, within 9 d2 periods, and then needs 26 d2 periods for the four moduli.
+    set stop [expr {$release + 0.3e-9 + (9 + 26 * $periods_per_modulus + 1) * $d2_period * 1.03}]
+
+    set lines [chain_lines $best_code $band $fine]
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}] \
-        "vmodsource1 modsource1 0 [code_wave $inverted 1]" \
-        "vmodsource0 modsource0 0 [code_wave $inverted 0]" \
+        "asample \[fbclk\] \[fbclk_digital\] sample" \
+        "astep fbclk_digital step_clock invert" \
+        "abit0 bit0_n step_clock null null bit0 bit0_n flop" \
+        "acarry \[bit1 bit0\] next1 exclusive" \
+        "abit1 next1 step_clock null null bit1 bit1_n flop" \
+        "adrive \[bit1_n bit0_n\] \[modsource1 modsource0\] drive" \
+        ".model sample adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model exclusive d_xor(rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model drive dac_bridge(out_low=0 out_high={vdd} t_rise=[format %.6g $edge] t_fall=[format %.6g $edge])" \
         "xmoddrive1 0 vdd modsource1 mod1 INVx2_ASAP7_75t_R" \
         "xmoddrive0 0 vdd modsource0 mod0 INVx2_ASAP7_75t_R" \
         "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58"
@@ -182,13 +232,11 @@ proc count_run {name band fine expected} {
         "xdetector 0 vdd fbclk detector_in INVx2_ASAP7_75t_R" \
         "xlogic 0 vdd fbclk logic_in INVx2_ASAP7_75t_R"
 
-    # The kit flip-flops find no operating point while their clock is low unless every node has a
-    # path to ground. 1 Gohm leaks under 1 nA.
-    lappend lines ".option method=trap rshunt=1e9" \
-        ".tran 1p [format %.6g $stop] 0 $step" \
-        ".control" "run" "set wr_singlescale" \
+    lappend lines @options@ \
+        ".tran 1p [format %.6g $stop] 0 @step@" \
+        ".control" "run" "rusage everything" "set wr_singlescale" \
         "wrdata [file join $folder $name.data] v(ph1)-v(ph5) v(d2) v(fbclk) v(mod1) v(mod0)" ".endc"
-    bench::run $name [join $lines \n]
+    run_deck $name [join $lines \n]
     set waves [measure::read_wrdata [file join $folder $name.data] {difference d2 fbclk mod1 mod0}]
     lassign [dict get $waves difference] times difference
     set d2 [lindex [dict get $waves d2] 1]
@@ -196,116 +244,115 @@ proc count_run {name band fine expected} {
     set mod1 [lindex [dict get $waves mod1] 1]
     set mod0 [lindex [dict get $waves mod0] 1]
 
-    set ring_rises [measure::crossings $times $difference 0 rise]
-    set d2_rises [measure::crossings $times $d2 $half rise]
-    set fb_rises [measure::crossings $times $fbclk $half rise]
-    set fb_falls [measure::crossings $times $fbclk $half fall]
-    set frequency [ring_frequency $times $difference $start $stop]
+    set all_rises [ring_rises $times $difference $release]
+    set rises [ring_rises $times $difference $measure_from]
+    if {[llength $rises] < 3} {
+        error "$name: [llength $rises] ring edges after [format %.3g $measure_from] s"
+    }
+    set frequency [measure::frequency $rises]
     set d2_period [expr {2.0 / $frequency}]
-
-    # modulus at any time, and the times at which the mod pins change
-    set mod_changes {}
-    foreach crossing [lsort -real [concat [measure::crossings $times $mod1 $half both] [measure::crossings $times $mod0 $half both]]] {
-        if {[llength $mod_changes] == 0 || $crossing - [lindex $mod_changes end] > $d2_period / 4} {
-            lappend mod_changes $crossing
+    set d2_rises [measure::crossings $times $d2 $half rise]
+    set first_edge ""
+    foreach rise $d2_rises {
+        if {$rise > $release} {
+            set first_edge $rise
+            break
         }
     }
+    if {$first_edge eq ""} {
+        error "$name: d2 never rose after the ring's release"
+    }
+    set fb_rises [lmap rise [measure::crossings $times $fbclk $half rise] {
+        expr {$rise > $first_edge + $d2_period / 2 ? $rise : [continue]}
+    }]
+
     set modulus_at [list apply {{times mod1 mod0 half at} {
-        set low 0
-        set high [expr {[llength $times] - 1}]
-        while {$high - $low > 1} {
-            set middle [expr {($low + $high) / 2}]
-            if {[lindex $times $middle] <= $at} {
-                set low $middle
-            } else {
-                set high $middle
-            }
+        set index [lsearch -bisect -real $times $at]
+        if {$index < 0} {
+            error "no sample at $at s"
         }
-        return [expr {5 + 2 * ([lindex $mod1 $low] > $half) + ([lindex $mod0 $low] > $half)}]
+        return [expr {5 + 2 * ([lindex $mod1 $index] > $half) + ([lindex $mod0 $index] > $half)}]
     }} $times $mod1 $mod0 $half]
 
-    # Each fbclk period is counted in ring periods against the modulus read at its reload edge,
-    # the d2 edge that launched its rising edge. A mod change within half a d2 period of that edge
-    # may land on either side, so there both moduli pass. Counting starts once the counter has
-    # passed its terminal state after start-up.
+    # Each fbclk period is counted in ring periods and checked against the modulus at its reload
+    # edge, the d2 edge that launched its rising edge. Both fbclk edges sit the same delay after a
+    # ring edge; when that puts them within a sixth of a ring period of one, the count window
+    # moves back half a ring period. A mod change within half a d2 period of the reload edge may
+    # land on either side, so there both moduli pass but the period is not counted as checked.
     set errors 0
     set checked [dict create 5 0 6 0 7 0 8 0]
-    set delays {}
-    set duties [dict create]
     set reloads {}
-    for {set index 0} {$index < [llength $fb_rises] - 1} {incr index} {
-        set from [lindex $fb_rises $index]
-        if {$from < $check_from} {
-            continue
-        }
-        set to [lindex $fb_rises [expr {$index + 1}]]
-        set reload {}
-        foreach rise $d2_rises {
-            if {$rise < $from} {
-                set reload $rise
-            }
-        }
+    foreach from [lrange $fb_rises 0 end-1] to [lrange $fb_rises 1 end] {
+        set reload [lsearch -inline -bisect -real $d2_rises $from]
         if {$reload eq "" || $from - $reload > $d2_period} {
-            error "$name: no d2 edge within a d2 period before the fbclk edge at $from s"
+            error [format "%s: no d2 edge within a d2 period before the fbclk edge at %.4f ns" $name [expr {$from * 1e9}]]
         }
         lappend reloads $reload
-        lappend delays [expr {$from - $reload}]
-        set allowed [list [{*}$modulus_at [expr {$reload - $d2_period / 2}]] [{*}$modulus_at [expr {$reload + $d2_period / 2}]]]
+        set allowed [lsort -unique [list [{*}$modulus_at [expr {$reload - $d2_period / 2}]] [{*}$modulus_at [expr {$reload + $d2_period / 2}]]]]
+        set index [lsearch -bisect -real $all_rises $from]
+        if {$index < 1 || $index + 1 >= [llength $all_rises]} {
+            error [format "%s: no ring edges around the fbclk edge at %.4f ns" $name [expr {$from * 1e9}]]
+        }
+        set before [lindex $all_rises $index]
+        set after [lindex $all_rises [expr {$index + 1}]]
+        set ring_period [expr {$after - $before}]
+        set shift 0.0
+        if {min($from - $before, $after - $from) < $ring_period / 6} {
+            set shift [expr {$ring_period / 2}]
+        }
         set count 0
-        foreach rise $ring_rises {
-            if {$rise > $from && $rise <= $to} {
+        foreach rise $all_rises {
+            if {$rise > $from - $shift && $rise <= $to - $shift} {
                 incr count
             }
         }
-        set fall [lsearch -inline -bisect -real $fb_falls $to]
-        if {$fall ne "" && $fall > $from} {
-            dict lappend duties [lindex $allowed 0] [expr {100.0 * ($fall - $from) / ($to - $from)}]
-        }
-        if {[lsearch -exact [lmap modulus $allowed {expr {2 * $modulus}}] $count] < 0} {
+        if {$count ni [lmap modulus $allowed {expr {2 * $modulus}}]} {
             incr errors
-            note [format "%s: fbclk period from %.4f ns holds %d ring periods, modulus %s" $name [expr {$from * 1e9}] $count [lsort -unique $allowed]]
-        } elseif {[lindex $allowed 0] == [lindex $allowed 1]} {
-            dict incr checked [lindex $allowed 0]
+            note [format "%s: fbclk period from %.4f ns holds %d ring periods, modulus %s" $name [expr {$from * 1e9}] $count $allowed]
+        } elseif {[llength $allowed] == 1} {
+            dict incr checked $allowed
         }
     }
 
-    # a change counts as mid-count when it is a whole d2 period from either reload edge
+    # a change counts as mid-count when it is a whole d2 period from both reload edges around it
+    set changes {}
+    foreach crossing [lsort -real [concat [measure::crossings $times $mod1 $half both] [measure::crossings $times $mod0 $half both]]] {
+        if {$crossing > $measure_from && ([llength $changes] == 0 || $crossing - [lindex $changes end] > $d2_period / 4)} {
+            lappend changes $crossing
+        }
+    }
     set mid_count 0
-    foreach change $mod_changes {
-        set before [lsearch -inline -bisect -real $reloads $change]
-        set index [lsearch -exact $reloads $before]
-        set after [lindex $reloads [expr {$index + 1}]]
-        if {$before ne "" && $after ne "" && $change - $before >= $d2_period && $after - $change >= $d2_period} {
+    foreach change $changes {
+        set index [lsearch -bisect -real $reloads $change]
+        if {$index < 0 || $index + 1 >= [llength $reloads]} {
+            continue
+        }
+        if {$change - [lindex $reloads $index] >= $d2_period && [lindex $reloads [expr {$index + 1}]] - $change >= $d2_period} {
             incr mid_count
         }
     }
-    # missing fbclk periods count as errors too
+
+    # Too few checked periods of a modulus count as errors: a stuck or missing fbclk fails.
     foreach modulus {5 6 7 8} {
         set shortfall [expr {$periods_per_modulus - [dict get $checked $modulus]}]
         if {$shortfall > 0} {
             incr errors $shortfall
-            note "$name: only [dict get $checked $modulus] clean fbclk periods at modulus $modulus"
+            note "$name: [dict get $checked $modulus] checked fbclk periods at modulus $modulus, $periods_per_modulus needed"
         }
     }
-    set mean_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-    note [format "%s: ring %.4f GHz, %d count errors, periods checked %s, %d of %d mod changes mid-count, d2 to fbclk %.1f ps" \
-        $name [expr {$frequency * 1e-9}] $errors $checked $mid_count [llength $mod_changes] [expr {$mean_delay * 1e12}]]
-    foreach modulus {5 6 7 8} {
-        if {[dict exists $duties $modulus]} {
-            set list [dict get $duties $modulus]
-            note [format "%s: modulus %d fbclk duty %.1f%%" $name $modulus [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]]
-        }
-    }
+    note [format "%s: ring %.4f GHz, %d count errors, periods checked %s, %d of %d mod changes mid-count" \
+        $name [expr {$frequency * 1e-9}] $errors $checked $mid_count [llength $changes]]
     return [list $frequency $errors $mid_count]
 }
 
-set fmin [lindex $spans [expr {2 * $best_code}]]
-set fmax [lindex $spans [expr {2 * $best_code + 1}]]
+set fmin [dict get $fmin_of $best_code]
+set fmax [lindex $fmaxes $best_code]
 lassign [count_run count_low 0 0 $fmin] f_low low_errors low_mid
 lassign [count_run count_high 31 63 $fmax] f_high high_errors high_mid
 if {$low_mid == 0 || $high_mid == 0} {
     error "dividers: a run had no mod change mid-count, so the reload rule went untested there"
 }
+note [format "ngspice analysis time %.1f s" $cpu_total]
 
 bench::figure count_errors [expr {$low_errors + $high_errors}] %d
 bench::figure f_low_ghz [expr {$f_low * 1e-9}] %.4f

@@ -14,47 +14,51 @@ Xeither vss vdd fine5_n fine4_n either NAND2xp33_ASAP7_75t_R
 Xboth vss vdd fine5_n fine4_n both NOR2xp33_ASAP7_75t_R
 
 * unit gate from a degenerated replica
-Nrefsource fgate pbias vdd vdd pmos_lvt l=200n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ 2 bias units a LSB, long and wide for matching
-Nreplica fgate fgate sref vss nmos_lvt l=500n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)}
-Rreplica sref vss {18.75k*rscale}
+Nrefsource fgate pbias vdd vdd pmos_lvt l=400n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)} $ 16 LSB units; fins, not length, set its offset in weak inversion
+Nreplica fgate fgate sref vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)} $ 16 units in one device
+Rreplica sref vss {3.75k*rscale}
 
-* units, 8 fins and 75k a LSB of 2 uA
-* Degeneration drops 0.15 V, so a unit matches about three times better than its fins alone.
+* units, 48 fins and 60k a LSB of 2 uA
+* Degeneration drops about 0.1 V at ff and 0.25 V at ss on range 3. At ff the units run in
+* weak inversion, where an undegenerated unit would see its whole offset over n*kT/q.
 * Each unit steers between fsum and vdd, so its source and fgate stay still when the code moves.
-Nunit_keep fsum fgate s_keep vss nmos_lvt l=500n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ always on, keeps fsum alive at code 0
-Rdegen_keep s_keep vss {37.5k*rscale}
-Nunit_bit0 d_bit0 fgate s_bit0 vss nmos_lvt l=500n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ long gate for a low current density
-Rdegen_bit0 s_bit0 vss {75k*rscale}
+Nunit_keep fsum fgate s_keep vss nmos_slvt l=150n nfin=96 delvtrand={mm*sigvt1/sqrt(96)*agauss(0,1,1)} $ always on, keeps fsum alive at code 0
+Rdegen_keep s_keep vss {30k*rscale}
+Nunit_bit0 d_bit0 fgate s_bit0 vss nmos_slvt l=150n nfin=48 delvtrand={mm*sigvt1/sqrt(48)*agauss(0,1,1)} $ short gate keeps the load on fgate small
+Rdegen_bit0 s_bit0 vss {60k*rscale}
 Non_bit0 d_bit0 fine0_n fsum vdd pmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
 Ndump_bit0 vdd fine0_n d_bit0 vss nmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)} $ NMOS dump holds the drain near fsum
-Nunit_bit1 d_bit1 fgate s_bit1 vss nmos_lvt l=500n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
-Rdegen_bit1 s_bit1 vss {37.5k*rscale}
+Nunit_bit1 d_bit1 fgate s_bit1 vss nmos_slvt l=150n nfin=96 delvtrand={mm*sigvt1/sqrt(96)*agauss(0,1,1)}
+Rdegen_bit1 s_bit1 vss {30k*rscale}
 Non_bit1 d_bit1 fine1_n fsum vdd pmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
 Ndump_bit1 vdd fine1_n d_bit1 vss nmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-Nunit_bit2 d_bit2 fgate s_bit2 vss nmos_lvt l=500n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)}
-Rdegen_bit2 s_bit2 vss {18.75k*rscale}
+Nunit_bit2 d_bit2 fgate s_bit2 vss nmos_slvt l=150n nfin=192 delvtrand={mm*sigvt1/sqrt(192)*agauss(0,1,1)}
+Rdegen_bit2 s_bit2 vss {15k*rscale}
 Non_bit2 d_bit2 fine2_n fsum vdd pmos_slvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Ndump_bit2 vdd fine2_n d_bit2 vss nmos_slvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-Nunit_bit3 d_bit3 fgate s_bit3 vss nmos_lvt l=500n nfin=64 delvtrand={mm*sigvt1/sqrt(64)*agauss(0,1,1)}
-Rdegen_bit3 s_bit3 vss {9.375k*rscale}
+Nunit_bit3 d_bit3 fgate s_bit3 vss nmos_slvt l=150n nfin=384 delvtrand={mm*sigvt1/sqrt(384)*agauss(0,1,1)}
+Rdegen_bit3 s_bit3 vss {7.5k*rscale}
 Non_bit3 d_bit3 fine3_n fsum vdd pmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
 Ndump_bit3 vdd fine3_n d_bit3 vss nmos_slvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nunit_either d_either fgate s_either vss nmos_lvt l=500n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)}
-Rdegen_either s_either vss {4.6875k*rscale}
-Non_either fsum either d_either vss nmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ active-high units switch with the opposite pair
-Ndump_either d_either either vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
-Nunit_upper d_upper fgate s_upper vss nmos_lvt l=500n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)}
-Rdegen_upper s_upper vss {4.6875k*rscale}
+Nunit_either d_either fgate s_either vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)}
+Rdegen_either s_either vss {3.75k*rscale}
+Non_either fsum either d_either vss nmos_slvt l=20n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)} $ active-high units switch with the opposite pair; 32 fins keep the unit drain up at ss
+Ndump_either d_either either vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+Nunit_upper d_upper fgate s_upper vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)}
+Rdegen_upper s_upper vss {3.75k*rscale}
 Non_upper d_upper fine5_n fsum vdd pmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
 Ndump_upper vdd fine5_n d_upper vss nmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
-Nunit_both d_both fgate s_both vss nmos_lvt l=500n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)}
-Rdegen_both s_both vss {4.6875k*rscale}
-Non_both fsum both d_both vss nmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
-Ndump_both d_both both vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
+Nunit_both d_both fgate s_both vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)}
+Rdegen_both s_both vss {3.75k*rscale}
+Non_both fsum both d_both vss nmos_slvt l=20n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)}
+Ndump_both d_both both vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
 
-* output mirror, slvt for fsum headroom, long for matching
-Nsumdiode fsum fsum vdd vdd pmos_slvt l=200n nfin=256 delvtrand={mm*sigvt1/sqrt(256)*agauss(0,1,1)}
-Noutput vring fsum vdd vdd pmos_slvt l=200n nfin=40 delvtrand={mm*sigvt1/sqrt(40)*agauss(0,1,1)} $ 40/256 sets the LSB to 0.31 bias unit
+* output mirror, degenerated against its offset in weak inversion
+* Rsum drops about 30 mV at full scale at ff and 70 mV on ss range 3, within the units' headroom.
+Nsumdiode fsum fsum sumsource vdd pmos_slvt l=100n nfin=1024 delvtrand={mm*sigvt1/sqrt(1024)*agauss(0,1,1)} $ slvt and wide for fsum headroom
+Rsum vdd sumsource {250*rscale}
+Noutput vring fsum outsource vdd pmos_slvt l=100n nfin=160 delvtrand={mm*sigvt1/sqrt(160)*agauss(0,1,1)} $ 160/1024 of the 2-unit inner LSB
+Routput vdd outsource {1600*rscale} $ same drop as Rsum at 160/1024 of its current
 
 * wire loads
 Cw1 fgate vss {cwire}
@@ -83,4 +87,6 @@ Cw23 fine3_n vss {cwire}
 Cw24 fine2_n vss {cwire}
 Cw25 fine1_n vss {cwire}
 Cw26 fine0_n vss {cwire}
+Cw27 sumsource vss {cwire}
+Cw28 outsource vss {cwire}
 .ends fine_dac
