@@ -118,3 +118,79 @@ A second reading of the plan and the specification raised five more cases. None 
      - Hold the fine code at 32 in the band search, and on a retry shift the fine code by the measured band step before
        repeating the last steps.
      - Not built yet (frequency search, logic bench). Listed as pending.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop's netlists, benches and logic were read as at a design review, and each fault below was worked through
+from the files with numbers. The fix of R11 replaces that of R6. R16 to R18 came from a further reading of the revised
+plan against a cycle model of the loop arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The ring's main inverters form one loop of eight inversions, so "even phases high, odd phases low" is a DC state
+       in which each hold inverter loses to a main one. The benches started the ring with a current pulse on ph0, and
+       the operating points that failed (ff, one mismatch seed) sat next to that latch.
+     - high
+     - A ring enable, driven by the logic through a kit inverter, holds ph0 low and ph4 high until released, so every
+       phase pair is complementary and the ring starts in its differential mode. No deck puts a source on a phase.
+     - @R10@
+   * - R11
+     - The kick's up and down currents came from 1-fin devices at about 30 nA with no mismatch applied. One sigma
+       changes their ratio 2.5 to 3.5 times, so the ×10 gear moved the kick's mean by about 0.7 MHz.
+     - high
+     - One steered source with no gear; the acquisition gear is ±k fine LSB in the logic. Mismatch on every device.
+     - @R11@
+   * - R12
+     - A gear change at an instant picked on the model: after acquisition the integrator can be 1 MHz off, and the
+       tracking kick walks the phase 19 to 33 ps before the integral path absorbs it.
+     - high
+     - A staged change by a fixed rule in the RTL: the integral shift drops by one every 4 reference cycles, then the
+       digital proportional step ends. The loop is judged at that rule.
+     - @R12@
+   * - R13
+     - TIE against the clock's own best-fit period hid a 0.4% frequency error. The run started at 20 ps, its own lock
+       limit. The detector window was the sweep step by construction.
+     - medium
+     - TIE against Tref/N with only the mean removed, a 50 ps start, settling within 5 ps, and a window found by
+       bisection.
+     - @R13@
+   * - R14
+     - The kit cells carry their layout parasitics, so the whole loop costs 21 ms a time point and one settled run
+       takes about an hour a corner.
+     - high
+     - The two-run form in CI at every corner; the whole transistor run as a recorded make target.
+     - @R14@
+   * - R15
+     - The kick was measured at codes the loop never runs, with a small load standing in for lvlup's input, so its step
+       in the loop at ff is about 1.6 times the measured one.
+     - medium
+     - Measure the kick at the loop's own codes with the real lvlup loads; the trim follows a rule the logic runs.
+     - @R15@
+   * - R16
+     - The ten-cycle transistor run can't start in lock from the settling run's codes: one fine LSB of fit error walks
+       the phase about 20 ps in ten cycles, and a 40 ns record can't resolve the subharmonic spurs.
+     - high
+     - Start from a short ring-and-divider run at the settled codes; TIE and spur also from a settling-run hold of at
+       least 128 cycles with a windowed FFT.
+     - @R16@
+   * - R17
+     - A drift hop in acquisition gear while locked gives a 20 to 24 ps limit cycle and a −19 dBc tone at fref/8.
+     - high
+     - A known boundary hops in tracking gear with its own hop size from a table; a first crossing uses acquisition
+       gear with lock lowered.
+     - Not built yet (drift tracking, logic bench, model long run). Listed as pending.
+   * - R18
+     - The search accepts a fine result of 4 whose lock point is 1.2, inside the clamp, so the mean code sticks at 2
+       once k goes to 0 and lock never asserts.
+     - medium
+     - Accept a fine result only k + c + 1 LSB inside the DAC's ends, and measure "near a rail" from the clamp.
+     - Not built yet (frequency search, logic bench). Listed as pending.

@@ -38,3 +38,15 @@ rule that changed gear once the model's phase had crossed zero twice and stood w
 chose 13 cycles and the model ended 23 ps off. The lock error against the gear change is not monotonic either (at tt,
 4.7 ps after 12 cycles, 11.1 ps after 16, 5.1 ps after 20). The loop bench now runs the model for each candidate
 length (12 to 40 cycles) and takes the first whose last 32 cycles stay within 8 ps, or the best of them.
+
+## The kick's gear input sat at half the supply
+
+In the first whole transistor loop run (tt and ss, about 70 minutes of CPU each) the loop did not lock. At tt the
+phase error ran from +20 ps to −292 ps at a steady 6.1 ps a cycle with early held high from the fifth cycle, and at ss
+from +20 ps to +57 ps. The net `acq` sat at 0.35 V (0.33 V at ss) for the whole acquisition, which is what a
+dac_bridge puts out for an unknown bit, so the kick's gear input was undefined and neither path corrected. The deck
+named the adc_bridge output of the acquisition request `dacq`, and the d_cosim output for acq took the same name.
+Two XSPICE outputs on one digital node resolve to unknown without a warning. The behavioural loop on the same gains
+had predicted 3.7 ps (tt) and 0.8 ps (ss). Every digital net in the loop decks now has one driver, and each deck checks
+that every net the logic drives sits within 10% of a rail at every reference edge after reset, and stops with the
+net's name if not.
