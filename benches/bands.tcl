@@ -378,16 +378,8 @@ proc fine_codes {name seed mismatch} {
     return [lmap code [lsort -integer [dict keys $currents]] {dict get $currents $code}]
 }
 
-# The header's seed line comes first and ngspice keeps the first one it reads, so each seed
-# gets a header without it.
-set header_path [file join $folder header.spice]
-set header_text [read [set handle [open $header_path]]][close $handle]
-regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
-set seedless [file join $folder header_seedless.spice]
-set handle [open $seedless w]
-puts -nonewline $handle $header_text
-close $handle
-set ::env(SIGNOFF_HEADER) $seedless
+# seeded runs need a header without its seed
+bench::seedless_header
 
 set nominal [fine_codes fine_nominal 1 0]
 set lsb [expr {([lindex $nominal 63] - [lindex $nominal 0]) / 63.0}]

@@ -61,17 +61,8 @@ proc simulate {name builder} {
 set diagnostics [open [file join $folder clocks.txt] w]
 set cpu_total 0.0
 
-# The header's seed line comes first and ngspice keeps the first one it reads, so the
-# seeded runs include a header without it.
-set handle [open [bench::env_path SIGNOFF_HEADER]]
-set header_text [read $handle]
-close $handle
-regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
-set seedless [file join $folder header_seedless.spice]
-set handle [open $seedless w]
-puts -nonewline $handle $header_text
-close $handle
-set ::env(SIGNOFF_HEADER) $seedless
+# seeded runs need a header without its seed
+bench::seedless_header
 
 # Ring frequency at one setting {range band fine}, released from hold as in the clock runs,
 # with its four lvlup loads

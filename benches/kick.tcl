@@ -24,17 +24,8 @@ if {![regexp -nocase -line {^\.subckt\s+lvlup\s} $cells]} {
     error "kick bench: lvlup is not among this bench's cells, so the ring's phases would miss their load"
 }
 
-# The header's seed line comes first and ngspice keeps the first one it reads, so the
-# seeded runs include a header without it.
-set handle [open [bench::env_path SIGNOFF_HEADER]]
-set header_text [read $handle]
-close $handle
-regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
-set seedless [file join $folder header_seedless.spice]
-set handle [open $seedless w]
-puts -nonewline $handle $header_text
-close $handle
-set ::env(SIGNOFF_HEADER) $seedless
+# seeded runs need a header without its seed
+bench::seedless_header
 
 # codes the loop chooses at this corner
 set tuning [blocks::tune $target]

@@ -60,17 +60,8 @@ proc add_cpu {log} {
     set ::cpu_total [expr {$::cpu_total + $seconds}]
 }
 
-# The header's seed line comes first and ngspice keeps the first one it reads, so the
-# seeded runs include a header without it.
-set handle [open [bench::env_path SIGNOFF_HEADER]]
-set header_text [read $handle]
-close $handle
-regsub -all -line {^\.option\s+seed=\S+\s*$} $header_text {} header_text
-set seedless [file join $folder header_seedless.spice]
-set handle [open $seedless w]
-puts -nonewline $handle $header_text
-close $handle
-set ::env(SIGNOFF_HEADER) $seedless
+# seeded runs need a header without its seed
+bench::seedless_header
 
 # Bias, both DACs, the ring and an lvlup on every phase pair; LEVEL gives each source's wave
 # from its final value

@@ -33,6 +33,21 @@ proc ::bench::figure {name value {format %.6g}} {
     flush stdout
 }
 
+# A copy of the corner's header without its seed line, made the header of every later run.
+# ngspice keeps the first seed it reads, and the header's comes first, so seeded runs need it.
+proc ::bench::seedless_header {} {
+    set handle [open [env_path SIGNOFF_HEADER]]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^\.option\s+seed=\S+\s*$} $text {} text
+    set path [file join [dir] header_seedless.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set ::env(SIGNOFF_HEADER) $path
+    return $path
+}
+
 # Kit cells for bench loads, in the form that ngspice runs: devices named N*, no W.
 # Cells that the bench's netlist already holds are left out, since ngspice rejects a second definition.
 proc ::bench::kit_cells {names} {
