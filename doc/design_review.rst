@@ -49,11 +49,11 @@ covers the finding in this project, or says that the part is not built yet.
      - A steered kick scaled ×10 drops its mean current by 9 Ip at the gear change, 3.6 MHz beyond what tracking holds.
      - medium
      - The kick sources +Ip or sinks −Ip, so its mean is zero in both gears. The gear changes before lock detection.
-     - kick bench (gear_shift_mhz) and the transistor loop run, which changes gear.
+     - Replaced by R11: the kick has no gear now, and its gear-shift figure is gone.
    * - R7
      - The modulator's carry wraps: a 6.10 accumulator gives 0 to 64, and 64 on six bits reads 0.
      - medium
-     - The integer part is clamped to 0…62 so that the carry fits.
+     - The integer part is clamped to k…62−k, so that neither the carry nor the ±k acquisition step wraps.
      - RTL clamp in loop_filter. The logic bench at both rails is not built yet.
    * - R8
      - The detector's output changes 30 to 60 ps after the refclk edge on which the logic would capture it, so decisions
@@ -66,7 +66,7 @@ covers the finding in this project, or says that the part is not built yet.
      - medium
      - The lock run stays on transistors. The steps use the two-run form, and the transistor run measures the kick's
        step against the model's.
-     - loop bench: kick_step_error_pct, and the cost per point and CPU time recorded in the README.
+     - The cost per point is recorded in the README. kick_step_error_pct needs the two-run form (R14), not built yet.
 
 Second review
 -------------
@@ -142,46 +142,46 @@ plan against a cycle model of the loop arithmetic.
      - high
      - A ring enable, driven by the logic through a kit inverter, holds ph0 low and ph4 high until released, so every
        phase pair is complementary and the ring starts in its differential mode. No deck puts a source on a phase.
-     - @R10@
+     - startup bench (row startup: runs that fail to oscillate after a supply ramp and the release, 20 seeds, lowest and highest setting) at tt, ss and ff in CI; every bench starts the ring by its enable.
    * - R11
      - The kick's up and down currents came from 1-fin devices at about 30 nA with no mismatch applied. One sigma
        changes their ratio 2.5 to 3.5 times, so the ×10 gear moved the kick's mean by about 0.7 MHz.
      - high
      - One steered source with no gear; the acquisition gear is ±k fine LSB in the logic. Mismatch on every device.
-     - @R11@
+     - kick bench (row kick_step on every one of nominal and 20 seeds) at tt, ss and ff in CI.
    * - R12
      - A gear change at an instant picked on the model: after acquisition the integrator can be 1 MHz off, and the
        tracking kick walks the phase 19 to 33 ps before the integral path absorbs it.
      - high
      - A staged change by a fixed rule in the RTL: the integral shift drops by one every 4 reference cycles, then the
        digital proportional step ends. The loop is judged at that rule.
-     - @R12@
+     - gear module in the RTL; loop bench runs the rule in the behavioural loop from ±50 ps and ±one count at eight request phases (model figures). The settling run of the two-run form is not built yet.
    * - R13
      - TIE against the clock's own best-fit period hid a 0.4% frequency error. The run started at 20 ps, its own lock
        limit. The detector window was the sweep step by construction.
      - medium
      - TIE against Tref/N with only the mean removed, a 50 ps start, settling within 5 ps, and a window found by
        bisection.
-     - @R13@
+     - tcltest cases of TIE (0.4% frequency error, ramp), held cycles and the window search; detector bench (row detector_window by bisection). The loop bench prints no lock or TIE figure until the two-run form is built.
    * - R14
      - The kit cells carry their layout parasitics, so the whole loop costs 21 ms a time point and one settled run
        takes about an hour a corner.
      - high
      - The two-run form in CI at every corner; the whole transistor run as a recorded make target.
-     - @R14@
+     - make loop-full for the whole transistor run (not run yet with the repaired blocks). The two-run form is not built yet; its rows are listed as pending.
    * - R15
      - The kick was measured at codes the loop never runs, with a small load standing in for lvlup's input, so its step
        in the loop at ff is about 1.6 times the measured one.
      - medium
      - Measure the kick at the loop's own codes with the real lvlup loads; the trim follows a rule the logic runs.
-     - @R15@
+     - kick bench at the codes of ::blocks::tune, with four lvlup instances, trim by the rule in the README. The model bandwidth row is not built yet.
    * - R16
      - The ten-cycle transistor run can't start in lock from the settling run's codes: one fine LSB of fit error walks
        the phase about 20 ps in ten cycles, and a 40 ns record can't resolve the subharmonic spurs.
      - high
      - Start from a short ring-and-divider run at the settled codes; TIE and spur also from a settling-run hold of at
        least 128 cycles with a windowed FFT.
-     - @R16@
+     - tcltest cases of a 1 MHz offset over ten cycles (about 10 ps of TIE) and of fref/8 and fref/32 tones within 0.2 dB. The transistor run started in lock is not built yet.
    * - R17
      - A drift hop in acquisition gear while locked gives a 20 to 24 ps limit cycle and a −19 dBc tone at fref/8.
      - high

@@ -5,55 +5,66 @@ the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C. A 250 MHz
 of 10 to 16, and the PLL drives a 0° and a 90° clock to the PHY's clock-tree roots.
 
 The loop is a hybrid bang-bang PLL. A sense-amplifier flip-flop samples the feedback clock on each reference edge.
-Its early/late decision steers a small current into the ring's supply node for the whole reference period (the
-proportional path) and steps a digital accumulator (the integral path), whose fraction a first-order delta-sigma
-modulator dithers onto the ring's 6-bit fine DAC. A range code on the bias and a 5-bit band DAC place the ring near
-the target.
+Its early/late decision steers one small current source into the ring's supply node, or into a dump held at the same
+voltage, for the whole reference period (the proportional path). It also steps a digital accumulator (the integral
+path), whose fraction a first-order delta-sigma modulator dithers onto the ring's 6-bit fine DAC. A range code on
+the bias and a 5-bit band DAC place the ring near the target. Acquisition is digital: the logic adds ±k fine LSB to
+the modulator's output and uses a larger integral step, then leaves that gear in fixed stages, so the analog kick
+never changes gear.
 
 ```
  ref_in ─50Ω─► refrx ──refclk──────────────┬─────────────────────────────► logic clock (250 MHz)
                                             ▼
-                        fbclk ───────────► bbpd ──early──┬──► kick ──±Ip──┐
+                        fbclk ───────────► bbpd ──early──┬──► kick ──Ip──┐
                           ▲                              └──► loop_filter, dsm ──► fine[5:0]
                           │                                                │   band[4:0], range[1:0]
                         div58 ◄── div2 ◄── lvlup ◄─ ring ◄── vring ◄── band_dac + fine_dac + kick
-                        (N/2 = 5..8)                 │ ph0..ph7 (0 to vring)
+                        (N/2 = 5..8)                 │ ph0..ph7 (0 to vring), enable
                                     bias (range) ────┘        └──► lvlup ─► obuf ──► clk0, clk90
 ```
 
 ## Results
 
-Figures below come from the schematic netlists (no block is drawn), in the benches named, run through
-`signoff run` at each corner on this revision of the cells. The loop's transistor run had not finished at any
-corner when these were taken, so its rows are listed as open in signoff/pending, and the table says so.
+Every figure below comes from the schematic netlists (nothing is drawn on ASAP7), printed by the named bench in one
+run of `.ci/run` on a clean clone (see Running it), through `signoff run` at each corner. The kick, clocks and
+start-up benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 1.883 | 2.236 | 1.859 | bands, schematic |
-| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 4.601 | 4.413 | 4.966 | bands, schematic |
-| least band overlap | ≥ 20 % | 68.2 | 37.6 | 74.5 | bands, schematic |
-| range code picked | | ×1.0 | ×1.35 | ×1.0 | bands, schematic |
-| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.355 | 0.459 | 0.205 (missed) | bands, schematic |
-| largest fine step, 20 seeds | ≤ 2 LSB | 1.58 | 1.43 | 1.72 | bands, schematic |
-| tracking kick step | 0.1 to 0.4 MHz | 0.206 | 0.221 | 0.199 | kick, schematic |
-| kick mean shift at the gear change | ≤ 0.05 MHz | 0.0005 | 0.0002 | 0.0005 | kick, schematic |
-| ring gain near 4 GHz | | 7.84 MHz/µA | 4.39 MHz/µA | 10.67 MHz/µA | kick, schematic |
-| detector offset | ≤ 1 ps | 0.051 | 0.012 | 0.096 | detector, schematic |
-| detector window | ≤ 1 ps | 0.0085 | 0.0087 | 0.0089 | detector, schematic |
-| detector offset sigma, 20 seeds | | 0.48 ps | 0.71 ps | 0.33 ps | detector, schematic |
-| duty cycle, 2.5 and 4.0 GHz, 20 seeds | 50 ± 2 % | open | open | open | clocks: the mismatch runs stop on an operating point |
-| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | open | open | open | clocks: as above |
-| feedback count errors | 0 | open | open | open | dividers: the bench stops (see signoff/pending) |
-| lock error, last 32 cycles | ≤ 20 ps | open | open | open | loop: the transistor run had not finished; ff has no operating point |
-| TIE, power, spur | 10 ps, 12 mW, −30 dBc | open | open | open | loop: as above |
+| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.233 | 2.176 | 1.729 | bands, schematic |
+| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.282 | 4.304 | 4.686 | bands, schematic |
+| least band overlap | ≥ 20 % | 88.1 | 96.1 | 92.1 | bands, schematic |
+| range code picked | | ×1.35 | ×1.35 | ×1.0 | bands, schematic |
+| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.715 | 0.786 | 0.568 | bands, schematic |
+| largest fine step, 20 seeds | ≤ 2 LSB | 1.223 | 1.187 | 1.371 | bands, schematic |
+| runs that fail to start, 42 | 0 | 0 | 0 | 0 | startup, schematic |
+| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.247 to 0.313 | 0.168 to 0.201 | 0.178 to 0.264 | kick, schematic |
+| ring gain near 4 GHz | | 6.38 MHz/µA | 3.38 MHz/µA | 8.31 MHz/µA | kick, schematic |
+| duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 1.20 | 1.07 | 2.69 (missed) | clocks, schematic |
+| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 4.08 (missed) | 4.60 (missed) | 5.22 (missed) | clocks, schematic |
+| feedback count errors | 0 | 0 | 0 | 0 | dividers, schematic |
+| detector offset | ≤ 1 ps | 0.049 | −0.016 | −0.092 | detector, schematic |
+| detector window | ≤ 1 ps | 0.0077 | 0.0080 | 0.0066 | detector, schematic |
+| detector offset sigma, 20 seeds | | 0.49 ps | 0.69 ps | 0.35 ps | detector, schematic |
+| lock error, TIE, spur, power, kick against model | | open | open | open | the two-run form is not built (signoff/pending) |
 
-The behavioural loop on each corner's measured gains (loop bench, model) holds the phase within 4.7 ps at tt and
-0.75 ps at ss over its last 32 cycles, with the gear change that the bench chooses.
+The duty and spacing misses stand in signoff/pending with their measured causes, and doc/design_notes.md has both.
+Both spacing misses and the ff duty miss are at 2.5 GHz; at 4.0 GHz the worst spacing error is 2.53, 2.88 and 2.21 ps.
 
-The whole transistor deck holds 666 FinFETs, about 38% of them in kit cells (the PHY load, the counter and the
-logic interfaces). ngspice took 21 ms a time point on it (169 s of analysis for 8,065 points of a 10 ns open-loop
-run at tt, KLU, one thread, with other runs sharing the machine), with 3.7 Newton iterations a point. The lock run
-of about 50 reference cycles at 1.25 ps steps is some 170,000 points, near an hour of CPU a corner.
+The loop bench runs the behavioural loop (the Verilog-A oscillator on the corner's measured Kfine and kick, the RTL
+through d_cosim) 32 times a corner: from a 50 ps late or early start, one count (7.8 MHz) fast or slow, with the gear
+request at each of cycles 32 to 39. These are model figures, the worst of the 32 runs.
+
+| Model figure | tt | ss | ff |
+|---|---|---|---|
+| Kfine, measured | 2.85 MHz | 1.58 MHz | 2.54 MHz |
+| kick step, measured | 0.276 MHz | 0.169 MHz | 0.210 MHz |
+| k, acquisition shift, tracking shift | 2, 8, 2 | 3, 9, 2 | 2, 8, 2 |
+| gear change, request to tracking | 27 cycles | 31 cycles | 27 cycles |
+| lock error, last 32 of 192 cycles | 1.95 ps | 1.95 ps | 2.55 ps |
+| last cycle beyond ±5 ps | 84 | 143 | 139 |
+| cycles held within ±5 ps | 108 | 49 | 53 |
+| peak phase error | 60.5 ps | 62.0 ps | 62.1 ps |
 
 ## Running it
 
@@ -63,14 +74,23 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: builds the logic and the model, then runs the transistor loop at 4.0 GHz at the typical corner |
+| `make loop` | the main job: builds the logic and the model, then runs the loop bench at the typical corner (block measurements and the behavioural loop) |
 | `make test` | the tests: the measurement package's tcltest cases, then `signoff run` on every configuration in signoff/ |
+| `make bench BENCH=kick CORNER=ss` | one bench at one corner while designing |
+| `make loop-full CORNER=tt` | the loop bench followed by the whole transistor loop (figures named `full_*`), outside CI |
 
-`make bench BENCH=bands CORNER=ss` runs one bench at one corner while designing.
+CI runs `.ci/run`, which calls `make deps` and `make test`. A run on a clean clone of commit 5fd6509 took 3,588 s
+(60 minutes) on an 8-core machine and was green, against an aim of 30 minutes; the figures above come from that run.
+The commits after it change documents and move the benches' copy of the seedless header into one procedure. The
+sign-off reported 2,883 s for its benches and 610 s for the kick fault. The longest runs are the kick bench (29 to 31
+minutes a corner, 21 transient runs after the tuning runs), the bands bench at ff (33 minutes, where trap needs a
+smaller charge tolerance after a time step too small in div2) and the start-up bench (12 to 17 minutes, 42 runs).
 
-CI runs `.ci/run`, which calls `make deps` and `make test`. Its time has not been measured on a finished run yet.
-The loop bench dominates it, at near an hour of CPU a corner with the three corners in parallel, so it stands above
-the 60-minute aim.
+The whole transistor loop costs about 21 ms a time point (the kit cells carry their layout parasitics), so a run that
+settles and holds takes over an hour a corner and stays out of CI as `make loop-full`. It has not been run with the
+enabled ring, the steered kick and the staged gear yet. Until the specification's two-run form is built, the loop
+bench in CI prints block measurements and model figures only, and the rows of the transistor loop (lock, TIE, spur,
+power, the kick's step against the model's) stand in signoff/pending.
 
 ## Blocks
 
@@ -81,10 +101,10 @@ devices. Digital inputs from the logic enter each block through a kit inverter i
 |---|---|---|
 | refrx | ref_pad refclk vdd vss | two inverters, sharp refclk edges from the 50 Ω reference |
 | bias | range1 range0 pbias nbias vdd vss | beta-multiplier with start-up; the range code scales every DAC reference |
-| ring | vring ph0…ph7 vss | four pseudo-differential current-starved stages, eight phases, swing 0 to vring |
+| ring | vring enable ph0…ph7 vdd vss | four pseudo-differential current-starved stages, eight phases, swing 0 to vring; held by enable |
 | band_dac | band4…band0 pbias vring vdd vss | binary PMOS current DAC with a base current |
-| fine_dac | fine5…fine0 pbias vring vdd vss | segmented current DAC, three thermometer and three binary bits |
-| kick | early acq trim1 trim0 pbias nbias vring vdd vss | sources +Ip or sinks −Ip, steered, ×10 in acquisition, 2-bit trim |
+| fine_dac | fine5…fine0 pbias vring vdd vss | segmented current DAC, three thermometer and three binary bits, degenerated mirrors |
+| kick | early trim1 trim0 pbias nbias vring vdd vss | one degenerated source steered into vring while early is low, else into a dump at vring |
 | lvlup | inp inn outp outn vdd vss | differential restorer from 0-to-vring to full swing, one on each phase pair |
 | div2 | clk d2 vdd vss | TSPC divide-by-2 |
 | div58 | clk mod1 mod0 fbclk vdd vss | /5 to /8 counter of kit cells, modulus read at its terminal count |
@@ -95,17 +115,46 @@ The ring's supply is the current that band_dac, fine_dac and kick push into vrin
 current. Four lvlup instances keep the ring's phases equally loaded: ph0/ph4 feed clk0, ph2/ph6 feed clk90, ph1/ph5
 feed div2, and ph3/ph7 feed a dummy.
 
+The ring's main inverters form one loop of eight inversions, which has a latched DC state. While enable is low the
+ring is held with ph0 low and ph4 high, so every phase pair is complementary, and a switched diode on vring takes the
+DAC current. Released, the ring starts in its differential mode. Every bench computes its operating point (or ramps
+its supply) with the ring held and then releases it; no deck puts a source on a phase.
+
+The kick's trim follows a rule the logic can run: its default trim equals the range code, so each range step adds a
+quarter of the base current on top of the scaling that the range code gives it through the bias.
+
 ## Logic
 
 The integral path is synthesisable SystemVerilog in `rtl/`. It runs on refclk inside ngspice through d_cosim and
 Verilator, with one input and one output vector. early is captured on the falling edge of refclk, because the
-detector resolves 30 to 60 ps after the rising edge.
+detector resolves 23 to 48 ps after the rising edge.
 
 | Module | Function |
 |---|---|
-| loop_filter | accumulator of 6 integer and 10 fraction bits, gains by shift in two gears, integer clamped to 0…62 |
-| dsm | first-order delta-sigma from the fraction to fine[5:0] |
+| loop_filter | accumulator of 6 integer and 10 fraction bits, gain by shift, integer clamped to k…62−k |
+| dsm | first-order delta-sigma from the fraction to fine[5:0], plus +k when late and −k when early |
+| gear | staged gear change: from the request, the shift drops by one every 4 cycles to the tracking shift, then k goes to 0 |
 | loop_core | d_cosim top: vectors in and out, early captured on refclk's falling edge |
+
+| loop_core input bits | Field | loop_core output bits | Field |
+|---|---|---|---|
+| 0 | refclk, inverted | 5:0 | fine |
+| 1 | early, inverted | 10:6 | band |
+| 2 | rst | 12:11 | range |
+| 3 | gear request | 14:13 | modulus |
+| 4 | ring enable | 16:15 | kick trim |
+| 10:5 | fine preset | 17 | ring enable |
+| 15:11 | band | 18 | tracking |
+| 17:16 | range | | |
+| 19:18 | modulus | | |
+| 21:20 | kick trim | | |
+| 25:22 | tracking shift | | |
+| 29:26 | acquisition shift | | |
+| 31:30 | k | | |
+
+The loop bench sets k from the measured fine LSB for the planned ±5 MHz of acquisition step (k = ⌈5 MHz / Kfine⌉, at
+most 3), the tracking shift for an integral step of a twentieth of the kick's step, and the acquisition shift for
+about 0.6 MHz a cycle. The register block will hold these.
 
 ## Benches
 
@@ -115,28 +164,32 @@ stops with an error when ngspice reports an error, aborts, or prints a failed me
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| bands | bias, DACs, ring, lvlup and div2 over every band at fine 0 and 63; the fine DAC at every code with 20 mismatch seeds | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb |
+| bands | bias, DACs, ring, lvlup and div2: every range code at its two ends, every band at the chosen range at fine 0 and 63, the fine DAC at every code over 20 seeds | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb |
+| startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds | failures |
 | clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds | duty_error_pct, quadrature_error_ps |
-| dividers | the chain from the ring to fbclk at the ring's lowest and highest frequency, every modulus | count_errors |
-| kick | the kick on the ring near 4 GHz, both gears, early held and toggling | step_track_mhz, step_acq_mhz, gear_shift_mhz |
-| detector | refrx and bbpd with a swept fbclk delay | offset_ps, window_ps, clk_to_early_ps |
-| loop | block runs, the behavioural loop, then the whole transistor loop at 4.0 GHz | lock_error_ps, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct |
+| dividers | the chain from the ring to fbclk at the ring's lowest and highest frequency, every modulus after a mid-count change | count_errors |
+| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds | step_track_mhz (every run) |
+| detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread | offset_ps, window_ps, clk_to_early_ps |
+| loop | the loop's block measurements at 4.0 GHz, then the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles | model_lock_error_ps, model_held_cycles, model_settle_cycle |
 
-The loop bench tunes the ring from block runs, probes the whole deck open loop to correct the fine preset, runs the
-behavioural loop on the measured gains to find when acquisition has settled, and then runs the transistor loop: trap
-at 1.25 ps (200 steps a 4 GHz cycle), acquisition gear from a 20 ps phase error, the gear change, and 32 held
-reference cycles. The transistor run starts from the operating point of the loop without its counter (see
-doc/design_notes.md).
+The measurements follow the architecture's definitions. TIE is each edge's error against an ideal clock of period
+Tref/N with only the mean removed. A run counts as settled once the phase error stays within 5 ps, and held cycles
+count from the last time it left ±5 ps. The spur is read from a Hann-windowed FFT of a record of at least 128
+reference cycles, cut to a whole number of carrier periods, at every multiple of fref/32. The detector's window is the
+skew range over which early is not within 10% of a rail at refclk's falling edge, where the logic captures it.
+
+Every loop deck gives each digital net one driver and checks, after the run, that every net the logic drives sits
+within 10% of a rail at every reference edge after reset; it stops with the net's name if not.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one analog block a file |
-| rtl/ | the integral path |
+| rtl/ | the integral path and its gear |
 | model/ | the Verilog-A oscillator of the behavioural loop |
 | benches/ | the benches, Tcl scripts that write and run ngspice decks |
 | tcl/ | packages: bench (ngspice runs), measure (waveform measurements), blocks, loop, loopmodel |
-| tests/ | tcltest cases of the measurements; tests/cases holds their inputs |
+| tests/ | tcltest cases of the measurements; tests/cases holds their inputs, tests/faults the planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |

@@ -1,18 +1,21 @@
 # Design notes
 
-Each note records a failure met while closing the first loop, with its cause and the fix.
+Each note records a failure met while designing the loop, with its cause and the fix.
 
 ## The whole loop had no operating point
 
 ngspice's operating point failed for the complete transistor loop, through gmin and source stepping alike, while
-every part of it without the /5 to /8 counter converged. The counter's kit flip-flops, clocked from the ring's
-metastable operating point through lvlup and div2, leave the solver without a unique answer. A transient with `uic`
-from all-zero nodes was no way out, because the bias takes over 15 ns to start up from zero at 1.25 ps steps.
+every part of it without the /5 to /8 counter converged. The loop bench computed the operating point of the loop
+without the counter, turned every node into an `.ic` line, and ran the transient with `uic`.
 
-The loop bench now computes the operating point of the loop without the counter (KLU, noopiter, gmin 1e-10), turns
-every internal node and analog net into an `.ic` line, and runs the transient with `uic`. The counter starts from
-zero and settles in its first clock cycles, long before the reference's first edge. Nets driven by sources or
-bridges take no `.ic`, because KLU has no matrix entry for them and aborts.
+A later look at the counter alone supports that part of the diagnosis. A single kit DFFHQNx1 with its clock low finds
+no operating point (dynamic gmin, true gmin and source stepping all fail), and with its clock high it converges in
+0.3 s. With the clock low the slave latch holds its state through a keeper loop, which gives two stable solutions.
+The dividers bench therefore starts every deck from a supply ramp. The rest of the old note no longer holds. It
+counted on the ring's symmetric operating point, which is where the latch of R10 sat next to, and with the first
+cut of the ring's enable the operating point failed with no counter or divider in the deck at all (see the note on
+the weak hold). The whole loop deck now holds fbclk low and every logic output low in its operating-point run, and
+the codes arrive in the transient with the ring held.
 
 ## The ring ran at fine code 0 until the first reference edge
 
@@ -50,3 +53,102 @@ Two XSPICE outputs on one digital node resolve to unknown without a warning. The
 had predicted 3.7 ps (tt) and 0.8 ps (ss). Every digital net in the loop decks now has one driver, and each deck checks
 that every net the logic drives sits within 10% of a rail at every reference edge after reset, and stops with the
 net's name if not.
+
+## The ring's first enable held it weakly
+
+The first cut of the ring's enable pulled ph0 low and ph4 high with 16-fin devices. At ss the held phases sat at
+0.137 V and 0.22 V with vring at 0.42 V, and at ff, and at the top setting at every corner, the held operating point
+failed. With the ring held, the whole DAC current has no path but the fight between the holds and the stage-4 main
+inverters, so ph0 rises with it, vring rises and strengthens the main devices, and ph0 and ph4 end up nearly equal.
+The lvlup inputs and the ring's holds then have no clear solution. The holds are now 32-fin slvt devices with
+matched dummies on every phase, and a diode on vring, switched on by the enable, takes the DAC current while the
+ring is held. The load capacitors went from 14 to 13.6 fF to win back the speed of the larger dummy drains. KLU still
+misses the held point for a few seeds, while a neighbouring solver setting finds the same state that the start-up
+ramp reaches, so ring_frequencies tries three settings in turn.
+
+## The start-up ramp stopped on a time step too small
+
+The start-up bench's supply ramp stopped with a time step too small near 0.41 V, as the bias starts, for many seeds.
+ngspice's default charge tolerance is about 10⁵ times the charge on a kit cell's parasitic node, so its step control
+ignores those nodes. The ramp runs with `chgtol=1e-19` and, if it still stops, again with gear and smaller steps in
+turn. The root cause inside ngspice was not found. Trap at a 10 ps step or more also stops at the ring's first edges,
+so each start-up run is a coarse ramp followed by a released run at 2 ps from the ramp's end state.
+
+## The fine DAC lost monotonicity at ff
+
+At ff the smallest fine step over 20 seeds was 0.205 LSB against 0.25. At −40 °C the reference and output mirrors run
+in weak inversion, where a mirror's error is its threshold offset over n·kT/q, so a seed's gain was off by 10% (one
+sigma), on top of the units' spread at the major carries. The output mirror is now degenerated and wider, the
+reference wider, and the units doubled, which brings the smallest step to 0.57 LSB at ff. Two further faults showed
+on the way. The 8-fin thermometer switches starved the unit drains at ss on range 3 (steps of 0.61 LSB at 15 to 16
+and 47 to 48), and long unit gates left nanosecond tails on the unit gate after a code change. The switches are now
+32 fins and the gates 150 nm.
+
+## No operating point with the ring held and div2 loaded
+
+With the ring held, div2 and its kit load in the deck, the bands bench's operating point failed for almost every
+solver setting. The bench now starts each run from 0 V with the supply and code bits ramped over 100 ps and
+releases the ring at 1.0 ns.
+
+## The dividers bench saw too few edges
+
+The ring windows of the dividers bench were fixed in time. The slowest setting runs near 1.2 GHz at tt, so a 1.5 ns
+half-window held one or two edges. The windows are now 4 ns for the lowest frequency, each must hold four edges or
+the bench stops, and codes that cannot win the range rule are not measured.
+
+## Trap stopped in div2 at ff
+
+At ff, with a 3 ps maximum step, trap stops with a time step too small where the TSPC div2's internal nodes switch
+within a few picoseconds, and every cut step fails again. The node that ngspice names is the first in its list and
+is no help. At 2.5 ps and 2 ps every ff deck passed. The dividers bench retries a deck that aborts so at 2.5 ps and
+then 2 ps and keeps the smaller step, and the bands bench retries with `chgtol=1e-18`. The cause inside ngspice was
+not pinned down.
+
+## The kick's frequency drifted
+
+The first kick copied pbias through a 4 µm long, 384-fin PMOS. Its gate leakage raised pbias by 21 µV and its
+capacitance slowed the node, so the ring drifted 0.5 MHz over 14 ns at tt, more than the 0.2 MHz step. The copy is now
+400 nm by 128 fins. The ring still drifts about 10 kHz a nanosecond after release at ss, so the kick bench measures
+early low, high and low again and takes the mean of the two low windows, which cancels a linear drift.
+
+## The kick's current fell short on the high ranges
+
+From range 1 to range 3 at ss the kick's current rose only 1.18 times, because the degeneration drops grow with the
+range code and pushed the reference PMOS out of saturation. slvt replica and sink devices and smaller drops bring it
+to 1.42 times, against 1.66 for the bias, and the trim rule adds the rest.
+
+## The detector's decision depends on its history
+
+Started straight from the operating point, the detector flipped at 0.147 ps at tt; after one clear decision it flips
+at 0.045 to 0.052 ps. Every probe of the window search now runs one clear cycle of the other sign first.
+
+## Two bridges in the wrong order
+
+In the new transistor loop deck the ring's enable was high from the start and tracking read high. The dac_bridge's
+input list began with the tracking bit while its output list ended with it, so every logic net was shifted by one.
+The rail check cannot see this, because every level is valid. Both lists are now built from one list.
+
+## The model did not lock at ss with k = 2
+
+With k fixed at 2 and the gear request at cycles 32 to 39, 17 of the loop bench's 32 model runs at ss did not lock
+(worst 148.6 ps over the last 32 cycles). The fine LSB at ss is 1.58 MHz, so k = 2 gives ±3.2 MHz against a residual
+of 7.8 MHz, pull-in is still swinging when the request comes, and the staged change leaves the integrator about
+1.3 MHz off, which the 0.17 MHz tracking kick cannot hold. k now follows the measured fine LSB for the planned ±5 MHz
+(3 at ss), and the same 32 runs at ss end within 1.95 ps.
+
+## The 90° spacing misses at 2.5 GHz
+
+The clocks bench reads 4.08 ps at tt, 4.60 ps at ss and 5.22 ps at ff at 2.5 GHz against 3 ps, over 20 seeds; at
+4.0 GHz every corner is within 2.9 ps. The ring's ph2/ph6 pair has a duty error of its own from threshold mismatch
+at the low vring of the low bands (−1.24% at tt, seed 6), which moves the rising and falling 90° spacing in opposite
+directions, and that alone gives 3.1 to 4.3 ps. With mismatch removed from one device group at a time, lvlup adds
+about 2 ps (half from its input pair, half from its restorer) and obuf about ±1 ps. A 128-fin lvlup input pair slowed
+the ring 10.5% at ss, and a 64-fin restorer raised the ff duty error, so neither was kept. The row stays open: the cure
+is a ring sized for matching at the low bands or a duty corrector.
+
+## The duty cycle misses at ff
+
+At ff the worst duty error is 2.69% (seed 7, 2.5 GHz) against 2%, with 0.91% at nominal. obuf turns the asymmetry of
+lvlup's outputs into that systematic offset, and ring mismatch adds the rest (seed 7: ring +1.17%). Full-strength
+cross-coupling in obuf's first stage removes the offset but resolves like a latch and adds 6 to 7 ps of spacing error
+at ff, so neither setting meets both rows. The row stays open.
