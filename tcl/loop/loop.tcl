@@ -256,13 +256,21 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
     set window_start [lindex $ref_edges end-$hold_cycles]
     set window_end [expr {$window_start + $hold_cycles * $tref}]
 
-    # clk0 over the last 32 cycles
-    lassign [dict get $waves clk0] times values
-    set clk_edges [lmap edge [measure::crossings $times $values $half rise] \
-        {expr {$edge >= $window_start && $edge <= $window_end ? $edge : [continue]}}]
-    set tie_pp [measure::peak_to_peak [measure::tie $clk_edges [expr {$tref / 16.0}]]]
-    lassign [measure::window $times $values $window_start $window_end] span_times span_values
-    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $clk_edges] [expr {1.0 / $tref}]]
+    # TIE and spur of clk0 are figures in lock: only from a last window within the lock limit.
+    # A 32-cycle window holds the spur lines at multiples of fref/8 only.
+    set lock_error_ps [expr {abs([measure::worst_abs [lrange $errors_ps end-[expr {$hold_cycles - 1}] end]])}]
+    set in_lock [dict create]
+    if {$lock_error_ps <= 20.0} {
+        lassign [dict get $waves clk0] times values
+        set clk_edges [lmap edge [measure::crossings $times $values $half rise] \
+            {expr {$edge >= $window_start && $edge <= $window_end ? $edge : [continue]}}]
+        set tie_pp [measure::peak_to_peak [measure::tie $clk_edges [expr {$tref / 16.0}]]]
+        lassign [measure::window $times $values $window_start $window_end] span_times span_values
+        set spur [measure::spur_dbc $span_times $span_values [measure::frequency $clk_edges] [expr {1.0 / $tref}] 8]
+        set in_lock [dict create tie_pp_ps [expr {$tie_pp * 1e12}] spur_dbc $spur]
+    } else {
+        puts stderr "loop: no TIE or spur, since the last $hold_cycles cycles reach [format %.1f $lock_error_ps] ps, beyond the 20 ps lock limit"
+    }
 
     # supply power of the analog blocks; each ammeter carries its block's current from vdd
     set current 0.0
@@ -273,8 +281,8 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
 
     set cpu [blocks::cpu_seconds $log]
     set points [blocks::time_points $log]
-    return [dict create lock_error_ps [expr {abs([measure::worst_abs [lrange $errors_ps end-[expr {$hold_cycles - 1}] end]])}] \
-        held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] tie_pp_ps [expr {$tie_pp * 1e12}] \
-        spur_dbc $spur power_mw [expr {$current * $vdd * 1e3}] fine_preset $fine \
-        cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]]
+    return [dict merge [dict create lock_error_ps $lock_error_ps \
+        held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] \
+        power_mw [expr {$current * $vdd * 1e3}] fine_preset $fine \
+        cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]] $in_lock]
 }
