@@ -30,7 +30,6 @@ bench::seedless_header
 # codes the loop chooses at this corner
 set tuning [blocks::tune $target]
 set codes [dict get $tuning codes]
-dict set codes trim [blocks::kick_trim [dict get $codes range]]
 note [format "corner %s: range %d band %d fine %d trim %d, preset %.4f GHz, fine LSB %.3f MHz" [bench::corner] \
     [dict get $codes range] [dict get $codes band] [dict get $codes fine] [dict get $codes trim] \
     [expr {[dict get $tuning f_at_preset] * 1e-9}] [expr {[dict get $tuning kfine] * 1e-6}]]

@@ -29,7 +29,6 @@ set cycles 192
 # Block measurements at this corner
 set tuning [blocks::tune $fout]
 set codes [dict get $tuning codes]
-dict set codes trim [blocks::kick_trim [dict get $codes range]]
 set kfine [dict get $tuning kfine]
 
 # Acquisition step: k fine LSB for the planned ±5 MHz at the measured Kfine, at most the

@@ -159,7 +159,7 @@ proc ::blocks::tune {target} {
         error "tune: fine code $fine at band $band leaves the integral path no room"
     }
     set f_preset [expr {[lindex $measured 2] + $kfine * ($fine - 32)}]
-    return [dict create codes [dict create range $range band $band fine $fine trim 2 mod 3] \
+    return [dict create codes [dict create range $range band $band fine $fine trim [kick_trim $range] mod 3] \
         kfine $kfine f_at_preset $f_preset band_frequencies $bands fine_frequencies $measured]
 }
 
