@@ -81,7 +81,9 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 
 CI runs `.ci/run`, which calls `make deps` and `make test`. A run on a clean clone of commit 5fd6509 took 3,588 s
 (60 minutes) on an 8-core machine and was green, against an aim of 30 minutes; the figures above come from that run.
-The commits after it change documents and move the benches' copy of the seedless header into one procedure. The
+The commits after it change documents, move the benches' copy of the seedless header into one procedure, let
+tune return the kick trim by its rule, and make `make loop-full` print TIE and spur only in lock; none of them was run
+through CI. The
 sign-off reported 2,883 s for its benches and 610 s for the kick fault. The longest runs are the kick bench (29 to 31
 minutes a corner, 21 transient runs after the tuning runs), the bands bench at ff (33 minutes, where trap needs a
 smaller charge tolerance after a time step too small in div2) and the start-up bench (12 to 17 minutes, 42 runs).
