@@ -306,12 +306,14 @@ note [format "vring at 4.0 GHz, range %d: %.4f V" $best_code $vring_target]
 
 # Fine DAC current at every code from DC operating points, vring held at its 4 GHz level.
 # Kit cells make every operating point fall back to gmin stepping; noopiter goes there at once,
-# and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations. Even so an odd code
-# at ff finds no operating point; any small change of these options finds it, so such codes run
-# again with the next set. rshunt stays under 5 pA at these levels.
+# and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations. With rshunt 1e12, five
+# of the 20 ff seeds had one code without an operating point, each after a failed search that
+# cost more than two whole seeds; with rshunt 1e11 the nominal and all 20 seeds found every code
+# first time at tt, ss and ff, so it leads and the other sets stay as fallbacks. rshunt stays
+# under 5 pA at these levels.
 set op_options {
-    "noopiter gmin=1e-10 rshunt=1e12"
     "noopiter gmin=1e-10 rshunt=1e11"
+    "noopiter gmin=1e-10 rshunt=1e12"
     "noopiter gmin=1e-11 rshunt=1e12"
 }
 

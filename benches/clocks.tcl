@@ -39,10 +39,22 @@ proc add_cpu {log} {
     set ::cpu_total [expr {$::cpu_total + [blocks::cpu_seconds $log]}]
 }
 
+# A seeded run's operating point starts from the nominal run's at the same codes, which wrnodev
+# writes as nodesets: Newton then converges in 4 to 6 iterations, where the gmin steps of the
+# settings above took 200 to 1100, an eighth to a third of a clock run. The solution is the same
+# within the solver's tolerance; a run whose operating point still fails goes on to the settings
+# above. Nodesets from other codes, as between tuning runs, made the operating point slower.
+set nodeset_options ".option method=trap klu gmin=1e-10 reltol=2e-3"
+
 # Run the deck that BUILDER makes from a solver setting, with the next setting when the
-# operating point fails; every other error stops the bench
-proc simulate {name builder} {
-    foreach options $::solver_options {
+# operating point fails; every other error stops the bench. With NODESETS, a file of .nodeset
+# lines, the first attempt starts from them.
+proc simulate {name builder {nodesets ""}} {
+    set attempts $::solver_options
+    if {$nodesets ne ""} {
+        set attempts [linsert $attempts 0 "$::nodeset_options\n.include \"$nodesets\""]
+    }
+    foreach options $attempts {
         if {![catch {bench::run $name [{*}$builder $options]} log]} {
             add_cpu $log
             return $log
@@ -50,12 +62,33 @@ proc simulate {name builder} {
         if {![regexp {op failed|stepping failed} $log]} {
             error $log
         }
-        note "$name: no operating point with '$options'"
+        note "$name: no operating point with '[lindex [split $options \n] 0]'"
         set handle [open [file join $::folder $name.log]]
         catch {add_cpu [read $handle]}
         close $handle
     }
     error "$name: no operating point with any solver setting"
+}
+
+# The .ic lines that wrnodev wrote, as .nodeset lines
+proc nodeset_file {name nodes} {
+    if {![file readable $nodes]} {
+        error "$name: ngspice wrote no operating point to $nodes"
+    }
+    set handle [open $nodes]
+    set text [read $handle]
+    close $handle
+    set lines [lmap line [split $text \n] {
+        expr {[regexp {^\.ic (v\(\S+\) = \S+)$} $line -> node] ? ".nodeset $node" : [continue]}
+    }]
+    if {[llength $lines] < 100} {
+        error "$name: $nodes holds [llength $lines] node voltages"
+    }
+    set path "[file rootname $nodes].nodeset"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
 }
 
 set diagnostics [open [file join $folder clocks.txt] w]
@@ -152,7 +185,7 @@ foreach target $targets {
 note [format "ngspice analysis time of the tuning runs %.1f s" $cpu_total]
 
 # Ring, four lvlup and two obuf with the PHY load, at fixed codes
-proc deck {target setting seed mismatch data options} {
+proc deck {target setting seed mismatch data nodes options} {
     global vdd release settle_cycles cycles step
     set period [expr {1.0 / $target}]
     set settle [expr {$release + $settle_cycles * $period}]
@@ -188,7 +221,11 @@ proc deck {target setting seed mismatch data options} {
 
     set from [format %.6g [expr {$settle - 0.3 * $period}]]
     lappend lines ".tran [format %.6g $step] [format %.6g $stop] $from [format %.6g $step]"
-    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" \
+    lappend lines ".control"
+    if {$nodes ne ""} {
+        lappend lines "op" "wrnodev $nodes"
+    }
+    lappend lines "run" "rusage everything" "set wr_singlescale" \
         "let ring0 = v(ph0) - v(ph4)" "let ring90 = v(ph2) - v(ph6)" \
         "wrdata $data v(clk0) v(clk90) ring0 ring90 v(level0_p) v(level90_p)" \
         "meas tran level_current avg i(vlevel) from=[format %.6g $settle] to=[format %.6g $stop]" \
@@ -239,7 +276,14 @@ foreach target $targets setting $codes {
         set mismatch [expr {$seed > 0}]
         set name clocks_${label}_seed$seed
         set data [file join $folder $name.data]
-        set log [simulate $name [list deck $target $setting [expr {max($seed, 1)}] $mismatch $data]]
+        if {$mismatch} {
+            set log [simulate $name [list deck $target $setting $seed $mismatch $data ""] $nodesets]
+        } else {
+            set nodes [file join $folder ${name}_nodes.txt]
+            file delete $nodes
+            set log [simulate $name [list deck $target $setting 1 $mismatch $data $nodes]]
+            set nodesets [nodeset_file $name $nodes]
+        }
         set waves [measure::read_wrdata $data {clk0 clk90 ring0 ring90 level0 level90}]
 
         # The ring's differential crossings and the lvlup outputs' say which stage moved an edge.

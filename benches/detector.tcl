@@ -23,14 +23,30 @@ set seed_reach 3e-12
 set seed_resolution 0.1e-12
 set clear 60e-12
 
+# rough spread of the seeds' flips, which orders the seed search's probes
+set seed_spread 0.6e-12
+
 proc cycle_time {index} {
     return [expr {$::first_edge + $index * $::period}]
 }
 
-# One reference cycle for each fbclk source delay (relative to fb_lag). The latch starts
-# with early at START (1 or 0), and the run ends at STOP.
-proc deck {path delays mismatch start stop} {
-    global vdd period first_edge ref_ramp fb_ramp fb_lag
+# One reference cycle for each fbclk source delay (relative to fb_lag), as PWL points
+proc feedback_points {delays} {
+    global vdd period fb_ramp fb_lag
+    set points [list 0 0]
+    set index 0
+    foreach delay $delays {
+        set rise [expr {[cycle_time $index] + $fb_lag + $delay}]
+        set fall [expr {$rise + $period / 2.0}]
+        lappend points $rise 0 [expr {$rise + $fb_ramp}] $vdd $fall $vdd [expr {$fall + $fb_ramp}] 0
+        incr index
+    }
+    return [lmap value $points {format %.12g $value}]
+}
+
+# The circuit for those delays. The latch starts with early at START (1 or 0).
+proc circuit {delays mismatch start} {
+    global vdd period first_edge ref_ramp
     set body "[bench::kit_cells INVx2_ASAP7_75t_R]\n"
 
     # supplies
@@ -47,15 +63,7 @@ proc deck {path delays mismatch start stop} {
     append body "Xrefclk_logic 0 vdd refclk refclk_logic INVx2_ASAP7_75t_R\n"
 
     # feedback clock, one edge a cycle
-    set points [list 0 0]
-    set index 0
-    foreach delay $delays {
-        set rise [expr {[cycle_time $index] + $fb_lag + $delay}]
-        set fall [expr {$rise + $period / 2.0}]
-        lappend points $rise 0 [expr {$rise + $fb_ramp}] $vdd $fall $vdd [expr {$fall + $fb_ramp}] 0
-        incr index
-    }
-    append body "Vfeedback fb_source 0 pwl([join [lmap value $points {format %.12g $value}] { }])\n"
+    append body "Vfeedback fb_source 0 pwl([join [feedback_points $delays] { }])\n"
     append body "Xfb_first 0 vdd fb_source fb_mid INVx2_ASAP7_75t_R\n"
     append body "Xfb_second 0 vdd fb_mid fbclk INVx2_ASAP7_75t_R\n"
     append body "Xfbclk_logic 0 vdd fbclk fbclk_logic INVx2_ASAP7_75t_R\n"
@@ -75,8 +83,19 @@ proc deck {path delays mismatch start stop} {
     # Tighten chgtol: at its default of 1e-14 C the step control ignores fF nodes,
     # steps grow to tmax and the kit cells' parasitic nets stop converging.
     append body ".option method=trap chgtol=1e-19 trtol=3\n"
-    append body ".tran 0.5p [format %.12g $stop] 0 20p\n"
+    return $body
+}
 
+# Probes step at most 50 ps. Against 20 ps, their flips moved by 0.002 ps at most, a fifth
+# of the resolution, at each corner.
+proc transient {stop {longest 20p}} {
+    return "tran 0.5p [format %.12g $stop] 0 $longest"
+}
+
+# The circuit run once to STOP, as its own deck
+proc deck {path delays mismatch start stop} {
+    set body [circuit $delays $mismatch $start]
+    append body ".[transient $stop]\n"
     append body ".control\nrun\nset wr_singlescale\n"
     append body "wrdata $path v(refclk) v(fbclk) v(early) i(vrefrx) i(vbbpd)\n.endc\n"
     return $body
@@ -86,6 +105,109 @@ proc simulate {name delays mismatch start stop} {
     set path [file join [bench::dir] $name.data]
     bench::run $name [deck $path $delays $mismatch $start $stop]
     return [measure::read_wrdata $path {refclk fbclk early refrx_current bbpd_current}]
+}
+
+# A session is one ngspice process that holds the circuit of one mismatch and start state and
+# runs each probe as its own transient, with the feedback source altered in between. It reads
+# commands from a pipe; each command ends with an echo of a token that marks its output's end.
+set sessions [dict create]
+
+proc session_open {key mismatch start} {
+    global sessions
+    set name [join $key .].session
+    set folder [bench::dir]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle "* $name at corner [bench::corner]"
+    puts $handle ".include \"[bench::env_path SIGNOFF_HEADER]\""
+    puts $handle ".include \"[bench::env_path SIGNOFF_NETLIST]\""
+    puts -nonewline $handle [circuit [list 0 0] $mismatch $start]
+    puts $handle ".save v(refclk) v(fbclk) v(early) v(fb_source)"
+    puts $handle ".end"
+    close $handle
+    # stdbuf keeps ngspice's output line by line through the pipe
+    set pipe [open |[list stdbuf -oL -eL ngspice -p $deck 2>@1] r+]
+    fconfigure $pipe -buffering line
+    set log [open [file join $folder $name.log] w]
+    dict set sessions $key [dict create name $name pipe $pipe log $log count 0]
+    session_command $key "set wr_singlescale"
+    return $key
+}
+
+proc session_command {key text} {
+    global sessions
+    set session [dict get $sessions $key]
+    dict with session {}
+    set token "end_of_command_[incr count]"
+    dict set sessions $key count $count
+    puts $pipe $text
+    puts $pipe "echo $token"
+    set output ""
+    while {1} {
+        if {[gets $pipe line] < 0} {
+            puts -nonewline $log $output
+            close $log
+            error "$name: ngspice ended before command $count finished; see its log"
+        }
+        if {$line eq $token} {
+            break
+        }
+        append output $line \n
+    }
+    puts -nonewline $log $output
+    flush $log
+    # the log checks of a single run, less its check that a run ended, which the data replaces
+    bench::check_log $name "$output\nNote: Simulation executed" [file join [bench::dir] $name.log] {}
+    return $output
+}
+
+proc session_close {key} {
+    global sessions
+    set output [session_command $key "rusage everything"]
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $output -> seconds]} {
+        error "[dict get $sessions $key name]: ngspice printed no analysis time"
+    }
+    set session [dict get $sessions $key]
+    puts [dict get $session pipe] quit
+    catch {close [dict get $session pipe]}
+    close [dict get $session log]
+    dict unset sessions $key
+    set ::analysis_seconds [expr {$::analysis_seconds + $seconds}]
+    return $seconds
+}
+
+# The probe's two cycles as one transient of the session, read back like a single run
+set analysis_seconds 0.0
+
+proc session_simulate {key run delays stop} {
+    set path [file join [bench::dir] $run.data]
+    file delete $path
+    set points [feedback_points $delays]
+    session_command $key [join [list \
+        "alter @vfeedback\[pwl\] = \[ [join $points { }] \]" \
+        [transient $stop 50p] \
+        "wrdata $path v(refclk) v(fbclk) v(early) v(fb_source)" \
+        "destroy all"] \n]
+    set waves [measure::read_wrdata $path {refclk fbclk early fb_source}]
+
+    # The data must reach the stop, and the source must carry this probe's edges.
+    lassign [dict get $waves fb_source] times values
+    if {[lindex $times end] < $stop * (1 - 1e-9)} {
+        error "$run: the transient ended at [lindex $times end] s, before $stop s"
+    }
+    set expected {}
+    set index 0
+    foreach delay $delays {
+        lappend expected [expr {[cycle_time $index] + $::fb_lag + $delay + $::fb_ramp / 2.0}]
+        incr index
+    }
+    set found [lrange [measure::crossings $times $values $::half rise] 0 [expr {[llength $delays] - 1}]]
+    foreach want $expected got $found {
+        if {$got eq "" || abs($got - $want) > 1e-15} {
+            error "$run: fb_source rose at $got s, not at $want s; the source was not altered"
+        }
+    }
+    return $waves
 }
 
 proc rises {name waves node count} {
@@ -104,6 +226,7 @@ proc rises {name waves node count} {
 
 set probes [dict create]
 set runs 0
+set read_times [dict create]
 
 proc decision {level} {
     if {$level > 0.9 * $::vdd} {
@@ -125,7 +248,16 @@ proc probe {name mismatch before delay} {
     set run $name.[incr runs]
     set previous [expr {$before ? -$clear : $clear}]
     set stop [expr {[cycle_time 1] + $period / 2.0 + 0.3e-9}]
-    set waves [simulate $run [list $previous $delay] $mismatch [expr {!$before}] $stop]
+    set session [list $name $before]
+    if {![dict exists $::sessions $session]} {
+        session_open $session $mismatch [expr {!$before}]
+    }
+    # After a session's first probe, the transient ends 30 ps after the read. The steps
+    # before the end do not depend on it, and a read that the end cuts off fails below.
+    if {[dict exists $::read_times $session]} {
+        set stop [expr {min($stop, [dict get $::read_times $session] + 30e-12)}]
+    }
+    set waves [session_simulate $session $run [list $previous $delay] $stop]
     set reference [rises $run $waves refclk 2]
     set feedback [rises $run $waves fbclk 2]
 
@@ -138,6 +270,9 @@ proc probe {name mismatch before delay} {
     lassign [measure::values_at $times $values $falls] first second
     if {[decision $first] != $before} {
         error "$run: early read [format %.3f $first] V after a clear [expr {$before ? "early" : "late"}] input"
+    }
+    if {![dict exists $::read_times $session]} {
+        dict set ::read_times $session [lindex $falls 1]
     }
     set result [list [expr {[lindex $feedback 1] - [lindex $reference 1]}] [decision $second]]
     dict set probes $key $result
@@ -172,6 +307,142 @@ proc boundary {predicate name mismatch center reach resolution} {
     error "$name: early does not flip between source delays [expr {$low * 1e12}] and [expr {$high * 1e12}] ps"
 }
 
+# The search on the grid of plain bisection. Bisection from CENTER +- REACH to RESOLUTION only
+# ever probes the points low + k (high - low) / 2^n, and with one flip it ends on the pair of
+# neighbours that brackets it. The search below finds that pair with fewer probes: it takes the
+# ends' values as known (PREDICATE is LOW_VALUE at the low end) and probes them only if the pair
+# reaches one, it can start beside a GUESS pair, and it can split by a prior spread in place of
+# the middle. Whenever the ends do not bracket the flip as expected, plain bisection, widening
+# included, takes over and reuses every probe already run.
+proc grid_steps {reach resolution} {
+    set width [expr {2.0 * $reach}]
+    set steps 0
+    while {$width > $resolution} {
+        set width [expr {$width / 2.0}]
+        incr steps
+    }
+    return $steps
+}
+
+# delay of grid point INDEX, by the same halvings as measure::bisect so the numbers agree bit for bit
+proc grid_delay {low high steps index} {
+    set low_index 0
+    set high_index [expr {1 << $steps}]
+    while {1} {
+        if {$index == $low_index} {
+            return $low
+        } elseif {$index == $high_index} {
+            return $high
+        }
+        set middle_index [expr {($low_index + $high_index) / 2}]
+        set middle [expr {($low + $high) / 2.0}]
+        if {$index <= $middle_index} {
+            set high_index $middle_index
+            set high $middle
+        } else {
+            set low_index $middle_index
+            set low $middle
+        }
+    }
+}
+
+proc grid_index {low high steps delay} {
+    set count [expr {1 << $steps}]
+    set index [expr {int(round(($delay - $low) / ($high - $low) * $count))}]
+    if {$index < 0 || $index > $count || [grid_delay $low $high $steps $index] != $delay} {
+        return -1
+    }
+    return $index
+}
+
+proc fast_boundary {predicate name mismatch center reach resolution low_value {guess {}} {spread 0.0}} {
+    set low [expr {$center - $reach}]
+    set high [expr {$center + $reach}]
+    set steps [grid_steps $reach $resolution]
+    set count [expr {1 << $steps}]
+    set command [list $predicate $name $mismatch]
+    set known [dict create]
+    set test {{index} {
+        upvar known known low low high high steps steps command command
+        if {![dict exists $known $index]} {
+            dict set known $index [{*}$command [grid_delay $low $high $steps $index]]
+        }
+        return [dict get $known $index]
+    }}
+
+    # a bracket of indices whose low end reads LOW_VALUE and whose high end does not
+    set bottom 0
+    set top $count
+
+    # From a guess, gallop away from it in steps that double. A guess off this grid, from a
+    # widened search, is not used.
+    set start -1
+    if {[llength $guess] == 2} {
+        set start [grid_index $low $high $steps [lindex $guess 0]]
+    }
+    if {$start >= 0 && [apply $test $start] == $low_value} {
+        set bottom $start
+        set step 1
+        while {$bottom + $step < $count} {
+            set next [expr {$bottom + $step}]
+            if {[apply $test $next] != $low_value} {
+                set top $next
+                break
+            }
+            set bottom $next
+            set step [expr {2 * $step}]
+        }
+    } elseif {$start >= 0} {
+        set top $start
+        set step 1
+        while {$top - $step > 0} {
+            set next [expr {$top - $step}]
+            if {[apply $test $next] == $low_value} {
+                set bottom $next
+                break
+            }
+            set top $next
+            set step [expr {2 * $step}]
+        }
+    }
+
+    while {$top - $bottom > 1} {
+        set split [expr {($bottom + $top) / 2}]
+        if {$spread > 0} {
+            # split the cells' prior weight in half, a normal spread about the centre
+            # on a floor that keeps a search in the tails near plain bisection
+            set scale [expr {$spread / (($high - $low) / $count)}]
+            set total 0.0
+            set weights {}
+            for {set cell $bottom} {$cell < $top} {incr cell} {
+                set z [expr {($cell + 0.5 - $count / 2.0) / $scale}]
+                set weight [expr {exp(-0.5 * $z * $z) + 0.05}]
+                lappend weights $weight
+                set total [expr {$total + $weight}]
+            }
+            set sum 0.0
+            set best_gap $total
+            for {set cell $bottom} {$cell < $top - 1} {incr cell} {
+                set sum [expr {$sum + [lindex $weights [expr {$cell - $bottom}]]}]
+                set gap [expr {abs(2.0 * $sum - $total)}]
+                if {$gap < $best_gap} {
+                    set best_gap $gap
+                    set split [expr {$cell + 1}]
+                }
+            }
+        }
+        if {[apply $test $split] == $low_value} {
+            set bottom $split
+        } else {
+            set top $split
+        }
+    }
+    if {[apply $test $bottom] == $low_value && [apply $test $top] != $low_value} {
+        return [list [grid_delay $low $high $steps $bottom] [grid_delay $low $high $steps $top]]
+    }
+    return [boundary $predicate $name $mismatch $center $reach $resolution]
+}
+
 proc middle {name before pair} {
     return [expr {([pin $name $before [lindex $pair 0]] + [pin $name $before [lindex $pair 1]]) / 2.0}]
 }
@@ -179,8 +450,10 @@ proc middle {name before pair} {
 # Offset: the mean of the flips seen after either decision. Window: the span of both
 # brackets, from the lower of their clean ends to the higher, so slow settling or a latch that
 # keeps the previous decision widens it. Two clean flips give the resolution or a little more.
-set early_pair [boundary early_settled nominal 0 0.0 $reach $resolution]
-set late_pair [boundary late_settled nominal 0 0.0 $reach $resolution]
+set early_pair [fast_boundary early_settled nominal 0 0.0 $reach $resolution 1]
+session_close [list nominal 0]
+set late_pair [fast_boundary late_settled nominal 0 0.0 $reach $resolution 0 $early_pair]
+session_close [list nominal 1]
 set offset [expr {([middle nominal 0 $early_pair] + [middle nominal 1 $late_pair]) / 2.0}]
 set ends [list [pin nominal 0 [lindex $early_pair 0]] [pin nominal 0 [lindex $early_pair 1]] \
     [pin nominal 1 [lindex $late_pair 0]] [pin nominal 1 [lindex $late_pair 1]]]
@@ -241,7 +514,8 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     puts -nonewline $handle $header_text
     close $handle
     set ::env(SIGNOFF_HEADER) $path
-    lappend offsets [middle seed$seed 1 [boundary late_settled seed$seed 1 $flip $seed_reach $seed_resolution]]
+    lappend offsets [middle seed$seed 1 [fast_boundary late_settled seed$seed 1 $flip $seed_reach $seed_resolution 0 {} $seed_spread]]
+    session_close [list seed$seed 1]
 }
 set ::env(SIGNOFF_HEADER) $corner_header
 
@@ -256,7 +530,7 @@ foreach value $offsets {
 }
 set sigma [expr {sqrt($squares / ($seeds - 1))}]
 puts stderr "seed offsets (ps): [lmap value $offsets {format %.2f [expr {$value * 1e12}]}]"
-puts stderr "$runs runs"
+puts stderr "$runs runs, [format %.1f $analysis_seconds] s of ngspice analysis in the sessions"
 
 bench::figure offset_ps [expr {$offset * 1e12}]
 bench::figure offset_abs_ps [expr {abs($offset) * 1e12}]

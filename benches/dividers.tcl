@@ -14,15 +14,22 @@ set edge 20e-12
 # would add 26 d2 periods to each count run, about half again the bench's CPU time.
 set periods_per_modulus 1
 
-# Above 3 ps a step at tt, and at 3 ps at ff, runs abort (timestep too small) where the TSPC
+# At ff a step of 3 ps or more aborts the range run (timestep too small) where the TSPC
 # divider's internal nodes switch within a few picoseconds. Newton fails there and every cut
 # step fails again down to 1e-23 s, so a smaller step must be taken from the start. An aborted
-# deck runs again with the next set, which the later decks keep.
+# deck runs again with the next set, which the later decks keep; at ff the list starts at
+# 2.5 ps, since the two larger sets there only abort.
+# At tt 4 ps ran every deck, a fifth faster than 3 ps, with the same range choice and ring
+# frequencies within 0.15% of those at 3 ps.
 # KLU and reltol 2e-3 save a quarter of the run time; counts need no finer edge times.
 set attempts {
+    {4e-12 "method=trap klu reltol=2e-3"}
     {3e-12 "method=trap klu reltol=2e-3"}
     {2.5e-12 "method=trap klu reltol=2e-3"}
     {2e-12 "method=trap klu reltol=2e-3"}
+}
+if {[bench::corner] eq "ff"} {
+    set attempts [lrange $attempts 2 end]
 }
 
 # Every deck starts from a supply ramp. At full supply the count decks find no operating point,

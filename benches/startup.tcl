@@ -16,20 +16,25 @@ set release 23e-9
 set settle_window 1e-9
 set settle_limit 0.5e-3
 
-# A 2 ps step from the release on. Trap at 10 ps or more meets a Newton failure at the ring's
-# first edges, and 2 ps over the whole ramp would take 12,000 points a run, so each run is
-# two simulations: the ramp at up to 50 ps, whose last state (every node, settled) is the
-# initial condition of the released run. The released run begins with 0.1 ns still held.
+# A 2 ps step from the release on. Trap or gear at 3 ps or more meets a time step too small at
+# a level shifter's flip in the first cycles, for some seeds and corners and not others,
+# and 2 ps over the whole ramp would take 12,000 points a run, so each run is two simulations:
+# the ramp, whose last state (every node, settled) is the initial condition of the released
+# run. The released run begins with 0.1 ns still held.
 # The ramp runs set chgtol to 1e-19 C. The default, 1e-14 C, is some 10^5 times the charge on
-# a kit cell's parasitic node, so the step control ignores those nodes. Even so a ramp run can
-# stop with a time step too small as the bias starts (vdd near 0.41 V), for some seeds and not
-# others, with trap or gear alike; such a run is made again with the next setting below, and
-# one that stops with all of them is an error.
+# a kit cell's parasitic node, so the step control ignores those nodes. The level shifters
+# flip as vdd passes about 0.41 V, and after a step that spans a whole flip no smaller step
+# converges: the run stops with a time step too small, for some seeds and not others, with
+# trap or gear alike. A truncation tolerance (trtol) of 1 in place of 7 makes the step control
+# resolve the flip, and the ramp then takes up to 200 ps steps elsewhere. A run that stops all
+# the same is made again with the next setting below, and one that stops with all of them is
+# an error.
 set ramp_attempts {
-    {gear 50e-12}
-    {trap 50e-12}
-    {trap 20e-12}
-    {gear 10e-12}
+    {gear 200e-12 1}
+    {gear 50e-12 7}
+    {trap 50e-12 7}
+    {trap 20e-12 7}
+    {gear 10e-12 7}
 }
 set step 2e-12
 set held 0.1e-9
@@ -100,8 +105,8 @@ proc ramp_run {name setting seed mismatch} {
     global folder release ramp_attempts settle_window settle_limit
     set raw [file join $folder $name.raw]
     foreach attempt $ramp_attempts {
-        lassign $attempt method ramp_step
-        set lines [list ".option seed=$seed" ".option method=$method chgtol=1e-19 noopiter gmin=1e-10"]
+        lassign $attempt method ramp_step truncation
+        set lines [list ".option seed=$seed" ".option method=$method chgtol=1e-19 trtol=$truncation noopiter gmin=1e-10"]
         lappend lines {*}[circuit $setting $mismatch ramped] "venable enable 0 0"
         set from [expr {$release - $settle_window - 2 * $ramp_step}]
         lappend lines ".tran [format %.6g $ramp_step] [format %.6g $release] [format %.6g $from] [format %.6g $ramp_step]"
@@ -119,7 +124,7 @@ proc ramp_run {name setting seed mismatch} {
         if {[catch {add_cpu $stopped}]} {
             note "$name: the stopped run's log holds no analysis time"
         }
-        note "$name: stopped at a time step too small with $method at [format %.3g $ramp_step] s, run again with the next setting"
+        note "$name: stopped at a time step too small with $method at [format %.3g $ramp_step] s and trtol $truncation, run again with the next setting"
     }
 
     lassign [read_raw $raw] names columns

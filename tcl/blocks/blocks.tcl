@@ -3,7 +3,10 @@ package provide schooner::blocks 1.0
 package require schooner::bench
 package require schooner::measure
 
-namespace eval ::blocks {}
+namespace eval ::blocks {
+    # ngspice's CPU seconds over the ring runs since the last tune began
+    variable ring_cpu 0.0
+}
 
 # Code bits as piecewise-linear sources: SETTINGS is a list of {range band fine}, STARTS the
 # time at which each one takes over
@@ -46,15 +49,35 @@ proc ::blocks::core_lines {{release 0.2e-9}} {
     return [join $lines \n]
 }
 
-# Ring frequency at each setting {range band fine}, all in one run. Each setting is held for
-# DWELL seconds; its frequency comes from the ring's differential phase after SETTLE.
-proc ::blocks::ring_frequencies {name settings {dwell 4e-9} {settle 1.2e-9} {step 2e-12}} {
-    set first_start 2e-9
-    set starts {}
-    for {set index 0} {$index < [llength $settings]} {incr index} {
-        lappend starts [expr {$first_start + $index * $dwell}]
+# Ring frequency at each setting {range band fine}, all in one run from the ring's release at
+# 0.2 ns. TIMING holds one {settle window} pair for each setting, or one pair for all: each
+# setting is held for its settle and then its window, over which its frequency comes from the
+# ring's differential phase. With HELD the operating point is found at that setting, and the
+# first setting takes over while the ring is still held.
+proc ::blocks::ring_frequencies {name settings timing {held {}} {step 2e-12}} {
+    set release 0.2e-9
+    if {[llength $timing] == 2 && [llength [lindex $timing 0]] == 1} {
+        set timing [lrepeat [llength $settings] $timing]
     }
-    set stop [expr {$first_start + [llength $settings] * $dwell}]
+    if {[llength $timing] != [llength $settings]} {
+        error "$name: [llength $timing] timing pairs for [llength $settings] settings"
+    }
+    set starts {}
+    set windows {}
+    set time $release
+    foreach setting $settings pair $timing {
+        lassign $pair settle window
+        lappend starts $time
+        lappend windows [expr {$time + $settle}] [expr {$time + $settle + $window}]
+        set time [expr {$time + $settle + $window}]
+    }
+    set stop $time
+    set waves $settings
+    set wave_starts [lreplace $starts 0 0 0]
+    if {$held ne ""} {
+        set waves [linsert $waves 0 $held]
+        set wave_starts [linsert [lreplace $starts 0 0 0.05e-9] 0 0]
+    }
     set data [file join [bench::dir] $name.data]
 
     # Solver settings, tried in turn when the held operating point fails. With the DACs' kit
@@ -66,13 +89,14 @@ proc ::blocks::ring_frequencies {name settings {dwell 4e-9} {settle 1.2e-9} {ste
         "method=trap gmin=1e-10 itl1=500"
     }
     foreach solver $solvers {
-        set lines [list ".option $solver" [core_lines] [code_waves $settings $starts]]
+        set lines [list ".option $solver" [core_lines $release] [code_waves $waves $wave_starts]]
         lappend lines ".tran 1p [format %.6g $stop] 0 $step"
-        lappend lines ".control" "run" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
-            "wrdata $data differential v(vring)" ".endc"
-        if {![catch {bench::run $name [join $lines \n]} message]} {
+        lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
+            "wrdata $data differential" ".endc"
+        if {![catch {bench::run $name [join $lines \n]} log]} {
             break
         }
+        set message $log
         set handle [open [file join [bench::dir] $name.log]]
         set log [read $handle]
         close $handle
@@ -81,13 +105,13 @@ proc ::blocks::ring_frequencies {name settings {dwell 4e-9} {settle 1.2e-9} {ste
         }
         puts stderr "$name: no operating point with $solver, run again with the next setting"
     }
-    set waves [measure::read_wrdata $data {differential vring}]
+    variable ring_cpu
+    set ring_cpu [expr {$ring_cpu + [cpu_seconds $log]}]
+    set waves [measure::read_wrdata $data {differential}]
     lassign [dict get $waves differential] times values
     set rises [measure::crossings $times $values 0.0 rise]
     set results {}
-    foreach setting $settings start $starts {
-        set from [expr {$start + $settle}]
-        set to [expr {$start + $dwell}]
+    foreach setting $settings {from to} $windows {
         set edges [lmap time $rises {expr {$time >= $from && $time <= $to ? $time : [continue]}}]
         if {[llength $edges] < 2} {
             error "$name: setting $setting gave [llength $edges] ring edges between $from and $to s"
@@ -100,20 +124,70 @@ proc ::blocks::ring_frequencies {name settings {dwell 4e-9} {settle 1.2e-9} {ste
 # Range, band and fine preset for a target frequency. The range rule is the bands bench's:
 # the code whose span covers 2.5 to 4.0 GHz with the most margin at its worse end.
 proc ::blocks::tune {target} {
-    set spans {}
-    foreach code {0 1 2 3} {
-        lappend spans [list $code 0 0] [list $code 31 63]
+    variable ring_cpu
+    set ring_cpu 0.0
+
+    # A range step moves the bias for nanoseconds, so each range code runs from its own
+    # operating point. A code's margin is the smaller of 2.5 GHz over its lowest frequency and
+    # its highest over 4.0 GHz, so either end alone bounds it: codes 0 and 3 are first measured
+    # at one end each, and their other end only where that bound does not fall below the best
+    # margin of codes 1 and 2. The choice is the one that all eight ends would give.
+    set low_timing {0.5e-9 1.5e-9}
+    set high_timing {1.0e-9 0.7e-9}
+    set lows [dict create]
+    set highs [dict create]
+    foreach {code ends} {1 {low high} 2 {low high} 0 high 3 low} {
+        set settings {}
+        set timing {}
+        foreach end $ends {
+            lappend settings [expr {$end eq "low" ? [list $code 0 0] : [list $code 31 63]}]
+            lappend timing [set ${end}_timing]
+        }
+        # the top setting is reached from band 0, as the held point can miss there
+        set held [expr {$ends eq "high" ? [list $code 0 0] : {}}]
+        foreach end $ends frequency [ring_frequencies tune_range$code $settings $timing $held] {
+            dict set ${end}s $code $frequency
+        }
     }
-    set found [ring_frequencies tune_range $spans]
-    set range -1
-    set best 0
-    foreach code {0 1 2 3} {
-        set low [lindex $found [expr {2 * $code}]]
-        set high [lindex $found [expr {2 * $code + 1}]]
-        set margin [expr {min(2.5e9 / $low, $high / 4.0e9)}]
-        if {$margin > $best} {
-            set best $margin
-            set range $code
+    while 1 {
+        set range -1
+        set best 0
+        set missing {}
+        foreach code {0 1 2 3} {
+            set bounds {}
+            if {[dict exists $lows $code]} {
+                lappend bounds [expr {2.5e9 / [dict get $lows $code]}]
+            }
+            if {[dict exists $highs $code]} {
+                lappend bounds [expr {[dict get $highs $code] / 4.0e9}]
+            }
+            if {[llength $bounds] == 2} {
+                set margin [tcl::mathfunc::min {*}$bounds]
+                if {$margin > $best} {
+                    set best $margin
+                    set range $code
+                }
+            }
+        }
+        foreach code {0 3} {
+            if {[dict exists $lows $code] && [dict exists $highs $code]} {
+                continue
+            }
+            set bound [expr {[dict exists $lows $code] ? 2.5e9 / [dict get $lows $code] : [dict get $highs $code] / 4.0e9}]
+            if {$bound >= $best} {
+                lappend missing $code
+            }
+        }
+        if {$missing eq ""} {
+            break
+        }
+        foreach code $missing {
+            if {[dict exists $lows $code]} {
+                dict set highs $code [lindex [ring_frequencies tune_range${code}_high [list [list $code 31 63]] \
+                    [list $high_timing] [list $code 0 0]] 0]
+            } else {
+                dict set lows $code [lindex [ring_frequencies tune_range${code}_low [list [list $code 0 0]] [list $low_timing]] 0]
+            }
         }
     }
     if {$best < 1.0} {
@@ -121,9 +195,10 @@ proc ::blocks::tune {target} {
     }
 
     # Bands at fine 32: a coarse set first, then the estimate and its neighbours, so that the
-    # search costs eight settings rather than all 32.
+    # search costs eight settings rather than all 32. The coarse set only places the estimate.
     set coarse {0 8 16 24 31}
-    set found [ring_frequencies tune_coarse [lmap band $coarse {list $range $band 32}]]
+    set found [ring_frequencies tune_coarse [lmap band $coarse {list $range $band 32}] \
+        [lmap band $coarse {expr {$band == 0 ? {0.6e-9 1.2e-9} : {0.6e-9 0.8e-9}}}]]
     set estimate [lindex $coarse end]
     foreach low_band [lrange $coarse 0 end-1] high_band [lrange $coarse 1 end] \
             low [lrange $found 0 end-1] high [lrange $found 1 end] {
@@ -137,30 +212,55 @@ proc ::blocks::tune {target} {
     }
     set candidates [lsort -integer -unique [lmap band [list [expr {$estimate - 1}] $estimate [expr {$estimate + 1}]] {
         expr {max(0, min(31, $band))}}]]
-    set nearby [ring_frequencies tune_bands [lmap band $candidates {list $range $band 32}]]
+
+    # The fine ends and fine 32 of the estimate share the run of its neighbours. A fine step
+    # disturbs the fine DAC's slow unit gate, so those three settings settle for 2 ns or more;
+    # the neighbours only take part in the choice.
+    set others [lsearch -all -inline -exact -not $candidates $estimate]
+    set settings [list [list $range $estimate 0] [list $range $estimate 63] [list $range $estimate 32]]
+    set timing {{2.6e-9 1.0e-9} {2.0e-9 1.0e-9} {2.0e-9 1.0e-9}}
+    foreach band $others {
+        lappend settings [list $range $band 32]
+        lappend timing {1.0e-9 0.6e-9}
+    }
+    set measured [ring_frequencies tune_bands $settings $timing]
+    set ends [list [lindex $measured 0] [lindex $measured 2] [lindex $measured 1]]
+    set nearby [dict create $estimate [lindex $measured 2]]
+    foreach band $others frequency [lrange $measured 3 end] {
+        dict set nearby $band $frequency
+    }
     set bands [dict create]
-    foreach band [concat $coarse $candidates] frequency [concat $found $nearby] {
+    foreach band $coarse frequency $found {
         dict set bands $band $frequency
     }
+    foreach band $candidates {
+        dict set bands $band [dict get $nearby $band]
+    }
     set band [lindex $candidates 0]
-    foreach candidate $candidates frequency $nearby {
-        if {abs($frequency - $target) < abs([dict get $bands $band] - $target)} {
+    foreach candidate $candidates {
+        if {abs([dict get $nearby $candidate] - $target) < abs([dict get $bands $band] - $target)} {
             set band $candidate
         }
     }
-    set fines {0 16 32 48 63}
-    set measured [ring_frequencies tune_fine [lmap fine $fines {list $range $band $fine}]]
-    set kfine [expr {([lindex $measured end] - [lindex $measured 0]) / 63.0}]
+    if {$band != $estimate} {
+        set ends [ring_frequencies tune_fine [list [list $range $band 0] [list $range $band 32] [list $range $band 63]] \
+            {{2.6e-9 1.0e-9} {2.0e-9 1.0e-9} {2.0e-9 1.0e-9}}]
+    }
+
+    # fine 0, 32 and 63 at the chosen band
+    lassign $ends f_low f_middle f_high
+    set kfine [expr {($f_high - $f_low) / 63.0}]
     if {$kfine <= 0} {
         error "tune: the fine code does not raise the frequency (band $band)"
     }
-    set fine [expr {round(32 + ($target - [lindex $measured 2]) / $kfine)}]
+    set fine [expr {round(32 + ($target - $f_middle) / $kfine)}]
     if {$fine < 8 || $fine > 55} {
         error "tune: fine code $fine at band $band leaves the integral path no room"
     }
-    set f_preset [expr {[lindex $measured 2] + $kfine * ($fine - 32)}]
+    set f_preset [expr {$f_middle + $kfine * ($fine - 32)}]
     return [dict create codes [dict create range $range band $band fine $fine trim [kick_trim $range] mod 3] \
-        kfine $kfine f_at_preset $f_preset band_frequencies $bands fine_frequencies $measured]
+        kfine $kfine f_at_preset $f_preset band_frequencies $bands fine_frequencies [dict create 0 $f_low 32 $f_middle 63 $f_high] \
+        range_frequencies [dict create low $lows high $highs] cpu $ring_cpu]
 }
 
 # Trim code of the kick for a range code: the range code itself. The kick's current follows the

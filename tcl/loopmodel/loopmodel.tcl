@@ -15,7 +15,7 @@ namespace eval ::loopmodel {
     variable bridge_edge 10e-12
     variable detector_delay 40e-12
 
-    # output grid of the interpolated data
+    # output grid of the interpolated data, for edge crossings
     variable sample 25e-12
 
     # The RTL's vectors, most significant bit first. Settings are constants of a run; the
@@ -25,11 +25,13 @@ namespace eval ::loopmodel {
     variable output_fields {tracking enable trim1 trim0 mod1 mod0 range1 range0
                             band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0}
 
-    # The phase error comes from the integrated phase, not from traced edges, so 10 ps steps
-    # give the 2 ps result within 0.1 ps; edge crossings need 2 ps.
+    # The phase error comes from the integrated phase, not from traced edges, so 40 ps steps
+    # give the 10 ps phase error within 0.05 ps at each reference edge. A detector decision
+    # taken within that of zero can differ between step sizes, and with it the cycle at which
+    # a run last leaves 5 ps. Edge crossings need 2 ps.
     variable defaults {
         k 2
-        max_step_ps 10.0
+        max_step_ps 40.0
         crossings 0
     }
     variable required {
@@ -55,9 +57,9 @@ proc ::loopmodel::bits {value width} {
     return $nets
 }
 
-# The RTL's d_cosim instance. SETTINGS holds the constant fields; INPUTS are the digital nets of
-# input_fields and OUTPUTS those of output_fields, in that order. The deck must drive the digital
-# nets dhigh and dlow.
+# The RTL's d_cosim instance. SETTINGS holds the constant fields, and preset_fraction (0 when
+# absent); INPUTS are the digital nets of input_fields and OUTPUTS those of output_fields, in that
+# order. The deck must drive the digital nets dhigh and dlow.
 proc ::loopmodel::core {settings inputs outputs} {
     variable bridge_delay
     variable settings_fields
@@ -78,8 +80,44 @@ proc ::loopmodel::core {settings inputs outputs} {
     if {[llength $vector] != 32} {
         error "loopmodel: the input vector has [llength $vector] bits, not 32"
     }
-    return "Acore \[[join $vector]\] \[[join $outputs]\] core
+    set fraction [expr {[dict exists $settings preset_fraction] ? [dict get $settings preset_fraction] : 0}]
+    if {![string is integer -strict $fraction] || $fraction < 0 || $fraction >= 1024} {
+        error "loopmodel: preset_fraction $fraction does not fit 10 bits"
+    }
+    set ports [dict create inputs $vector preset_fraction [bits $fraction 10]]
+    set ordered {}
+    foreach port [input_ports] {
+        lassign $port name width
+        if {![dict exists $ports $name] || [llength [dict get $ports $name]] != $width} {
+            error "loopmodel: the core's port $name of $width bits is not one the deck drives"
+        }
+        lappend ordered {*}[dict get $ports $name]
+        dict unset ports $name
+    }
+    if {[dict size $ports] > 0} {
+        error "loopmodel: the core has no port [dict keys $ports]; rebuild it (make cosim)"
+    }
+    return "Acore \[[join $ordered]\] \[[join $outputs]\] core
 .model core d_cosim simulation=\"[library]\" delay=$bridge_delay"
+}
+
+# The core's input ports as {name width}, in the order of the bridge that vlnggen generated
+proc ::loopmodel::input_ports {} {
+    set path [file join [file dirname [library]] _obj_dir inputs.h]
+    if {![file readable $path]} {
+        error "loopmodel: $path is missing; run make cosim"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    foreach {all name msb lsb} [regexp -all -inline {VL_DATA\(\s*\d*\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)} $text] {
+        lappend ports [list $name [expr {$msb - $lsb + 1}]]
+    }
+    if {[llength $ports] == 0} {
+        error "loopmodel: $path lists no ports"
+    }
+    return $ports
 }
 
 # Every digital net of a deck must have one driver: two XSPICE outputs on one node resolve to
@@ -250,7 +288,7 @@ proc ::loopmodel::deck {params} {
     set max_step [expr {$max_step_ps * 1e-12}]
 
     set text "
-.options method=trap [expr {$crossings ? {} : {interp}}]
+.options method=trap
 
 * reference
 Vref ref 0 PULSE(0 $vdd 0 $edge $edge [expr {$period / 2 - $edge}] $period)
@@ -307,14 +345,32 @@ proc ::loopmodel::run {name params} {
     file delete -force $data
     set logic_nets [concat $output_fields early]
     set vectors [concat {lag code} $logic_nets]
+    set cycles [dict get $params cycles]
     if {[dict get $params crossings]} {
         lappend vectors ref fbclk
-    }
-    append text "
+        append text "
 .control
 tran $sample $tstop 0 $max_step
 wrdata $data [lmap vector $vectors {string cat v( $vector )}]
-rusage time
+"
+    } else {
+        # Without edge crossings only each reference edge and the middle of each cycle are read,
+        # so the waveforms are interpolated onto those times alone, in a plot of their own.
+        set last [expr {$tref + ($cycles - 0.5) * $period}]
+        append text "
+.control
+set polydegree=1
+tran $sample $tstop 0 $max_step
+set transient_plot = \$curplot
+setplot new
+compose samples start=$tref stop=$last lin=[expr {2 * $cycles}]
+setscale samples
+[join [lmap vector $vectors {string cat "let $vector = interpolate(\{\$transient_plot\}.$vector)"}] \n]
+set wr_singlescale
+wrdata $data [join $vectors]
+"
+    }
+    append text "rusage time
 rusage tranpoints
 .endc
 "
@@ -328,13 +384,25 @@ rusage tranpoints
     lassign [dict get $waves lag] times lags
     lassign [dict get $waves code] code_times codes
 
-    set cycles [dict get $params cycles]
     set period_ps [expr {$period * 1e12}]
     set edges {}
     set middles {}
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         lappend edges [expr {$tref + $cycle * $period}]
         lappend middles [expr {$tref + ($cycle + 0.5) * $period}]
+    }
+    if {![dict get $params crossings]} {
+        # the sample times as written, which must be the edges and middles in turn
+        if {[llength $times] != 2 * $cycles} {
+            error "loopmodel: $name: [llength $times] samples for $cycles cycles"
+        }
+        foreach edge $edges middle $middles {sample_edge sample_middle} $times {
+            if {abs($sample_edge - $edge) > 1e-15 || abs($sample_middle - $middle) > 1e-15} {
+                error "loopmodel: $name: sample times $sample_edge and $sample_middle are not the edge $edge and middle $middle"
+            }
+        }
+        set edges [lmap {edge middle} $times {set edge}]
+        set middles [lmap {edge middle} $times {set middle}]
     }
     check_rails $name $waves $logic_nets [lrange $edges 1 end] $vdd
 
