@@ -1,14 +1,16 @@
 `timescale 1ns / 1ps
 
-// Integral path of the loop as one block for ngspice's d_cosim, with a single input and a
-// single output vector because the bridge generator reorders separate ports. The detector's
+// Integral path of the loop as one block for ngspice's d_cosim. The bridge generator orders
+// separate ports its own way and reads no port wider than 32 bits, so the inputs come as two
+// vectors whose order the deck takes from the generated inputs.h. The detector's
 // early bit is captured on the falling edge of refclk, half a cycle after the detector
 // resolves, and acted on at the next rising edge. The ring enable, band, range, modulus and
 // trim outputs follow their inputs until the register block drives them, and fine shows the
 // preset while rst is high, so the ring runs at its preset codes before the reference's first
-// edge.
+// edge. The accumulator loads the preset and its fraction at reset, so a run can start in lock.
 module loop_core (
     input  logic [31:0] inputs,
+    input  logic [9:0]  preset_fraction,
     output logic [18:0] outputs
 );
 
@@ -71,14 +73,15 @@ module loop_core (
 
     // the clamp keeps room for the acquisition step in both gears
     loop_filter filter (
-        .clk           (refclk),
-        .rst           (rst),
-        .early         (early_captured),
-        .shift         (shift),
-        .k             (k_acq),
-        .preset        (preset),
-        .next_whole    (next_whole),
-        .next_fraction (next_fraction)
+        .clk             (refclk),
+        .rst             (rst),
+        .early           (early_captured),
+        .shift           (shift),
+        .k               (k_acq),
+        .preset          (preset),
+        .preset_fraction (preset_fraction),
+        .next_whole      (next_whole),
+        .next_fraction   (next_fraction)
     );
 
     dsm modulator (

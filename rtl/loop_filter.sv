@@ -12,6 +12,7 @@ module loop_filter (
     input  logic [3:0]  shift,
     input  logic [1:0]  k,
     input  logic [5:0]  preset,
+    input  logic [9:0]  preset_fraction,
     output logic [5:0]  next_whole,
     output logic [9:0]  next_fraction
 );
@@ -45,7 +46,7 @@ module loop_filter (
     // clamped update
     assign lowered = {1'b0, level} - {1'b0, step};
     assign raised  = {1'b0, level} + {1'b0, step};
-    assign next    = rst   ? {start, 10'h000}
+    assign next    = rst   ? {start, preset_fraction}
                    : early ? ((lowered[16] || lowered[15:0] < floor) ? floor : lowered[15:0])
                    : ((raised > {1'b0, ceiling}) ? ceiling : raised[15:0]);
 
