@@ -18,8 +18,10 @@ loop: deps build
 
 # The whole transistor loop after the same script, about two hours a corner, so outside CI.
 # Its figures are named full_*; record them, failures too: make loop-full CORNER=ss
+# The loop bench's time-out suits CI, so this run's configuration multiplies it.
 loop-full: build
-	LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+	printf 'include = "$(CONFIG)"\nname = "loop_full"\npatience = 4\n' > $(BUILD)/loop_full.toml
+	LOOP_FULL=1 signoff sim $(BUILD)/loop_full.toml loop --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss
 BENCH  ?= bands
