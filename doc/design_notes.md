@@ -68,11 +68,13 @@ ramp reaches, so ring_frequencies tries three settings in turn.
 
 ## The start-up ramp stopped on a time step too small
 
-The start-up bench's supply ramp stopped with a time step too small near 0.41 V, as the bias starts, for many seeds.
-ngspice's default charge tolerance is about 10⁵ times the charge on a kit cell's parasitic node, so its step control
-ignores those nodes. The ramp runs with `chgtol=1e-19` and, if it still stops, again with gear and smaller steps in
-turn. The root cause inside ngspice was not found. Trap at a 10 ps step or more also stops at the ring's first edges,
-so each start-up run is a coarse ramp followed by a released run at 2 ps from the ramp's end state.
+The start-up bench's supply ramp stopped with a time step too small near 0.41 V, for some seeds and not others. The
+level shifters flip as vdd passes about 0.41 V, and once one step spans a whole flip no smaller step converges. (The
+node that ngspice names, `xbias.xrange1.n_m0_d`, sits at the supply and is not the cause.) The ramp now runs gear with
+steps up to 200 ps and a truncation tolerance (trtol) of 1 in place of 7, so the step control slows through the flip;
+no ramp at tt needed a second setting, where 20 of 42 did before. The older settings stay as fallbacks. The released
+run still needs trap at 2 ps: at 3 ps or more, trap and gear both stop at a level shifter's flip in the first cycles
+for some seeds and corners, and looser tolerances or KLU did not change that.
 
 ## The fine DAC lost monotonicity at ff
 
@@ -100,9 +102,13 @@ the bench stops, and codes that cannot win the range rule are not measured.
 
 At ff, with a 3 ps maximum step, trap stops with a time step too small where the TSPC div2's internal nodes switch
 within a few picoseconds, and every cut step fails again. The node that ngspice names is the first in its list and
-is no help. At 2.5 ps and 2 ps every ff deck passed. The dividers bench retries a deck that aborts so at 2.5 ps and
-then 2 ps and keeps the smaller step, and the bands bench retries with `chgtol=1e-18`. The cause inside ngspice was
-not pinned down.
+is no help. At 2.5 ps and 2 ps every ff deck passed. The dividers bench runs its decks at 4 ps at tt and ss (ring
+frequencies within 0.15% of 3 ps) and at 2.5 ps at ff, where 4 and 3 ps only abort, with 2 ps as the last retry.
+In the bands bench's ff runs the failure starts in the lvlup that drives the divider: on a fast falling edge of its
+output KLU reports a singular matrix, every BSIM-CMG device then reads NaN, and no smaller step recovers. The ring,
+bias and DACs alone pass 10 ns at ff, and adding only that lvlup brings the failure back. The bands bench's cure is
+still a rerun with `chgtol=1e-19`, which makes ff the slowest bench corner (about 30 minutes); a cell that avoids the
+NaN is not designed yet.
 
 ## The kick's frequency drifted
 
@@ -152,3 +158,41 @@ At ff the worst duty error is 2.69% (seed 7, 2.5 GHz) against 2%, with 0.91% at 
 lvlup's outputs into that systematic offset, and ring mismatch adds the rest (seed 7: ring +1.17%). Full-strength
 cross-coupling in obuf's first stage removes the offset but resolves like a latch and adds 6 to 7 ps of spacing error
 at ff, so neither setting meets both rows. The row stays open.
+
+## The fine DAC's operating point missed at some ff seeds
+
+Five of the 20 ff seeds in the bands bench had one fine code with no operating point at `rshunt=1e12`, and the failed
+search through every fallback cost more than two whole seeds. With `rshunt=1e11` (under 5 pA at these levels) the
+nominal and all 20 seeds find every code first time at tt, ss and ff, with the same steps to 0.0003 LSB.
+
+## The model's 10 ps step was not converged
+
+The behavioural loop ran at a 10 ps maximum step. At ff its worst held-cycles figure was 53, from one run that swung
+to 14.4 ps at cycle 138; at 2, 5, 20 and 40 ps the same run stays within 2.55 ps and the worst run holds 85 cycles.
+Bang-bang decisions taken within about 0.04 ps of zero flip with the step and the trajectories part, so held cycles
+moves by 20 to 30 cycles with a 0.1% change of Kfine as well. The model now runs at 40 ps, which matches the 5 ps run's
+settling cycle in all 32 runs, and writes only the edge and mid-cycle samples that the bench reads.
+
+## Range and fine steps settle slowly in the tuning runs
+
+A range-code step moves the bias for more than 3 ns (range 1 to 2 at band 0 read 2170 MHz at 0.6 to 1.4 ns and 2220 MHz
+at 2 to 3 ns), and a fine step from 0 to 63 still creeps about 0.5 MHz a nanosecond at 2 to 3 ns. The tuning runs
+start each range code from its own operating point and give every fine setting at least 2 ns before its window.
+
+## The kick from a saved ring state read low
+
+Starting each seeded kick run from the nominal run's ring state (its node voltages at 3.5 ns as `.ic`, the bias and
+DACs solved for the seed) halved the kick runs' cost, but the seeds read lower than from a start at release: by
+0.004 MHz on average and 0.018 MHz at worst (tt seed 5), and a 5 ns settle did not remove the difference. Some slow
+node, in the kick's dump loop or the fine DAC's gate, depends on how the run starts, and neither start is a proven
+steady state. The nominal's repeat check at ss also came within 0.007 MHz of its bound. The kick bench keeps the start
+at release.
+
+## The whole loop crawled from its start
+
+The open-loop probe of the whole transistor loop ran over 50 minutes of CPU for 10.8 ns without finishing. From the
+`.ic` start the steps were 0.03 to 0.3 ps at about 50 Newton iterations a point: 60 ps cost 300 s, where the same
+deck without div58, without bbpd, or with div58's clock held, runs 60 ps in 2 to 3 s. The counter's flip-flops
+started from 0 V, since the operating point of the deck with them in it fails; giving them the counter's own
+operating point did not help. The cause is not found yet, so no figure of the whole transistor loop exists.
+
