@@ -34,39 +34,55 @@ note [format "corner %s: range %d band %d fine %d trim %d, preset %.4f GHz, fine
     [dict get $codes range] [dict get $codes band] [dict get $codes fine] [dict get $codes trim] \
     [expr {[dict get $tuning f_at_preset] * 1e-9}] [expr {[dict get $tuning kfine] * 1e-6}]]
 
-set cpu_total 0.0
-set steps {}
-for {set seed 0} {$seed <= $seeds} {incr seed} {
-    # The nominal run also reads each state twice, for the resolution check.
-    set result [blocks::kick_steps $codes $seed kick_seed$seed [expr {$seed == 0}]]
-    set cpu_total [expr {$cpu_total + [dict get $result cpu]}]
+# The seeds run four at a time, one ngspice process each, once the nominal run has shown a
+# step of the right sign.
+set batch 4
+proc record {seed result} {
+    set ::cpu_total [expr {$::cpu_total + [dict get $result cpu]}]
     set frequency [dict get $result frequency]
-    if {abs($frequency - $target) > 0.1 * $target} {
+    if {abs($frequency - $::target) > 0.1 * $::target} {
         error [format "kick bench: seed %d runs the ring at %.3f GHz, not near 4 GHz" $seed [expr {$frequency * 1e-9}]]
     }
     set step [dict get $result track]
-    lappend steps $step
+    lappend ::steps $step
     note [format "seed %2d%s: %.5f GHz, vring %.4f V, step %.4f MHz, kick %.2f nA, gain %.3f MHz/uA, %d cycles a window, %.1f s" \
         $seed [expr {$seed ? "" : " (nominal)"}] [expr {$frequency * 1e-9}] [dict get $result vring] [expr {$step * 1e-6}] \
         [expr {[dict get $result current] * 1e9}] [expr {[dict get $result gain] * 1e-12}] \
         [dict get $result cycles] [dict get $result cpu]]
-    if {$seed > 0} {
-        continue
-    }
-    set nominal $result
+}
 
-    # A repeat error near the step means the windows cannot resolve it.
-    set repeat [dict get $result repeat]
-    note [format "repeat of the low state, less the drift of the high one: %+.4f MHz" [expr {$repeat * 1e-6}]]
-    if {abs($repeat) > 0.2 * abs($step)} {
-        error [format "kick bench: the same state read %.4f MHz apart, too coarse for a %.4f MHz step" \
-            [expr {$repeat * 1e-6}] [expr {$step * 1e-6}]]
-    }
+set cpu_total 0.0
+set steps {}
 
-    # With early low slowing the ring the row fails whatever the seeds give.
-    if {$step <= 0} {
-        note "early low slows the ring; the seeds are not run"
-        break
+# The nominal run also reads each state twice, for the resolution check.
+set nominal [blocks::kick_steps $codes 0 kick_seed0 1]
+record 0 $nominal
+set step [lindex $steps 0]
+
+# A repeat error near the step means the windows cannot resolve it.
+set repeat [dict get $nominal repeat]
+note [format "repeat of the low state, less the drift of the high one: %+.4f MHz" [expr {$repeat * 1e-6}]]
+if {abs($repeat) > 0.2 * abs($step)} {
+    error [format "kick bench: the same state read %.4f MHz apart, too coarse for a %.4f MHz step" \
+        [expr {$repeat * 1e-6}] [expr {$step * 1e-6}]]
+}
+
+# With early low slowing the ring the row fails whatever the seeds give.
+if {$step <= 0} {
+    note "early low slows the ring; the seeds are not run"
+} else {
+    for {set first 1} {$first <= $seeds} {incr first $batch} {
+        set runs {}
+        set decks [dict create]
+        for {set seed $first} {$seed <= min($seeds, $first + $batch - 1)} {incr seed} {
+            set deck [blocks::kick_deck $codes $seed kick_seed$seed 0]
+            dict set decks $seed $deck
+            lappend runs kick_seed$seed [dict get $deck body]
+        }
+        set logs [bench::run_all $runs]
+        dict for {seed deck} $decks {
+            record $seed [blocks::kick_result $deck [dict get $logs kick_seed$seed]]
+        }
     }
 }
 note [format "ngspice analysis time of the kick runs %.1f s" $cpu_total]

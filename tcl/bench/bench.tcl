@@ -130,6 +130,44 @@ proc ::bench::run {name body {allowed_failures {}}} {
     return $text
 }
 
+# Several runs at once, one ngspice process each, as RUNS {name body ...}; returns the logs by
+# name. Each is checked as bench::run checks one, after all have ended.
+proc ::bench::run_all {runs} {
+    set folder [dir]
+    set started {}
+    foreach {name body} $runs {
+        set deck [file join $folder $name.sp]
+        set handle [open $deck w]
+        puts $handle "* $name at corner [corner]"
+        puts $handle ".include \"[env_path SIGNOFF_HEADER]\""
+        puts $handle ".include \"[env_path SIGNOFF_NETLIST]\""
+        puts $handle $body
+        puts $handle ".end"
+        close $handle
+        # a write pipe, as its output goes to the log; closing it waits for the run
+        lappend started $name [open |[list ngspice -b $deck >& [file join $folder $name.log]] w]
+    }
+    set statuses [dict create]
+    set messages [dict create]
+    foreach {name channel} $started {
+        dict set statuses $name [catch {close $channel} message]
+        dict set messages $name $message
+    }
+    set logs [dict create]
+    foreach {name channel} $started {
+        set log [file join $folder $name.log]
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        check_log $name $text $log {}
+        if {[dict get $statuses $name] != 0} {
+            error "$name: ngspice exited with an error ([dict get $messages $name]); see $log"
+        }
+        dict set logs $name $text
+    }
+    return $logs
+}
+
 proc ::bench::check_log {name text log allowed_failures} {
     set patterns {
         {(?i)^\s*error\y}

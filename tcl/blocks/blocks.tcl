@@ -281,7 +281,7 @@ proc ::blocks::kick_trim {range} {
 # drift of about 10 kHz a nanosecond at ss, so the repeat compares the two low windows less the
 # drift that the two high windows show over the same span. A SEED above 0 draws the mismatch of
 # every cell that takes it, and needs a header with no seed line.
-proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
+proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1}} {
     set vdd [bench::param vdd]
     set setting [list [dict get $codes range] [dict get $codes band] [dict get $codes fine]]
     set trim [dict get $codes trim]
@@ -350,7 +350,12 @@ proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
     lappend lines ".tran 1p $stop 0 2p"
     lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
         "wrdata $data differential i(vmeter_kick) v(vring)" ".endc"
-    set log [bench::run $name [join $lines \n]]
+    return [dict create body [join $lines \n] windows $windows data $data repeat $repeat]
+}
+
+# The figures of a kick run from its DECK (kick_deck) and LOG
+proc ::blocks::kick_result {deck log} {
+    dict with deck {}
 
     set waves [measure::read_wrdata $data {differential kick vring}]
     lassign [dict get $waves differential] times values
@@ -390,6 +395,12 @@ proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
     dict set result gain [expr {2.0 * [dict get $result track] / $current}]
     dict set result vring [measure::average $vring_times $vring [expr {[lindex $windows 1] * 1e-9}] [expr {[lindex $windows 2] * 1e-9}]]
     return $result
+}
+
+# Kick step at CODES in one run; see kick_deck
+proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
+    set deck [kick_deck $codes $seed $name $repeat]
+    return [kick_result $deck [bench::run $name [dict get $deck body]]]
 }
 
 # Delay from the reference source's 50% point to refclk's, with the detector and the logic's
