@@ -5,7 +5,7 @@ LOOP_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
 
 CONFIG   := signoff/schooner.toml
 
-.PHONY: deps build lint synth-check cosim osdi test unit signoff loop loop-full bench clean
+.PHONY: deps build lint synth-check cosim osdi test unit signoff loop loop-full loop-settle bench clean
 
 build: lint synth-check cosim osdi
 
@@ -22,6 +22,12 @@ loop: deps build
 loop-full: build
 	printf 'include = "$(CONFIG)"\nname = "loop_full"\npatience = 4\n' > $(BUILD)/loop_full.toml
 	LOOP_FULL=1 signoff sim $(BUILD)/loop_full.toml loop --corner $(CORNER)
+
+# The settling run of the two-run form (fitted ring, every other block on transistors), about
+# 45 minutes a corner, so outside CI until it is cheaper: make loop-settle CORNER=tt
+loop-settle: build
+	printf 'include = "$(CONFIG)"\nname = "loop_settle"\n\n[[bench]]\nname = "settle"\ncommand = "tclsh benches/settle.tcl"\ncell = ["refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"]\nminutes = 90\n' > $(BUILD)/loop_settle.toml
+	signoff sim $(BUILD)/loop_settle.toml settle --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss
 BENCH  ?= bands
@@ -62,9 +68,13 @@ $(BUILD)/cosim/loop_core.so: $(LOOP_RTL)
 	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
-osdi: $(BUILD)/osdi/vco.osdi
+osdi: $(BUILD)/osdi/vco.osdi $(BUILD)/osdi/ring.osdi
 
 $(BUILD)/osdi/vco.osdi: model/vco.va
+	mkdir -p $(BUILD)/osdi
+	openvaf $< -o $@
+
+$(BUILD)/osdi/ring.osdi: model/ring.va
 	mkdir -p $(BUILD)/osdi
 	openvaf $< -o $@
 

@@ -1,0 +1,678 @@
+# The settling run of the two-run form: the ring, its level restorers, dividers and output
+# buffers replaced by a Verilog-A ring fitted to their transistor run at the corner
+package provide schooner::settle 1.0
+package require schooner::bench
+package require schooner::measure
+package require schooner::loopmodel
+package require schooner::blocks
+package require schooner::loop
+
+namespace eval ::settle {
+    variable tref 4e-9
+    variable ratio 16
+
+    # fit run: the ring's release, then each setting held for dwell, measured after settle
+    variable release 0.5e-9
+    variable first_setting 1.5e-9
+    variable dwell 2.5e-9
+    variable setting_settle 0.8e-9
+    variable fit_step 2e-12
+
+    # settling run: the longest time step, away from the edges that force shorter ones, and the
+    # step guide's corners around each reference edge
+    variable max_step 200e-12
+    variable guide_spacing 5e-12
+    variable guide_before 5e-12
+    variable guide_after 150e-12
+    # the codes reach the DACs through the logic's bridges; the reference starts after this
+    variable settle_time 20e-9
+}
+
+# The ring with its loop loads, as the transistor loop deck has them: four lvlups, div2, div58
+# into the detector, two obufs with the PHY load and wire loads on every net between blocks. The
+# ring's enable comes from a kit inverter, released at RELEASE. Without WITH_COUNTER, div58 is
+# left out and fbclk held low, for the operating point.
+proc ::settle::ring_lines {codes release {with_counter 1} {drive_range 1}} {
+    set lines {}
+    lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R}]
+    lappend lines "vsupply vdd 0 {vdd}" "vload vdd_load 0 {vdd}"
+
+    # constant codes and the release, driven as from the logic
+    set vdd [bench::param vdd]
+    set range [dict get $codes range]
+    set mod [dict get $codes mod]
+    set constants [list mod1 [expr {($mod >> 1) & 1}] mod0 [expr {$mod & 1}]]
+    if {$drive_range} {
+        lappend constants range1 [expr {($range >> 1) & 1}] range0 [expr {$range & 1}]
+    }
+    foreach {net value} $constants {
+        lappend lines "vcode_$net ${net}_b 0 [expr {$value ? 0 : "{vdd}"}]"
+        lappend lines "xlogic_$net 0 vdd ${net}_b $net INVx2_ASAP7_75t_R"
+    }
+    lappend lines "vrelease enable_b 0 pwl(0 {vdd} [format %.6g $release] {vdd} [format %.6g [expr {$release + 20e-12}]] 0)"
+    lappend lines "xlogic_enable 0 vdd enable_b enable INVx2_ASAP7_75t_R"
+
+    lappend lines "xbias range1 range0 pbias nbias vdd 0 bias"
+    lappend lines "xring vring enable ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring"
+    lappend lines "xlevel0 ph0 ph4 clk0_p clk0_n vdd 0 lvlup"
+    lappend lines "xlevel90 ph2 ph6 clk90_p clk90_n vdd 0 lvlup"
+    lappend lines "xleveldiv ph1 ph5 div_p div_n vdd 0 lvlup"
+    lappend lines "xleveldummy ph3 ph7 dummy_p dummy_n vdd 0 lvlup"
+    lappend lines "xdiv2 div_p d2 vdd 0 div2"
+    if {$with_counter} {
+        lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58"
+    } else {
+        lappend lines "vstart_fbclk fbclk 0 0"
+    }
+    # the detector as fbclk's load, its reference held low
+    lappend lines "vrefclk refclk 0 0"
+    lappend lines "xbbpd refclk fbclk early vdd 0 bbpd"
+    lappend lines "xobuf0 clk0_p clk0_n clk0 vdd 0 obuf"
+    lappend lines "xobuf90 clk90_p clk90_n clk90 vdd 0 obuf"
+    foreach clock {clk0 clk90} {
+        for {set index 0} {$index < 8} {incr index} {
+            lappend lines "xload_${clock}_$index 0 vdd_load $clock load_${clock}_$index INVx4_ASAP7_75t_R"
+        }
+        lappend lines "cload_$clock $clock 0 10f"
+    }
+    foreach net {pbias nbias vring early fbclk d2 clk0_p clk0_n clk90_p clk90_n div_p div_n
+                 dummy_p dummy_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 enable range1 range0 mod1 mod0} {
+        lappend lines "cwire_$net $net 0 {cwire}"
+    }
+    return $lines
+}
+
+# Start of each setting's hold and the window measured in it; the first also covers the ring's start
+proc ::settle::setting_windows {count} {
+    variable first_setting
+    variable dwell
+    variable setting_settle
+    set windows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$first_setting + $index * $dwell}]
+        lappend windows [list $start [expr {$start + $setting_settle}] [expr {$start + $dwell}]]
+    }
+    return $windows
+}
+
+# Transistor run of the ring with its loads, fed by the transistor bias, band_dac, fine_dac and
+# kick as in the loop, at each of SETTINGS {range band fine} in turn. An ammeter between the
+# DACs' node and the ring reads the ring's current. Returns one dict per setting: vring, the mean
+# current into the ring over whole ring cycles, the ring's frequency and its cycle count; and
+# the 10-to-90% rise time of fbclk.
+proc ::settle::fit_run {name codes settings} {
+    variable release
+    variable fit_step
+    set windows [setting_windows [llength $settings]]
+    set stop [lindex $windows end end]
+    set starts [concat 0 [lmap window [lrange $windows 1 end] {lindex $window 0}]]
+    set trim [dict get $codes trim]
+    set feed [list [blocks::code_waves $settings $starts]]
+    lappend feed "xband band4 band3 band2 band1 band0 pbias vring_dac vdd 0 band_dac"
+    lappend feed "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring_dac vdd 0 fine_dac"
+    lappend feed "vtrim1 trim1 0 {vdd*[expr {($trim >> 1) & 1}]}" "vtrim0 trim0 0 {vdd*[expr {$trim & 1}]}"
+    # the kick steered into vring, early low from a kit inverter as from the detector's latch
+    lappend feed "vkick_drive kick_drive 0 {vdd}" "xkick_drive 0 vdd kick_drive kick_early INVx2_ASAP7_75t_R"
+    lappend feed "xkick kick_early trim1 trim0 pbias nbias vring_dac vdd 0 kick"
+    lappend feed "vmeter_ring vring_dac vring 0"
+    foreach net {vring_dac kick_early} {
+        lappend feed "cwire_$net $net 0 {cwire}"
+    }
+    set lines [list ".option method=trap klu noopiter gmin=1e-10"]
+    lappend lines {*}[ring_lines $codes $release 1 0] {*}$feed
+    lappend lines [start_point ${name}_start [concat [ring_lines $codes $release 0 0] $feed]]
+    set data [file join [bench::dir] $name.data]
+    lappend lines ".tran $fit_step [format %.6g $stop] 0 $fit_step uic"
+    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "option numdgt=12" \
+        "let differential = v(ph0) - v(ph4)" \
+        "wrdata $data differential i(vmeter_ring) v(fbclk) v(vring)" ".endc"
+    set log [bench::run $name [join $lines \n]]
+    return [dict merge [fit_read $name [llength $settings]] [dict create cpu [blocks::cpu_seconds $log] points [blocks::time_points $log]]]
+}
+
+# The figures of a fit run from its data file
+proc ::settle::fit_read {name count} {
+    set vdd [bench::param vdd]
+    set windows [setting_windows $count]
+    set data [file join [bench::dir] $name.data]
+    set waves [measure::read_wrdata $data {differential current fbclk vring}]
+    lassign [dict get $waves differential] times values
+    lassign [dict get $waves current] current_times currents
+    lassign [dict get $waves vring] vring_times vrings
+    set rises [measure::crossings $times $values 0.0 rise]
+
+    set results {}
+    set index 0
+    foreach window $windows {
+        lassign $window start from to
+        set edges [lmap time $rises {expr {$time >= $from && $time <= $to ? $time : [continue]}}]
+        if {[llength $edges] < 5} {
+            error "$name: setting $index gave [llength $edges] ring edges between $from and $to s"
+        }
+        incr index
+        set first [lindex $edges 0]
+        set last [lindex $edges end]
+        lappend results [dict create vring [measure::average $vring_times $vrings $first $last] \
+            current [measure::average $current_times $currents $first $last] \
+            frequency [measure::frequency $edges] cycles [expr {[llength $edges] - 1}]]
+    }
+
+    # fbclk's rise, 10 to 90%, over its rises after the first setting's settling
+    lassign [dict get $waves fbclk] fb_times fb_values
+    set low [measure::crossings $fb_times $fb_values [expr {0.1 * $vdd}] rise]
+    set high [measure::crossings $fb_times $fb_values [expr {0.9 * $vdd}] rise]
+    set from [lindex $windows 0 1]
+    set rise_times {}
+    foreach early $low {
+        if {$early < $from} {
+            continue
+        }
+        foreach late $high {
+            if {$late > $early} {
+                lappend rise_times [expr {$late - $early}]
+                break
+            }
+        }
+    }
+    if {[llength $rise_times] == 0} {
+        error "$name: no fbclk rise after the ring's start"
+    }
+    set rise [expr {[::tcl::mathop::+ {*}$rise_times] / [llength $rise_times]}]
+    return [dict create levels $results fbclk_rise $rise rise_count [llength $rise_times]]
+}
+
+# The operating point of LINES, a deck without div58, whose kit flip-flops stop ngspice's
+# operating point from converging, as .ic lines for a transient with uic. The counter's nodes
+# start at 0 and settle within its first clock cycles; the ring is held there.
+proc ::settle::start_point {name lines} {
+    set text [join [concat [list ".option method=trap klu noopiter gmin=1e-10"] $lines [list ".control" "op" "print all" ".endc"]] \n]
+    set log [bench::run $name $text]
+    # nets driven by sources take no .ic: KLU has no matrix entry for them
+    set driven {}
+    foreach line $lines {
+        if {[regexp -nocase {^v\S*\s+(\S+)\s+0\s} $line -> net]} {
+            lappend driven [string tolower $net]
+        }
+    }
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
+            regsub {^v\((.*)\)$} $node {\1} node
+            if {[string match -nocase *xdiv58.* $node] || [string tolower $node] in $driven
+                || [regexp -nocase {^(i\(|@)} $node] || [string match -nocase *#branch $node]} {
+                continue
+            }
+            lappend result ".ic v($node)=$value"
+        }
+    }
+    if {[llength $result] < 100} {
+        error "settle: the operating point of $name printed only [llength $result] nodes"
+    }
+    return [join $result \n]
+}
+
+# Least-squares polynomial of DEGREE through the points {x y}: coefficients from the constant up
+proc ::settle::polyfit {points degree} {
+    set size [expr {$degree + 1}]
+    if {[llength $points] < $size} {
+        error "polyfit: [llength $points] points for degree $degree"
+    }
+    # normal equations, solved by Gaussian elimination with partial pivoting
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column <= $size} {incr column} {
+            lappend line 0.0
+        }
+        lappend matrix $line
+    }
+    foreach point $points {
+        lassign $point x y
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + pow($x, $row + $column)}]
+            }
+            lset matrix $row $size [expr {[lindex $matrix $row $size] + $y * pow($x, $row)}]
+        }
+    }
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "polyfit: singular normal equations"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+proc ::settle::polyval {coefficients x} {
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $x + $coefficient}]
+    }
+    return $value
+}
+
+# Cubic fits of the ring's current and frequency against vring about the span's centre. The
+# offsets are scaled to the span for the solve and the coefficients scaled back.
+proc ::settle::fit {levels} {
+    set vrings [lmap level $levels {dict get $level vring}]
+    set low [tcl::mathfunc::min {*}$vrings]
+    set high [tcl::mathfunc::max {*}$vrings]
+    set center [expr {($low + $high) / 2.0}]
+    set half [expr {($high - $low) / 2.0}]
+    set result [dict create vcenter $center vlow $low vhigh $high]
+    foreach quantity {current frequency} {
+        set points [lmap level $levels {list [expr {([dict get $level vring] - $center) / $half}] [dict get $level $quantity]}]
+        set scaled [polyfit $points 3]
+        set coefficients {}
+        set power 0
+        foreach coefficient $scaled {
+            lappend coefficients [expr {$coefficient / pow($half, $power)}]
+            incr power
+        }
+        dict set result $quantity $coefficients
+    }
+    return $result
+}
+
+# Model parameters of ring_model from a fit
+proc ::settle::model_parameters {fit} {
+    set text "vcenter=[dict get $fit vcenter] vlow=[dict get $fit vlow] vhigh=[dict get $fit vhigh]"
+    foreach quantity {current frequency} {
+        set index 0
+        foreach coefficient [dict get $fit $quantity] {
+            append text " $quantity$index=$coefficient"
+            incr index
+        }
+    }
+    return $text
+}
+
+# Waveforms of the settling deck: the logic's bridge outputs for the rail check, the detector's
+# pins, the model's phase and the fine code
+proc ::settle::waves_names {} {
+    return [concat {refclk fbclk early vring drift} [lmap bit {5 4 3 2 1 0} {string cat fine $bit}] [loop::logic_nets]]
+}
+
+# The settling deck: refrx, bias, band_dac, fine_dac, kick and bbpd as transistors, the RTL
+# through d_cosim wired as in the transistor loop deck (kit inverters and bridges), and the fitted
+# ring model in place of ring, lvlup, div2, div58 and obuf. SETTINGS holds the codes and the gear
+# fields; MODEL the ring_model parameters. The reference starts at REFERENCE_DELAY; with it at 1 s
+# and RST_END at 1 s the deck is the open-loop probe with the logic held in reset.
+proc ::settle::deck {settings model reference_delay track_start rst_end stop waves} {
+    variable tref
+    variable max_step
+    set vdd [bench::param vdd]
+    set driven $loop::driven
+    set enable_at $loop::enable_at
+    set lines {}
+    lappend lines ".option method=trap klu noopiter gmin=1e-10"
+    lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
+    lappend lines "vsupply vdd 0 {vdd}" "vlogic vdd_logic 0 {vdd}"
+
+    # reference behind 50 ohm, 50 ps edges, 20 fF pad
+    set width [expr {$tref / 2 - 50e-12}]
+    lappend lines "vref ref_source 0 pulse(0 {vdd} $reference_delay 50p 50p $width $tref)"
+    lappend lines "rref ref_source ref_pad 50" "cpad ref_pad 0 20f"
+    if {$reference_delay < $stop} {
+        lappend lines {*}[step_guide $reference_delay $stop]
+    }
+
+    # transistor blocks
+    lappend lines "xrefrx ref_pad refclk vdd 0 refrx"
+    lappend lines "xbias range1 range0 pbias nbias vdd 0 bias"
+    lappend lines "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac"
+    lappend lines "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac"
+    lappend lines "xkick early trim1 trim0 pbias nbias vring vdd 0 kick"
+    lappend lines "xbbpd refclk fbclk early vdd 0 bbpd"
+
+    # fitted ring, level restorers and dividers
+    lappend lines "Nring vring fbclk drift ring_fit"
+    lappend lines ".model ring_fit ring_model $model"
+
+    # wire load on every net between blocks; enable, mod and trim reach no model pin here
+    foreach net [concat {ref_pad refclk pbias nbias vring early fbclk} $driven] {
+        lappend lines "cwire_$net $net 0 {cwire}"
+    }
+
+    # logic inputs through kit inverters
+    lappend lines "xlogic_clock 0 vdd_logic refclk refclk_b INVx2_ASAP7_75t_R"
+    lappend lines "xlogic_early 0 vdd_logic early early_b INVx2_ASAP7_75t_R"
+    foreach net $driven {
+        lappend lines "xlogic_$net 0 vdd_logic ${net}_b $net INVx2_ASAP7_75t_R"
+    }
+
+    set half [expr {$vdd / 2}]
+    lappend lines "vhigh high 0 {vdd}" "vlow low 0 0"
+    lappend lines "vrst rst 0 pwl(0 {vdd} $rst_end {vdd} [expr {$rst_end + 20e-12}] 0)"
+    lappend lines "vtrack track 0 pwl(0 0 $track_start 0 [expr {$track_start + 20e-12}] {vdd})"
+    lappend lines "venable enable_request 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})"
+    lappend lines "aconvert \[refclk_b early_b high low rst track enable_request\]\
+        \[dref_b dearly_b dhigh dlow drst dtrack denable_request\] to_digital"
+    lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p"
+
+    # the RTL, and its outputs through kit inverters
+    set core_settings [dict create]
+    foreach key {k shift_acq shift_trk trim mod range band} {
+        dict set core_settings $key [dict get $settings $key]
+    }
+    dict set core_settings preset [dict get $settings fine]
+    set outputs [concat tracking $driven]
+    lappend lines [loopmodel::core $core_settings {denable_request dtrack drst dearly_b dref_b} \
+        [lmap net $outputs {string cat d $net}]]
+    foreach net $driven {
+        lappend lines "ainvert_$net d$net d${net}_b logic_inverter"
+    }
+    lappend lines ".model logic_inverter d_inverter rise_delay=1p fall_delay=1p"
+    lappend lines "aanalog \[[join [lmap net [loop::logic_nets] {string cat d $net}]]\] \[[join [loop::logic_nets]]\] to_analog"
+    # The loop deck's bridges ramp in 20 ps. With steps above 5 ps, ngspice stopped on a time step
+    # too small during the first ramps (at 18 ps, 10 and 20 ps ramps alike); 5 ps ramps pass
+    # with 50 ps steps, and the kit inverters behind the bridges set the edges the blocks see.
+    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=5p t_fall=5p"
+
+    set names [waves_names]
+    lappend lines ".save [join [lmap name $names {string cat v( $name )}]]"
+    # The run pauses every 32 reference cycles to write the waveforms so far, so that a long run
+    # can be watched; the last write holds the whole run.
+    set write "wrdata $waves [join [lmap name $names {string cat v( $name )}]]"
+    set pauses {}
+    for {set pause [expr {$reference_delay + 32 * $tref}]} {$pause < $stop - $tref} {set pause [expr {$pause + 32 * $tref}]} {
+        lappend pauses $pause
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    if {[llength $pauses] > 0} {
+        lappend lines "stop when time > [lindex $pauses 0]"
+    }
+    lappend lines "tran 1p $stop 0 $max_step"
+    foreach next [concat [lrange $pauses 1 end] {{}}] pause $pauses {
+        lappend lines $write "delete all"
+        if {$next ne ""} {
+            lappend lines "stop when time > $next"
+        }
+        lappend lines "resume"
+    }
+    lappend lines "rusage everything" $write
+    lappend lines ".endc"
+    set text [join $lines \n]
+    loopmodel::check_drivers settle $text
+    return $text
+}
+
+# A source on no block's net whose corners, every guide_spacing from just before each edge of the
+# reference source to guide_after past it, hold the time step short while the receiver, detector,
+# logic and DACs switch. With 50 ps steps into those edges, or 10 ps corners, ngspice stopped on a
+# time step too small; between edges the step grows to max_step.
+proc ::settle::step_guide {reference_delay stop} {
+    variable tref
+    variable guide_spacing
+    variable guide_before
+    variable guide_after
+    set corners [list 0 0]
+    for {set edge $reference_delay} {$edge < $stop} {set edge [expr {$edge + $tref / 2}]} {
+        for {set time [expr {$edge - $guide_before}]} {$time <= $edge + $guide_after + 1e-15 && $time < $stop} \
+                {set time [expr {$time + $guide_spacing}]} {
+            lappend corners [format %.6e $time] 0
+        }
+    }
+    set lines [list "vstep_guide step_guide 0 pwl("]
+    for {set index 0} {$index < [llength $corners]} {incr index 16} {
+        lappend lines "+ [lrange $corners $index [expr {$index + 15}]]"
+    }
+    lset lines end "[lindex $lines end])"
+    lappend lines "rstep_guide step_guide 0 1meg"
+    return $lines
+}
+
+proc ::settle::run {name settings model reference_delay track_start rst_end stop} {
+    set path [file join [bench::dir] $name.txt]
+    set log [bench::run $name [deck $settings $model $reference_delay $track_start $rst_end $stop $path]]
+    return [list $log [measure::read_wrdata $path [waves_names]]]
+}
+
+# Times at which (FNOMINAL t + drift) / DIVIDE - OFFSET rises through a whole number
+proc ::settle::phase_crossings {times drifts fnominal divide offset} {
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous [expr {($fnominal * $previous_time + [lindex $drifts 0]) / $divide - $offset}]
+    foreach time [lrange $times 1 end] drift [lrange $drifts 1 end] {
+        set phase [expr {($fnominal * $time + $drift) / $divide - $offset}]
+        set whole [expr {floor($phase)}]
+        if {$whole > floor($previous) && $phase > $previous} {
+            # one crossing a step at most: steps are far shorter than a ring cycle
+            if {$whole - floor($previous) > 1} {
+                error "settle: a time step of [format %.3g [expr {$time - $previous_time}]] s spans more than one cycle of phase / $divide"
+            }
+            lappend result [expr {$previous_time + ($whole - $previous) * ($time - $previous_time) / ($phase - $previous)}]
+        }
+        set previous_time $time
+        set previous $phase
+    }
+    return $result
+}
+
+# The fitted model driven by the transistor bias and DACs at each of SETTINGS {range band fine},
+# each taking over at the start of its window {start from to}. Returns the model's mean frequency
+# and vring over each window from FROM to TO, the frequency from its phase.
+proc ::settle::dac_run {name settings model windows} {
+    set starts [concat 0 [lmap window [lrange $windows 1 end] {lindex $window 0}]]
+    set stop [lindex $windows end end]
+    set data [file join [bench::dir] $name.data]
+    set lines [list ".option method=trap klu noopiter gmin=1e-10" "vsupply vdd 0 {vdd}"]
+    lappend lines "xbias range1 range0 pbias nbias vdd 0 bias"
+    lappend lines "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac"
+    lappend lines "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac"
+    lappend lines "Nring vring fbclk drift ring_fit" ".model ring_fit ring_model $model"
+    foreach net {pbias nbias vring fbclk} {
+        lappend lines "cwire_$net $net 0 {cwire}"
+    }
+    lappend lines [blocks::code_waves $settings $starts]
+    lappend lines ".tran 1p [format %.6g $stop] 0 10p"
+    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "option numdgt=12" \
+        "wrdata $data v(drift) v(vring)" ".endc"
+    set log [bench::run $name [join $lines \n]]
+    set waves [measure::read_wrdata $data {drift vring}]
+    lassign [dict get $waves drift] times drifts
+    lassign [dict get $waves vring] vring_times vrings
+    set fnominal [model_value $model fnominal]
+    set results {}
+    foreach window $windows {
+        lassign $window start from to
+        lassign [measure::values_at $times $drifts [list $from $to]] first last
+        lappend results [dict create frequency [expr {$fnominal + ($last - $first) / ($to - $from)}] \
+            vring [measure::average $vring_times $vrings $from $to]]
+    }
+    return [dict create results $results cpu [blocks::cpu_seconds $log]]
+}
+
+# Windows {start from to} of a ::blocks::ring_frequencies run of COUNT settings
+proc ::settle::tuning_windows {count {dwell 4e-9} {settle 1.2e-9}} {
+    set windows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {2e-9 + $index * $dwell}]
+        lappend windows [list $start [expr {$start + $settle}] [expr {$start + $dwell}]]
+    }
+    return $windows
+}
+
+# One parameter's value from a model parameter string
+proc ::settle::model_value {model name} {
+    if {![regexp "(?:^|\\s)$name=(\\S+)" $model -> value]} {
+        error "settle: the model parameters hold no $name"
+    }
+    return $value
+}
+
+
+# Open-loop probe with the logic in reset and the reference held low: the first fbclk rise
+# after the settling time, from the model's phase, and the model's frequency over the last two
+# 4 ns spans before it, whose difference shows what the DACs still drift.
+proc ::settle::probe {name settings model} {
+    variable settle_time
+    variable tref
+    variable ratio
+    set stop [expr {$settle_time + 1.2 * $tref}]
+    lassign [run $name $settings $model 1 1 1 $stop] log waves
+    lassign [dict get $waves drift] times drifts
+    set fnominal [model_value $model fnominal]
+    set first {}
+    foreach edge [phase_crossings $times $drifts $fnominal $ratio 0] {
+        if {$edge > $settle_time} {
+            set first $edge
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "$name: no feedback edge after [expr {$settle_time * 1e9}] ns"
+    }
+    set marks [list [expr {$settle_time - 8e-9}] [expr {$settle_time - 4e-9}] $settle_time]
+    lassign [measure::values_at $times $drifts $marks] early middle late
+    set before [expr {$fnominal + ($middle - $early) / 4e-9}]
+    set after [expr {$fnominal + ($late - $middle) / 4e-9}]
+    return [dict create first $first frequency $after drift [expr {$after - $before}] cpu [blocks::cpu_seconds $log]]
+}
+
+# The settling run. The fine preset in SETTINGS is the search's result, one count off; the
+# reference is placed so that fbclk lags it by START_ERROR_PS at the detector's pins, the gear
+# request rises before reference cycle TRACK_CYCLE, and the run lasts CYCLES reference cycles.
+# It must settle within LIMIT_PS, stay there for LOCK_CYCLES and then hold HOLD_CYCLES more in
+# tracking gear; the hold gives TIE and spur of clk0 from the model's phase.
+proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cycles lock_cycles hold_cycles limit_ps} {
+    variable tref
+    variable ratio
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set fnominal [model_value $model fnominal]
+
+    set probe [probe settle_probe $settings $model]
+    set rx_delay [blocks::refrx_delay]
+    set reference_delay [expr {[dict get $probe first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
+    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
+    set rst_end [expr {$reference_delay + 0.5 * $tref}]
+    set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
+    lassign [run settle_main $settings $model $reference_delay $track_start $rst_end $stop] log waves
+
+    # reference edges at the detector's pins; the rail check from the first after reset
+    lassign [dict get $waves refclk] times values
+    set ref_edges [measure::crossings $times $values $half rise]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "settle: [llength $ref_edges] reference edges in a run of $cycles cycles"
+    }
+    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
+    loopmodel::check_rails settle_main $waves [loop::logic_nets] $checked $vdd
+
+    # feedback edges from the model's phase; the analog fbclk that the detector sees must cross
+    # within a small part of a picosecond of them
+    lassign [dict get $waves drift] drift_times drifts
+    set fb_edges [phase_crossings $drift_times $drifts $fnominal $ratio 0]
+    lassign [dict get $waves fbclk] times values
+    set analog_edges [measure::crossings $times $values $half rise]
+    set mismatch 0.0
+    foreach edge $fb_edges {
+        set nearest [lindex $analog_edges [lsearch -sorted -real -bisect $analog_edges $edge]]
+        set next [lindex $analog_edges [expr {[lsearch -sorted -real -bisect $analog_edges $edge] + 1}]]
+        set gap [expr {$nearest eq "" ? 1.0 : abs($nearest - $edge)}]
+        if {$next ne ""} {
+            set gap [expr {min($gap, abs($next - $edge))}]
+        }
+        set mismatch [expr {max($mismatch, $gap)}]
+    }
+    if {[llength $analog_edges] != [llength $fb_edges]} {
+        error "settle: fbclk rose [llength $analog_edges] times against [llength $fb_edges] feedback edges of the phase"
+    }
+
+    set errors_ps [lmap error [measure::phase_errors $ref_edges $fb_edges] {expr {$error * 1e12}}]
+    if {abs([lindex $errors_ps 0] - $start_error_ps) > 2.0} {
+        error "settle: the run started [format %.2f [lindex $errors_ps 0]] ps off, not $start_error_ps ps"
+    }
+
+    # the RTL's own gear state, read between reference edges
+    lassign [dict get $waves tracking] times values
+    set middles [lmap edge [lrange $ref_edges 0 end-1] {expr {$edge + $tref / 2}}]
+    set tracking_cycle -1
+    set cycle 0
+    foreach value [measure::values_at $times $values $middles] {
+        if {$value > $half} {
+            set tracking_cycle $cycle
+            break
+        }
+        incr cycle
+    }
+    if {$tracking_cycle != $track_cycle + $gear_cycles} {
+        error "settle: tracking gear from cycle $tracking_cycle, not [expr {$track_cycle + $gear_cycles}] as the rule gives"
+    }
+
+    set held [measure::held_cycles $errors_ps $limit_ps]
+    set settle_cycle [expr {[llength $errors_ps] - $held}]
+    set lock_error [expr {abs([measure::worst_abs [lrange $errors_ps end-[expr {$lock_cycles - 1}] end]])}]
+    set result [dict create lock_error_ps $lock_error held_cycles $held settle_cycle $settle_cycle \
+        peak_error_ps [expr {abs([measure::worst_abs $errors_ps])}] first_error_ps [lindex $errors_ps 0] \
+        tracking_cycle $tracking_cycle edge_mismatch_ps [expr {$mismatch * 1e12}] \
+        probe_drift_mhz [expr {[dict get $probe drift] * 1e-6}] \
+        cpu_s [blocks::cpu_seconds $log] points [blocks::time_points $log] \
+        probe_cpu_s [dict get $probe cpu] errors_ps $errors_ps]
+
+    # The hold: the last HOLD_CYCLES, after LOCK_CYCLES within the limit, all in tracking gear
+    if {$held < $lock_cycles + $hold_cycles} {
+        puts stderr "settle: held $held cycles, short of $lock_cycles settled and $hold_cycles held; no TIE or spur"
+        return $result
+    }
+    set window_index [expr {[llength $ref_edges] - 1 - $hold_cycles}]
+    if {$window_index < $tracking_cycle} {
+        error "settle: the hold starts at cycle $window_index, before tracking gear"
+    }
+    set window_start [lindex $ref_edges $window_index]
+    set window_end [expr {$window_start + $hold_cycles * $tref}]
+    set result [dict merge $result [hold_figures $drift_times $drifts $fnominal $window_start $window_end 32]]
+    dict set result hold_start_cycle $window_index
+    return $result
+}
+
+# TIE and spur of clk0 over a window, clk0's edges taken from the model's phase: rises where the
+# phase crosses a whole cycle, falls at the half. TIE is against Tref/16 with the mean removed;
+# the spur is read at multiples of fref / DIVISION from a waveform with 15 ps ramps at the edges.
+proc ::settle::hold_figures {times drifts fnominal window_start window_end division} {
+    variable tref
+    variable ratio
+    set vdd [bench::param vdd]
+    set rises [phase_crossings $times $drifts $fnominal 1 0]
+    set falls [phase_crossings $times $drifts $fnominal 1 0.5]
+    set clock_rises [lmap edge $rises {expr {$edge >= $window_start && $edge <= $window_end ? $edge : [continue]}}]
+    set tie [measure::tie $clock_rises [expr {$tref / $ratio}]]
+    set edges [lsort -real -index 0 [concat [lmap edge $rises {list $edge 1}] [lmap edge $falls {list $edge 0}]]]
+    set wave_times {}
+    set wave_values {}
+    foreach pair $edges {
+        lassign $pair edge rising
+        set from [expr {$edge - 7.5e-12}]
+        set to [expr {$edge + 7.5e-12}]
+        if {$from < $window_start - 300e-12 || $to > $window_end + 300e-12} {
+            continue
+        }
+        lappend wave_times $from $to
+        lappend wave_values [expr {$rising ? 0.0 : $vdd}] [expr {$rising ? $vdd : 0.0}]
+    }
+    lassign [measure::window $wave_times $wave_values $window_start $window_end] span_times span_values
+    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $clock_rises] [expr {1.0 / $tref}] $division]
+    return [dict create tie_pp_ps [expr {[measure::peak_to_peak $tie] * 1e12}] spur_dbc $spur hold_edges [llength $clock_rises]]
+}
