@@ -196,3 +196,23 @@ deck without div58, without bbpd, or with div58's clock held, runs 60 ps in 2 to
 started from 0 V, since the operating point of the deck with them in it fails; giving them the counter's own
 operating point did not help. The cause is not found yet, so no figure of the whole transistor loop exists.
 
+
+## A ring fit held by a source ran 2.3 LSB fast
+
+The first ring model was fitted with vring held by a voltage source. On the transistor DACs it ran 6.6 to 6.9 MHz
+(2.3 fine LSB) faster than the transistor ring at the same mean vring, because a ring fed by current sources sees
+supply ripple that slows it, and a source removes the ripple. The fit now runs the transistor ring on its DACs with
+an ammeter between them, at eight settings. The charge method for the ring's capacitance fails on such steps (the
+DACs' own settling is in each step, and it gave −833 to +564 fF), so the model takes the 36 fF measured with vring
+held by a source at tt; against the ring's 3.4 mS that is an 11 ps time constant.
+
+## The detector stopped the settling run's time step
+
+With the ring model's fbclk edges or the reference edges reaching bbpd, ngspice stopped with a time step too small
+at step limits above 2 ps, erratically (a bbpd-only deck passed at 2 and 10 ps and failed at 5, 20 and 50 ps), and
+with a tanh edge from a B-source in place of the model as well, so the Verilog-A is not the cause. Gear, itl4, gmin,
+rshunt and reltol did not help; `chgtol=1e-19 trtol=3` passed at about 870 points a cycle. The settling run bounds
+its step at the model's own fbclk edges (`$bound_step`) and adds a step guide, a source on no block's net with
+corners every 5 ps from 5 ps before to 150 ps after each reference edge, with steps up to 200 ps elsewhere: about 375
+points a cycle. Its bridges ramp in 5 ps, since 10 and 20 ps ramps stopped it at 18 ps. At ss the open-loop probe of
+the settling run still stops with a time step too small at 10.16 ns; the cause is not found.
