@@ -25,6 +25,15 @@ proc note {text} {
     puts stderr $text
 }
 
+# Charge tolerance of the transient runs, tried in order. The kit cells' parasitic nets can ring
+# under trap and stop a run with a time step too small; a tiny chgtol cures that. At ff the
+# default and 1e-16 stop within the first 5 ns, while 1e-17 passes both runs with 24 to 31%
+# fewer time points than 1e-19 and frequencies within 0.06% of it. The default and 1e-19 give
+# the same frequencies within 0.01% at tt. Once a run needs a later setting, the runs after it
+# start there, so a failed attempt is paid once.
+set chgtol_settings {{} chgtol=1e-17 chgtol=1e-19}
+set chgtol_first 0
+
 # ngspice's own count of analysis time, from 'rusage everything'
 set cpu_total 0.0
 proc add_cpu {name log} {
@@ -96,17 +105,19 @@ proc tuning_run {name settings dwells {settles {}}} {
     lappend lines ".tran 1p [format %.6g $stop] 0 $step uic"
     lappend lines ".control" "run" "rusage everything" "set wr_singlescale" \
         "wrdata [file join $folder $name.data] v(d2) v(vring) v(ph1) v(ph5)" ".endc"
-    # The kit cells' parasitic nets can ring under trap and stop the run with a time step too
-    # small. A tiny chgtol cures that at about 1.5 times the run time, so it is the second try.
-    # Both give the same frequencies within 0.01% at tt.
     set deck [join $lines \n]
-    if {[catch {bench::run $name [string map {@chgtol@ {}} $deck]} log]} {
-        if {![regexp -nocase {timestep too small|simulation\(s\) aborted} $log]} {
+    set last [expr {[llength $::chgtol_settings] - 1}]
+    for {set index $::chgtol_first} {1} {incr index} {
+        set setting [lindex $::chgtol_settings $index]
+        if {![catch {bench::run $name [string map [list @chgtol@ $setting] $deck]} log]} {
+            break
+        }
+        if {$index == $last || ![regexp -nocase {timestep too small|simulation\(s\) aborted} $log]} {
             error $log
         }
-        note "$name: stopped with a time step too small, run again with chgtol 1e-19"
-        set log [bench::run $name [string map {@chgtol@ chgtol=1e-19} $deck]]
+        note "$name: stopped with a time step too small, run again with [lindex $::chgtol_settings $index+1]"
     }
+    set ::chgtol_first $index
     add_cpu $name $log
 
     set waves [measure::read_wrdata [file join $folder $name.data] {d2 vring ph1 ph5}]
