@@ -168,7 +168,10 @@ plan against a cycle model of the loop arithmetic.
        takes about an hour a corner.
      - high
      - The two-run form in CI at every corner; the whole transistor run as a recorded make target.
-     - make loop-full for the whole transistor run (not run yet with the repaired blocks). The two-run form is not built yet; its rows are listed as pending.
+     - make loop-full for the whole transistor run: started once at tt with the repaired blocks, its open-loop probe
+       ran 58 CPU-minutes without finishing (design notes, the whole loop crawled from its start). make loop-settle
+       for the settling run at tt (outside CI: 22 CPU-minutes, more than the plan's cost). The ten-cycle
+       transistor run is not landed. The rows stay pending.
    * - R15
      - The kick was measured at codes the loop never runs, with a small load standing in for lvlup's input, so its step
        in the loop at ff is about 1.6 times the measured one.
@@ -181,7 +184,10 @@ plan against a cycle model of the loop arithmetic.
      - high
      - Start from a short ring-and-divider run at the settled codes; TIE and spur also from a settling-run hold of at
        least 128 cycles with a windowed FFT.
-     - tcltest cases of a 1 MHz offset over ten cycles (about 10 ps of TIE) and of fref/8 and fref/32 tones within 0.2 dB. The transistor run started in lock is not built yet.
+     - tcltest cases of a 1 MHz offset over ten cycles (about 10 ps of TIE) and of fref/8 and fref/32 tones within 0.2 dB.
+       The RTL loads a preset fraction at reset for the start in lock. The transistor run started in lock is not
+       landed: the whole transistor deck's transient crawls from its start. The settling run's 128-cycle hold gives
+       TIE and spur at tt outside CI (make loop-settle).
    * - R17
      - A drift hop in acquisition gear while locked gives a 20 to 24 ps limit cycle and a −19 dBc tone at fref/8.
      - high

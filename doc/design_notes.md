@@ -107,8 +107,9 @@ frequencies within 0.15% of 3 ps) and at 2.5 ps at ff, where 4 and 3 ps only abo
 In the bands bench's ff runs the failure starts in the lvlup that drives the divider: on a fast falling edge of its
 output KLU reports a singular matrix, every BSIM-CMG device then reads NaN, and no smaller step recovers. The ring,
 bias and DACs alone pass 10 ns at ff, and adding only that lvlup brings the failure back. The bands bench's cure is
-still a rerun with `chgtol=1e-19`, which makes ff the slowest bench corner (about 30 minutes); a cell that avoids the
-NaN is not designed yet.
+a rerun with a tiny charge tolerance: 1e-17 passes at ff with 24 to 31% fewer points than 1e-19 and frequencies within
+0.06% of it, and the runs after a retry start there. ff stays the slowest bench corner (about 29 minutes); a cell
+that avoids the NaN is not designed yet.
 
 ## The kick's frequency drifted
 
