@@ -117,10 +117,13 @@ foreach setting [lrange $fit_settings 1 end] level [lrange [dict get $fit_run le
     set worst_check [expr {max($worst_check, abs($difference))}]
 }
 bench::figure model_dac_error_mhz [expr {$worst_check * 1e-6}]
-set fines {0 16 32 48 63}
+# The tuning run measures fine 0, 32 and 63 at the tuned band; the model runs them on the
+# transistor DACs with the fit's schedule.
+set fines {0 32 63}
 set check [settle::dac_run model_tuning_codes [lmap fine [concat $fines $preset] {list $range $band $fine}] $model \
-    [settle::tuning_windows [expr {[llength $fines] + 1}]]]
-foreach fine $fines measured [dict get $tuning fine_frequencies] result [lrange [dict get $check results] 0 end-1] {
+    [settle::setting_windows [expr {[llength $fines] + 1}]]]
+foreach fine $fines result [lrange [dict get $check results] 0 end-1] {
+    set measured [dict get $tuning fine_frequencies $fine]
     set difference [expr {[dict get $result frequency] - $measured}]
     puts stderr [format "model on the DACs, fine %2d: %.5f GHz against the tuning run's %.5f GHz, %+.3f MHz (%+.3f LSB)" \
         $fine [expr {[dict get $result frequency] * 1e-9}] [expr {$measured * 1e-9}] [expr {$difference * 1e-6}] \
@@ -132,7 +135,7 @@ puts stderr [format "model on the DACs at the preset %d: %.5f GHz against the tu
     $preset [expr {$at_preset * 1e-9}] [expr {[dict get $tuning f_at_preset] * 1e-9}] [expr {$preset_difference * 1e-6}] \
     [expr {$preset_difference / $kfine}]]
 bench::figure model_preset_error_mhz [expr {$preset_difference * 1e-6}]
-set model_kfine [expr {([dict get [lindex [dict get $check results] 4] frequency] - [dict get [lindex [dict get $check results] 0] frequency]) / 63.0}]
+set model_kfine [expr {([dict get [lindex [dict get $check results] 2] frequency] - [dict get [lindex [dict get $check results] 0] frequency]) / 63.0}]
 bench::figure model_kfine_mhz [expr {$model_kfine * 1e-6}]
 
 # The settling run: from the preset one count (fout / 512) slow, 50 ps late

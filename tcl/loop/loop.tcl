@@ -45,7 +45,14 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     set vdd [bench::param vdd]
     set lines {}
     # Kit cells send every operating point to gmin stepping; noopiter goes there at once.
-    lappend lines ".option method=trap klu noopiter gmin=1e-10"
+    # The transient uses the default sparse solver. With KLU the deck holding both the counter
+    # and the detector took about 45 Newton iterations a point and steps of 0.03 to 0.3 ps
+    # from the start, at the same node voltages as a deck without either, which ran at 3.
+    if {$start eq ""} {
+        lappend lines ".option method=trap klu noopiter gmin=1e-10"
+    } else {
+        lappend lines ".option method=trap noopiter gmin=1e-10"
+    }
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R}]
 
     # supplies, one ammeter a block
@@ -106,7 +113,7 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     # not at every code. The counter is left out there and its output held low as it starts,
     # since a floating fbclk stops the operating point from converging.
     if {$start eq ""} {
-        lappend lines "vstart_fbclk fbclk 0 0"
+        lappend lines "vstart_fbclk fbclk 0 [dict get $settings fbclk_start]"
         foreach net $driven {
             lappend lines "vstart_$net ${net}_b 0 {vdd}"
         }
@@ -153,29 +160,58 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
 }
 
 # The operating point of the loop without its counter, whose kit flip-flops stop ngspice's
-# operating point from converging, as .ic lines for a transient with uic. The counter's nodes
-# start at 0 and settle within its first clock cycles. The ring's enable is held low
-# there, as the logic holds it in reset, so the ring has one DC state.
+# operating point from converging, as .ic lines for a transient with uic, and the counter's own
+# operating point for its nodes. The ring's enable is held low there, as the logic holds it in
+# reset, so the ring has one DC state.
 proc ::loop::start_point {settings} {
     variable driven
+    # The counter alone has an operating point with its clock and modulus low, as the loop's
+    # logic holds them there; its output then holds fbclk in the loop's.
+    set lines [list "vsupply vdd 0 {vdd}" "vclock d2 0 0" "vmod1 mod1 0 0" "vmod0 mod0 0 0"]
+    lappend lines ".option method=trap klu noopiter gmin=1e-10"
+    lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58" ".control" "op" "print all" ".endc"
+    set counter [start_values [bench::run loop_start_counter [join $lines \n]]]
+    if {![dict exists $counter fbclk]} {
+        error "loop: the counter's operating point printed no fbclk; see loop_start_counter.log"
+    }
+    dict set settings fbclk_start [dict get $counter fbclk]
+
     # Nets driven by sources and bridges take no .ic: KLU has no matrix entry for them.
     set analog_nets [concat {ref_pad refclk pbias nbias vring early d2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-                     clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n clk0 clk90 refclk_b early_b} $driven]
-    set log [bench::run loop_start [transistor_deck $settings 1 1 1 1 {} {}]]
+                     clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n clk0 clk90 refclk_b early_b fbclk} $driven]
+    set values [start_values [bench::run loop_start [transistor_deck $settings 1 1 1 1 {} {}]]]
     set lines {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
-            regsub {^v\((.*)\)$} $node {\1} node
-            if {[string match -nocase xdiv58.* $node] || !([string match *.* $node] || $node in $analog_nets)} {
-                continue
-            }
-            lappend lines ".ic v($node)=$value"
+    dict for {node value} $values {
+        if {[string match -nocase xdiv58.* $node] || !([string match *.* $node] || $node in $analog_nets)} {
+            continue
         }
+        lappend lines ".ic v($node)=$value"
     }
     if {[llength $lines] < 100} {
         error "loop: the operating point printed only [llength $lines] nodes; see loop_start.log"
     }
+    # without the counter's own state its flip-flops start from 0 V
+    dict for {node value} $counter {
+        if {[string match -nocase xdiv58.* $node]} {
+            lappend lines ".ic v($node)=$value"
+        }
+    }
     return [join $lines \n]
+}
+
+# Node voltages that an operating point printed. The models' internal nodes (name#di) are left
+# out, since ngspice ignores an .ic on them: they start the transient at 0 V, and its first steps
+# draw amperes and move pbias, refclk, early and fbclk by 0.2 V or more. The deck is back at this
+# point within about 50 ps, long before the ring's enable, except for its floating nodes.
+proc ::loop::start_values {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
+            regsub {^v\((.*)\)$} $node {\1} node
+            dict set values $node $value
+        }
+    }
+    return $values
 }
 
 # Run the deck from START and read its waveforms

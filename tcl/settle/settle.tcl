@@ -505,16 +505,6 @@ proc ::settle::dac_run {name settings model windows} {
     return [dict create results $results cpu [blocks::cpu_seconds $log]]
 }
 
-# Windows {start from to} of a ::blocks::ring_frequencies run of COUNT settings
-proc ::settle::tuning_windows {count {dwell 4e-9} {settle 1.2e-9}} {
-    set windows {}
-    for {set index 0} {$index < $count} {incr index} {
-        set start [expr {2e-9 + $index * $dwell}]
-        lappend windows [list $start [expr {$start + $settle}] [expr {$start + $dwell}]]
-    }
-    return $windows
-}
-
 # One parameter's value from a model parameter string
 proc ::settle::model_value {model name} {
     if {![regexp "(?:^|\\s)$name=(\\S+)" $model -> value]} {

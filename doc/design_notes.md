@@ -192,11 +192,17 @@ at release.
 ## The whole loop crawled from its start
 
 The open-loop probe of the whole transistor loop ran over 50 minutes of CPU for 10.8 ns without finishing. From the
-`.ic` start the steps were 0.03 to 0.3 ps at about 50 Newton iterations a point: 60 ps cost 300 s, where the same
-deck without div58, without bbpd, or with div58's clock held, runs 60 ps in 2 to 3 s. The counter's flip-flops
-started from 0 V, since the operating point of the deck with them in it fails; giving them the counter's own
-operating point did not help. The cause is not found yet, so no figure of the whole transistor loop exists.
-
+`.ic` start the steps were 0.03 to 0.3 ps at about 45 Newton iterations a point: 60 ps cost 300 to 400 s, where the
+same deck without div58, or without bbpd, or with bbpd's refclk pin grounded, ran 60 ps in 2 to 3 s. No node
+oscillated, and at 20 ps every node of the slow deck was within 3 mV of the fast ones. The cause is the KLU solver on
+the deck that holds both the counter and the detector: from the same start the default sparse solver runs the 60 ps
+in 3.8 s at 3.2 iterations a point. The loop decks keep KLU for the operating point and use the sparse solver for the
+transient, and the counter's nodes take its own operating point (clock and modulus low) in place of 0 V. A 14.8 ns
+open-loop probe then costs about 11,900 points at 55 ms a point at tt on a loaded machine, so ten transistor cycles
+with their probes take over half an hour a corner. ngspice ignores `.ic` on the models' internal nodes, which start
+at 0 V: the first step draws about 5 A and moves pbias to 1.0 V, and the deck returns to its operating point within
+about 50 ps, long before the ring's enable at 0.5 ns. At ff the counter's own operating point fails (gmin, source
+stepping and the transient op), so the whole deck has no start there yet.
 
 ## A ring fit held by a source ran 2.3 LSB fast
 
