@@ -26,33 +26,9 @@ set track_cycle 32
 set track_offsets {0 1 2 3 4 5 6 7}
 set cycles 192
 
-# Block measurements at this corner
-set tuning [blocks::tune $fout]
-set codes [dict get $tuning codes]
-set kfine [dict get $tuning kfine]
-
-# Acquisition step: k fine LSB for the planned ±5 MHz at the measured Kfine, at most the
-# 2-bit field's 3. The register block will hold it.
-set k [expr {min(3, max(1, int(ceil(5.0e6 / $kfine - 1e-9))))}]
-set kick [blocks::kick_steps $codes]
-set kprop [dict get $kick track]
-puts stderr "tuning $tuning codes $codes kick $kick"
-bench::figure kfine_mhz [expr {$kfine * 1e-6}]
-bench::figure kick_track_mhz [expr {$kprop * 1e-6}]
-
-# Integral shifts: tracking a twentieth of the kick, acquisition about 0.6 MHz a cycle
-proc shift_for {lsb_per_cycle} {
-    set shift [expr {round(log($lsb_per_cycle * 1024.0) / log(2.0))}]
-    return [expr {max(0, min(15, $shift))}]
-}
-set shift_trk [shift_for [expr {$kprop / 20.0 / $kfine}]]
-set shift_acq [shift_for [expr {0.6e6 / $kfine}]]
-if {$shift_acq <= $shift_trk} {
-    error "loop: acquisition shift $shift_acq is not above the tracking shift $shift_trk"
-}
-
-# The RTL's rule: one shift step every 4 cycles, then k to 0 four cycles later
-set gear_cycles [expr {4 * ($shift_acq - $shift_trk + 1) - 1}]
+# Block measurements at this corner: tuning, kick and the gear fields from them
+set gains [blocks::loop_gains $fout]
+dict with gains {}
 
 # Behavioural loop from the preset codes, 50 ps late or early, one count fast or slow, with the
 # request at each phase of the acquisition limit cycle. Every figure is the worst run.

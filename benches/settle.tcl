@@ -22,26 +22,8 @@ set track_cycle 32
 set cycles 272
 
 # Block measurements at this corner, and the gear from them, as the loop bench makes them
-set tuning [blocks::tune $fout]
-set codes [dict get $tuning codes]
-set kfine [dict get $tuning kfine]
-set k [expr {min(3, max(1, int(ceil(5.0e6 / $kfine - 1e-9))))}]
-set kick [blocks::kick_steps $codes]
-set kprop [dict get $kick track]
-proc shift_for {lsb_per_cycle} {
-    set shift [expr {round(log($lsb_per_cycle * 1024.0) / log(2.0))}]
-    return [expr {max(0, min(15, $shift))}]
-}
-set shift_trk [shift_for [expr {$kprop / 20.0 / $kfine}]]
-set shift_acq [shift_for [expr {0.6e6 / $kfine}]]
-if {$shift_acq <= $shift_trk} {
-    error "settle: acquisition shift $shift_acq is not above the tracking shift $shift_trk"
-}
-set gear_cycles [expr {4 * ($shift_acq - $shift_trk + 1) - 1}]
-puts stderr "tuning $tuning"
-puts stderr "kick $kick"
-bench::figure kfine_mhz [expr {$kfine * 1e-6}]
-bench::figure kick_track_mhz [expr {$kprop * 1e-6}]
+set gains [blocks::loop_gains $fout]
+dict with gains {}
 
 # The charge the ring takes up beyond its mean current when vring steps, held by a source: 35.2
 # to 36.5 fF over eight 1.5 mV steps from 0.383 to 0.395 V at tt. With the ring's 3.4 mS it is

@@ -103,12 +103,9 @@ proc ::bench::convert_kit_body {body} {
     return [join $lines \n]
 }
 
-# Write a deck with the corner's header and the bench's cells, run it, and return the log.
-# Any ngspice error, abort or failed measure stops the bench with a message naming the log.
-proc ::bench::run {name body {allowed_failures {}}} {
-    set folder [dir]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
+# The deck NAME.sp in the run folder: the corner's header, the bench's cells and BODY
+proc ::bench::write_deck {name body} {
+    set deck [file join [dir] $name.sp]
     set handle [open $deck w]
     puts $handle "* $name at corner [corner]"
     puts $handle ".include \"[env_path SIGNOFF_HEADER]\""
@@ -116,6 +113,14 @@ proc ::bench::run {name body {allowed_failures {}}} {
     puts $handle $body
     puts $handle ".end"
     close $handle
+    return $deck
+}
+
+# Write a deck with the corner's header and the bench's cells, run it, and return the log.
+# Any ngspice error, abort or failed measure stops the bench with a message naming the log.
+proc ::bench::run {name body {allowed_failures {}}} {
+    set deck [write_deck $name $body]
+    set log [file join [dir] $name.log]
     set status [catch {exec ngspice -b $deck >& $log} message]
     set handle [open $log]
     set text [read $handle]
@@ -136,14 +141,7 @@ proc ::bench::run_all {runs} {
     set folder [dir]
     set started {}
     foreach {name body} $runs {
-        set deck [file join $folder $name.sp]
-        set handle [open $deck w]
-        puts $handle "* $name at corner [corner]"
-        puts $handle ".include \"[env_path SIGNOFF_HEADER]\""
-        puts $handle ".include \"[env_path SIGNOFF_NETLIST]\""
-        puts $handle $body
-        puts $handle ".end"
-        close $handle
+        set deck [write_deck $name $body]
         # a write pipe, as its output goes to the log; closing it waits for the run
         lappend started $name [open |[list ngspice -b $deck >& [file join $folder $name.log]] w]
     }

@@ -2,6 +2,7 @@
 package provide schooner::blocks 1.0
 package require schooner::bench
 package require schooner::measure
+package require schooner::loopmodel
 
 namespace eval ::blocks {
     # ngspice's CPU seconds over the ring runs since the last tune began
@@ -401,6 +402,22 @@ proc ::blocks::kick_result {deck log} {
 proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
     set deck [kick_deck $codes $seed $name $repeat]
     return [kick_result $deck [bench::run $name [dict get $deck body]]]
+}
+
+# The loop's block measurements at TARGET: the tuning, the kick's step at its codes and the gear
+# fields from both, as one dict (tuning codes kfine kick kprop, and the fields of loopmodel::gear).
+# Prints the measured fine LSB and kick step as figures.
+proc ::blocks::loop_gains {target} {
+    set tuning [tune $target]
+    set codes [dict get $tuning codes]
+    set kfine [dict get $tuning kfine]
+    set kick [kick_steps $codes]
+    set kprop [dict get $kick track]
+    puts stderr "tuning $tuning codes $codes kick $kick"
+    bench::figure kfine_mhz [expr {$kfine * 1e-6}]
+    bench::figure kick_track_mhz [expr {$kprop * 1e-6}]
+    return [dict merge [dict create tuning $tuning codes $codes kfine $kfine kick $kick kprop $kprop] \
+        [loopmodel::gear $kfine $kprop]]
 }
 
 # Delay from the reference source's 50% point to refclk's, with the detector and the logic's

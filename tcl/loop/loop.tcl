@@ -32,6 +32,44 @@ proc ::loop::waves_names {} {
     return [concat {refclk fbclk clk0 clk90 early} [lmap bit {0 1 2 3 4 5} {string cat fine $bit}] $blocks [logic_nets]]
 }
 
+# The logic of a loop deck: its controls, the input bridges, the RTL through d_cosim with its
+# settings, and its outputs through inverters and bridges that ramp in RAMP seconds to the kit
+# inverters at the analog inputs
+proc ::loop::logic_lines {settings rst_end track_start ramp} {
+    variable driven
+    variable enable_at
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set lines {}
+    lappend lines "vhigh high 0 {vdd}" "vlow low 0 0"
+    lappend lines "vrst rst 0 pwl(0 {vdd} $rst_end {vdd} [expr {$rst_end + 20e-12}] 0)"
+    lappend lines "vtrack track 0 pwl(0 0 $track_start 0 [expr {$track_start + 20e-12}] {vdd})"
+    lappend lines "venable enable_request 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})"
+    lappend lines "aconvert \[refclk_b early_b high low rst track enable_request\]\
+        \[dref_b dearly_b dhigh dlow drst dtrack denable_request\] to_digital"
+    lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p"
+
+    # the RTL, and its outputs through kit inverters
+    set core_settings [dict create]
+    foreach key {k shift_acq shift_trk trim mod range band} {
+        dict set core_settings $key [dict get $settings $key]
+    }
+    dict set core_settings preset [dict get $settings fine]
+    if {[dict exists $settings preset_fraction]} {
+        dict set core_settings preset_fraction [dict get $settings preset_fraction]
+    }
+    set outputs [concat tracking $driven]
+    lappend lines [loopmodel::core $core_settings {denable_request dtrack drst dearly_b dref_b} \
+        [lmap net $outputs {string cat d $net}]]
+    foreach net $driven {
+        lappend lines "ainvert_$net d$net d${net}_b logic_inverter"
+    }
+    lappend lines ".model logic_inverter d_inverter rise_delay=1p fall_delay=1p"
+    lappend lines "aanalog \[[join [lmap net [logic_nets] {string cat d $net}]]\] \[[join [logic_nets]]\] to_analog"
+    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=$ramp t_fall=$ramp"
+    return $lines
+}
+
 # The deck of the whole loop. SETTINGS holds the codes (range band fine trim mod) and the gear
 # fields (k shift_acq shift_trk). With START empty it computes the operating point without the
 # counter and prints every node; otherwise START holds that point as .ic lines, and the deck runs
@@ -121,30 +159,7 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         return [join $lines \n]
     }
 
-    set half [expr {$vdd / 2}]
-    lappend lines "vhigh high 0 {vdd}" "vlow low 0 0"
-    lappend lines "vrst rst 0 pwl(0 {vdd} $rst_end {vdd} [expr {$rst_end + 20e-12}] 0)"
-    lappend lines "vtrack track 0 pwl(0 0 $track_start 0 [expr {$track_start + 20e-12}] {vdd})"
-    lappend lines "venable enable_request 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})"
-    lappend lines "aconvert \[refclk_b early_b high low rst track enable_request\]\
-        \[dref_b dearly_b dhigh dlow drst dtrack denable_request\] to_digital"
-    lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p"
-
-    # the RTL, and its outputs through kit inverters
-    set core_settings [dict create]
-    foreach key {k shift_acq shift_trk trim mod range band} {
-        dict set core_settings $key [dict get $settings $key]
-    }
-    dict set core_settings preset [dict get $settings fine]
-    set outputs [concat tracking $driven]
-    lappend lines [loopmodel::core $core_settings {denable_request dtrack drst dearly_b dref_b} \
-        [lmap net $outputs {string cat d $net}]]
-    foreach net $driven {
-        lappend lines "ainvert_$net d$net d${net}_b logic_inverter"
-    }
-    lappend lines ".model logic_inverter d_inverter rise_delay=1p fall_delay=1p"
-    lappend lines "aanalog \[[join [lmap net [logic_nets] {string cat d $net}]]\] \[[join [logic_nets]]\] to_analog"
-    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p"
+    lappend lines {*}[logic_lines $settings $rst_end $track_start 20e-12]
 
     lappend lines $start
     set names [waves_names]

@@ -247,6 +247,29 @@ proc ::loopmodel::check_params {params} {
     return $merged
 }
 
+# The gear fields from the measured fine LSB KFINE and kick step KPROP (Hz): k fine LSB for the
+# planned ±5 MHz of acquisition step, at most the 2-bit field's 3; integral shifts for a
+# tracking step of a twentieth of the kick and an acquisition step of about 0.6 MHz a cycle;
+# and the cycles from the request to tracking by the RTL's rule (one shift step every 4 cycles,
+# then k to 0 four cycles later). The register block will hold them.
+proc ::loopmodel::gear {kfine kprop} {
+    if {$kfine <= 0 || $kprop <= 0} {
+        error "loopmodel: the gear needs a positive fine LSB and kick step, not $kfine and $kprop"
+    }
+    set k [expr {min(3, max(1, int(ceil(5.0e6 / $kfine - 1e-9))))}]
+    set shifts {}
+    foreach lsb_per_cycle [list [expr {$kprop / 20.0 / $kfine}] [expr {0.6e6 / $kfine}]] {
+        set shift [expr {round(log($lsb_per_cycle * 1024.0) / log(2.0))}]
+        lappend shifts [expr {max(0, min(15, $shift))}]
+    }
+    lassign $shifts shift_trk shift_acq
+    if {$shift_acq <= $shift_trk} {
+        error "loopmodel: acquisition shift $shift_acq is not above the tracking shift $shift_trk"
+    }
+    return [dict create k $k shift_trk $shift_trk shift_acq $shift_acq \
+        gear_cycles [expr {4 * ($shift_acq - $shift_trk + 1) - 1}]]
+}
+
 # The fine code that the RTL loads at reset: the preset within its clamp
 proc ::loopmodel::start_code {preset k} {
     return [expr {max($k, min(62 - $k, $preset))}]

@@ -325,7 +325,6 @@ proc ::settle::deck {settings model reference_delay track_start rst_end stop wav
     variable max_step
     set vdd [bench::param vdd]
     set driven $loop::driven
-    set enable_at $loop::enable_at
     set lines {}
     lappend lines ".option method=trap klu noopiter gmin=1e-10"
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
@@ -363,33 +362,10 @@ proc ::settle::deck {settings model reference_delay track_start rst_end stop wav
         lappend lines "xlogic_$net 0 vdd_logic ${net}_b $net INVx2_ASAP7_75t_R"
     }
 
-    set half [expr {$vdd / 2}]
-    lappend lines "vhigh high 0 {vdd}" "vlow low 0 0"
-    lappend lines "vrst rst 0 pwl(0 {vdd} $rst_end {vdd} [expr {$rst_end + 20e-12}] 0)"
-    lappend lines "vtrack track 0 pwl(0 0 $track_start 0 [expr {$track_start + 20e-12}] {vdd})"
-    lappend lines "venable enable_request 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})"
-    lappend lines "aconvert \[refclk_b early_b high low rst track enable_request\]\
-        \[dref_b dearly_b dhigh dlow drst dtrack denable_request\] to_digital"
-    lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p"
-
-    # the RTL, and its outputs through kit inverters
-    set core_settings [dict create]
-    foreach key {k shift_acq shift_trk trim mod range band} {
-        dict set core_settings $key [dict get $settings $key]
-    }
-    dict set core_settings preset [dict get $settings fine]
-    set outputs [concat tracking $driven]
-    lappend lines [loopmodel::core $core_settings {denable_request dtrack drst dearly_b dref_b} \
-        [lmap net $outputs {string cat d $net}]]
-    foreach net $driven {
-        lappend lines "ainvert_$net d$net d${net}_b logic_inverter"
-    }
-    lappend lines ".model logic_inverter d_inverter rise_delay=1p fall_delay=1p"
-    lappend lines "aanalog \[[join [lmap net [loop::logic_nets] {string cat d $net}]]\] \[[join [loop::logic_nets]]\] to_analog"
     # The loop deck's bridges ramp in 20 ps. With steps above 5 ps, ngspice stopped on a time step
     # too small during the first ramps (at 18 ps, 10 and 20 ps ramps alike); 5 ps ramps pass
     # with 50 ps steps, and the kit inverters behind the bridges set the edges the blocks see.
-    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=5p t_fall=5p"
+    lappend lines {*}[loop::logic_lines $settings $rst_end $track_start 5e-12]
 
     set names [waves_names]
     lappend lines ".save [join [lmap name $names {string cat v( $name )}]]"
