@@ -5,7 +5,7 @@ LOOP_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
 
 CONFIG   := signoff/schooner.toml
 
-.PHONY: deps build lint synth-check cosim osdi test unit signoff loop loop-full loop-settle bench clean
+.PHONY: deps build lint synth-check cosim osdi test unit signoff loop loop-full loop-settle loop-locked bench clean
 
 build: lint synth-check cosim osdi
 
@@ -28,6 +28,12 @@ loop-full: build
 loop-settle: build
 	printf 'include = "$(CONFIG)"\nname = "loop_settle"\n\n[[bench]]\nname = "settle"\ncommand = "tclsh benches/settle.tcl"\ncell = ["refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"]\nminutes = 90\n' > $(BUILD)/loop_settle.toml
 	signoff sim $(BUILD)/loop_settle.toml settle --corner $(CORNER)
+
+# The transistor run of the two-run form: probes of the whole deck at the settled codes, then
+# ten reference cycles started in lock, over an hour a corner: make loop-locked CORNER=tt
+loop-locked: build
+	printf 'include = "$(CONFIG)"\nname = "loop_locked"\n\n[[bench]]\nname = "locked"\ncommand = "tclsh benches/locked.tcl"\ncell = ["refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"]\nminutes = 180\n' > $(BUILD)/loop_locked.toml
+	signoff sim $(BUILD)/loop_locked.toml locked --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss
 BENCH  ?= bands

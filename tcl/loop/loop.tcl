@@ -159,6 +159,21 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         return [join $lines \n]
     }
 
+    # Open-loop probe: the logic's outputs from sources at its code levels, timed as the
+    # bridges drive them, with the reference held low
+    if {[dict exists $settings probe]} {
+        lappend lines {*}[probe_sources $settings]
+        lappend lines $start
+        set names {refclk fbclk clk0 early enable}
+        lappend lines ".save [join [lmap name $names {string cat v( $name )}]]"
+        lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+        lappend lines "tran $step $stop 0 $step uic"
+        lappend lines "rusage everything"
+        lappend lines "wrdata $waves [join [lmap name $names {string cat v( $name )}]]"
+        lappend lines ".endc"
+        return [join $lines \n]
+    }
+
     lappend lines {*}[logic_lines $settings $rst_end $track_start 20e-12]
 
     lappend lines $start
@@ -336,4 +351,209 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
         held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] \
         power_mw [expr {$current * $vdd * 1e3}] fine_preset $fine \
         cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]] $in_lock]
+}
+
+# Sources in place of the logic for the open-loop probe: each output's inverted net as its
+# bridge drives it (unknown, then the code from 2 ps with a 20 ps edge), and enable_b falling as
+# the request passes the input bridge, the core, the output inverter and the output bridge.
+proc ::loop::probe_sources {settings} {
+    variable driven
+    variable enable_at
+    set vdd [bench::param vdd]
+    set codes [dict create]
+    foreach {field width} {trim 2 mod 2 range 2 band 5 fine 6} {
+        set value [dict get $settings $field]
+        for {set bit 0} {$bit < $width} {incr bit} {
+            dict set codes $field$bit [expr {($value >> $bit) & 1}]
+        }
+    }
+    set lines {}
+    foreach net $driven {
+        if {$net eq "enable"} {
+            set fall [expr {$enable_at + 13e-12}]
+            lappend lines "vprobe_enable enable_b 0 pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 20e-12}]] 0)"
+            continue
+        }
+        set level [expr {[dict get $codes $net] ? 0 : $vdd}]
+        lappend lines "vprobe_$net ${net}_b 0 pwl(0 [expr {$vdd / 2}] 2p [expr {$vdd / 2}] 22p $level)"
+    }
+    return $lines
+}
+
+# Open-loop probes at the fine codes CODES, in parallel: the frequency of clk0 with the loop's
+# loads and the kick held in the detector's idle state, the first feedback edge after the ring
+# has settled, and the sign of early there. Returns the results by code.
+proc ::loop::lock_probes {settings codes start} {
+    variable settle
+    variable tref
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set stop [expr {$settle + 2.2 * $tref}]
+    set runs {}
+    foreach fine $codes {
+        set name probe_fine$fine
+        set path [file join [bench::dir] $name.txt]
+        lappend runs $name [transistor_deck [dict merge $settings [dict create fine $fine probe 1]] 1 1 1 $stop $start $path]
+    }
+    set logs [bench::run_all $runs]
+    set results [dict create]
+    foreach {name body} $runs fine $codes {
+        set waves [measure::read_wrdata [file join [bench::dir] $name.txt] {refclk fbclk clk0 early enable}]
+        lassign [dict get $waves fbclk] times values
+        set first [lindex [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}] 0]
+        if {$first eq ""} {
+            error "loop: no feedback edge after [expr {$settle * 1e9}] ns in $name; the ring or dividers did not start"
+        }
+        lassign [dict get $waves clk0] times values
+        set edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}]
+        if {[llength $edges] < 24} {
+            error "loop: only [llength $edges] clk0 edges after the settle in $name"
+        }
+        lassign [dict get $waves early] times values
+        set early [expr {[lindex $values end] > $half ? 1 : 0}]
+        lassign [dict get $waves enable] times values
+        set enabled [lindex [measure::crossings $times $values $half rise] 0]
+        dict set results $fine [dict create frequency [measure::frequency $edges] first $first early $early \
+            enable $enabled cpu [blocks::cpu_seconds [dict get $logs $name]]]
+    }
+    return $results
+}
+
+# Ten reference cycles of the whole transistor loop, started in lock from transistor data: the
+# probes give the frequency at the integer code and one above, the run's preset fraction puts
+# the mean between them on N times fref, and the reference's first edge meets the first feedback
+# edge after the settle. The loop tracks with the tracking shift and no acquisition step.
+proc ::loop::locked {codes shift_trk kprop kfine cycles} {
+    variable tref
+    variable settle
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set fout [expr {16.0 / $tref}]
+    set settings [dict merge $codes [dict create k 0 shift_acq $shift_trk shift_trk $shift_trk preset_fraction 0]]
+    set start [start_point $settings]
+
+    # The mean frequency in lock is the probe's with early idle, moved by the kick's mean: the
+    # step is half the difference of early low and high, so the idle state sits one step off.
+    set code [dict get $codes fine]
+    # a pair moved by one code shares a probe with the last, so each code runs once
+    set probes [dict create]
+    set probe_cpu 0.0
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        set missing [lmap fine [list $code [expr {$code + 1}]] {expr {[dict exists $probes $fine] ? [continue] : $fine}}]
+        if {[llength $missing] > 0} {
+            dict for {fine result} [lock_probes $settings $missing $start] {
+                dict set probes $fine $result
+                set probe_cpu [expr {$probe_cpu + [dict get $result cpu]}]
+            }
+        }
+        set low [dict get $probes $code]
+        set high [dict get $probes [expr {$code + 1}]]
+        # each probe's own idle state
+        set f_low [expr {[dict get $low frequency] + ([dict get $low early] ? 1 : -1) * $kprop}]
+        set f_high [expr {[dict get $high frequency] + ([dict get $high early] ? 1 : -1) * $kprop}]
+        if {$f_high <= $f_low} {
+            error "loop: fine code [expr {$code + 1}] runs no faster than $code in the probes"
+        }
+        set position [expr {($fout - $f_low) / ($f_high - $f_low)}]
+        puts stderr [format "probe at fine %d: %.5f and %.5f GHz in lock, %.3f of the step" $code \
+            [expr {$f_low * 1e-9}] [expr {$f_high * 1e-9}] $position]
+        if {$position >= 0.0 && $position < 1.0} {
+            break
+        }
+        set code [expr {$code + int(floor($position))}]
+        if {$code < 0 || $code > 62} {
+            error "loop: the probes place the lock beyond the fine code's reach"
+        }
+    }
+    if {$position < 0.0 || $position >= 1.0} {
+        error "loop: three probe pairs found no fine code below the lock frequency with the next above"
+    }
+    set fraction [expr {min(1023, int(round($position * 1024)))}]
+    set predicted [expr {$f_low + ($f_high - $f_low) * $fraction / 1024.0 - $fout}]
+    if {abs($predicted) > 0.2e6} {
+        error [format "loop: not started in lock: the preset leaves %.3f MHz" [expr {$predicted * 1e-6}]]
+    }
+    dict set settings fine $code
+    dict set settings preset_fraction $fraction
+
+    # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
+    set rx_delay [blocks::refrx_delay]
+    set reference_delay [expr {[dict get $low first] - $rx_delay - 25e-12}]
+    set rst_end [expr {$reference_delay + 0.5 * $tref}]
+    set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
+    lassign [run transistor_run $settings $reference_delay $rst_end $rst_end $stop $start] log waves
+
+    lassign [dict get $waves refclk] times values
+    set ref_edges [measure::crossings $times $values $half rise]
+    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
+    loopmodel::check_rails transistor_run $waves [logic_nets] $checked $vdd
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: the transistor run holds [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    lassign [dict get $waves fbclk] times values
+    set errors [measure::phase_errors $ref_edges [measure::crossings $times $values $half rise]]
+
+    # ring cycles in each reference cycle
+    lassign [dict get $waves clk0] times values
+    set clk_edges [measure::crossings $times $values $half rise]
+    set count_errors 0
+    foreach from [lrange $ref_edges 0 end-1] to [lrange $ref_edges 1 end] {
+        set count [llength [lmap edge $clk_edges {expr {$edge >= $from && $edge < $to ? $edge : [continue]}}]]
+        if {$count != 16} {
+            incr count_errors
+        }
+    }
+
+    # Per cycle: the phase step, the decision the kick acted on and the fine code that ran
+    set deltas {}
+    set decisions {}
+    set fines {}
+    foreach edge [lrange $ref_edges 0 end-1] error [lrange $errors 0 end-1] next [lrange $errors 1 end] {
+        lappend deltas [expr {$next - $error}]
+        set middle [expr {$edge + $tref / 2}]
+        lassign [dict get $waves early] times values
+        lappend decisions [expr {[measure::value_at $times $values $middle] > $half ? 1 : 0}]
+        set fine 0
+        foreach bit {5 4 3 2 1 0} {
+            lassign [dict get $waves fine$bit] times values
+            set fine [expr {2 * $fine + ([measure::value_at $times $values $middle] > $half ? 1 : 0)}]
+        }
+        lappend fines $fine
+    }
+    set fit [measure::step_fit $deltas $decisions $fines]
+    set kick_loop [expr {[dict get $fit early] * $fout / $tref}]
+    set residual [expr {-[dict get $fit offset] * $fout / $tref}]
+    set first_error [lindex $errors 0]
+    puts stderr [format "transistor run: errors %s ps, early %s, fine %s" \
+        [join [lmap error $errors {format %.2f [expr {$error * 1e12}]}] " "] $decisions $fines]
+    puts stderr [format "transistor run: kick %.4f MHz (block %.4f), residual %.4f MHz, first error %.2f ps" \
+        [expr {$kick_loop * 1e-6}] [expr {$kprop * 1e-6}] [expr {$residual * 1e-6}] [expr {$first_error * 1e12}]]
+    if {abs($first_error) > 2e-12 || abs($residual) > 0.2e6} {
+        error [format "loop: not started in lock: first error %.2f ps, frequency residual %.3f MHz (at most 2 ps and 0.2 MHz)" \
+            [expr {$first_error * 1e12}] [expr {$residual * 1e-6}]]
+    }
+
+    # TIE of clk0 over the run; spur on the fref/2 lines that ten cycles hold
+    set first_ref [lindex $ref_edges 0]
+    set last_ref [lindex $ref_edges end]
+    set run_edges [lmap edge $clk_edges {expr {$edge >= $first_ref && $edge <= $last_ref ? $edge : [continue]}}]
+    set tie_pp [measure::peak_to_peak [measure::tie $run_edges [expr {$tref / 16.0}]]]
+    lassign [dict get $waves clk0] times values
+    lassign [measure::window $times $values $first_ref $last_ref] span_times span_values
+    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $run_edges] [expr {1.0 / $tref}] 2]
+
+    set current 0.0
+    foreach block $::loop::blocks {
+        lassign [dict get $waves $block] times values
+        set current [expr {$current + [measure::average $times $values $first_ref $last_ref]}]
+    }
+    set cpu [blocks::cpu_seconds $log]
+    return [dict create lock_error_ps [expr {abs([measure::worst_abs $errors]) * 1e12}] \
+        first_error_ps [expr {$first_error * 1e12}] residual_mhz [expr {$residual * 1e-6}] \
+        kick_mhz [expr {$kick_loop * 1e-6}] kick_step_error_pct [expr {100.0 * abs($kick_loop - $kprop) / $kprop}] \
+        count_errors $count_errors tie_pp_ps [expr {$tie_pp * 1e12}] spur_dbc $spur \
+        power_mw [expr {$current * $vdd * 1e3}] fine $code preset_fraction $fraction \
+        probe_frequency_ghz [expr {[dict get $low frequency] * 1e-9}] \
+        cpu_s [expr {$cpu + $probe_cpu}] \
+        cost_ms_per_point [expr {1e3 * $cpu / [blocks::time_points $log]}]]
 }
