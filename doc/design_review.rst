@@ -170,8 +170,8 @@ plan against a cycle model of the loop arithmetic.
      - The two-run form in CI at every corner; the whole transistor run as a recorded make target.
      - make loop-full for the whole transistor run: started once at tt with the repaired blocks, its open-loop probe
        ran 58 CPU-minutes without finishing (design notes, the whole loop crawled from its start). make loop-settle
-       for the settling run at tt (outside CI: 22 CPU-minutes, more than the plan's cost). The ten-cycle
-       transistor run is not landed. The rows stay pending.
+       for the settling run and make loop-locked for the ten-cycle transistor run, both run at tt outside CI (19
+       and 70 CPU-minutes, far more than the plan's cost). The rows stay pending.
    * - R15
      - The kick was measured at codes the loop never runs, with a small load standing in for lvlup's input, so its step
        in the loop at ff is about 1.6 times the measured one.
@@ -185,9 +185,10 @@ plan against a cycle model of the loop arithmetic.
      - Start from a short ring-and-divider run at the settled codes; TIE and spur also from a settling-run hold of at
        least 128 cycles with a windowed FFT.
      - tcltest cases of a 1 MHz offset over ten cycles (about 10 ps of TIE) and of fref/8 and fref/32 tones within 0.2 dB.
-       The RTL loads a preset fraction at reset for the start in lock. The transistor run started in lock is not
-       landed: the whole transistor deck's transient crawls from its start. The settling run's 128-cycle hold gives
-       TIE and spur at tt outside CI (make loop-settle).
+       The RTL loads a preset fraction at reset for the start in lock. make loop-locked probes the whole deck at the
+       integer code and one above, places the reference and runs ten cycles: at tt it started 1.17 ps and 0.19 MHz
+       off and held 3.28 ps, outside CI. The settling run's 128-cycle hold gives TIE and spur at tt outside CI (make
+       loop-settle). Neither is in CI yet (about 100 CPU-minutes a corner together).
    * - R17
      - A drift hop in acquisition gear while locked gives a 20 to 24 ps limit cycle and a −19 dBc tone at fref/8.
      - high

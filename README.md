@@ -33,7 +33,7 @@ start-up benches draw threshold mismatch with fixed seeds 1 to 20 and report the
 |---|---|---|---|---|---|
 | lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.233 | 2.176 | 1.729 | bands, schematic |
 | highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.282 | 4.304 | 4.686 | bands, schematic |
-| least band overlap | ≥ 20 % | 88.1 | 96.1 | 92.1 | bands, schematic |
+| least band overlap | ≥ 20 % | 88.1 | 96.1 | 93.0 | bands, schematic |
 | range code picked | | ×1.35 | ×1.35 | ×1.0 | bands, schematic |
 | smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.715 | 0.786 | 0.568 | bands, schematic |
 | largest fine step, 20 seeds | ≤ 2 LSB | 1.223 | 1.187 | 1.371 | bands, schematic |
@@ -43,17 +43,18 @@ start-up benches draw threshold mismatch with fixed seeds 1 to 20 and report the
 | duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 1.20 | 1.07 | 2.69 (missed) | clocks, schematic |
 | 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 4.08 (missed) | 4.60 (missed) | 5.22 (missed) | clocks, schematic |
 | feedback count errors | 0 | 0 | 0 | 0 | dividers, schematic |
-| detector offset | ≤ 1 ps | 0.049 | −0.016 | −0.092 | detector, schematic |
-| detector window | ≤ 1 ps | 0.0077 | 0.0080 | 0.0066 | detector, schematic |
+| detector offset | ≤ 1 ps | 0.049 | −0.017 | −0.092 | detector, schematic |
+| detector window | ≤ 1 ps | 0.0063 | 0.0059 | 0.0069 | detector, schematic |
 | detector offset sigma, 20 seeds | | 0.49 ps | 0.69 ps | 0.35 ps | detector, schematic |
-| lock error, TIE, spur, power, kick against model | | open | open | open | the two-run form is not built (signoff/pending) |
+| lock error, TIE, spur, power, kick against model | | open | open | open | the two-run form is not in CI (signoff/pending); tt outside CI below |
 
 The duty and spacing misses stand in signoff/pending with their measured causes, and doc/design_notes.md has both.
 Both spacing misses and the ff duty miss are at 2.5 GHz; at 4.0 GHz the worst spacing error is 2.53, 2.88 and 2.21 ps.
 
 The loop bench runs the behavioural loop (the Verilog-A oscillator on the corner's measured Kfine and kick, the RTL
 through d_cosim) 32 times a corner: from a 50 ps late or early start, one count (7.8 MHz) fast or slow, with the gear
-request at each of cycles 32 to 39. These are model figures, the worst of the 32 runs.
+request at each of cycles 32 to 39, at a 40 ps maximum step (the former 10 ps step was not converged; see the design
+notes). These are model figures, the worst of the 32 runs.
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
@@ -61,10 +62,64 @@ request at each of cycles 32 to 39. These are model figures, the worst of the 32
 | kick step, measured | 0.276 MHz | 0.169 MHz | 0.210 MHz |
 | k, acquisition shift, tracking shift | 2, 8, 2 | 3, 9, 2 | 2, 8, 2 |
 | gear change, request to tracking | 27 cycles | 31 cycles | 27 cycles |
-| lock error, last 32 of 192 cycles | 1.95 ps | 1.95 ps | 2.55 ps |
-| last cycle beyond ±5 ps | 84 | 143 | 139 |
-| cycles held within ±5 ps | 108 | 49 | 53 |
+| lock error, last 32 of 192 cycles | 2.12 ps | 1.66 ps | 2.55 ps |
+| last cycle beyond ±5 ps | 105 | 123 | 111 |
+| cycles held within ±5 ps | 87 | 69 | 81 |
 | peak phase error | 60.5 ps | 62.0 ps | 62.1 ps |
+
+### Settling run (outside CI)
+
+`make loop-settle CORNER=tt` runs the first half of the two-run form: refrx, bias, the DACs, kick and bbpd on
+transistors, the RTL through d_cosim, and a Verilog-A ring (`model/ring.va`, continuous time, phase by `idt`) fitted at
+the corner to the transistor ring with all its loop loads, fed by the transistor DACs at eight settings around the
+preset (the current it draws and its frequency, both cubic in vring, plus 36 fF measured at tt). It starts at the
+preset less one count (3 LSB) with a 50 ps phase error, requests tracking at cycle 32, and runs 272 reference cycles.
+Figures from one run at tt on commit 24fe17e (model on transistor blocks, schematic), 32 minutes of wall time:
+
+| Figure | tt |
+|---|---|
+| fit error, current and frequency, worst of 8 settings | 0.023 µA, 0.26 MHz (0.09 LSB) |
+| model on the transistor DACs against the transistor ring, same codes | within 0.68 MHz |
+| model at the preset against the tuning runs | +0.62 MHz (0.22 LSB) |
+| first phase error, peak | 49.9 ps, 63.0 ps |
+| tracking gear from cycle; within ±5 ps from cycle | 59; 60 |
+| lock error, last 32 cycles | 0.90 ps |
+| cycles held within ±5 ps | 213 |
+| TIE of clk0 from the model's phase, 128-cycle hold | 5.76 ps peak to peak |
+| largest spur at multiples of fref/32, same hold | −43.2 dBc |
+| settling run's CPU | 1,128 s (102,650 points) |
+
+At ss the settling run's open-loop probe stops with a time step too small at 10.16 ns, and ff was not run. At 32 minutes
+a corner it would add more to CI than CI takes now, so it stays outside CI, and the lock, TIE and spur rows stay pending.
+
+### Transistor run (outside CI)
+
+`make loop-locked CORNER=tt` runs the second half: the whole transistor deck (every block, the PHY load, the RTL
+through d_cosim) for ten reference cycles, started in lock from transistor data. Open-loop probes of the whole deck,
+two at a time, measure the frequency at the integer fine code and one above with the kick idle, and the first feedback
+edge after the ring's enable; the run loads the preset fraction that puts the mean on 4.0 GHz and places the reference
+on that edge, and stops as not started in lock when the first error exceeds 2 ps or the fitted frequency residual
+0.2 MHz. Figures from one run of these procedures at tt, with the tt codes and gains of the block runs (range 2, band
+15, Kfine 2.848 MHz, kick 0.2762 MHz) given by hand in place of the bench's own tuning step, on a loaded machine
+(schematic):
+
+| Figure | tt |
+|---|---|
+| probes: fine 44 and 45 in lock | 3.99784 and 4.00064 GHz; preset fraction 790/1024 |
+| first phase error, frequency residual | −1.17 ps, −0.19 MHz |
+| phase error at each reference edge | −1.17, 1.31, 3.28, 2.51, 1.54, 0.58, 2.91, 2.16, 1.19, 0.22, −0.18 ps |
+| lock error, ten cycles | 3.28 ps |
+| ring cycles per reference cycle | 16 in each of the ten |
+| kick step fitted on the run, against the kick bench | 0.235 MHz against 0.276 MHz (14.9%) |
+| TIE of clk0, ten cycles | 4.27 ps peak to peak |
+| largest spur at multiples of fref/2 | −40.4 dBc |
+| power of the analog blocks | 1.61 mW |
+| CPU, three probes and the run | 4,215 s, 64 ms a time point |
+
+With the settling run's 0.90 ps, the two-run form gives a lock error of 3.28 ps at tt, TIE 5.76 ps and a spur of
+−40.4 dBc (both the worse of the two runs), but outside CI. Together the two runs take about 100 minutes of CPU a
+corner, and ss and ff were not run (at ff the whole deck has no start, see the design notes), so the lock, TIE, spur,
+power and kick_model rows stay pending.
 
 ## Running it
 
@@ -77,22 +132,29 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 | `make loop` | the main job: builds the logic and the model, then runs the loop bench at the typical corner (block measurements and the behavioural loop) |
 | `make test` | the tests: the measurement package's tcltest cases, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=kick CORNER=ss` | one bench at one corner while designing |
+| `make loop-settle CORNER=tt` | the settling run of the two-run form (ring model fitted to the transistor ring, every other block on transistors), outside CI |
+| `make loop-locked CORNER=tt` | the transistor run of the two-run form (ten cycles of the whole transistor loop started in lock), outside CI |
 | `make loop-full CORNER=tt` | the loop bench followed by the whole transistor loop (figures named `full_*`), outside CI |
 
-CI runs `.ci/run`, which calls `make deps` and `make test`. A run on a clean clone of commit 5fd6509 took 3,588 s
-(60 minutes) on an 8-core machine and was green, against an aim of 30 minutes; the figures above come from that run.
-The commits after it change documents, move the benches' copy of the seedless header into one procedure, let
-tune return the kick trim by its rule, and make `make loop-full` print TIE and spur only in lock; none of them was run
-through CI. The
-sign-off reported 2,883 s for its benches and 610 s for the kick fault. The longest runs are the kick bench (29 to 31
-minutes a corner, 21 transient runs after the tuning runs), the bands bench at ff (33 minutes, where trap needs a
-smaller charge tolerance after a time step too small in div2) and the start-up bench (12 to 17 minutes, 42 runs).
+CI runs `.ci/run`, which calls `make deps` and `make test`. A run on a clean clone of commit 2effb06 took 3,093 s
+(52 minutes) on an 8-core machine and was green (SIGNOFF OPEN), against an aim of 30 minutes; the figures above come
+from that run. Two long runs outside CI shared the machine with it (the transistor run below throughout, the settling
+run for its first quarter), so it ran slower than it would alone; the last run before these changes, alone on the
+machine, took 3,588 s. The sign-off reported 2,607 s for its benches and 365 s for the kick fault. The longest jobs
+were the bands bench at ff (34 minutes: its long runs stop on a NaN in the lvlup and are run again with a smaller
+charge tolerance), the start-up bench (15 to 20 minutes: 42 released runs at 2 ps, which a level shifter's flip
+needs) and the kick bench (15 to 17 minutes: tuning, the nominal run, then the 20 seeds four at a time). The commits
+after it add `make loop-locked` and documents; they leave every CI deck as it was.
 
-The whole transistor loop costs about 21 ms a time point (the kit cells carry their layout parasitics), so a run that
-settles and holds takes over an hour a corner and stays out of CI as `make loop-full`. It has not been run with the
-enabled ring, the steered kick and the staged gear yet. Until the specification's two-run form is built, the loop
-bench in CI prints block measurements and model figures only, and the rows of the transistor loop (lock, TIE, spur,
-power, the kick's step against the model's) stand in signoff/pending.
+The whole transistor loop (`make loop-full`) has not given a figure with the repaired blocks. Its first run at tt
+crawled in the open-loop probe (58 CPU-minutes for 10.8 ns, unfinished), which the design notes trace to the KLU
+solver on the deck that holds both the counter and the detector; the loop decks now use the sparse solver for the
+transient, at about 55 ms a time point on a loaded machine, so a settled run would take several hours a corner. At ff
+the counter's own operating point fails, so the whole deck has no start there. Both runs of the
+specification's two-run form work at tt outside CI (`make loop-settle`, `make loop-locked`, see Results), but they
+cost about 100 CPU-minutes a corner together. The loop bench in CI therefore prints block measurements and model
+figures only, and the rows of the transistor loop (lock, TIE, spur, power, the kick's step against the model's) stand
+in signoff/pending.
 
 ## Blocks
 
@@ -128,8 +190,9 @@ quarter of the base current on top of the scaling that the range code gives it t
 ## Logic
 
 The integral path is synthesisable SystemVerilog in `rtl/`. It runs on refclk inside ngspice through d_cosim and
-Verilator, with one input and one output vector. early is captured on the falling edge of refclk, because the
-detector resolves 23 to 48 ps after the rising edge.
+Verilator. early is captured on the falling edge of refclk, because the detector resolves 23 to 48 ps after the
+rising edge. ngspice's bridge generator reads no port wider than 32 bits and orders ports its own way, so loop_core
+has a 32-bit input vector and a 10-bit preset fraction, and the decks take the order from the generated `inputs.h`.
 
 | Module | Function |
 |---|---|
@@ -153,6 +216,7 @@ detector resolves 23 to 48 ps after the rising edge.
 | 25:22 | tracking shift | | |
 | 29:26 | acquisition shift | | |
 | 31:30 | k | | |
+| preset_fraction 9:0 | accumulator fraction loaded at reset | | |
 
 The loop bench sets k from the measured fine LSB for the planned ±5 MHz of acquisition step (k = ⌈5 MHz / Kfine⌉, at
 most 3), the tracking shift for an integral step of a twentieth of the kick's step, and the acquisition shift for
