@@ -234,7 +234,7 @@ stops with an error when ngspice reports an error, aborts, or prints a failed me
 | startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds | failures |
 | clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds | duty_error_pct, quadrature_error_ps |
 | dividers | the chain from the ring to fbclk at the ring's lowest and highest frequency, every modulus after a mid-count change | count_errors |
-| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds | step_track_mhz (every run) |
+| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each) | step_track_mhz (every run) |
 | detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread | offset_ps, window_ps, clk_to_early_ps |
 | loop | the loop's block measurements at 4.0 GHz, then the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles | model_lock_error_ps, model_held_cycles, model_settle_cycle |
 
@@ -253,9 +253,9 @@ within 10% of a rail at every reference edge after reset; it stops with the net'
 |---|---|
 | cells/ | one analog block a file |
 | rtl/ | the integral path and its gear |
-| model/ | the Verilog-A oscillator of the behavioural loop |
+| model/ | the Verilog-A oscillator of the behavioural loop and the fitted ring of the settling run |
 | benches/ | the benches, Tcl scripts that write and run ngspice decks |
-| tcl/ | packages: bench (ngspice runs), measure (waveform measurements), blocks, loop, loopmodel |
+| tcl/ | packages: bench (ngspice runs), measure (waveform measurements), blocks, loop, loopmodel, settle |
 | tests/ | tcltest cases of the measurements; tests/cases holds their inputs, tests/faults the planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |

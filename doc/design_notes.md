@@ -223,3 +223,18 @@ its step at the model's own fbclk edges (`$bound_step`) and adds a step guide, a
 corners every 5 ps from 5 ps before to 150 ps after each reference edge, with steps up to 200 ps elsewhere: about 375
 points a cycle. Its bridges ramp in 5 ps, since 10 and 20 ps ramps stopped it at 18 ps. At ss the open-loop probe of
 the settling run still stops with a time step too small at 10.16 ns; the cause is not found.
+
+## div2's output floats while the ring is held
+
+With the ring held, div2's internal node `q` has no driver, so leakage sets it: 0.42 V at the operating point and
+0.37 V after the first step of a `.ic` start. Its output buffer then sits near threshold, d2 rests between 0.02 and
+0.18 V, and div58's flip-flops see a clock at an in-between level until the ring starts. It did not slow the
+simulation and the counter starts cleanly at tt and ss, but it may be why the counter's own operating point fails at
+ff. A weak keeper on `q` is the smallest fix; it is not designed yet.
+
+## The transistor loop's kick read 15% below the kick bench
+
+In the ten transistor cycles at tt the kick step fitted from the phase steps was 0.235 MHz, against 0.276 MHz from
+the kick bench at the same codes, within the 20% of the kick_model row. The kick bench holds early for 1.5 ns windows
+after 0.7 ns of settling, while the loop switches it every reference cycle, so the dump's and the source's settling
+within each 4 ns cycle is the likely difference; a run that separates the two has not been made.
