@@ -122,6 +122,12 @@ proc ::bench::run {name body {allowed_failures {}}} {
     set deck [write_deck $name $body]
     set log [file join [dir] $name.log]
     set status [catch {exec ngspice -b $deck >& $log} message]
+    return [finish $name $status $message $allowed_failures]
+}
+
+# The log of run NAME, once ngspice has ended with STATUS and MESSAGE: checked, or an error
+proc ::bench::finish {name status message allowed_failures} {
+    set log [file join [dir] $name.log]
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -153,15 +159,7 @@ proc ::bench::run_all {runs} {
     }
     set logs [dict create]
     foreach {name channel} $started {
-        set log [file join $folder $name.log]
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-        check_log $name $text $log {}
-        if {[dict get $statuses $name] != 0} {
-            error "$name: ngspice exited with an error ([dict get $messages $name]); see $log"
-        }
-        dict set logs $name $text
+        dict set logs $name [finish $name [dict get $statuses $name] [dict get $messages $name] {}]
     }
     return $logs
 }

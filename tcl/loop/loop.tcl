@@ -164,7 +164,7 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     if {[dict exists $settings probe]} {
         lappend lines {*}[probe_sources $settings]
         lappend lines $start
-        set names {refclk fbclk clk0 early enable}
+        set names {refclk fbclk clk0 early}
         lappend lines ".save [join [lmap name $names {string cat v( $name )}]]"
         lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
         lappend lines "tran $step $stop 0 $step uic"
@@ -398,7 +398,7 @@ proc ::loop::lock_probes {settings codes start} {
     set logs [bench::run_all $runs]
     set results [dict create]
     foreach {name body} $runs fine $codes {
-        set waves [measure::read_wrdata [file join [bench::dir] $name.txt] {refclk fbclk clk0 early enable}]
+        set waves [measure::read_wrdata [file join [bench::dir] $name.txt] {refclk fbclk clk0 early}]
         lassign [dict get $waves fbclk] times values
         set first [lindex [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}] 0]
         if {$first eq ""} {
@@ -411,10 +411,8 @@ proc ::loop::lock_probes {settings codes start} {
         }
         lassign [dict get $waves early] times values
         set early [expr {[lindex $values end] > $half ? 1 : 0}]
-        lassign [dict get $waves enable] times values
-        set enabled [lindex [measure::crossings $times $values $half rise] 0]
         dict set results $fine [dict create frequency [measure::frequency $edges] first $first early $early \
-            enable $enabled cpu [blocks::cpu_seconds [dict get $logs $name]]]
+            cpu [blocks::cpu_seconds [dict get $logs $name]]]
     }
     return $results
 }
@@ -425,7 +423,6 @@ proc ::loop::lock_probes {settings codes start} {
 # edge after the settle. The loop tracks with the tracking shift and no acquisition step.
 proc ::loop::locked {codes shift_trk kprop kfine cycles} {
     variable tref
-    variable settle
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
     set fout [expr {16.0 / $tref}]
