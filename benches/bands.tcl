@@ -13,7 +13,15 @@ set high_target 4.0e9
 # tenths of a percent low. That errs toward less overlap and a lower fmax.
 set settle 0.8e-9
 set edge 20e-12
-set step 4e-12
+
+# Maximum time step. The default charge tolerance (1e-14 C) is above every charge in these cells,
+# so trap's error control never cuts the step and each point is one maximum step. At ff a 4 ps
+# step can span a whole flip of the divider's lvlup; Newton fails there (KLU names the matrix
+# singular at divclk_n), and as ngspice starts each retry from the failed iterate, no smaller
+# step recovers. At 3 ps the ff range search stopped with a time step too small at 32.6 ns; at
+# 2.5 ps it passed with frequencies within 0.09% of the 4 ps run at chgtol 1e-17, in 13,372
+# points where that run took 21,268 after a failed first attempt.
+set step [expr {[bench::corner] eq "ff" ? 2.5e-12 : 4e-12}]
 
 # Each run powers up from 0 V, holds the ring while the bias settles, then releases it. The
 # bias and the fine DAC's gate take about 4 ns to settle from power-up at tt.
@@ -25,10 +33,10 @@ proc note {text} {
     puts stderr $text
 }
 
-# Charge tolerance of the transient runs, tried in order. The kit cells' parasitic nets can ring
-# under trap and stop a run with a time step too small; a tiny chgtol cures that. At ff the
-# default and 1e-16 stop within the first 5 ns, while 1e-17 passes both runs with 24 to 31%
-# fewer time points than 1e-19 and frequencies within 0.06% of it. The default and 1e-19 give
+# Charge tolerance of the transient runs, tried in order. A tiny chgtol turns on trap's error
+# control, which cuts the step at fast edges: at ff and 4 ps the default and 1e-16 stop within
+# the first 5 ns, while 1e-17 passes with 24 to 31% fewer time points than 1e-19 and frequencies
+# within 0.06% of it, though with a quarter of its points rejected. The default and 1e-19 give
 # the same frequencies within 0.01% at tt. Once a run needs a later setting, the runs after it
 # start there, so a failed attempt is paid once.
 set chgtol_settings {{} chgtol=1e-17 chgtol=1e-19}
@@ -183,30 +191,94 @@ proc dwell_for {frequency} {
 # Range choice. The counted range search keeps the code whose band span covers 2.5 to 4.0 GHz
 # with the most margin at its worse end: the largest min(2.5 GHz / fmin, fmax / 4.0 GHz),
 # fmin at band 0 and fine 0, fmax at band 31 and fine 63.
-set spans {}
-foreach code {0 1 2 3} {
-    lappend spans [list $code 0 0] [list $code 31 63]
-}
 # A range step moves the whole bias, and a jump from band 0 to band 31 kicks pbias through the
 # band switches, so both wait longer than a one-band step: the ring is within about 0.1% of its
 # final frequency 2 ns after the jump.
 set range_settle 2.0e-9
 set jump_settle 2.0e-9
-set dwells {}
-set settles {}
-foreach code {0 1 2 3} {
-    lappend dwells [expr {[dwell_for 1.5e9] + $range_settle - $settle}] [expr {[dwell_for 4.0e9] + $jump_settle - $settle}]
-    lappend settles $range_settle $jump_settle
+
+# Both ends of each code in CODES, in one run; results by code as {band 0 fine 0} {band 31 fine 63}
+set span_results [dict create]
+proc span_run {name codes} {
+    global range_settle jump_settle settle
+    set spans {}
+    set dwells {}
+    set settles {}
+    foreach code $codes {
+        lappend spans [list $code 0 0] [list $code 31 63]
+        lappend dwells [expr {[dwell_for 1.5e9] + $range_settle - $settle}] [expr {[dwell_for 4.0e9] + $jump_settle - $settle}]
+        lappend settles $range_settle $jump_settle
+    }
+    set results [tuning_run $name $spans $dwells $settles]
+    foreach code $codes {low high} $results {
+        dict set ::span_results $code [list $low $high]
+    }
 }
-set span_results [tuning_run range_search $spans $dwells $settles]
+
+# divided fmin and fmax of a code, empty where div2 does not follow
+proc span_ends {code} {
+    lassign [dict get $::span_results $code] low high
+    return [list [lindex $low 3] [lindex $high 3]]
+}
+
+# The range code scales the bias current, so fmin and fmax rise with it: 2.5 GHz / fmin falls
+# and fmax / 4.0 GHz rises. A code whose fmin term is the smaller beats every higher code, and
+# one whose fmax term is the smaller beats every lower code. The search runs codes 1 and 2, then
+# each outer code that could still win, and every code once a code gives no divided clock at an
+# end or the measured ends do not rise with the code, so it picks what a run of all four picks.
+proc span_order_holds {} {
+    set codes [lsort -integer [dict keys $::span_results]]
+    foreach code $codes {
+        lassign [span_ends $code] fmin fmax
+        if {$fmin eq "" || $fmax eq ""} {
+            return 0
+        }
+    }
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        lassign [span_ends $code] fmin fmax
+        lassign [span_ends $next] next_fmin next_fmax
+        if {$next_fmin <= $fmin || $next_fmax <= $fmax} {
+            return 0
+        }
+    }
+    return 1
+}
+
+span_run range_search {1 2}
+set outer {}
+if {![span_order_holds]} {
+    set outer {0 3}
+} else {
+    lassign [span_ends 1] fmin fmax
+    if {$low_target / $fmin <= $fmax / $high_target} {
+        lappend outer 0
+    }
+    lassign [span_ends 2] fmin fmax
+    if {$fmax / $high_target < $low_target / $fmin} {
+        lappend outer 3
+    }
+}
+if {[llength $outer] > 0} {
+    span_run range_search_outer $outer
+    if {![span_order_holds]} {
+        set rest [lmap code {0 3} {expr {[dict exists $span_results $code] ? [continue] : $code}}]
+        if {[llength $rest] > 0} {
+            span_run range_search_rest $rest
+        }
+    }
+}
+foreach code {0 3} {
+    if {![dict exists $span_results $code]} {
+        note "range $code: not run, since a code next to it has the larger margin and the ends rise with the code"
+    }
+}
 
 # A code whose band 0 or band 31 gives no divided clock would give the search a false count,
 # so it is never picked.
 set best_code -1
 set best_margin 0
-foreach code {0 1 2 3} {
-    set low [lindex $span_results [expr {2 * $code}]]
-    set high [lindex $span_results [expr {2 * $code + 1}]]
+foreach code [lsort -integer [dict keys $span_results]] {
+    lassign [dict get $span_results $code] low high
     set fmin [lindex $low 3]
     set fmax [lindex $high 3]
     if {$fmin eq "" || $fmax eq ""} {
@@ -240,8 +312,9 @@ proc band_sweep {code fmin fmax} {
 # The ring's own frequency sets the dwells, since the divided one may be missing.
 set sweeps [dict create]
 foreach code [list $best_code] {
-    set fmin [lindex $span_results [expr {2 * $code}] 5]
-    set fmax [lindex $span_results [expr {2 * $code + 1}] 5]
+    lassign [dict get $span_results $code] low high
+    set fmin [lindex $low 5]
+    set fmax [lindex $high 5]
     dict set sweeps $code [band_sweep $code $fmin $fmax]
 }
 
@@ -316,19 +389,26 @@ if {$vring_target eq ""} {
 note [format "vring at 4.0 GHz, range %d: %.4f V" $best_code $vring_target]
 
 # Fine DAC current at every code from DC operating points, vring held at its 4 GHz level.
-# Kit cells make every operating point fall back to gmin stepping; noopiter goes there at once,
-# and gmin 1e-10 S (40 pA at 0.4 V) lets it finish in about 170 iterations. With rshunt 1e12, five
-# of the 20 ff seeds had one code without an operating point, each after a failed search that
-# cost more than two whole seeds; with rshunt 1e11 the nominal and all 20 seeds found every code
-# first time at tt, ss and ff, so it leads and the other sets stay as fallbacks. rshunt stays
-# under 5 pA at these levels.
+# Kit cells make every operating point fail its first Newton run, even from the last code's
+# solution in a DC sweep, so noopiter goes straight to a homotopy, and gmin 1e-10 S (40 pA at
+# 0.4 V) lets it finish. gmin stepping takes about 240 iterations a code and lands within
+# 0.0002 LSB of a run at reltol 1e-6. Source stepping takes about 75 at tt and ss but stops
+# further off: at the default reltol its ss steps moved by up to 0.055 LSB, at reltol 3e-4 the
+# ss nominal's currents stayed within 0.001 LSB and the tt nominal's within 0.012 LSB. At ff it
+# saves only a fifth, moved steps by up to 0.021 LSB, and at reltol 3e-4 one code of the nominal
+# fell through to a transient operating point, so ff leads with gmin stepping. With rshunt 1e12,
+# five of the 20 ff seeds had one code without an operating point under gmin stepping; rshunt
+# 1e11 stays under 5 pA at these levels. The gmin-stepping sets stay as fallbacks.
 set op_options {
     "noopiter gmin=1e-10 rshunt=1e11"
     "noopiter gmin=1e-10 rshunt=1e12"
     "noopiter gmin=1e-11 rshunt=1e12"
 }
+if {[bench::corner] ne "ff"} {
+    set op_options [linsert $op_options 0 "noopiter gminsteps=0 gmin=1e-10 rshunt=1e11 reltol=3e-4"]
+}
 
-proc fine_deck {seed mismatch options codes} {
+proc fine_deck {seed mismatch options codes currents_file} {
     global vdd vring_target best_code
     set lines [list ".option seed=$seed" ".options $options" "vsupply vdd 0 {vdd}"]
     foreach bit {1 0} {
@@ -345,7 +425,10 @@ proc fine_deck {seed mismatch options codes} {
     foreach bit {5 4 3 2 1 0} {
         lappend lines "  alter vfine$bit dc = [expr {$vdd}] * (floor(\$code / [expr {1 << $bit}]) - 2 * floor(\$code / [expr {2 << $bit}]))"
     }
-    lappend lines "  op" {  echo "fine_current $code $&i(vring)"} "end" "rusage everything" ".endc"
+    # The currents go to a file of their own: in the log, ngspice's notes on stderr can land inside
+    # a line of the buffered stdout. Each op that ends makes a plot of its own, so a plot name seen
+    # before marks a code whose op failed and whose current would be the last code's.
+    lappend lines "  op" "  echo \"fine_current \$code \$&i(vring) \$curplot\" >> $currents_file" "end" "rusage everything" ".endc"
     return [join $lines \n]
 }
 
@@ -363,7 +446,12 @@ proc fine_codes {name seed mismatch} {
             break
         }
         set run_name [expr {$attempt == 0 ? $name : "${name}_retry$attempt"}]
-        if {[catch {bench::run $run_name [fine_deck $seed $mismatch $options $missing]} message]} {
+        set currents_file [file join $folder $run_name.currents]
+        if {[regexp {\s} $currents_file]} {
+            error "$name: ngspice's echo cannot write to a path with a space ($currents_file)"
+        }
+        file delete $currents_file
+        if {[catch {bench::run $run_name [fine_deck $seed $mismatch $options $missing $currents_file]} message]} {
             set log [file join $folder $run_name.log]
             set text [read [set handle [open $log]]][close $handle]
             foreach line [split $text \n] {
@@ -373,10 +461,28 @@ proc fine_codes {name seed mismatch} {
             }
         } else {
             set text $message
+        }
+        if {[regexp {Total analysis time} $text]} {
             add_cpu $run_name $text
         }
+        # When every homotopy fails, ngspice ends a transient from 0 V and takes its last point,
+        # which need not be a DC solution, and the log does not say for which code, so no code of
+        # that run counts.
+        if {[regexp {Transient op started} $text]} {
+            note "$run_name: a transient stood in for an operating point, so the run counts for no code"
+            set text ""
+        }
         # the fine DAC's current flows into vring and out through the source
-        foreach {all code current} [regexp -all -inline -line {^fine_current (\d+) (\S+)$} $text] {
+        set found ""
+        if {$text ne "" && [file exists $currents_file]} {
+            set found [read [set handle [open $currents_file]]][close $handle]
+        }
+        set plots {}
+        foreach {all code current plot} [regexp -all -inline -line {^fine_current (\d+) (\S+) (\S+)$} $found] {
+            if {$plot in $plots} {
+                continue
+            }
+            lappend plots $plot
             dict set currents $code $current
         }
         set missing [lmap code $missing {expr {[dict exists $currents $code] ? [continue] : $code}}]

@@ -21,9 +21,12 @@ set cycles 1
 set step 2.5e-12
 
 # Solver settings, tried in turn when the operating point fails. KLU takes a quarter less time
-# a point than the default solver and, with gmin steps of 100, finds the operating point in a
-# third of the time, but it meets a singular matrix in the fine DAC's kit cells at some codes and seeds.
+# a point than the default solver. With gmin steps of 100 it met a singular matrix in the fine
+# DAC's kit cells at some codes and seeds (range 1 band 6 fine 63 at tt), and the failed attempt
+# cost more than a whole tuning run. Steps of 30 found every tuning and nominal operating point
+# at tt, ss and ff in 70 to 650 iterations; with steps of 100 the tuning runs took 230 to 720.
 set solver_options {
+    ".option method=trap klu noopiter gmin=1e-10 gminfactor=30 reltol=2e-3"
     ".option method=trap klu noopiter gmin=1e-10 gminfactor=100 reltol=2e-3"
     ".option method=trap noopiter gmin=1e-10 gminfactor=100 reltol=2e-3"
     ".option method=trap gmin=1e-10 reltol=2e-3"
@@ -39,11 +42,13 @@ proc add_cpu {log} {
     set ::cpu_total [expr {$::cpu_total + [blocks::cpu_seconds $log]}]
 }
 
-# A seeded run's operating point starts from the nominal run's at the same codes, which wrnodev
-# writes as nodesets: Newton then converges in 4 to 6 iterations, where the gmin steps of the
-# settings above took 200 to 1100, an eighth to a third of a clock run. The solution is the same
-# within the solver's tolerance; a run whose operating point still fails goes on to the settings
-# above. Nodesets from other codes, as between tuning runs, made the operating point slower.
+# Every clock run at a frequency, the nominal one too, starts its operating point from the
+# nominal circuit's at the same codes, found alone by an operating-point run and written by
+# wrnodev as nodesets: Newton then converges in 4 to 6 iterations, where the gmin steps of the
+# settings above take hundreds. A transient after the op command in the same session found its
+# operating point again from the start. The solution is the same within the solver's tolerance;
+# a run whose operating point still fails goes on to the settings above. Nodesets from other
+# codes, as between tuning runs, made the operating point slower.
 set nodeset_options ".option method=trap klu gmin=1e-10 reltol=2e-3"
 
 # Run the deck that BUILDER makes from a solver setting, with the next setting when the
@@ -184,7 +189,8 @@ foreach target $targets {
 }
 note [format "ngspice analysis time of the tuning runs %.1f s" $cpu_total]
 
-# Ring, four lvlup and two obuf with the PHY load, at fixed codes
+# Ring, four lvlup and two obuf with the PHY load, at fixed codes. With NODES the deck finds
+# only the operating point and writes it there.
 proc deck {target setting seed mismatch data nodes options} {
     global vdd release settle_cycles cycles step
     set period [expr {1.0 / $target}]
@@ -209,13 +215,17 @@ proc deck {target setting seed mismatch data nodes options} {
     # div2's clock input, estimated
     lappend lines "cdivider leveldiv_p 0 {0.5f*cscale}"
 
-    # PHY load: eight INVx4 inputs and 10 fF on each clock
+    # PHY load: eight INVx4 inputs and 10 fF on each clock. The eight inverters share input,
+    # supply and an open output, so they carry the same currents: one is simulated, and a
+    # current-controlled source draws seven more times its input current from the clock. This
+    # gives the same load with an eighth of the PHY's devices and about half a run's CPU time.
+    # ngspice rejects m= on the kit cell, whose parasitics are nested subcircuits.
     foreach clock {0 90} {
-        lappend lines "xbuffer$clock level${clock}_p level${clock}_n clk$clock buffer_vdd 0 obuf mm=$mismatch"
-        for {set index 1} {$index <= 8} {incr index} {
-            lappend lines "xphy${clock}_$index 0 vdd clk$clock phy${clock}_$index INVx4_ASAP7_75t_R"
-        }
-        lappend lines "cphy$clock clk$clock 0 {10f*cscale}"
+        lappend lines "xbuffer$clock level${clock}_p level${clock}_n clk$clock buffer_vdd 0 obuf mm=$mismatch" \
+            "vphy_input$clock clk$clock phy${clock}_input 0" \
+            "xphy$clock 0 vdd phy${clock}_input phy${clock}_output INVx4_ASAP7_75t_R" \
+            "fphy_copies$clock clk$clock 0 vphy_input$clock 7" \
+            "cphy$clock clk$clock 0 {10f*cscale}"
     }
     lappend lines [bench::kit_cells {INVx4_ASAP7_75t_R}]
 
@@ -223,7 +233,8 @@ proc deck {target setting seed mismatch data nodes options} {
     lappend lines ".tran [format %.6g $step] [format %.6g $stop] $from [format %.6g $step]"
     lappend lines ".control"
     if {$nodes ne ""} {
-        lappend lines "op" "wrnodev $nodes"
+        lappend lines "op" "wrnodev $nodes" "rusage everything" ".endc"
+        return [join $lines \n]
     }
     lappend lines "run" "rusage everything" "set wr_singlescale" \
         "let ring0 = v(ph0) - v(ph4)" "let ring90 = v(ph2) - v(ph6)" \
@@ -276,14 +287,13 @@ foreach target $targets setting $codes {
         set mismatch [expr {$seed > 0}]
         set name clocks_${label}_seed$seed
         set data [file join $folder $name.data]
-        if {$mismatch} {
-            set log [simulate $name [list deck $target $setting $seed $mismatch $data ""] $nodesets]
-        } else {
+        if {!$mismatch} {
             set nodes [file join $folder ${name}_nodes.txt]
             file delete $nodes
-            set log [simulate $name [list deck $target $setting 1 $mismatch $data $nodes]]
-            set nodesets [nodeset_file $name $nodes]
+            simulate ${name}_op [list deck $target $setting 1 0 "" $nodes]
+            set nodesets [nodeset_file ${name}_op $nodes]
         }
+        set log [simulate $name [list deck $target $setting [expr {max(1, $seed)}] $mismatch $data ""] $nodesets]
         set waves [measure::read_wrdata $data {clk0 clk90 ring0 ring90 level0 level90}]
 
         # The ring's differential crossings and the lvlup outputs' say which stage moved an edge.

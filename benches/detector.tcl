@@ -30,13 +30,14 @@ proc cycle_time {index} {
     return [expr {$::first_edge + $index * $::period}]
 }
 
-# One reference cycle for each fbclk source delay (relative to fb_lag), as PWL points
-proc feedback_points {delays} {
+# One reference cycle for each fbclk source delay (relative to fb_lag) from cycle FIRST on, as
+# PWL points, each time less SHIFT
+proc feedback_points {delays {first 0} {shift 0.0}} {
     global vdd period fb_ramp fb_lag
     set points [list 0 0]
-    set index 0
+    set index $first
     foreach delay $delays {
-        set rise [expr {[cycle_time $index] + $fb_lag + $delay}]
+        set rise [expr {[cycle_time $index] + $fb_lag + $delay - $shift}]
         set fall [expr {$rise + $period / 2.0}]
         lappend points $rise 0 [expr {$rise + $fb_ramp}] $vdd $fall $vdd [expr {$fall + $fb_ramp}] 0
         incr index
@@ -44,9 +45,17 @@ proc feedback_points {delays} {
     return [lmap value $points {format %.12g $value}]
 }
 
-# The circuit for those delays. The latch starts with early at START (1 or 0).
-proc circuit {delays mismatch start} {
-    global vdd period first_edge ref_ramp
+# The latch start state: early at START (1 or 0). The set-reset latch has two operating points.
+proc latch_state {start} {
+    set early_level [expr {$start ? $::vdd : 0}]
+    set late_level [expr {$start ? 0 : $::vdd}]
+    return ".ic v(early)=$early_level v(xdetector.late)=$late_level\n"
+}
+
+# The circuit with the reference's first rise at REFERENCE_START, the feedback source's
+# PWL POINTS and the initial conditions INITIAL
+proc circuit {mismatch reference_start points initial} {
+    global vdd period ref_ramp
     set body "[bench::kit_cells INVx2_ASAP7_75t_R]\n"
 
     # supplies
@@ -56,14 +65,14 @@ proc circuit {delays mismatch start} {
 
     # reference behind 50 ohm and the pad
     set width [expr {$period / 2.0 - $ref_ramp}]
-    append body "Vreference source 0 pulse(0 {vdd} $first_edge $ref_ramp $ref_ramp $width $period)\n"
+    append body "Vreference source 0 pulse(0 {vdd} [format %.15g $reference_start] $ref_ramp $ref_ramp $width $period)\n"
     append body "Rsource source ref_pad 50\n"
     append body "Cpad ref_pad 0 20f\n"
     append body "Xreceiver ref_pad refclk vdd_refrx 0 refrx\n"
     append body "Xrefclk_logic 0 vdd refclk refclk_logic INVx2_ASAP7_75t_R\n"
 
     # feedback clock, one edge a cycle
-    append body "Vfeedback fb_source 0 pwl([join [feedback_points $delays] { }])\n"
+    append body "Vfeedback fb_source 0 pwl([join $points { }])\n"
     append body "Xfb_first 0 vdd fb_source fb_mid INVx2_ASAP7_75t_R\n"
     append body "Xfb_second 0 vdd fb_mid fbclk INVx2_ASAP7_75t_R\n"
     append body "Xfbclk_logic 0 vdd fbclk fbclk_logic INVx2_ASAP7_75t_R\n"
@@ -74,11 +83,7 @@ proc circuit {delays mismatch start} {
     append body "Nkick_n kick early 0 0 nmos_lvt l=20n nfin=2\n"
     append body "Nkick_p kick early vdd vdd pmos_lvt l=20n nfin=2\n"
     append body "Xearly_logic 0 vdd early early_logic INVx2_ASAP7_75t_R\n"
-
-    # The set-reset latch has two operating points, so its state is given.
-    set early_level [expr {$start ? $vdd : 0}]
-    set late_level [expr {$start ? 0 : $vdd}]
-    append body ".ic v(early)=$early_level v(xdetector.late)=$late_level\n"
+    append body $initial
 
     # Tighten chgtol: at its default of 1e-14 C the step control ignores fF nodes,
     # steps grow to tmax and the kit cells' parasitic nets stop converging.
@@ -88,40 +93,189 @@ proc circuit {delays mismatch start} {
 
 # Probes step at most 50 ps. Against 20 ps, their flips moved by 0.002 ps at most, a fifth
 # of the resolution, at each corner.
-proc transient {stop {longest 20p}} {
-    return "tran 0.5p [format %.12g $stop] 0 $longest"
+proc transient {stop {longest 20p} {step 0.5p}} {
+    return "tran $step [format %.12g $stop] 0 $longest"
 }
 
-# The circuit run once to STOP, as its own deck
+# The circuit for DELAYS from a latch with early at START, run once to STOP, as its own deck
 proc deck {path delays mismatch start stop} {
-    set body [circuit $delays $mismatch $start]
+    set body [circuit $mismatch $::first_edge [feedback_points $delays] [latch_state $start]]
     append body ".[transient $stop]\n"
     append body ".control\nrun\nset wr_singlescale\n"
-    append body "wrdata $path v(refclk) v(fbclk) v(early) i(vrefrx) i(vbbpd)\n.endc\n"
+    append body "wrdata $path v(refclk) v(fbclk) v(early) i(vrefrx) i(vbbpd)\nrusage everything\n.endc\n"
     return $body
 }
 
 proc simulate {name delays mismatch start stop} {
     set path [file join [bench::dir] $name.data]
-    bench::run $name [deck $path $delays $mismatch $start $stop]
+    analysis_time $name [bench::run $name [deck $path $delays $mismatch $start $stop]]
     return [measure::read_wrdata $path {refclk fbclk early refrx_current bbpd_current}]
 }
 
-# A session is one ngspice process that holds the circuit of one mismatch and start state and
-# runs each probe as its own transient, with the feedback source altered in between. It reads
-# commands from a pipe; each command ends with an echo of a token that marks its output's end.
-set sessions [dict create]
+proc rises {name waves node count} {
+    lassign [dict get $waves $node] times values
+    set edges [measure::crossings $times $values $::half rise]
+    if {[llength $edges] != $count} {
+        error "$name: $node rose [llength $edges] times in $count cycles"
+    }
+    return $edges
+}
 
-proc session_open {key mismatch start} {
-    global sessions
+# Each probe is two cycles: a clear decision of one sign, then the delay under test, so the
+# detector has run a whole cycle and a latch that keeps its previous decision shows. The
+# decision is the level of early at refclk's falling edge, where the logic captures it:
+# 1 within 10% of vdd, 0 within 10% of ground, -1 between.
+#
+# The first cycle is the same for every probe after one decision, so a session runs it once as
+# a prefix, and each probe starts from the prefix's node voltages at one of its time points in
+# the quiet half cycle, the origin. A transient's first step is a hundredth of its print step
+# and the steps double, so from restart_step they reach 50 ps at 50 ps: the probe steps on the
+# prefix's grid of 50 ps steps, meets the edge's breakpoint as the two cycles in one run would,
+# and repeats that run's steps through the edge. Against such runs at the same delays (291
+# probes, three corners), pin skews agreed to 1e-5 ps for most and 0.0012 ps at worst.
+set prefix_end [expr {[cycle_time 1] - 0.3e-9}]
+set longest_step 50e-12
+set restart_step 0.30517578125e-12
+# The read comes 4 ns after the prefix's, within 0.1 ps.
+set read_margin 1e-12
+
+proc decision {level} {
+    if {$level > 0.9 * $::vdd} {
+        return 1
+    } elseif {$level < 0.1 * $::vdd} {
+        return 0
+    }
+    return -1
+}
+
+# The raw file of a run: the vector names and one list of values a time point
+proc read_raw {path} {
+    set handle [open $path rb]
+    set names {}
+    set count -1
+    set points -1
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^Flags:\s*(\S+)} $line -> flags] && $flags ne "real"} {
+            close $handle
+            error "$path: raw data is $flags, not real"
+        }
+        regexp {^No\. Variables:\s*(\d+)} $line -> count
+        regexp {^No\. Points:\s*(\d+)} $line -> points
+        if {[regexp {^\s+\d+\s+(\S+)\s+\S+} $line -> name]} {
+            lappend names $name
+        }
+        if {$line eq "Binary:"} {
+            break
+        }
+    }
+    set data [read $handle]
+    close $handle
+    if {$count < 1 || $points < 1 || [llength $names] != $count || [lindex $names 0] ne "time"} {
+        error "$path: no raw header of a transient"
+    }
+    if {[string length $data] != 8 * $count * $points} {
+        error "$path: [string length $data] bytes of data, not $points points of $count values"
+    }
+    set rows {}
+    for {set point 0} {$point < $points} {incr point} {
+        binary scan $data @[expr {8 * $count * $point}]q$count row
+        lappend rows $row
+    }
+    return [list $names $rows]
+}
+
+# A session is the prefix of one mismatch and previous decision, then one ngspice process that
+# holds the probe circuit and runs each probe as its own transient, with the feedback source
+# altered in between. It reads commands from a pipe; each command ends with an echo of a token
+# that marks its output's end.
+set sessions [dict create]
+set analysis_seconds 0.0
+
+proc analysis_time {name output} {
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $output -> seconds]} {
+        error "$name: ngspice printed no analysis time"
+    }
+    set ::analysis_seconds [expr {$::analysis_seconds + $seconds}]
+    return $seconds
+}
+
+proc session_open {key mismatch before} {
+    global sessions half period prefix_end longest_step
     set name [join $key .].session
     set folder [bench::dir]
+
+    # the prefix, from a latch set the other way to a clear decision of sign BEFORE
+    set previous [expr {$before ? -$::clear : $::clear}]
+    set data [file join $folder $name.prefix.data]
+    set raw [file join $folder $name.prefix.raw]
+    file delete $data $raw
+    set body [circuit $mismatch $::first_edge [feedback_points [list $previous]] [latch_state [expr {!$before}]]]
+    append body ".control\n[transient $prefix_end $longest_step]\nset wr_singlescale\n"
+    append body "wrdata $data v(refclk) v(fbclk) v(early) v(fb_source)\n"
+    append body "set filetype=binary\nwrite $raw\nrusage everything\n.endc\n"
+    analysis_time $name.prefix [bench::run $name.prefix $body]
+
+    set waves [measure::read_wrdata $data {refclk fbclk early fb_source}]
+    lassign [dict get $waves fb_source] times values
+    if {[lindex $times end] < $prefix_end * (1 - 1e-9)} {
+        error "$name.prefix: the transient ended at [lindex $times end] s, before $prefix_end s"
+    }
+    set want [expr {[cycle_time 0] + $::fb_lag + $previous + $::fb_ramp / 2.0}]
+    set found [measure::crossings $times $values $half rise]
+    if {[llength $found] != 1 || abs([lindex $found 0] - $want) > 1e-15} {
+        error "$name.prefix: fb_source rose at $found s, not once at $want s"
+    }
+    set reference [rises $name.prefix $waves refclk 1]
+    set feedback [rises $name.prefix $waves fbclk 1]
+    lassign [dict get $waves refclk] times values
+    set falls [measure::crossings $times $values $half fall]
+    if {[llength $falls] != 1 || [lindex $falls 0] < [lindex $reference 0]} {
+        error "$name.prefix: refclk fell [llength $falls] times in one cycle"
+    }
+    lassign [dict get $waves early] times values
+    set level [measure::value_at $times $values [lindex $falls 0]]
+    if {[decision $level] != $before} {
+        error "$name.prefix: early read [format %.3f $level] V after a clear [expr {$before ? "early" : "late"}] input"
+    }
+
+    # origin: the last point two 50 ps steps lead to, clear of the steps that meet the end
+    lassign [read_raw $raw] names rows
+    file delete $raw
+    set times [lmap row $rows {lindex $row 0}]
+    set origin ""
+    for {set index [expr {[llength $times] - 1}]} {$index >= 2} {incr index -1} {
+        set time [lindex $times $index]
+        set last [expr {$time - [lindex $times $index-1]}]
+        set before_last [expr {[lindex $times $index-1] - [lindex $times $index-2]}]
+        if {$time <= $prefix_end - 120e-12 && abs($last - $longest_step) < 1e-18 && abs($before_last - $longest_step) < 1e-18} {
+            set origin $time
+            break
+        }
+        if {$time < [cycle_time 0] + $period / 2.0} {
+            break
+        }
+    }
+    if {$origin eq ""} {
+        error "$name.prefix: no two steps of [expr {$longest_step * 1e12}] ps in the quiet half cycle"
+    }
+    set initial ""
+    foreach vector $names value [lindex $rows $index] {
+        # circuit nodes less driven ones; device-internal nodes follow
+        if {![regexp {^v\(([^#]+)\)$} $vector -> node] || $node in {vdd vdd_refrx vdd_bbpd source fb_source}} {
+            continue
+        }
+        append initial ".ic v($node)=[format %.17g $value]\n"
+    }
+    if {![string match "*v(early)=*" $initial] || ![string match "*v(xdetector.late)=*" $initial]} {
+        error "$name.prefix: the raw data holds no latch nodes"
+    }
+
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
-    puts $handle "* $name at corner [bench::corner]"
+    puts $handle "* $name at corner [bench::corner], from the prefix at [format %.17g $origin] s"
     puts $handle ".include \"[bench::env_path SIGNOFF_HEADER]\""
     puts $handle ".include \"[bench::env_path SIGNOFF_NETLIST]\""
-    puts -nonewline $handle [circuit [list 0 0] $mismatch $start]
+    puts -nonewline $handle [circuit $mismatch [expr {[cycle_time 1] - $origin}] [feedback_points {0} 1 $origin] $initial]
     puts $handle ".save v(refclk) v(fbclk) v(early) v(fb_source)"
     puts $handle ".end"
     close $handle
@@ -129,7 +283,10 @@ proc session_open {key mismatch start} {
     set pipe [open |[list stdbuf -oL -eL ngspice -p $deck 2>@1] r+]
     fconfigure $pipe -buffering line
     set log [open [file join $folder $name.log] w]
-    dict set sessions $key [dict create name $name pipe $pipe log $log count 0]
+    set stop [expr {[lindex $falls 0] + $period + $::read_margin - $origin}]
+    set pin [expr {[lindex $feedback 0] - [lindex $reference 0]}]
+    dict set sessions $key [dict create name $name pipe $pipe log $log count 0 origin $origin stop $stop \
+        previous $previous pin $pin]
     session_command $key "set wr_singlescale"
     return $key
 }
@@ -164,117 +321,83 @@ proc session_command {key text} {
 proc session_close {key} {
     global sessions
     set output [session_command $key "rusage everything"]
-    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $output -> seconds]} {
-        error "[dict get $sessions $key name]: ngspice printed no analysis time"
-    }
+    set seconds [analysis_time [dict get $sessions $key name] $output]
     set session [dict get $sessions $key]
     puts [dict get $session pipe] quit
     catch {close [dict get $session pipe]}
     close [dict get $session log]
     dict unset sessions $key
-    set ::analysis_seconds [expr {$::analysis_seconds + $seconds}]
     return $seconds
 }
 
-# The probe's two cycles as one transient of the session, read back like a single run
-set analysis_seconds 0.0
-
-proc session_simulate {key run delays stop} {
+# The probe's cycle from the origin as one transient of the session
+proc session_simulate {key run delay} {
+    global longest_step
     set path [file join [bench::dir] $run.data]
     file delete $path
-    set points [feedback_points $delays]
+    set origin [dict get $::sessions $key origin]
+    set stop [dict get $::sessions $key stop]
+    set points [feedback_points [list $delay] 1 $origin]
     session_command $key [join [list \
         "alter @vfeedback\[pwl\] = \[ [join $points { }] \]" \
-        [transient $stop 50p] \
+        [transient $stop [format %.12g $longest_step] [format %.12g $::restart_step]] \
         "wrdata $path v(refclk) v(fbclk) v(early) v(fb_source)" \
         "destroy all"] \n]
     set waves [measure::read_wrdata $path {refclk fbclk early fb_source}]
 
-    # The data must reach the stop, and the source must carry this probe's edges.
+    # The data must reach the stop, and the source must carry this probe's edge.
     lassign [dict get $waves fb_source] times values
     if {[lindex $times end] < $stop * (1 - 1e-9)} {
         error "$run: the transient ended at [lindex $times end] s, before $stop s"
     }
-    set expected {}
-    set index 0
-    foreach delay $delays {
-        lappend expected [expr {[cycle_time $index] + $::fb_lag + $delay + $::fb_ramp / 2.0}]
-        incr index
+    set rise [expr {[cycle_time 1] + $::fb_lag + $delay - $origin}]
+    set found [measure::crossings $times $values $::half rise]
+    set want [expr {$rise + $::fb_ramp / 2.0}]
+    if {[llength $found] != 1 || abs([lindex $found 0] - $want) > 1e-15} {
+        error "$run: fb_source rose at $found s, not once at $want s; the source was not altered"
     }
-    set found [lrange [measure::crossings $times $values $::half rise] 0 [expr {[llength $delays] - 1}]]
-    foreach want $expected got $found {
-        if {$got eq "" || abs($got - $want) > 1e-15} {
-            error "$run: fb_source rose at $got s, not at $want s; the source was not altered"
-        }
+
+    # first breakpoint met from the prefix's grid
+    set edge [expr {min([cycle_time 1] - $origin, $rise)}]
+    set grid [expr {$longest_step * ceil($edge / $longest_step - 1e-9) - $longest_step}]
+    set index [lsearch -sorted -real -bisect $times [expr {$edge - 1e-18}]]
+    if {$index < 1 || abs([lindex $times $index] - $grid) > 1e-18 || abs([lindex $times $index+1] - $edge) > 1e-18} {
+        error "$run: the probe met the edge at [format %.6g $edge] s from [lindex $times $index] s, not from the prefix's grid point [format %.6g $grid] s"
     }
     return $waves
 }
 
-proc rises {name waves node count} {
-    lassign [dict get $waves $node] times values
-    set edges [measure::crossings $times $values $::half rise]
-    if {[llength $edges] != $count} {
-        error "$name: $node rose [llength $edges] times in $count cycles"
-    }
-    return $edges
-}
-
-# Each probe is two cycles: a clear decision of one sign, then the delay under test, so the
-# detector has run a whole cycle and a latch that keeps its previous decision shows. The
-# decision is the level of early at refclk's falling edge, where the logic captures it:
-# 1 within 10% of vdd, 0 within 10% of ground, -1 between.
-
-set probes [dict create]
-set runs 0
-set read_times [dict create]
-
-proc decision {level} {
-    if {$level > 0.9 * $::vdd} {
-        return 1
-    } elseif {$level < 0.1 * $::vdd} {
-        return 0
-    }
-    return -1
-}
-
 # Source DELAY after a clear decision BEFORE; returns {pin decision}, pin being fbclk against
 # refclk at the detector's pins
+set probes [dict create]
+set runs 0
+
 proc probe {name mismatch before delay} {
-    global probes runs period half clear
+    global probes runs half
     set key [list $name $before $delay]
     if {[dict exists $probes $key]} {
         return [dict get $probes $key]
     }
     set run $name.[incr runs]
-    set previous [expr {$before ? -$clear : $clear}]
-    set stop [expr {[cycle_time 1] + $period / 2.0 + 0.3e-9}]
     set session [list $name $before]
     if {![dict exists $::sessions $session]} {
-        session_open $session $mismatch [expr {!$before}]
+        session_open $session $mismatch $before
     }
-    # After a session's first probe, the transient ends 30 ps after the read. The steps
-    # before the end do not depend on it, and a read that the end cuts off fails below.
-    if {[dict exists $::read_times $session]} {
-        set stop [expr {min($stop, [dict get $::read_times $session] + 30e-12)}]
-    }
-    set waves [session_simulate $session $run [list $previous $delay] $stop]
-    set reference [rises $run $waves refclk 2]
-    set feedback [rises $run $waves fbclk 2]
+    set waves [session_simulate $session $run $delay]
+    set reference [rises $run $waves refclk 1]
+    set feedback [rises $run $waves fbclk 1]
 
     lassign [dict get $waves refclk] times values
     set falls [measure::crossings $times $values $half fall]
-    if {[llength $falls] != 2 || [lindex $falls 0] < [lindex $reference 0] || [lindex $falls 1] < [lindex $reference 1]} {
-        error "$run: refclk fell [llength $falls] times in two cycles"
+    if {[llength $falls] != 1 || [lindex $falls 0] < [lindex $reference 0]} {
+        error "$run: refclk fell [llength $falls] times in one cycle"
     }
     lassign [dict get $waves early] times values
-    lassign [measure::values_at $times $values $falls] first second
+    lassign [measure::values_at $times $values [list [lindex $times 0] [lindex $falls 0]]] first second
     if {[decision $first] != $before} {
-        error "$run: early read [format %.3f $first] V after a clear [expr {$before ? "early" : "late"}] input"
+        error "$run: early started at [format %.3f $first] V after a clear [expr {$before ? "early" : "late"}] decision"
     }
-    if {![dict exists $::read_times $session]} {
-        dict set ::read_times $session [lindex $falls 1]
-    }
-    set result [list [expr {[lindex $feedback 1] - [lindex $reference 1]}] [decision $second]]
+    set result [list [expr {[lindex $feedback 0] - [lindex $reference 0]}] [decision $second]]
     dict set probes $key $result
     return $result
 }
@@ -447,10 +570,18 @@ proc middle {name before pair} {
     return [expr {([pin $name $before [lindex $pair 0]] + [pin $name $before [lindex $pair 1]]) / 2.0}]
 }
 
+# The pins follow the source one for one, so the prefix's clear cycle tells where they meet,
+# and the search starts from the grid point nearest to it.
+set session [session_open [list nominal 0] 0 0]
+set meet [expr {[dict get $sessions $session previous] - [dict get $sessions $session pin]}]
+set steps [grid_steps $reach $resolution]
+set index [expr {int(round(($meet + $reach) / (2.0 * $reach) * (1 << $steps)))}]
+set index [expr {min(max($index, 1), (1 << $steps) - 2)}]
+set guess [list [grid_delay -$reach $reach $steps $index] [grid_delay -$reach $reach $steps [expr {$index + 1}]]]
 # Offset: the mean of the flips seen after either decision. Window: the span of both
 # brackets, from the lower of their clean ends to the higher, so slow settling or a latch that
 # keeps the previous decision widens it. Two clean flips give the resolution or a little more.
-set early_pair [fast_boundary early_settled nominal 0 0.0 $reach $resolution 1]
+set early_pair [fast_boundary early_settled nominal 0 0.0 $reach $resolution 1 $guess]
 session_close [list nominal 0]
 set late_pair [fast_boundary late_settled nominal 0 0.0 $reach $resolution 0 $early_pair]
 session_close [list nominal 1]
@@ -530,7 +661,7 @@ foreach value $offsets {
 }
 set sigma [expr {sqrt($squares / ($seeds - 1))}]
 puts stderr "seed offsets (ps): [lmap value $offsets {format %.2f [expr {$value * 1e12}]}]"
-puts stderr "$runs runs, [format %.1f $analysis_seconds] s of ngspice analysis in the sessions"
+puts stderr "$runs probes, [format %.1f $analysis_seconds] s of ngspice analysis in all runs"
 
 bench::figure offset_ps [expr {$offset * 1e12}]
 bench::figure offset_abs_ps [expr {abs($offset) * 1e12}]

@@ -10,8 +10,8 @@ set high_target 4.0e9
 set half [expr {$vdd / 2.0}]
 set edge 20e-12
 
-# One feedback period of every modulus a run, each after a mid-count change. A second one
-# would add 26 d2 periods to each count run, about half again the bench's CPU time.
+# One feedback period of every modulus at each setting, each after a mid-count change. A second
+# one would add 26 d2 periods at each setting, about half again the bench's CPU time.
 set periods_per_modulus 1
 
 # At ff a step of 3 ps or more aborts the range run (timestep too small) where the TSPC
@@ -21,12 +21,14 @@ set periods_per_modulus 1
 # 2.5 ps, since the two larger sets there only abort.
 # At tt 4 ps ran every deck, a fifth faster than 3 ps, with the same range choice and ring
 # frequencies within 0.15% of those at 3 ps.
-# KLU and reltol 2e-3 save a quarter of the run time; counts need no finer edge times.
+# KLU and reltol 2e-3 save a quarter of the run time; counts need no finer edge times. abstol
+# 1e-9 takes 3% (tt) to 8% (ff) fewer Newton iterations, with ring frequencies within 0.002%.
+# With vntol 1e-4 as well the ring at ff ran 0.05% slow.
 set attempts {
-    {4e-12 "method=trap klu reltol=2e-3"}
-    {3e-12 "method=trap klu reltol=2e-3"}
-    {2.5e-12 "method=trap klu reltol=2e-3"}
-    {2e-12 "method=trap klu reltol=2e-3"}
+    {4e-12 "method=trap klu reltol=2e-3 abstol=1e-9"}
+    {3e-12 "method=trap klu reltol=2e-3 abstol=1e-9"}
+    {2.5e-12 "method=trap klu reltol=2e-3 abstol=1e-9"}
+    {2e-12 "method=trap klu reltol=2e-3 abstol=1e-9"}
 }
 if {[bench::corner] eq "ff"} {
     set attempts [lrange $attempts 2 end]
@@ -40,6 +42,11 @@ if {[bench::corner] eq "ff"} {
 set ramp 0.5e-9
 set release 2.5e-9
 set measure_from 4.0e-9
+
+# The count run releases the ring 1.5 ns sooner. It then starts slowly, near 1.8 GHz for its first
+# period at tt, and is within 0.1% of its final frequency by 4 ns; the counter's first periods
+# after waking, which are not counted, pass meanwhile.
+set count_release 1.0e-9
 
 set cpu_total 0.0
 
@@ -74,8 +81,11 @@ proc run_deck {name body} {
 
 # Bias, both DACs, the ring with its enable, four lvlup and div2 on ph1/ph5, at fixed codes.
 # Code bits that are set follow the supply ramp.
-proc chain_lines {range band fine} {
-    global ramp release edge
+proc chain_lines {range band fine {release ""}} {
+    global ramp edge
+    if {$release eq ""} {
+        set release $::release
+    }
     set rise [format %.6g $ramp]
     set lines [list "vsupply vdd 0 pwl(0 0 $rise {vdd})" \
         "venable enable 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + $edge}]] {vdd})"]
@@ -203,21 +213,42 @@ if {$best_code < 0} {
 }
 note "range code $best_code"
 
-# Count run at one ring setting. A two-bit counter of the bench steps the modulus through
-# 5, 6, 7, 8 on each falling fbclk edge, three d2 periods before the next reload, so every
-# feedback period follows a change made mid-count. The counter's XSPICE gates get 1 ps delays,
-# since their 1 ns defaults would bring the change near the reload. The mod pins are driven
-# through kit inverters, as from the logic.
-proc count_run {name band fine expected} {
-    global best_code folder periods_per_modulus vdd edge half release measure_from
-    set d2_period [expr {2.0 / $expected}]
+# Count run at the chosen range, first at band 31 and fine 63, then at band 0 and fine 0. A
+# two-bit counter of the bench steps the modulus through 5, 6, 7, 8 on each falling fbclk edge,
+# three d2 periods before the next reload, so every feedback period follows a change made
+# mid-count. The counter's XSPICE gates get 1 ps delays, since their 1 ns defaults would bring
+# the change near the reload. The mod pins are driven through kit inverters, as from the logic.
+# The bench's logic also moves both codes together, through one kit inverter, on the first
+# falling fbclk edge after four counted periods at the top setting; that edge comes four d2
+# periods before a reload, so the ring settles before the first period counted at the bottom
+# setting. The run stops on the fifth fbclk rise after the change, and the stop time stays as
+# the bound. One run in place of one for each setting saves a ring start and lets the counter
+# wake at the top setting's speed.
+proc count_run {name fmax fmin} {
+    global best_code folder periods_per_modulus vdd edge half measure_from
+    set release $::count_release
+    set counted [expr {4 * $periods_per_modulus}]
+    set top_d2 [expr {2.0 / $fmax}]
+    set bottom_d2 [expr {2.0 / $fmin}]
 
     # The counter and its output flip-flop wake in any state, so an fbclk rise on the first d2
     # edge after the release need not be a reload; any later rise is one. Counting starts at the
     # first such rise, within 9 d2 periods, and then needs 26 d2 periods for the four moduli.
-    set stop [expr {$release + 0.3e-9 + (9 + 26 * $periods_per_modulus + 1) * $d2_period * 1.03}]
+    # The ring takes up to about 1.3 ns to start, and the period that holds the code change up
+    # to 8 d2 periods.
+    set stop [expr {$release + 1.5e-9 + 1.03 * ((9 + 26 * $periods_per_modulus + 8) * $top_d2
+        + (26 * $periods_per_modulus + 1) * $bottom_d2)}]
 
-    set lines [chain_lines $best_code $band $fine]
+    set lines {}
+    foreach line [chain_lines $best_code 31 63 $release] {
+        if {[regexp {^v(band|fine)[0-9] } $line]} {
+            continue
+        }
+        lappend lines [string map {
+            "xband band4 band3 band2 band1 band0 " "xband code code code code code "
+            "xfine fine5 fine4 fine3 fine2 fine1 fine0 " "xfine code code code code code code "
+        } $line]
+    }
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}] \
         "asample \[fbclk\] \[fbclk_digital\] sample" \
         "astep fbclk_digital step_clock invert" \
@@ -234,6 +265,28 @@ proc count_run {name band fine expected} {
         "xmoddrive0 0 vdd modsource0 mod0 INVx2_ASAP7_75t_R" \
         "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58"
 
+    # Rises of fbclk from the second d2 rise after the release, which the count below accepts
+    lappend lines \
+        "astart \[enable d2\] \[enable_digital d2_digital\] sample" \
+        "aready1 enable_digital d2_digital null null ready1 ready1_n flop" \
+        "aready2 ready1 d2_digital null null ready2 ready2_n flop"
+    set previous ready2
+    for {set rise 1} {$rise <= $counted + 1} {incr rise} {
+        lappend lines "atop$rise $previous fbclk_digital null null top$rise top${rise}_n flop"
+        set previous top$rise
+    }
+    lappend lines \
+        "achange $previous step_clock null null change change_n flop" \
+        "acode \[change\] \[codesource\] drive" \
+        "xcodedrive 0 vdd codesource code INVx2_ASAP7_75t_R" \
+        "ccode code 0 {cwire}"
+    set previous change
+    for {set rise 1} {$rise <= $counted + 1} {incr rise} {
+        lappend lines "abottom$rise $previous fbclk_digital null null bottom$rise bottom${rise}_n flop"
+        set previous bottom$rise
+    }
+    lappend lines "adone \[$previous\] \[done\] drive"
+
     # fbclk loads: the detector's input inverter and the logic's input, both as a kit INVx2
     lappend lines \
         "xdetector 0 vdd fbclk detector_in INVx2_ASAP7_75t_R" \
@@ -241,23 +294,35 @@ proc count_run {name band fine expected} {
 
     lappend lines @options@ \
         ".tran 1p [format %.6g $stop] 0 @step@" \
-        ".control" "run" "rusage everything" "set wr_singlescale" \
-        "wrdata [file join $folder $name.data] v(ph1)-v(ph5) v(d2) v(fbclk) v(mod1) v(mod0)" ".endc"
+        ".control" "stop when v(done) > [format %.6g $half]" "run" "rusage everything" "set wr_singlescale" \
+        "wrdata [file join $folder $name.data] v(ph1)-v(ph5) v(d2) v(fbclk) v(mod1) v(mod0) v(code)" ".endc"
     run_deck $name [join $lines \n]
-    set waves [measure::read_wrdata [file join $folder $name.data] {difference d2 fbclk mod1 mod0}]
+    set waves [measure::read_wrdata [file join $folder $name.data] {difference d2 fbclk mod1 mod0 code}]
     lassign [dict get $waves difference] times difference
     set d2 [lindex [dict get $waves d2] 1]
     set fbclk [lindex [dict get $waves fbclk] 1]
     set mod1 [lindex [dict get $waves mod1] 1]
     set mod0 [lindex [dict get $waves mod0] 1]
+    set code [lindex [dict get $waves code] 1]
+
+    set change_at ""
+    foreach fall [measure::crossings $times $code $half fall] {
+        if {$fall > $release} {
+            set change_at $fall
+            break
+        }
+    }
+    if {$change_at eq ""} {
+        error "$name: the codes never changed"
+    }
 
     set all_rises [ring_rises $times $difference $release]
-    set rises [ring_rises $times $difference $measure_from]
-    if {[llength $rises] < 3} {
-        error "$name: [llength $rises] ring edges after [format %.3g $measure_from] s"
+    set top_rises [lmap rise $all_rises {expr {$rise >= $measure_from && $rise <= $change_at ? $rise : [continue]}}]
+    if {[llength $top_rises] < 3} {
+        error "$name: [llength $top_rises] ring edges at the top setting after [format %.3g $measure_from] s"
     }
-    set frequency [measure::frequency $rises]
-    set d2_period [expr {2.0 / $frequency}]
+    set top_frequency [measure::frequency $top_rises]
+    set top_d2 [expr {2.0 / $top_frequency}]
     set d2_rises [measure::crossings $times $d2 $half rise]
     set first_edge ""
     foreach rise $d2_rises {
@@ -270,8 +335,27 @@ proc count_run {name band fine expected} {
         error "$name: d2 never rose after the ring's release"
     }
     set fb_rises [lmap rise [measure::crossings $times $fbclk $half rise] {
-        expr {$rise > $first_edge + $d2_period / 2 ? $rise : [continue]}
+        expr {$rise > $first_edge + $top_d2 / 2 ? $rise : [continue]}
     }]
+
+    # Periods at the bottom setting count from the first fbclk rise two of its d2 periods or more
+    # after the change. At tt the ring ran 1.7% slow in its first period after the change, 0.4%
+    # 1 ns after it and 0.03% 1.9 ns after it; the first two ring periods counted must agree with
+    # the rest within 0.2%.
+    set bottom_from [expr {$change_at + 2 * $bottom_d2}]
+    set bottom_rises [lmap rise $all_rises {expr {$rise >= $bottom_from ? $rise : [continue]}}]
+    if {[llength $bottom_rises] < 4} {
+        error "$name: [llength $bottom_rises] ring edges at the bottom setting"
+    }
+    set bottom_frequency [measure::frequency $bottom_rises]
+    set bottom_d2 [expr {2.0 / $bottom_frequency}]
+    set bottom_from [expr {$change_at + 2 * $bottom_d2}]
+    set bottom_rises [lmap rise $all_rises {expr {$rise >= $bottom_from ? $rise : [continue]}}]
+    set first_periods [measure::frequency [lrange $bottom_rises 0 2]]
+    if {abs($first_periods - $bottom_frequency) > 0.002 * $bottom_frequency} {
+        error [format "%s: ring not settled %.3g s after the code change (%.4f then %.4f GHz)" $name \
+            [expr {$bottom_from - $change_at}] [expr {$first_periods * 1e-9}] [expr {$bottom_frequency * 1e-9}]]
+    }
 
     set modulus_at [list apply {{times mod1 mod0 half at} {
         set index [lsearch -bisect -real $times $at]
@@ -286,10 +370,22 @@ proc count_run {name band fine expected} {
     # ring edge; when that puts them within a sixth of a ring period of one, the count window
     # moves back half a ring period. A mod change within half a d2 period of the reload edge may
     # land on either side, so there both moduli pass but the period is not counted as checked.
-    set errors 0
-    set checked [dict create 5 0 6 0 7 0 8 0]
+    # A period is counted at the top setting if it ends before the change and at the bottom one
+    # if it starts after the bottom's settling; the period that holds the change is checked only.
+    set errors [dict create top 0 bottom 0 change 0]
+    set checked [dict create top [dict create 5 0 6 0 7 0 8 0] bottom [dict create 5 0 6 0 7 0 8 0]]
     set reloads {}
     foreach from [lrange $fb_rises 0 end-1] to [lrange $fb_rises 1 end] {
+        if {$to <= $change_at} {
+            set phase top
+            set d2_period $top_d2
+        } elseif {$from >= $bottom_from} {
+            set phase bottom
+            set d2_period $bottom_d2
+        } else {
+            set phase change
+            set d2_period [expr {$from < $change_at ? $top_d2 : $bottom_d2}]
+        }
         set reload [lsearch -inline -bisect -real $d2_rises $from]
         if {$reload eq "" || $from - $reload > $d2_period} {
             error [format "%s: no d2 edge within a d2 period before the fbclk edge at %.4f ns" $name [expr {$from * 1e9}]]
@@ -314,53 +410,76 @@ proc count_run {name band fine expected} {
             }
         }
         if {$count ni [lmap modulus $allowed {expr {2 * $modulus}}]} {
-            incr errors
+            dict incr errors $phase
             note [format "%s: fbclk period from %.4f ns holds %d ring periods, modulus %s" $name [expr {$from * 1e9}] $count $allowed]
-        } elseif {[llength $allowed] == 1} {
-            dict incr checked $allowed
+        } elseif {[llength $allowed] == 1 && $phase ne "change"} {
+            dict set checked $phase $allowed [expr {[dict get $checked $phase $allowed] + 1}]
         }
     }
 
     # a change counts as mid-count when it is a whole d2 period from both reload edges around it
     set changes {}
     foreach crossing [lsort -real [concat [measure::crossings $times $mod1 $half both] [measure::crossings $times $mod0 $half both]]] {
-        if {$crossing > $measure_from && ([llength $changes] == 0 || $crossing - [lindex $changes end] > $d2_period / 4)} {
+        if {$crossing > $measure_from && ([llength $changes] == 0 || $crossing - [lindex $changes end] > $top_d2 / 4)} {
             lappend changes $crossing
         }
     }
-    set mid_count 0
-    foreach change $changes {
-        set index [lsearch -bisect -real $reloads $change]
+    set mid_count [dict create top 0 bottom 0]
+    set mod_changes [dict create top 0 bottom 0]
+    foreach mod_change $changes {
+        set index [lsearch -bisect -real $reloads $mod_change]
         if {$index < 0 || $index + 1 >= [llength $reloads]} {
             continue
         }
-        if {$change - [lindex $reloads $index] >= $d2_period && [lindex $reloads [expr {$index + 1}]] - $change >= $d2_period} {
-            incr mid_count
+        set previous_reload [lindex $reloads $index]
+        set next_reload [lindex $reloads [expr {$index + 1}]]
+        if {$next_reload <= $change_at} {
+            set phase top
+            set d2_period $top_d2
+        } elseif {$previous_reload >= $bottom_from} {
+            set phase bottom
+            set d2_period $bottom_d2
+        } else {
+            continue
+        }
+        dict incr mod_changes $phase
+        if {$mod_change - $previous_reload >= $d2_period && $next_reload - $mod_change >= $d2_period} {
+            dict incr mid_count $phase
         }
     }
 
     # Too few checked periods of a modulus count as errors: a stuck or missing fbclk fails.
-    foreach modulus {5 6 7 8} {
-        set shortfall [expr {$periods_per_modulus - [dict get $checked $modulus]}]
-        if {$shortfall > 0} {
-            incr errors $shortfall
-            note "$name: [dict get $checked $modulus] checked fbclk periods at modulus $modulus, $periods_per_modulus needed"
+    foreach phase {top bottom} {
+        foreach modulus {5 6 7 8} {
+            set shortfall [expr {$periods_per_modulus - [dict get $checked $phase $modulus]}]
+            if {$shortfall > 0} {
+                dict incr errors $phase $shortfall
+                note "$name: [dict get $checked $phase $modulus] checked fbclk periods at modulus $modulus at the $phase setting, $periods_per_modulus needed"
+            }
         }
     }
-    note [format "%s: ring %.4f GHz, %d count errors, periods checked %s, %d of %d mod changes mid-count" \
-        $name [expr {$frequency * 1e-9}] $errors $checked $mid_count [llength $changes]]
-    return [list $frequency $errors $mid_count]
+    foreach {phase label frequency} [list top count_high $top_frequency bottom count_low $bottom_frequency] {
+        note [format "%s: ring %.4f GHz, %d count errors, periods checked %s, %d of %d mod changes mid-count" \
+            $label [expr {$frequency * 1e-9}] [dict get $errors $phase] [dict get $checked $phase] \
+            [dict get $mid_count $phase] [dict get $mod_changes $phase]]
+    }
+    note [format "%s: codes changed at %.4f ns, %d count errors in the period across it" \
+        $name [expr {$change_at * 1e9}] [dict get $errors change]]
+    if {[dict get $mid_count top] == 0 || [dict get $mid_count bottom] == 0} {
+        error "dividers: a setting had no mod change mid-count, so the reload rule went untested there"
+    }
+    set total 0
+    foreach phase {top bottom change} {
+        incr total [dict get $errors $phase]
+    }
+    return [list $bottom_frequency $top_frequency $total]
 }
 
 set fmin [dict get $fmin_of $best_code]
 set fmax [lindex $fmaxes $best_code]
-lassign [count_run count_low 0 0 $fmin] f_low low_errors low_mid
-lassign [count_run count_high 31 63 $fmax] f_high high_errors high_mid
-if {$low_mid == 0 || $high_mid == 0} {
-    error "dividers: a run had no mod change mid-count, so the reload rule went untested there"
-}
+lassign [count_run count $fmax $fmin] f_low f_high count_errors
 note [format "ngspice analysis time %.1f s" $cpu_total]
 
-bench::figure count_errors [expr {$low_errors + $high_errors}] %d
+bench::figure count_errors $count_errors %d
 bench::figure f_low_ghz [expr {$f_low * 1e-9}] %.4f
 bench::figure f_high_ghz [expr {$f_high * 1e-9}] %.4f

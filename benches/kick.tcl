@@ -54,8 +54,9 @@ proc record {seed result} {
 set cpu_total 0.0
 set steps {}
 
-# The nominal run also reads each state twice, for the resolution check.
-set nominal [blocks::kick_steps $codes 0 kick_seed0 1]
+# The nominal run also reads each state twice, for the resolution check, and prints its operating
+# point, from which each seed's operating point starts.
+set nominal [blocks::kick_steps $codes 0 kick_seed0 1 {} 1]
 record 0 $nominal
 set step [lindex $steps 0]
 
@@ -75,7 +76,7 @@ if {$step <= 0} {
         set runs {}
         set decks [dict create]
         for {set seed $first} {$seed <= min($seeds, $first + $batch - 1)} {incr seed} {
-            set deck [blocks::kick_deck $codes $seed kick_seed$seed 0]
+            set deck [blocks::kick_deck $codes $seed kick_seed$seed 0 [dict get $nominal guess]]
             dict set decks $seed $deck
             lappend runs kick_seed$seed [dict get $deck body]
         }

@@ -16,34 +16,65 @@ set release 23e-9
 set settle_window 1e-9
 set settle_limit 0.5e-3
 
-# A 2 ps step from the release on. Trap or gear at 3 ps or more meets a time step too small at
-# a level shifter's flip in the first cycles, for some seeds and corners and not others,
-# and 2 ps over the whole ramp would take 12,000 points a run, so each run is two simulations:
-# the ramp, whose last state (every node, settled) is the initial condition of the released
-# run. The released run begins with 0.1 ns still held.
+# Each run is two simulations, as the released run's fixed step over the whole ramp would take
+# thousands of points: the ramp, whose last state (every node, settled) is the initial
+# condition of the released run. The released run begins with 0.02 ns still held.
 # The ramp runs set chgtol to 1e-19 C. The default, 1e-14 C, is some 10^5 times the charge on
 # a kit cell's parasitic node, so the step control ignores those nodes. The level shifters
 # flip as vdd passes about 0.41 V, and after a step that spans a whole flip no smaller step
 # converges: the run stops with a time step too small, for some seeds and not others, with
-# trap or gear alike. A truncation tolerance (trtol) of 1 in place of 7 makes the step control
-# resolve the flip, and the ramp then takes up to 200 ps steps elsewhere. A run that stops all
-# the same is made again with the next setting below, and one that stops with all of them is
-# an error.
+# trap or gear alike. A truncation tolerance (trtol) below the default 7 makes the step
+# control resolve the flip: 3 costs 0.7 times as much as 1 and has not stopped at tt or ff,
+# but stops in most runs at ss. A run that stops is made again with the next setting below,
+# and one that stops with all of them is an error.
 set ramp_attempts {
+    {gear 200e-12 3}
     {gear 200e-12 1}
     {gear 50e-12 7}
     {trap 50e-12 7}
     {trap 20e-12 7}
     {gear 10e-12 7}
 }
-set step 2e-12
-set held 0.1e-9
+set held 0.02e-9
+
+# Released steps by setting, tried in turn. A step too long for the level shifters' flips
+# stops the run with a time step too small (at ff, for some seeds: 5 ps in the slow ring's
+# first cycle, 3 ps in the fast ring's first cycles); the run is then made again with the next
+# step. 2 ps has not stopped at any corner.
+# Marks are extra points of the enable's wave after its edge, at vdd like the rest. Each is a
+# breakpoint, where ngspice cuts its step to a tenth, so the flips of the first cycle take
+# short steps. With them the slow ring runs at 6 ps (one run of 21 stopped at ff), and at
+# 8 ps it stops at ss and ff.
+set release_steps [dict create {0 0 0} {{6e-12 marked} {4e-12 marked} {2e-12 plain}} \
+    {3 31 63} {{3e-12 plain} {2.5e-12 plain} {2e-12 plain}}]
+set mark_spacing 20e-12
+set marks 12
+
+# A ramp setting or released step that has stopped twice is left out of the later runs, and
+# so from the start is one that stops in most runs of the corner
+set stops [dict create]
+set stops_by_corner [dict create \
+    ss [list [list ramp [lindex $ramp_attempts 0]]] \
+    ff [list [list {3 31 63} [lindex [dict get $release_steps {3 31 63}] 0]]]]
+if {[dict exists $stops_by_corner [bench::corner]]} {
+    foreach attempt [dict get $stops_by_corner [bench::corner]] {
+        dict set stops $attempt 2
+    }
+}
+proc skipped {attempt attempts} {
+    return [expr {[dict exists $::stops $attempt] && [dict get $::stops $attempt] >= 2
+        && $attempt ne [lindex $attempts end]}]
+}
 
 # A run oscillates when the differential ph0-ph4 swings past 80% of vring both ways in every
 # cycle from its 2nd rising edge after the release to its 5th, with those three periods
 # within 2% of their mean. The released run lasts 5 cycles of the slowest ring a setting
 # may give (1.3 and 4.0 GHz, below the slowest corner and seed), and its reltol of 2e-3
 # saves a tenth of the time for under 0.1 ps on an edge.
+# The nominal run lasts that window. A seeded run stops at its first rise after the middle of
+# the nominal 4th cycle's low half, that is at its own 5th rise, and one that stops with fewer
+# rises is made again over the whole window. A run is never resumed after a stop: resume
+# perturbs the transient (0.7 uV at 2 ps at tt; a time step too small at 2.5 ps at ff).
 set first_edge 2
 set last_edge 5
 set swing_fraction 0.8
@@ -58,11 +89,18 @@ proc note {text} {
 
 set diagnostics [open [file join $folder startup.txt] w]
 set cpu_total 0.0
+set counts [dict create iterations 0 accepted 0 rejected 0]
 proc add_cpu {log} {
     if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log -> seconds]} {
         error "the log holds no total analysis time; was rusage run?"
     }
     set ::cpu_total [expr {$::cpu_total + $seconds}]
+    foreach {key label} {iterations {Total iterations} accepted {Accepted timepoints} rejected {Rejected timepoints}} {
+        if {![regexp "$label\\s*=\\s*(\\d+)" $log -> count]} {
+            error "the log holds no count of [string tolower $label]"
+        }
+        dict incr ::counts $key $count
+    }
 }
 
 # seeded runs need a header without its seed
@@ -105,6 +143,9 @@ proc ramp_run {name setting seed mismatch} {
     global folder release ramp_attempts settle_window settle_limit
     set raw [file join $folder $name.raw]
     foreach attempt $ramp_attempts {
+        if {[skipped [list ramp $attempt] [lmap each $ramp_attempts {list ramp $each}]]} {
+            continue
+        }
         lassign $attempt method ramp_step truncation
         set lines [list ".option seed=$seed" ".option method=$method chgtol=1e-19 trtol=$truncation noopiter gmin=1e-10"]
         lappend lines {*}[circuit $setting $mismatch ramped] "venable enable 0 0"
@@ -124,6 +165,7 @@ proc ramp_run {name setting seed mismatch} {
         if {[catch {add_cpu $stopped}]} {
             note "$name: the stopped run's log holds no analysis time"
         }
+        dict incr ::stops [list ramp $attempt]
         note "$name: stopped at a time step too small with $method at [format %.3g $ramp_step] s and trtol $truncation, run again with the next setting"
     }
 
@@ -213,15 +255,24 @@ proc read_raw {path} {
     return [list $names $columns]
 }
 
-# Released run from STATE: the seconds from the release to the first steady edge, or
-# the reason the ring fails to oscillate
-proc release_run {name setting seed mismatch state} {
-    global folder held step first_edge last_edge swing_fraction period_spread window
+# Released run from STATE at STEP, ended at the first rise after FINISH if FINISH is not
+# empty: a dict of the verdict (pass, fail, or short for a run ended before its 5th rise), its
+# reason, the rises and, for a pass, the seconds from the release to the first steady edge
+# and the frequency
+proc release_run {name setting seed mismatch state step marking finish} {
+    global folder held first_edge last_edge swing_fraction period_spread window mark_spacing marks
     set data [file join $folder $name.data]
     set stop [expr {$held + [dict get $window $setting]}]
     set lines [list ".option seed=$seed" ".option method=trap noopiter gmin=1e-10 reltol=2e-3"]
     lappend lines {*}[circuit $setting $mismatch steady]
-    lappend lines "venable enable 0 pwl(0 0 [format %.6g $held] 0 [format %.6g [expr {$held + 20e-12}]] {vdd})"
+    set edge_end [expr {$held + 20e-12}]
+    set wave "0 0 [format %.6g $held] 0 [format %.6g $edge_end] {vdd}"
+    if {$marking eq "marked"} {
+        for {set mark 1} {$mark <= $marks} {incr mark} {
+            append wave " [format %.6g [expr {$edge_end + $mark * $mark_spacing}]] {vdd}"
+        }
+    }
+    lappend lines "venable enable 0 pwl($wave)"
     set conditions {}
     dict for {node value} $state {
         lappend conditions "v($node)=[format %.9g $value]"
@@ -230,9 +281,18 @@ proc release_run {name setting seed mismatch state} {
         lappend lines ".ic [string trim [join [list $a $b $c $d $e $f $g $h]]]"
     }
     lappend lines ".tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g $step]"
-    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" \
+    lappend lines ".control"
+    if {$finish ne ""} {
+        lappend lines "stop when time > [format %.6g $finish] when ph0 > ph4"
+    }
+    lappend lines "run" "rusage everything" "set wr_singlescale" \
         "wrdata $data v(ph0) v(ph4) v(vring) v(pbias)" ".endc"
-    add_cpu [bench::run $name [join $lines \n]]
+    set log [bench::run $name [join $lines \n]]
+    add_cpu $log
+    set ended [regexp {condition met: stop} $log]
+    if {$ended && $finish eq ""} {
+        error "$name: the run stopped at a condition it was not given; see its log"
+    }
 
     set waves [measure::read_wrdata $data {ph0 ph4 vring pbias}]
     lassign [dict get $waves ph0] times ph0
@@ -253,7 +313,10 @@ proc release_run {name setting seed mismatch state} {
         expr {$time > $held ? $time : [continue]}
     }]
     if {[llength $rises] < $last_edge} {
-        return [list fail "[llength $rises] rising edges of ph0-ph4 in [format %.2f [expr {[dict get $window $setting] * 1e9}]] ns after the release"]
+        if {$ended} {
+            return [dict create verdict short rises $rises reason "[llength $rises] rising edges of ph0-ph4 before the run ended at a rise after [format %.3f [expr {$finish * 1e9}]] ns"]
+        }
+        return [dict create verdict fail rises $rises reason "[llength $rises] rising edges of ph0-ph4 in [format %.2f [expr {[dict get $window $setting] * 1e9}]] ns after the release"]
     }
     set edges [lrange $rises [expr {$first_edge - 1}] [expr {$last_edge - 1}]]
     set periods {}
@@ -263,7 +326,7 @@ proc release_run {name setting seed mismatch state} {
     set mean [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
     foreach period $periods {
         if {abs($period / $mean - 1.0) > $period_spread} {
-            return [list fail [format "periods %s ps are not steady" [lmap p $periods {format %.1f [expr {$p * 1e12}]}]]]
+            return [dict create verdict fail rises $rises reason [format "periods %s ps are not steady" [lmap p $periods {format %.1f [expr {$p * 1e12}]}]]]
         }
     }
     foreach early [lrange $edges 0 end-1] late [lrange $edges 1 end] {
@@ -281,10 +344,47 @@ proc release_run {name setting seed mismatch state} {
         }
         set supply [expr {$supply / $count}]
         if {$high < $swing_fraction * $supply || $low > -$swing_fraction * $supply} {
-            return [list fail [format "a cycle swings %.3f to %.3f V with vring at %.3f V" $low $high $supply]]
+            return [dict create verdict fail rises $rises reason [format "a cycle swings %.3f to %.3f V with vring at %.3f V" $low $high $supply]]
         }
     }
-    return [list pass [expr {[lindex $edges 0] - $held}] [expr {1.0 / $mean}]]
+    return [dict create verdict pass rises $rises start [expr {[lindex $edges 0] - $held}] frequency [expr {1.0 / $mean}]]
+}
+
+# Released run with the setting's steps in turn, made again to the end of the window if it
+# ended before its 5th rise
+proc released {name setting seed mismatch state finish} {
+    global folder release_steps
+    set steps [dict get $release_steps $setting]
+    foreach attempt $steps {
+        if {[skipped [list $setting $attempt] [lmap each $steps {list $setting $each}]]} {
+            continue
+        }
+        lassign $attempt step marking
+        set until $finish
+        while {true} {
+            if {![catch {release_run $name $setting $seed $mismatch $state $step $marking $until} result]} {
+                if {[dict get $result verdict] ne "short"} {
+                    return $result
+                }
+                note "$name: [dict get $result reason], run again to the end of the window"
+                set until ""
+                continue
+            }
+            if {![string match "*Timestep too small*" $result] || $attempt eq [lindex $steps end]} {
+                error $result
+            }
+            set handle [open [file join $folder $name.log]]
+            set stopped [read $handle]
+            close $handle
+            if {[catch {add_cpu $stopped}]} {
+                note "$name: the stopped run's log holds no analysis time"
+            }
+            dict incr ::stops [list $setting $attempt]
+            note "$name: stopped at a time step too small at a step of [format %.3g $step] s ($marking), run again with the next step"
+            break
+        }
+    }
+    error "$name: no release step left"
 }
 
 set failures 0
@@ -296,6 +396,7 @@ foreach setting $settings {
     set label "range [lindex $setting 0] band [lindex $setting 1] fine [lindex $setting 2]"
     set tag [join $setting _]
     set frequencies {}
+    set finish ""
     for {set seed 0} {$seed <= $seeds} {incr seed} {
         set mismatch [expr {$seed > 0}]
         set name startup_${tag}_seed$seed
@@ -303,12 +404,18 @@ foreach setting $settings {
         set worst_settle [expr {max($worst_settle, $pbias_change)}]
         dict set held_worst ph0 [expr {max([dict get $held_worst ph0], [dict get $state ph0])}]
         dict set held_worst ph4 [expr {min([dict get $held_worst ph4], [dict get $state ph4] - [dict get $state vring])}]
-        set result [release_run ${name}_release $setting [expr {max($seed, 1)}] $mismatch $state]
+        set result [released ${name}_release $setting [expr {max($seed, 1)}] $mismatch $state $finish]
         incr runs
+        set rises [dict get $result rises]
+        if {$seed == 0 && [llength $rises] >= $last_edge} {
+            set fourth [lindex $rises [expr {$last_edge - 2}]]
+            set finish [expr {$fourth + 0.75 * ([lindex $rises [expr {$last_edge - 1}]] - $fourth)}]
+        }
         set held_text [format "held ph0 %.3f V, ph4 %.3f V, vring %.3f V, pbias moved %.3f mV in the last ns" \
             [dict get $state ph0] [dict get $state ph4] [dict get $state vring] [expr {$pbias_change * 1e3}]]
-        if {[lindex $result 0] eq "pass"} {
-            lassign $result - start frequency
+        if {[dict get $result verdict] eq "pass"} {
+            set start [dict get $result start]
+            set frequency [dict get $result frequency]
             set worst_start [expr {max($worst_start, $start)}]
             lappend frequencies $frequency
             note [format "%s seed %2d%s: %s; steady %.3f ns after the release at %.4f GHz" $label $seed \
@@ -316,7 +423,7 @@ foreach setting $settings {
         } else {
             incr failures
             note [format "%s seed %2d%s: %s; FAILS TO OSCILLATE: %s" $label $seed \
-                [expr {$mismatch ? "" : " (nominal)"}] $held_text [lindex $result 1]]
+                [expr {$mismatch ? "" : " (nominal)"}] $held_text [dict get $result reason]]
         }
     }
     if {[llength $frequencies] > 0} {
@@ -327,7 +434,8 @@ foreach setting $settings {
 if {$runs != [llength $settings] * ($seeds + 1)} {
     error "startup: $runs runs, not [expr {[llength $settings] * ($seeds + 1)}]"
 }
-note [format "ngspice analysis time of the start-up runs %.1f s" $cpu_total]
+note [format "ngspice analysis time of the start-up runs %.1f s, %d Newton iterations, %d accepted and %d rejected time points" \
+    $cpu_total [dict get $counts iterations] [dict get $counts accepted] [dict get $counts rejected]]
 close $diagnostics
 
 bench::figure failures $failures %d

@@ -50,13 +50,15 @@ proc ::blocks::core_lines {{release 0.2e-9}} {
     return [join $lines \n]
 }
 
-# Ring frequency at each setting {range band fine}, all in one run from the ring's release at
-# 0.2 ns. TIMING holds one {settle window} pair for each setting, or one pair for all: each
+# Ring frequency at each setting {range band fine}, all in one run from the ring's release.
+# TIMING holds one {settle window} pair for each setting, or one pair for all: each
 # setting is held for its settle and then its window, over which its frequency comes from the
 # ring's differential phase. With HELD the operating point is found at that setting, and the
-# first setting takes over while the ring is still held.
+# first setting takes over while the ring is still held, which releases it at 0.2 ns. Without
+# HELD the run starts at the operating point of its first setting, with the bias settled, so
+# the ring is released at once.
 proc ::blocks::ring_frequencies {name settings timing {held {}} {step 2e-12}} {
-    set release 0.2e-9
+    set release [expr {$held eq "" ? 0.02e-9 : 0.2e-9}]
     if {[llength $timing] == 2 && [llength [lindex $timing 0]] == 1} {
         set timing [lrepeat [llength $settings] $timing]
     }
@@ -81,16 +83,25 @@ proc ::blocks::ring_frequencies {name settings timing {held {}} {step 2e-12}} {
     }
     set data [file join [bench::dir] $name.data]
 
-    # Solver settings, tried in turn when the held operating point fails. With the DACs' kit
-    # cells and four lvlups, gmin stepping misses the held point at some codes and corners,
-    # where a small change of settings finds it; every other error stops the run.
+    # The lvlups are latches, and gmin stepping missed the held point at some codes and corners
+    # (range 2 band 0 at ff, range 2 band 8 at ss), each failed attempt costing more than the
+    # run. Every held point found had the lvlups' n outputs high; given as nodesets, that state
+    # lets the first solver find those points. Nodesets on the ring's phases as well made it
+    # miss range 1 band 23 at ff.
+    set nodesets {}
+    foreach level {0 90 div dummy} {
+        lappend nodesets "v(level${level}_n)={vdd}" v(level${level}_p)=0
+    }
+
+    # Solver settings, tried in turn when the held operating point fails; every other error
+    # stops the run.
     set solvers {
         "method=trap klu noopiter gmin=1e-10"
         "method=trap noopiter gmin=1e-10"
         "method=trap gmin=1e-10 itl1=500"
     }
     foreach solver $solvers {
-        set lines [list ".option $solver" [core_lines $release] [code_waves $waves $wave_starts]]
+        set lines [list ".option $solver" [core_lines $release] ".nodeset [join $nodesets]" [code_waves $waves $wave_starts]]
         lappend lines ".tran 1p [format %.6g $stop] 0 $step"
         lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
             "wrdata $data differential" ".endc"
@@ -105,17 +116,29 @@ proc ::blocks::ring_frequencies {name settings timing {held {}} {step 2e-12}} {
             error $message
         }
         puts stderr "$name: no operating point with $solver, run again with the next setting"
+        # the failed attempt's log stays, as its cost counts too
+        file rename -force [file join [bench::dir] $name.log] [file join [bench::dir] $name.failed[lsearch -exact $solvers $solver].log]
     }
     variable ring_cpu
     set ring_cpu [expr {$ring_cpu + [cpu_seconds $log]}]
     set waves [measure::read_wrdata $data {differential}]
     lassign [dict get $waves differential] times values
-    set rises [measure::crossings $times $values 0.0 rise]
+    # A window of 1.65 periods holds two rising or two falling crossings while neither half
+    # period exceeds 0.65 of a period; the rising ones count where there are two.
+    set crossings [dict create rise [measure::crossings $times $values 0.0 rise] \
+        fall [measure::crossings $times $values 0.0 fall]]
     set results {}
     foreach setting $settings {from to} $windows {
-        set edges [lmap time $rises {expr {$time >= $from && $time <= $to ? $time : [continue]}}]
+        set counts {}
+        foreach edge {rise fall} {
+            set edges [lmap time [dict get $crossings $edge] {expr {$time >= $from && $time <= $to ? $time : [continue]}}]
+            lappend counts [llength $edges]
+            if {[llength $edges] >= 2} {
+                break
+            }
+        }
         if {[llength $edges] < 2} {
-            error "$name: setting $setting gave [llength $edges] ring edges between $from and $to s"
+            error "$name: setting $setting gave [join $counts { and }] rising and falling ring edges between $from and $to s"
         }
         lappend results [measure::frequency $edges]
     }
@@ -128,66 +151,74 @@ proc ::blocks::tune {target} {
     variable ring_cpu
     set ring_cpu 0.0
 
+    # The range and coarse runs step at 2.5 ps, where they read up to 0.02% low against 2 ps,
+    # far inside the margins they decide on; at 3 ps range 1 stopped at ff with a time step too
+    # small. The runs that set the fine code keep the 2 ps of the loop's own decks.
+    set coarse_step 2.5e-12
+
     # A range step moves the bias for nanoseconds, so each range code runs from its own
     # operating point. A code's margin is the smaller of 2.5 GHz over its lowest frequency and
-    # its highest over 4.0 GHz, so either end alone bounds it: codes 0 and 3 are first measured
-    # at one end each, and their other end only where that bound does not fall below the best
-    # margin of codes 1 and 2. The choice is the one that all eight ends would give.
-    set low_timing {0.5e-9 1.5e-9}
-    set high_timing {1.0e-9 0.7e-9}
+    # its highest over 4.0 GHz, so either end alone bounds it. Codes 1 and 2 are measured at both
+    # ends. A higher code scales every DAC reference up and runs faster at every setting, so
+    # code 0's margin is below code 1's highest over 4.0 GHz and code 3's below 2.5 GHz over
+    # code 2's lowest: codes 0 and 3 are measured only where that bound, and then the bound of
+    # their own first end, does not fall below the best margin of codes 1 and 2. The choice is
+    # the one that all eight ends would give. The highest ends read up to 1% high after their
+    # short settle, which the choice tolerates. Here and in the coarse set each window spans 1.7
+    # periods or more at the lowest frequency it met at tt, ss and ff.
+    set low_timing {0.45e-9 1.0e-9}
+    set high_timing {0.6e-9 0.5e-9}
     set lows [dict create]
     set highs [dict create]
-    foreach {code ends} {1 {low high} 2 {low high} 0 high 3 low} {
-        set settings {}
-        set timing {}
-        foreach end $ends {
-            lappend settings [expr {$end eq "low" ? [list $code 0 0] : [list $code 31 63]}]
-            lappend timing [set ${end}_timing]
-        }
-        # the top setting is reached from band 0, as the held point can miss there
-        set held [expr {$ends eq "high" ? [list $code 0 0] : {}}]
-        foreach end $ends frequency [ring_frequencies tune_range$code $settings $timing $held] {
-            dict set ${end}s $code $frequency
-        }
+    foreach code {1 2} {
+        lassign [ring_frequencies tune_range$code [list [list $code 0 0] [list $code 31 63]] \
+            [list $low_timing $high_timing] {} $coarse_step] low high
+        dict set lows $code $low
+        dict set highs $code $high
     }
     while 1 {
         set range -1
         set best 0
-        set missing {}
         foreach code {0 1 2 3} {
-            set bounds {}
-            if {[dict exists $lows $code]} {
-                lappend bounds [expr {2.5e9 / [dict get $lows $code]}]
-            }
-            if {[dict exists $highs $code]} {
-                lappend bounds [expr {[dict get $highs $code] / 4.0e9}]
-            }
-            if {[llength $bounds] == 2} {
-                set margin [tcl::mathfunc::min {*}$bounds]
+            if {[dict exists $lows $code] && [dict exists $highs $code]} {
+                set margin [expr {min(2.5e9 / [dict get $lows $code], [dict get $highs $code] / 4.0e9)}]
                 if {$margin > $best} {
                     set best $margin
                     set range $code
                 }
             }
         }
-        foreach code {0 3} {
+        set missing {}
+        foreach {code neighbour} {0 1 3 2} {
             if {[dict exists $lows $code] && [dict exists $highs $code]} {
                 continue
             }
-            set bound [expr {[dict exists $lows $code] ? 2.5e9 / [dict get $lows $code] : [dict get $highs $code] / 4.0e9}]
-            if {$bound >= $best} {
+            # a bound of the code's own ends may equal its margin, its neighbour's lies above it
+            if {[dict exists $lows $code]} {
+                set needed [expr {2.5e9 / [dict get $lows $code] >= $best}]
+            } elseif {[dict exists $highs $code]} {
+                set needed [expr {[dict get $highs $code] / 4.0e9 >= $best}]
+            } elseif {$code == 0} {
+                set needed [expr {[dict get $highs $neighbour] / 4.0e9 > $best}]
+            } else {
+                set needed [expr {2.5e9 / [dict get $lows $neighbour] > $best}]
+            }
+            if {$needed} {
                 lappend missing $code
             }
         }
         if {$missing eq ""} {
             break
         }
+        # code 0 first at its top, code 3 at its bottom; the top setting is reached from band 0,
+        # as the held point can miss there
         foreach code $missing {
-            if {[dict exists $lows $code]} {
+            if {![dict exists $highs $code] && ($code == 0 || [dict exists $lows $code])} {
                 dict set highs $code [lindex [ring_frequencies tune_range${code}_high [list [list $code 31 63]] \
-                    [list $high_timing] [list $code 0 0]] 0]
+                    [list $high_timing] [list $code 0 0] $coarse_step] 0]
             } else {
-                dict set lows $code [lindex [ring_frequencies tune_range${code}_low [list [list $code 0 0]] [list $low_timing]] 0]
+                dict set lows $code [lindex [ring_frequencies tune_range${code}_low [list [list $code 0 0]] \
+                    [list $low_timing] {} $coarse_step] 0]
             }
         }
     }
@@ -195,11 +226,17 @@ proc ::blocks::tune {target} {
         error "tune: no range code covers 2.5 to 4.0 GHz (best margin [format %.3f $best])"
     }
 
-    # Bands at fine 32: a coarse set first, then the estimate and its neighbours, so that the
-    # search costs eight settings rather than all 32. The coarse set only places the estimate.
-    set coarse {0 8 16 24 31}
+    # Bands at fine 32: a coarse set first, then the estimate and one neighbour at most, so that
+    # the search costs five or six settings rather than all 32. The coarse set only places the
+    # estimate, so its windows are short, and band 0 joins it only for a target below band 8.
+    set coarse {8 16 24 31}
     set found [ring_frequencies tune_coarse [lmap band $coarse {list $range $band 32}] \
-        [lmap band $coarse {expr {$band == 0 ? {0.6e-9 1.2e-9} : {0.6e-9 0.8e-9}}}]]
+        [lmap band $coarse {expr {$band == 8 ? {0.45e-9 0.65e-9} : {0.45e-9 0.5e-9}}}] {} $coarse_step]
+    if {$target <= [lindex $found 0]} {
+        set coarse [linsert $coarse 0 0]
+        set found [linsert $found 0 [lindex [ring_frequencies tune_coarse_low [list [list $range 0 32]] \
+            [list $low_timing] {} $coarse_step] 0]]
+    }
     set estimate [lindex $coarse end]
     foreach low_band [lrange $coarse 0 end-1] high_band [lrange $coarse 1 end] \
             low [lrange $found 0 end-1] high [lrange $found 1 end] {
@@ -211,41 +248,47 @@ proc ::blocks::tune {target} {
             break
         }
     }
-    set candidates [lsort -integer -unique [lmap band [list [expr {$estimate - 1}] $estimate [expr {$estimate + 1}]] {
-        expr {max(0, min(31, $band))}}]]
 
-    # The fine ends and fine 32 of the estimate share the run of its neighbours. A fine step
-    # disturbs the fine DAC's slow unit gate, so those three settings settle for 2 ns or more;
-    # the neighbours only take part in the choice.
-    set others [lsearch -all -inline -exact -not $candidates $estimate]
-    set settings [list [list $range $estimate 0] [list $range $estimate 63] [list $range $estimate 32]]
-    set timing {{2.6e-9 1.0e-9} {2.0e-9 1.0e-9} {2.0e-9 1.0e-9}}
-    foreach band $others {
-        lappend settings [list $range $band 32]
-        lappend timing {1.0e-9 0.6e-9}
-    }
-    set measured [ring_frequencies tune_bands $settings $timing]
-    set ends [list [lindex $measured 0] [lindex $measured 2] [lindex $measured 1]]
-    set nearby [dict create $estimate [lindex $measured 2]]
-    foreach band $others frequency [lrange $measured 3 end] {
-        dict set nearby $band $frequency
-    }
+    # The fine ends and fine 32 of the estimate in one run. A fine step disturbs the fine DAC's
+    # slow unit gate, so each setting settles for 2 ns.
+    set ends [ring_frequencies tune_bands [list [list $range $estimate 0] [list $range $estimate 63] \
+        [list $range $estimate 32]] {{2.0e-9 0.6e-9} {2.0e-9 0.6e-9} {2.0e-9 0.6e-9}}]
+    set ends [list [lindex $ends 0] [lindex $ends 2] [lindex $ends 1]]
+    set own [lindex $ends 1]
     set bands [dict create]
     foreach band $coarse frequency $found {
         dict set bands $band $frequency
     }
-    foreach band $candidates {
-        dict set bands $band [dict get $nearby $band]
-    }
-    set band [lindex $candidates 0]
-    foreach candidate $candidates {
-        if {abs([dict get $nearby $candidate] - $target) < abs([dict get $bands $band] - $target)} {
-            set band $candidate
+    dict set bands $estimate $own
+
+    # The band with fine 32 nearest the target, among the estimate and its neighbours. The band
+    # code is monotonic, so only the neighbour on the target's side can be nearer, and it is
+    # measured unless its coarse reading rules it out. Coarse bands from 16 up follow a step up
+    # of seven or eight bands and settle from above, by up to 0.7% at tt, ss and ff, so their
+    # settled frequency is taken to lie between 0.98 and 1.001 of the reading.
+    set band $estimate
+    set side [expr {$target > $own ? 1 : -1}]
+    set neighbour [expr {$estimate + $side}]
+    if {$neighbour >= 0 && $neighbour <= 31} {
+        set distance [expr {abs($own - $target)}]
+        set ruled_out 0
+        if {$neighbour >= 16 && $neighbour in $coarse} {
+            set nearest [expr {[dict get $bands $neighbour] * ($side > 0 ? 0.98 : 1.001)}]
+            set ruled_out [expr {($nearest - $target) * $side > $distance}]
         }
-    }
-    if {$band != $estimate} {
-        set ends [ring_frequencies tune_fine [list [list $range $band 0] [list $range $band 32] [list $range $band 63]] \
-            {{2.6e-9 1.0e-9} {2.0e-9 1.0e-9} {2.0e-9 1.0e-9}}]
+        if {!$ruled_out} {
+            set frequency [lindex [ring_frequencies tune_band$neighbour [list [list $range $neighbour 32]] \
+                {{0.45e-9 0.45e-9}} {} $coarse_step] 0]
+            if {($frequency - $own) * $side <= 0} {
+                error "tune: band [expr {max($estimate, $neighbour)}] runs no faster than band [expr {min($estimate, $neighbour)}] at range $range"
+            }
+            dict set bands $neighbour $frequency
+            if {abs($frequency - $target) < $distance} {
+                set band $neighbour
+                set ends [ring_frequencies tune_fine [list [list $range $band 0] [list $range $band 32] [list $range $band 63]] \
+                    {{2.0e-9 0.6e-9} {2.0e-9 0.6e-9} {2.0e-9 0.6e-9}}]
+            }
+        }
     }
 
     # fine 0, 32 and 63 at the chosen band
@@ -278,19 +321,26 @@ proc ::blocks::kick_trim {range} {
 # Kick step at CODES {range band fine trim}: the ring's frequency with early held low, high, low
 # and, with REPEAT, high again, over windows of one common count of ring cycles. The step is the
 # mean of the first two low windows less the high one between them, halved, which cancels a
-# linear drift; the gain is that difference over the kick's current. The ring's start leaves a
-# drift of about 10 kHz a nanosecond at ss, so the repeat compares the two low windows less the
-# drift that the two high windows show over the same span. A SEED above 0 draws the mismatch of
-# every cell that takes it, and needs a header with no seed line.
-proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1}} {
+# linear drift; the gain is that difference over the kick's current. The band step and the
+# ring's release leave the fine DAC's unit gate settling with a time constant of about 0.45 ns
+# (0.6 ns at ss, with a slower tail of a few kHz), so the first window starts at 3.5 ns; the
+# drift left in the step is then about 0.005 MHz at tt and 0.015 MHz at ss. The repeat
+# compares the two low windows less the drift that the two high windows show over the same
+# span. A SEED above 0 draws the mismatch of every cell that takes it, and needs a header with
+# no seed line. GUESS, node voltages from an earlier operating point (see kick_guess), starts
+# the operating point's Newton iterations there instead of stepping gmin; with PRINT the run
+# prints its own operating point first, to NAME.op.
+proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1} {guess {}} {print 0}} {
     set vdd [bench::param vdd]
     set setting [list [dict get $codes range] [dict get $codes band] [dict get $codes fine]]
     set trim [dict get $codes trim]
-    # The repeat's windows are longer and start later, where the drift has slowed.
+    # Windows of 1.35 ns hold 5 rising edges down to 3.7 GHz. Two ring cycles after early
+    # switches, the ring's frequency is within 0.01 MHz of its new value at tt, hence the
+    # 0.35 ns settle. The repeat's windows are longer and start later, where the drift has slowed.
     if {$repeat} {
-        lassign {12.0 2.0 0.8} start width settle
+        lassign {6.0 2.0 0.35} start width settle
     } else {
-        lassign {3.5 1.5 0.7} start width settle
+        lassign {3.5 1.35 0.35} start width settle
     }
     set states {low_first high low_again}
     if {$repeat} {
@@ -302,7 +352,7 @@ proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1}} {
         lappend windows $window $from [expr {$from + $width}]
         set from [expr {$from + $width + $settle}]
     }
-    set stop [format %.6g [expr {($from - $settle + 0.1) * 1e-9}]]
+    set stop [format %.6g [expr {($from - $settle + 0.02) * 1e-9}]]
     set data [file join [bench::dir] $name.data]
 
     set handle [open [bench::env_path SIGNOFF_NETLIST]]
@@ -320,7 +370,15 @@ proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1}} {
     }
 
     # KLU missed the kick's operating point at some ff seeds; the default solver finds it.
-    lappend lines ".option method=trap noopiter gmin=1e-10"
+    # From a guess, Newton goes first and gmin stepping only if it fails.
+    if {[dict size $guess]} {
+        lappend lines ".option method=trap gmin=1e-10"
+        dict for {node volts} $guess {
+            lappend lines ".nodeset v($node)=$volts"
+        }
+    } else {
+        lappend lines ".option method=trap noopiter gmin=1e-10"
+    }
     foreach line [split [core_lines] \n] {
         if {$seed > 0 && [regexp {^x\S+\s.*\s(\S+)$} $line -> subckt]
             && [regexp -nocase -line "^\\.subckt\\s+$subckt\\s.*\\ymm=" $cells]} {
@@ -335,12 +393,13 @@ proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1}} {
     lappend lines [code_waves [list [lreplace $setting 1 1 0] $setting] {0 0.05e-9}]
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
 
-    # early from a kit inverter, as from the detector's latch; the drive is inverted
+    # early from a kit inverter, as from the detector's latch; the drive is inverted and
+    # switches just after each window's last edge
     set drive [list 0 $vdd]
     set level $vdd
     foreach {window from to} [lrange $windows 0 end-3] {
         set next [expr {$level == 0 ? $vdd : 0}]
-        lappend drive [format %.6gn [expr {$to + 0.1}]] $level [format %.6gn [expr {$to + 0.12}]] $next
+        lappend drive [format %.6gn [expr {$to + 0.02}]] $level [format %.6gn [expr {$to + 0.04}]] $next
         set level $next
     }
     lappend lines "vdrive drive 0 pwl($drive)" "xdrive 0 vdd drive early INVx2_ASAP7_75t_R"
@@ -348,10 +407,92 @@ proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1}} {
     lappend lines "xkick early trim1 trim0 pbias nbias kickout vdd 0 kick[expr {$seed > 0 ? " mm=1" : ""}]"
     lappend lines "vmeter_kick kickout vring 0"
     lappend lines "cwire_early early 0 {cwire}" "cwire_kickout kickout 0 {cwire}"
-    lappend lines ".tran 1p $stop 0 2p"
-    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
-        "wrdata $data differential i(vmeter_kick) v(vring)" ".endc"
-    return [dict create body [join $lines \n] windows $windows data $data repeat $repeat]
+
+    # At ff a step of 3 ps aborts some seeds (timestep too small at the bias's range inverter),
+    # as it does the dividers there, so ff takes 2.5 ps. At 4 ps the beat of the time grid with
+    # the ring's period set the two low windows 0.01 MHz further apart than at 2 or 3 ps.
+    set step [expr {[bench::corner] eq "ff" ? "2.5p" : "3p"}]
+    lappend lines ".tran 1p $stop 0 $step"
+    lappend lines ".control"
+    set guess_path [file join [bench::dir] $name.op]
+    if {$print} {
+        lappend lines "op" "print all > $guess_path"
+    }
+    # only the read nets kept
+    lappend lines "save v(ph0) v(ph4) v(vring) i(vmeter_kick)" "run" "rusage everything" "set wr_singlescale" \
+        "let differential = v(ph0) - v(ph4)" "wrdata $data differential i(vmeter_kick) v(vring)" ".endc"
+    return [dict create body [join $lines \n] windows $windows data $data repeat $repeat \
+        guess_path [expr {$print ? $guess_path : ""}]]
+}
+
+# Rising zero crossings of VALUES against TIMES, each from the cubic through the two samples on
+# either side. At 3 ps steps a straight line between two samples scatters the frequency of
+# single cycles by about 0.06 MHz rms at tt, the cubic by about 0.015 MHz.
+proc ::blocks::kick_rises {times values} {
+    set count [llength $times]
+    set rises {}
+    for {set index 1} {$index < $count} {incr index} {
+        set before [lindex $values [expr {$index - 1}]]
+        set after [lindex $values $index]
+        if {!($before < 0.0 && $after >= 0.0)} {
+            continue
+        }
+        set low [lindex $times [expr {$index - 1}]]
+        set high [lindex $times $index]
+        set linear [expr {$low - $before * ($high - $low) / ($after - $before)}]
+        if {$index < 2 || $index + 1 >= $count} {
+            lappend rises $linear
+            continue
+        }
+        set nodes [lrange $times [expr {$index - 2}] [expr {$index + 1}]]
+        set levels [lrange $values [expr {$index - 2}] [expr {$index + 1}]]
+        # bisection on the Lagrange cubic, whose sign matches the samples at both ends
+        set left $low
+        set right $high
+        for {set pass 0} {$pass < 40} {incr pass} {
+            set middle [expr {($left + $right) / 2.0}]
+            set sum 0.0
+            foreach node $nodes level $levels {
+                set term $level
+                foreach other $nodes {
+                    if {$other != $node} {
+                        set term [expr {$term * ($middle - $other) / ($node - $other)}]
+                    }
+                }
+                set sum [expr {$sum + $term}]
+            }
+            if {$sum < 0.0} {
+                set left $middle
+            } else {
+                set right $middle
+            }
+        }
+        lappend rises [expr {($left + $right) / 2.0}]
+    }
+    return $rises
+}
+
+# Node voltages of the operating point that a run with PRINT wrote, as a GUESS for kick_deck.
+# Branch currents and the models' internal nodes, which take no nodeset, are left out.
+proc ::blocks::kick_guess {deck} {
+    set path [dict get $deck guess_path]
+    if {$path eq "" || ![file readable $path]} {
+        error "kick_guess: the run printed no operating point"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set guess [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> node volts]
+            && ![string match *#* $node] && [string is double -strict $volts]} {
+            dict set guess $node $volts
+        }
+    }
+    if {![dict exists $guess vring] || ![dict exists $guess ph0]} {
+        error "kick_guess: $path holds no node voltages"
+    }
+    return $guess
 }
 
 # The figures of a kick run from its DECK (kick_deck) and LOG
@@ -362,7 +503,7 @@ proc ::blocks::kick_result {deck log} {
     lassign [dict get $waves differential] times values
     lassign [dict get $waves kick] current_times currents
     lassign [dict get $waves vring] vring_times vring
-    set rises [measure::crossings $times $values 0.0 rise]
+    set rises [kick_rises $times $values]
     set edges [dict create]
     set count 1000000
     foreach {window from to} $windows {
@@ -398,10 +539,15 @@ proc ::blocks::kick_result {deck log} {
     return $result
 }
 
-# Kick step at CODES in one run; see kick_deck
-proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1}} {
-    set deck [kick_deck $codes $seed $name $repeat]
-    return [kick_result $deck [bench::run $name [dict get $deck body]]]
+# Kick step at CODES in one run; see kick_deck. With PRINT the result holds the run's operating
+# point as guess.
+proc ::blocks::kick_steps {codes {seed 0} {name kick_steps} {repeat 1} {guess {}} {print 0}} {
+    set deck [kick_deck $codes $seed $name $repeat $guess $print]
+    set result [kick_result $deck [bench::run $name [dict get $deck body]]]
+    if {$print} {
+        dict set result guess [kick_guess $deck]
+    }
+    return $result
 }
 
 # The loop's block measurements at TARGET: the tuning, the kick's step at its codes and the gear
@@ -411,6 +557,8 @@ proc ::blocks::loop_gains {target} {
     set tuning [tune $target]
     set codes [dict get $tuning codes]
     set kfine [dict get $tuning kfine]
+    # The repeat windows start later: the seeds' earlier windows read the step up to 6% high at
+    # ss, from the fine DAC's drift after the ring's release, and the loop runs settled.
     set kick [kick_steps $codes]
     set kprop [dict get $kick track]
     puts stderr "tuning $tuning codes $codes kick $kick"

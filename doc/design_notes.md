@@ -238,3 +238,53 @@ In the ten transistor cycles at tt the kick step fitted from the phase steps was
 the kick bench at the same codes, within the 20% of the kick_model row. The kick bench holds early for 1.5 ns windows
 after 0.7 ns of settling, while the loop switches it every reference cycle, so the dump's and the source's settling
 within each 4 ns cycle is the likely difference; a run that separates the two has not been made.
+
+## The kick's seeded windows read high at ss
+
+After the band steps up and the ring is released, the fine DAC's unit gate (`xfine.fgate`) relaxes with a time
+constant of about 0.44 ns at tt, 0.57 ns at ss and 0.43 ns at ff, and vring moves from the hold clamp's 0.363 V to
+0.390 V running (tt). The kick bench's seeded runs open their first window at 3.5 ns, so they read the step about
+0.005, 0.015 and 0.01 MHz high at tt, ss and ff against windows that start later; the loop bench's nominal run with
+its later windows read 5.9% lower at ss than a run with the seeds' windows. Earlier windows add more: at 3.0 ns the
+bias would be 0.016, 0.037 and 0.037 MHz. The loop bench takes the kick from the later windows, since the loop runs
+settled. The kick_step row judges the seeds' figures as measured; at ss its worst seed, 0.166 MHz, would be about
+0.151 MHz settled, still above the 0.1 MHz bound. A faster unit gate, or a hold clamp nearer the running vring,
+would remove the bias; neither is designed yet.
+
+## Straight-line edge times misread the kick
+
+The kick step is a difference of about 70 ppm between two frequencies read over five cycles each. Edge times taken
+by straight-line interpolation between 2 ps samples put up to ±0.006 MHz into single seeds; a cubic through four
+samples cuts the cycle-to-cycle scatter from about 0.06 to 0.015 MHz rms at 3 ps, so the kick bench now steps at
+3 ps (2.5 ps at ff, where 3 ps stopped seeds 1 to 3 with a time step too small). Against 2 ps copies of its own decks
+(nominal and two seeds a corner) the step moved by 0.0039 MHz at most.
+
+## The tuning runs' held points missed their first solver
+
+The held operating point of the tuning runs missed with the first solver at range 2 band 0 at ff and at range 2
+band 8 at ss: the lvlups are latches, and gmin and source stepping wandered between their states. Each failed
+attempt cost about 15,000 Newton iterations, more than the run itself, in a log that the retry overwrote, so CI's sums
+hid it. Nodesets on the lvlups' outputs, in the state every held point had, let the first solver find them all in
+190 to 510 iterations; adding the ring's phases made range 1 band 23 at ff miss, so only the lvlups take them. Failed
+attempts now keep their logs. The range and coarse runs step at 2.5 ps: at 3 ps range 1 at ff stopped with a time
+step too small, and the tuning windows read 0.035% low.
+
+## Time steps too small at the level shifters' flips
+
+The start-up bench's released runs stop with a time step too small at 8 ps at tt, and at 3 ps (fast ring) or 5 ps
+(slow ring) at ff. ngspice always names `xbias.xrange1.n_m0_d`, the first node of the deck, which is not the cause:
+the failure goes when the level shifters, or only their restoring devices, are removed. Extra capacitance on their
+nodes, Gear, xmu, itl4, delmin, vntol and abstol did not help. Each failed step then fails at every smaller size,
+which suggests that the retry starts from the diverged iterate; that is not proven. The bench breaks the enable's
+edge into marked points every 20 ps for the first cycle, tries the larger steps first and reruns at the next smaller
+step, with each failed attempt counted in its cost. A level shifter that the simulator passes at larger steps is not
+designed yet.
+
+## A restarted detector probe moved its pins
+
+The detector's probes now start from the state of a shared first cycle. A plain restart moved pin skews by up to
+0.001 ps, because its steps through the edge differed from those of one continuous run; a restart with `uic`
+gave one wrong decision; ngspice's `snsave` and `snload` resumed with refclk at 1.5e-4 V instead of 1.4e-6 V. The
+probe now restarts from `.ic` values at a point on the first cycle's grid of 50 ps steps, with a print step whose
+doublings land on that grid, and checks that it met the first breakpoint there. Against continuous runs at the same
+delays (291 probes, three corners) pin skews agree to 0.0012 ps at worst.
