@@ -49,7 +49,9 @@ signoff: build
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	signoff run $(CONFIG)
 
-test: deps build unit signoff
+# the tcltests (about 100 s, mostly spectra) run beside the sign-off
+test: deps build
+	$(MAKE) --no-print-directory -j2 --output-sync=line unit signoff
 
 lint:
 	verilator --lint-only -Wall --top-module loop_core $(LOOP_RTL)

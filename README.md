@@ -230,12 +230,12 @@ stops with an error when ngspice reports an error, aborts, or prints a failed me
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| bands | bias, DACs, ring, lvlup and div2: every range code at its two ends, every band at the chosen range at fine 0 and 63, the fine DAC at every code over 20 seeds | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb |
-| startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds | failures |
-| clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds | duty_error_pct, quadrature_error_ps |
-| dividers | the chain from the ring to fbclk at the ring's lowest and highest frequency, every modulus after a mid-count change | count_errors |
-| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each) | step_track_mhz (every run) |
-| detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread | offset_ps, window_ps, clk_to_early_ps |
+| bands | bias, DACs, ring, lvlup and div2: range codes 1 and 2 at their two ends (0 or 3 too where it could win), every band at the chosen range at fine 0 and 63, the fine DAC at every code over 20 seeds | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb |
+| startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds; a seeded run ends at its fifth rise | failures |
+| clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds (each clock's eight PHY inverters as one kit INVx4 and a source that draws seven more times its input current) | duty_error_pct, quadrature_error_ps |
+| dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change | count_errors |
+| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each, from the nominal's operating point as a guess; 3 ps steps, 2.5 ps at ff, edge times from cubics) | step_track_mhz (every run) |
+| detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session | offset_ps, window_ps, clk_to_early_ps |
 | loop | the loop's block measurements at 4.0 GHz, then the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles | model_lock_error_ps, model_held_cycles, model_settle_cycle |
 
 The measurements follow the architecture's definitions. TIE is each edge's error against an ideal clock of period

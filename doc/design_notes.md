@@ -106,10 +106,14 @@ is no help. At 2.5 ps and 2 ps every ff deck passed. The dividers bench runs its
 frequencies within 0.15% of 3 ps) and at 2.5 ps at ff, where 4 and 3 ps only abort, with 2 ps as the last retry.
 In the bands bench's ff runs the failure starts in the lvlup that drives the divider: on a fast falling edge of its
 output KLU reports a singular matrix, every BSIM-CMG device then reads NaN, and no smaller step recovers. The ring,
-bias and DACs alone pass 10 ns at ff, and adding only that lvlup brings the failure back. The bands bench's cure is
-a rerun with a tiny charge tolerance: 1e-17 passes at ff with 24 to 31% fewer points than 1e-19 and frequencies within
-0.06% of it, and the runs after a retry start there. ff stays the slowest bench corner (about 29 minutes); a cell
-that avoids the NaN is not designed yet.
+bias and DACs alone pass 10 ns at ff, and adding only that lvlup brings the failure back. The default charge
+tolerance (1e-14 C) is above every charge in these cells, so trap's error control never cuts the step and each point
+is one maximum step; at ff (−40 °C) one 4 ps step spans the whole flip of that lvlup's output, Newton fails (KLU:
+singular at `divclk_n`), and every retry starts from the failed iterate, so the run dies at a step of 5e-24 s. A
+tiny charge tolerance passed only by switching the error control on everywhere (24,598 rejected points at ff). The
+bands bench now steps at 2.5 ps at ff, as the dividers bench does, with frequencies within 0.09% of the old runs
+and no rejected point; the charge-tolerance reruns stay as its fallbacks. A cell that passes at 4 ps is not designed
+yet: cwire on the lvlup's outputs did not help.
 
 ## The kick's frequency drifted
 
@@ -244,10 +248,10 @@ within each 4 ns cycle is the likely difference; a run that separates the two ha
 After the band steps up and the ring is released, the fine DAC's unit gate (`xfine.fgate`) relaxes with a time
 constant of about 0.44 ns at tt, 0.57 ns at ss and 0.43 ns at ff, and vring moves from the hold clamp's 0.363 V to
 0.390 V running (tt). The kick bench's seeded runs open their first window at 3.5 ns, so they read the step about
-0.005, 0.015 and 0.01 MHz high at tt, ss and ff against windows that start later; the loop bench's nominal run with
-its later windows read 5.9% lower at ss than a run with the seeds' windows. Earlier windows add more: at 3.0 ns the
-bias would be 0.016, 0.037 and 0.037 MHz. The loop bench takes the kick from the later windows, since the loop runs
-settled. The kick_step row judges the seeds' figures as measured; at ss its worst seed, 0.166 MHz, would be about
+0.005, 0.015 and 0.01 MHz high at tt, ss and ff against windows that start later; at the nominal codes the seeds'
+windows read the step 0.9%, 5.9% and 2.5% above the nominal run's later windows. Earlier windows add more: at 3.0 ns
+the bias would be 0.016, 0.037 and 0.037 MHz. The loop bench takes the kick from the later windows, since the loop
+runs settled. The kick_step row judges the seeds' figures as measured; at ss its worst seed, 0.166 MHz, would be about
 0.151 MHz settled, still above the 0.1 MHz bound. A faster unit gate, or a hold clamp nearer the running vring,
 would remove the bias; neither is designed yet.
 
@@ -288,3 +292,19 @@ gave one wrong decision; ngspice's `snsave` and `snload` resumed with refclk at 
 probe now restarts from `.ic` values at a point on the first cycle's grid of 50 ps steps, with a print step whose
 doublings land on that grid, and checks that it met the first breakpoint there. Against continuous runs at the same
 delays (291 probes, three corners) pin skews agree to 0.0012 ps at worst.
+
+## The fine DAC's operating points need stepping
+
+Every operating point of the bands bench's fine runs fails plain Newton, even as a DC sweep from the previous
+code's solution, so each code paid a full gmin stepping (about 240 iterations). Source stepping at reltol 3e-4 takes
+70 to 75 at tt and ss with steps within 0.01 LSB; at the default reltol it moved single ss steps by up to 0.055 LSB.
+At ff one code fell through to a transient operating point, so ff keeps gmin stepping first. A run whose log shows a
+transient operating point now counts for no code, and the currents go to a file of their own, since an ngspice note
+on stderr once split a current line in the log.
+
+## The band overlap reads to about two points
+
+Between sweeps whose dwells differ by less than 0.05%, single band readings moved by up to 0.095% and single overlaps
+by up to 6 points at tt and 13 at ss: each band is read over one window of a few ring periods, and the ring's phase
+at the code switch moves the reading. The least overlap moved by 1.8 points at ss and 1.7 at ff when the range search
+and the ff step changed, against a bound of 20%. Longer windows would steady it at a higher cost.
