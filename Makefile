@@ -30,7 +30,7 @@ loop-settle: build
 	signoff sim $(BUILD)/loop_settle.toml settle --corner $(CORNER)
 
 # The transistor run of the two-run form: probes of the whole deck at the settled codes, then
-# ten reference cycles started in lock, over an hour a corner: make loop-locked CORNER=tt
+# ten reference cycles started in lock, about half an hour of CPU at tt: make loop-locked CORNER=tt
 loop-locked: build
 	printf 'include = "$(CONFIG)"\nname = "loop_locked"\n\n[[bench]]\nname = "locked"\ncommand = "tclsh benches/locked.tcl"\ncell = ["refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"]\nminutes = 180\n' > $(BUILD)/loop_locked.toml
 	signoff sim $(BUILD)/loop_locked.toml locked --corner $(CORNER)

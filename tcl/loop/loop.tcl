@@ -8,6 +8,13 @@ package require schooner::blocks
 namespace eval ::loop {
     variable tref 4e-9
     variable step 1.25e-12
+    # Locked run and its probes: the ring of kit cells needs steps of 2.5 ps at most, and the
+    # step guide holds 1.25 ps steps for 150 ps from each reference edge, where the receiver,
+    # the detector and the logic switch. The probes and the run must share the step: at 2.5 ps
+    # the ring reads about 1.3 MHz slower than at 1.25 ps, half a fine code.
+    variable locked_step 2.5e-12
+    variable guide_spacing 1.25e-12
+    variable guide_after 150e-12
     variable blocks {refrx bias band fine kick ring lvlup div bbpd obuf}
 
     # Logic outputs that reach the analog blocks through a kit inverter each; tracking is a
@@ -19,6 +26,12 @@ namespace eval ::loop {
     variable enable_at 0.5e-9
     # first feedback edge counted after this
     variable settle 6e-9
+    # Locked run: the reference meets the first feedback edge after lock_start, and the probes
+    # read the frequency from settle to probe_stop. The ring's frequency settles by about a
+    # decade a nanosecond after its enable: 0.25 MHz off at 5 ns, 0.02 MHz at 6 ns, so the phase
+    # it still gains after 5 ns is below 0.02 ps.
+    variable lock_start 5e-9
+    variable probe_stop 10e-9
 }
 
 # Each dac_bridge output of the deck: the nets the rail check reads
@@ -76,11 +89,17 @@ proc ::loop::logic_lines {settings rst_end track_start ramp} {
 # the transient from it.
 proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop start waves} {
     variable tref
-    variable step
+    variable guide_spacing
+    variable guide_after
     variable blocks
     variable driven
     variable enable_at
     set vdd [bench::param vdd]
+    # a local step: the namespace's stays for the other decks
+    set step $::loop::step
+    if {[dict exists $settings step]} {
+        set step [dict get $settings step]
+    }
     set lines {}
     # Kit cells send every operating point to gmin stepping; noopiter goes there at once.
     # The transient uses the default sparse solver. With KLU the deck holding both the counter
@@ -104,6 +123,9 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     set width [expr {$tref / 2 - 50e-12}]
     lappend lines "vref ref_source 0 pulse(0 {vdd} $reference_delay 50p 50p $width $tref)"
     lappend lines "rref ref_source ref_pad 50" "cpad ref_pad 0 20f"
+    if {[dict exists $settings guide] && $reference_delay < $stop} {
+        lappend lines {*}[step_guide $reference_delay $stop $guide_spacing $guide_after]
+    }
 
     # analog blocks
     lappend lines "xrefrx ref_pad refclk vdd_refrx 0 refrx"
@@ -124,12 +146,14 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     lappend lines "xobuf0 clk0_p clk0_n clk0 vdd_obuf 0 obuf"
     lappend lines "xobuf90 clk90_p clk90_n clk90 vdd_obuf 0 obuf"
 
-    # PHY load: eight INVx4 inputs and 10 fF on each clock
+    # PHY load: eight INVx4 inputs and 10 fF on each clock. The eight inverters share input,
+    # supply and an open output, so they carry the same currents: one is simulated, and a
+    # current-controlled source draws seven more times its input current from the clock.
     foreach clock {clk0 clk90} {
-        for {set index 0} {$index < 8} {incr index} {
-            lappend lines "xload_${clock}_$index 0 vdd_load $clock load_${clock}_$index INVx4_ASAP7_75t_R"
-        }
-        lappend lines "cload_$clock $clock 0 10f"
+        lappend lines "vload_input_$clock $clock load_input_$clock 0" \
+            "xload_$clock 0 vdd_load load_input_$clock load_output_$clock INVx4_ASAP7_75t_R" \
+            "fload_copies_$clock $clock 0 vload_input_$clock 7" \
+            "cload_$clock $clock 0 10f"
     }
 
     # wire load on every net between blocks
@@ -242,6 +266,26 @@ proc ::loop::start_values {log} {
         }
     }
     return $values
+}
+
+# A source on no block's net whose corners, every SPACING from each rise of the reference
+# source to AFTER past it, hold the time step short there; between them the step grows to the
+# deck's maximum.
+proc ::loop::step_guide {reference_delay stop spacing after} {
+    variable tref
+    set corners [list 0 0]
+    for {set edge $reference_delay} {$edge < $stop} {set edge [expr {$edge + $tref}]} {
+        for {set time $edge} {$time <= $edge + $after + 1e-15 && $time < $stop} {set time [expr {$time + $spacing}]} {
+            lappend corners [format %.6e $time] 0
+        }
+    }
+    set lines [list "vstep_guide step_guide 0 pwl("]
+    for {set index 0} {$index < [llength $corners]} {incr index 16} {
+        lappend lines "+ [lrange $corners $index [expr {$index + 15}]]"
+    }
+    lset lines end "[lindex $lines end])"
+    lappend lines "rstep_guide step_guide 0 1meg"
+    return $lines
 }
 
 # Run the deck from START and read its waveforms
@@ -385,10 +429,14 @@ proc ::loop::probe_sources {settings} {
 # has settled, and the sign of early there. Returns the results by code.
 proc ::loop::lock_probes {settings codes start} {
     variable settle
+    variable lock_start
+    variable probe_stop
     variable tref
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
-    set stop [expr {$settle + 2.2 * $tref}]
+    set stop $probe_stop
+    # every clk0 cycle of the window but two, so a missing edge fails
+    set least_edges [expr {int(($stop - $settle) * 16 / $tref) - 2}]
     set runs {}
     foreach fine $codes {
         set name probe_fine$fine
@@ -400,13 +448,13 @@ proc ::loop::lock_probes {settings codes start} {
     foreach {name body} $runs fine $codes {
         set waves [measure::read_wrdata [file join [bench::dir] $name.txt] {refclk fbclk clk0 early}]
         lassign [dict get $waves fbclk] times values
-        set first [lindex [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}] 0]
+        set first [lindex [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $lock_start ? $edge : [continue]}}] 0]
         if {$first eq ""} {
-            error "loop: no feedback edge after [expr {$settle * 1e9}] ns in $name; the ring or dividers did not start"
+            error "loop: no feedback edge after [expr {$lock_start * 1e9}] ns in $name; the ring or dividers did not start"
         }
         lassign [dict get $waves clk0] times values
         set edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}]
-        if {[llength $edges] < 24} {
+        if {[llength $edges] < $least_edges} {
             error "loop: only [llength $edges] clk0 edges after the settle in $name"
         }
         lassign [dict get $waves early] times values
@@ -423,10 +471,12 @@ proc ::loop::lock_probes {settings codes start} {
 # edge after the settle. The loop tracks with the tracking shift and no acquisition step.
 proc ::loop::locked {codes shift_trk kprop kfine cycles} {
     variable tref
+    variable locked_step
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
     set fout [expr {16.0 / $tref}]
-    set settings [dict merge $codes [dict create k 0 shift_acq $shift_trk shift_trk $shift_trk preset_fraction 0]]
+    set settings [dict merge $codes [dict create k 0 shift_acq $shift_trk shift_trk $shift_trk preset_fraction 0 \
+        step $locked_step]]
     set start [start_point $settings]
 
     # The mean frequency in lock is the probe's with early idle, moved by the kick's mean: the
@@ -478,7 +528,7 @@ proc ::loop::locked {codes shift_trk kprop kfine cycles} {
     set reference_delay [expr {[dict get $low first] - $rx_delay - 25e-12}]
     set rst_end [expr {$reference_delay + 0.5 * $tref}]
     set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
-    lassign [run transistor_run $settings $reference_delay $rst_end $rst_end $stop $start] log waves
+    lassign [run transistor_run [dict merge $settings [dict create guide 1]] $reference_delay $rst_end $rst_end $stop $start] log waves
 
     lassign [dict get $waves refclk] times values
     set ref_edges [measure::crossings $times $values $half rise]
@@ -551,6 +601,6 @@ proc ::loop::locked {codes shift_trk kprop kfine cycles} {
         count_errors $count_errors tie_pp_ps [expr {$tie_pp * 1e12}] spur_dbc $spur \
         power_mw [expr {$current * $vdd * 1e3}] fine $code preset_fraction $fraction \
         probe_frequency_ghz [expr {[dict get $low frequency] * 1e-9}] \
-        cpu_s [expr {$cpu + $probe_cpu}] \
-        cost_ms_per_point [expr {1e3 * $cpu / [blocks::time_points $log]}]]
+        cpu_s [expr {$cpu + $probe_cpu}] probe_cpu_s $probe_cpu run_cpu_s $cpu \
+        run_points [blocks::time_points $log] cost_ms_per_point [expr {1e3 * $cpu / [blocks::time_points $log]}]]
 }

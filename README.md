@@ -32,19 +32,19 @@ start-up benches draw threshold mismatch with fixed seeds 1 to 20 and report the
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.233 | 2.176 | 1.729 | bands, schematic |
-| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.282 | 4.304 | 4.686 | bands, schematic |
-| least band overlap | ≥ 20 % | 88.1 | 96.1 | 93.0 | bands, schematic |
+| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.285 | 4.304 | 4.684 | bands, schematic |
+| least band overlap | ≥ 20 % | 88.2 | 97.9 | 91.3 | bands, schematic |
 | range code picked | | ×1.35 | ×1.35 | ×1.0 | bands, schematic |
 | smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.715 | 0.786 | 0.568 | bands, schematic |
 | largest fine step, 20 seeds | ≤ 2 LSB | 1.223 | 1.187 | 1.371 | bands, schematic |
 | runs that fail to start, 42 | 0 | 0 | 0 | 0 | startup, schematic |
-| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.247 to 0.313 | 0.168 to 0.201 | 0.178 to 0.264 | kick, schematic |
-| ring gain near 4 GHz | | 6.38 MHz/µA | 3.38 MHz/µA | 8.31 MHz/µA | kick, schematic |
+| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.249 to 0.318 | 0.166 to 0.202 | 0.180 to 0.261 | kick, schematic |
+| ring gain near 4 GHz | | 6.29 MHz/µA | 3.35 MHz/µA | 8.15 MHz/µA | kick, schematic |
 | duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 1.20 | 1.07 | 2.69 (missed) | clocks, schematic |
 | 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 4.08 (missed) | 4.60 (missed) | 5.22 (missed) | clocks, schematic |
 | feedback count errors | 0 | 0 | 0 | 0 | dividers, schematic |
 | detector offset | ≤ 1 ps | 0.049 | −0.017 | −0.092 | detector, schematic |
-| detector window | ≤ 1 ps | 0.0063 | 0.0059 | 0.0069 | detector, schematic |
+| detector window | ≤ 1 ps | 0.0063 | 0.0060 | 0.0071 | detector, schematic |
 | detector offset sigma, 20 seeds | | 0.49 ps | 0.69 ps | 0.35 ps | detector, schematic |
 | lock error, TIE, spur, power, kick against model | | open | open | open | the two-run form is not in CI (signoff/pending); tt outside CI below |
 
@@ -58,14 +58,14 @@ notes). These are model figures, the worst of the 32 runs.
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
-| Kfine, measured | 2.85 MHz | 1.58 MHz | 2.54 MHz |
-| kick step, measured | 0.276 MHz | 0.169 MHz | 0.210 MHz |
+| Kfine, measured | 2.84 MHz | 1.58 MHz | 2.54 MHz |
+| kick step, measured | 0.276 MHz | 0.169 MHz | 0.206 MHz |
 | k, acquisition shift, tracking shift | 2, 8, 2 | 3, 9, 2 | 2, 8, 2 |
 | gear change, request to tracking | 27 cycles | 31 cycles | 27 cycles |
-| lock error, last 32 of 192 cycles | 2.12 ps | 1.66 ps | 2.55 ps |
-| last cycle beyond ±5 ps | 105 | 123 | 111 |
-| cycles held within ±5 ps | 87 | 69 | 81 |
-| peak phase error | 60.5 ps | 62.0 ps | 62.1 ps |
+| lock error, last 32 of 192 cycles | 2.10 ps | 2.09 ps | 2.53 ps |
+| last cycle beyond ±5 ps | 106 | 145 | 114 |
+| cycles held within ±5 ps | 86 | 47 | 78 |
+| peak phase error | 60.5 ps | 62.0 ps | 62.2 ps |
 
 ### Settling run (outside CI)
 
@@ -98,28 +98,32 @@ a corner it would add more to CI than CI takes now, so it stays outside CI, and 
 through d_cosim) for ten reference cycles, started in lock from transistor data. Open-loop probes of the whole deck,
 two at a time, measure the frequency at the integer fine code and one above with the kick idle, and the first feedback
 edge after the ring's enable; the run loads the preset fraction that puts the mean on 4.0 GHz and places the reference
-on that edge, and stops as not started in lock when the first error exceeds 2 ps or the fitted frequency residual
-0.2 MHz. Figures from one run of these procedures at tt, with the tt codes and gains of the block runs (range 2, band
-15, Kfine 2.848 MHz, kick 0.2762 MHz) given by hand in place of the bench's own tuning step, on a loaded machine
-(schematic):
+on the first feedback edge after 5 ns, and stops as not started in lock when the first error exceeds 2 ps or the
+fitted frequency residual 0.2 MHz. Probes and run step at 2.5 ps, with 1.25 ps steps for 150 ps after each reference
+edge; each clock's eight PHY inverters are one kit INVx4 and a source that draws seven more times its input current.
+Figures from one run of `make loop-locked CORNER=tt` on the bench's own tuning step (schematic):
 
 | Figure | tt |
 |---|---|
-| probes: fine 44 and 45 in lock | 3.99784 and 4.00064 GHz; preset fraction 790/1024 |
-| first phase error, frequency residual | −1.17 ps, −0.19 MHz |
-| phase error at each reference edge | −1.17, 1.31, 3.28, 2.51, 1.54, 0.58, 2.91, 2.16, 1.19, 0.22, −0.18 ps |
-| lock error, ten cycles | 3.28 ps |
+| codes and gains from the block runs | range 2, band 15, fine 45; Kfine 2.845 MHz, kick 0.276 MHz |
+| probes: fine 45 and 46, preset fraction | 3.99958 GHz at fine 45; 250/1024 |
+| first phase error, frequency residual | −0.67 ps, −0.013 MHz |
+| lock error, ten cycles | 2.04 ps |
 | ring cycles per reference cycle | 16 in each of the ten |
-| kick step fitted on the run, against the kick bench | 0.235 MHz against 0.276 MHz (14.9%) |
-| TIE of clk0, ten cycles | 4.27 ps peak to peak |
-| largest spur at multiples of fref/2 | −40.4 dBc |
+| kick step fitted on the run, against the kick bench | 0.270 MHz against 0.276 MHz (2.2%) |
+| TIE of clk0, ten cycles | 2.95 ps peak to peak |
+| largest spur at multiples of fref/2 | −41.7 dBc |
 | power of the analog blocks | 1.61 mW |
-| CPU, three probes and the run | 4,215 s, 64 ms a time point |
+| CPU: two probes, the ten cycles | 189 + 199 s, 1,155 s (25,273 points) |
 
-With the settling run's 0.90 ps, the two-run form gives a lock error of 3.28 ps at tt, TIE 5.76 ps and a spur of
-−40.4 dBc (both the worse of the two runs), but outside CI. Together the two runs take about 100 minutes of CPU a
-corner, and ss and ff were not run (at ff the whole deck has no start, see the design notes), so the lock, TIE, spur,
-power and kick_model rows stay pending.
+An earlier run at 1.25 ps steps with eight simulated PHY inverters and the codes given by hand locked at fine 44 and
+fraction 790, and gave 3.28 ps, a kick of 0.235 MHz, TIE 4.27 ps, −40.4 dBc and 1.61 mW for 4,215 s of CPU. The
+2.5 ps step reads the ring 1.34 MHz slower, so the two runs lock at different points; probes and run share one step.
+
+With the settling run's 0.90 ps, the two-run form gives a lock error of 2.04 ps at tt, TIE 5.76 ps and a spur of
+−41.7 dBc (both the worse of the two runs), but outside CI. Together the two runs take about 45 minutes of CPU at tt,
+more than CI can hold beside the benches, and ss and ff were not run (at ff the whole deck has no start, see the
+design notes), so the lock, TIE, spur, power and kick_model rows stay pending.
 
 ## Running it
 

@@ -226,7 +226,15 @@ rshunt and reltol did not help; `chgtol=1e-19 trtol=3` passed at about 870 point
 its step at the model's own fbclk edges (`$bound_step`) and adds a step guide, a source on no block's net with
 corners every 5 ps from 5 ps before to 150 ps after each reference edge, with steps up to 200 ps elsewhere: about 375
 points a cycle. Its bridges ramp in 5 ps, since 10 and 20 ps ramps stopped it at 18 ps. At ss the open-loop probe of
-the settling run still stops with a time step too small at 10.16 ns; the cause is not found.
+the settling run still stops with a time step too small at 10.16 ns. Hand runs of that probe found the cause: with
+the reference held low, bbpd's tail node is held only by its wire load and devices that are off, the feedback
+inverters' nodes ring from step to step under the default reltol (±6 mV), and at an fbclk fall the tail overshoots
+the 0.665 V supply to 0.706 V, where the matrix goes singular. reltol=1e-4 passes the probe (524 points); Gear, the
+sparse solver, tighter vntol and abstol and a finer bound at fbclk's edges did not. The bench does not take it yet:
+with reltol=1e-4 and a 2 ps bound in the ring model over the same windows in place of the step guide (235 points a
+cycle against 384), the tt run's start moved by 0.35 ps, its gear change left −11.75 ps instead of −0.69 ps, it
+settled at cycle 121 instead of 60, and 272 cycles held 152 of the 160 the bench needs. The run should stop by a count
+of held cycles, with a cap, rather than after a fixed 272.
 
 ## div2's output floats while the ring is held
 
@@ -241,7 +249,10 @@ ff. A weak keeper on `q` is the smallest fix; it is not designed yet.
 In the ten transistor cycles at tt the kick step fitted from the phase steps was 0.235 MHz, against 0.276 MHz from
 the kick bench at the same codes, within the 20% of the kick_model row. The kick bench holds early for 1.5 ns windows
 after 0.7 ns of settling, while the loop switches it every reference cycle, so the dump's and the source's settling
-within each 4 ns cycle is the likely difference; a run that separates the two has not been made.
+within each 4 ns cycle was the suspected difference. A later run at 2.5 ps steps, with a step guide of 1.25 ps for
+150 ps after each reference edge, fitted 0.270 MHz against 0.276 MHz (2.2%). That run locked at another point (fine
+45, fraction 250 against fine 44, fraction 790), since the longer step reads the ring 1.34 MHz slower, so whether
+the step, the lock point or the settling made the 15% is not separated.
 
 ## The kick's seeded windows read high at ss
 
