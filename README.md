@@ -89,8 +89,10 @@ Figures from one run at tt on commit 24fe17e (model on transistor blocks, schema
 | largest spur at multiples of fref/32, same hold | −43.2 dBc |
 | settling run's CPU | 1,128 s (102,650 points) |
 
-At ss the settling run's open-loop probe stops with a time step too small at 10.16 ns, and ff was not run. At 32 minutes
-a corner it would add more to CI than CI takes now, so it stays outside CI, and the lock, TIE and spur rows stay pending.
+At ss the settling run's open-loop probe stops with a time step too small at 10.16 ns; hand runs traced it to bbpd's
+floating tail node and found that reltol 1e-4 passes, but with it the tt run settled at cycle 121 and held 152 of the
+160 cycles the bench needs, so the bench does not take it yet (design notes). ff was not run. At 26 minutes of CPU a
+corner with its fit, the run stays outside CI, and the lock, TIE and spur rows stay pending.
 
 ### Transistor run (outside CI)
 
@@ -140,15 +142,15 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 | `make loop-locked CORNER=tt` | the transistor run of the two-run form (ten cycles of the whole transistor loop started in lock), outside CI |
 | `make loop-full CORNER=tt` | the loop bench followed by the whole transistor loop (figures named `full_*`), outside CI |
 
-CI runs `.ci/run`, which calls `make deps` and `make test`. A run on a clean clone of commit 2effb06 took 3,093 s
-(52 minutes) on an 8-core machine and was green (SIGNOFF OPEN), against an aim of 30 minutes; the figures above come
-from that run. Two long runs outside CI shared the machine with it (the transistor run below throughout, the settling
-run for its first quarter), so it ran slower than it would alone; the last run before these changes, alone on the
-machine, took 3,588 s. The sign-off reported 2,607 s for its benches and 365 s for the kick fault. The longest jobs
-were the bands bench at ff (34 minutes: its long runs stop on a NaN in the lvlup and are run again with a smaller
-charge tolerance), the start-up bench (15 to 20 minutes: 42 released runs at 2 ps, which a level shifter's flip
-needs) and the kick bench (15 to 17 minutes: tuning, the nominal run, then the 20 seeds four at a time). The commits
-after it add `make loop-locked` and documents; they leave every CI deck as it was.
+CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
+on a clean clone of commit 3717aa5, alone on an 8-core machine, took 1,670 s (28 minutes) and was green (SIGNOFF
+OPEN); the figures above come from that run. The sign-off reported 1,471 s for its benches and 175 s for the kick
+fault, which runs after them. The benches keep all eight cores busy, so CI is bound by their CPU: a run of the
+revision before, with two runs outside CI sharing the machine, took 2,167 s. The longest jobs were the bands bench at
+ff (22 minutes: its band sweep steps at 2.5 ps, where a lvlup's flip stops trap at 4 ps), the dividers bench at ff
+(15 minutes, 2.5 ps for the same reason) and the kick bench (11 minutes a corner: tuning, the nominal run, then the
+20 seeds four at a time). The sign-off starts the benches in the order of their first row, and the project's own rows
+are ordered so that its eight slots stay full.
 
 The whole transistor loop (`make loop-full`) has not given a figure with the repaired blocks. Its first run at tt
 crawled in the open-loop probe (58 CPU-minutes for 10.8 ns, unfinished), which the design notes trace to the KLU
