@@ -103,6 +103,18 @@ proc add_cpu {log} {
     }
 }
 
+# The cost of a run that stopped at a time step too small, from NAME's log, and one more stop
+# of its setting KEY
+proc count_stop {name key} {
+    set handle [open [file join $::folder $name.log]]
+    set stopped [read $handle]
+    close $handle
+    if {[catch {add_cpu $stopped}]} {
+        note "$name: the stopped run's log holds no analysis time"
+    }
+    dict incr ::stops $key
+}
+
 # seeded runs need a header without its seed
 bench::seedless_header
 
@@ -159,13 +171,7 @@ proc ramp_run {name setting seed mismatch} {
         if {![string match "*Timestep too small*" $log] || $attempt eq [lindex $ramp_attempts end]} {
             error $log
         }
-        set handle [open [file join $folder $name.log]]
-        set stopped [read $handle]
-        close $handle
-        if {[catch {add_cpu $stopped}]} {
-            note "$name: the stopped run's log holds no analysis time"
-        }
-        dict incr ::stops [list ramp $attempt]
+        count_stop $name [list ramp $attempt]
         note "$name: stopped at a time step too small with $method at [format %.3g $ramp_step] s and trtol $truncation, run again with the next setting"
     }
 
@@ -353,7 +359,7 @@ proc release_run {name setting seed mismatch state step marking finish} {
 # Released run with the setting's steps in turn, made again to the end of the window if it
 # ended before its 5th rise
 proc released {name setting seed mismatch state finish} {
-    global folder release_steps
+    global release_steps
     set steps [dict get $release_steps $setting]
     foreach attempt $steps {
         if {[skipped [list $setting $attempt] [lmap each $steps {list $setting $each}]]} {
@@ -373,13 +379,7 @@ proc released {name setting seed mismatch state finish} {
             if {![string match "*Timestep too small*" $result] || $attempt eq [lindex $steps end]} {
                 error $result
             }
-            set handle [open [file join $folder $name.log]]
-            set stopped [read $handle]
-            close $handle
-            if {[catch {add_cpu $stopped}]} {
-                note "$name: the stopped run's log holds no analysis time"
-            }
-            dict incr ::stops [list $setting $attempt]
+            count_stop $name [list $setting $attempt]
             note "$name: stopped at a time step too small at a step of [format %.3g $step] s ($marking), run again with the next step"
             break
         }

@@ -124,7 +124,7 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     lappend lines "vref ref_source 0 pulse(0 {vdd} $reference_delay 50p 50p $width $tref)"
     lappend lines "rref ref_source ref_pad 50" "cpad ref_pad 0 20f"
     if {[dict exists $settings guide] && $reference_delay < $stop} {
-        lappend lines {*}[step_guide $reference_delay $stop $guide_spacing $guide_after]
+        lappend lines {*}[step_guide $reference_delay $stop $guide_spacing 0 $guide_after $tref]
     }
 
     # analog blocks
@@ -268,14 +268,14 @@ proc ::loop::start_values {log} {
     return $values
 }
 
-# A source on no block's net whose corners, every SPACING from each rise of the reference
-# source to AFTER past it, hold the time step short there; between them the step grows to the
-# deck's maximum.
-proc ::loop::step_guide {reference_delay stop spacing after} {
-    variable tref
+# A source on no block's net whose corners, every SPACING from BEFORE ahead of each of the
+# reference source's edges, PERIOD apart from REFERENCE_DELAY, to AFTER past it, hold the time
+# step short there; between them the step grows to the deck's maximum.
+proc ::loop::step_guide {reference_delay stop spacing before after period} {
     set corners [list 0 0]
-    for {set edge $reference_delay} {$edge < $stop} {set edge [expr {$edge + $tref}]} {
-        for {set time $edge} {$time <= $edge + $after + 1e-15 && $time < $stop} {set time [expr {$time + $spacing}]} {
+    for {set edge $reference_delay} {$edge < $stop} {set edge [expr {$edge + $period}]} {
+        for {set time [expr {$edge - $before}]} {$time <= $edge + $after + 1e-15 && $time < $stop} \
+                {set time [expr {$time + $spacing}]} {
             lappend corners [format %.6e $time] 0
         }
     }

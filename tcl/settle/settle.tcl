@@ -404,20 +404,7 @@ proc ::settle::step_guide {reference_delay stop} {
     variable guide_spacing
     variable guide_before
     variable guide_after
-    set corners [list 0 0]
-    for {set edge $reference_delay} {$edge < $stop} {set edge [expr {$edge + $tref / 2}]} {
-        for {set time [expr {$edge - $guide_before}]} {$time <= $edge + $guide_after + 1e-15 && $time < $stop} \
-                {set time [expr {$time + $guide_spacing}]} {
-            lappend corners [format %.6e $time] 0
-        }
-    }
-    set lines [list "vstep_guide step_guide 0 pwl("]
-    for {set index 0} {$index < [llength $corners]} {incr index 16} {
-        lappend lines "+ [lrange $corners $index [expr {$index + 15}]]"
-    }
-    lset lines end "[lindex $lines end])"
-    lappend lines "rstep_guide step_guide 0 1meg"
-    return $lines
+    return [loop::step_guide $reference_delay $stop $guide_spacing $guide_before $guide_after [expr {$tref / 2}]]
 }
 
 proc ::settle::run {name settings model reference_delay track_start rst_end stop} {
