@@ -1050,52 +1050,126 @@ test bisect-2.8 {no predicate} -body {
     measure::bisect {} 0 1 0.1
 } -returnCodes error -result {measure::bisect: PREDICATE is not a command}
 
-# step_fit
+# largest_tone_dbc
 
-proc planted_steps {early_step code_step offset} {
-    set deltas {}
-    set early {}
+test largest_tone_dbc-1.1 {FM at 250 MHz, -40 dBc, the line above or below} -body {
+    lassign [clock_wave sine [list fm 250e6 $fm40]] times values
+    lassign [measure::largest_tone_dbc $times $values 4e9 250e6] dbc offset
+    list [within $dbc -40.0 0.2] [within [expr {abs($offset)}] 250e6 1e3]
+} -result {ok ok}
+
+test largest_tone_dbc-1.2 {a tone off every multiple of the reference's subharmonics} -body {
+    lassign [clock_wave sine [list tone [expr {4e9 + 101.5625e6}] 0.02 fm 250e6 $fm46]] times values
+    lassign [measure::largest_tone_dbc $times $values 4e9 250e6] dbc offset
+    list [within $dbc [expr {20 * log10(0.02)}] 0.2] [within $offset 101.5625e6 1e3]
+} -result {ok ok}
+
+test largest_tone_dbc-1.3 {larger below than above} -body {
+    lassign [clock_wave sine [list tone 3.8e9 0.02 tone 4.2e9 0.01]] times values
+    lassign [measure::largest_tone_dbc $times $values 4e9 250e6] dbc offset
+    list [within $dbc [expr {20 * log10(0.02)}] 0.2] [within $offset -200e6 1e3]
+} -result {ok ok}
+
+test largest_tone_dbc-1.4 {larger above than below} -body {
+    lassign [clock_wave sine [list tone 3.8e9 0.01 tone 4.2e9 0.02]] times values
+    lassign [measure::largest_tone_dbc $times $values 4e9 250e6] dbc offset
+    list [within $dbc [expr {20 * log10(0.02)}] 0.2] [within $offset 200e6 1e3]
+} -result {ok ok}
+
+test largest_tone_dbc-1.5 {line between bins reads its full power} -body {
+    lassign [clock_wave sine [list tone [expr {4.1e9 + 0.5 / 128e-9}] 0.01]] times values
+    within [lindex [measure::largest_tone_dbc $times $values 4e9 250e6] 0] -40.0 0.15
+} -result ok
+
+test largest_tone_dbc-1.6 {clean carrier} -body {
+    lassign [clock_wave sine {}] times values
+    expr {[lindex [measure::largest_tone_dbc $times $values 4e9 250e6] 0] < -100}
+} -result 1
+
+test largest_tone_dbc-2.1 {span shorter than eight reference periods} -body {
+    lassign [clock_wave sine {} 6] times values
+    measure::largest_tone_dbc $times $values 4e9 250e6
+} -returnCodes error -match glob -result {*fewer than 8}
+
+test largest_tone_dbc-2.2 {no carrier near F0} -body {
+    lassign [clock_wave sine {}] times values
+    measure::largest_tone_dbc $times $values 3e9 250e6
+} -returnCodes error -match glob -result {*no carrier within a bin of F0*}
+
+test largest_tone_dbc-2.3 {garbled waveform} -body {
+    measure::largest_tone_dbc {0 1e-9 x} {0 1 0} 4e9 250e6
+} -returnCodes error -match glob -result {measure::largest_tone_dbc: *}
+
+# kick_fit
+
+# A run in which each cycle's frequency offset is the kick (towards zero error), the fine code's
+# part about the mean code and a residual
+proc planted_run {kick residual start {cycles 10}} {
+    set kfine 2.8e6
+    set f0 4e9
+    set period 4e-9
+    set errors [list $start]
+    set late {}
     set codes {}
-    foreach decision {1 0 0 1 1 0 1 0 0 1 1 1 0 0} code {31 32 33 32 31 31 32 34 33 32 30 31 33 32} {
-        lappend deltas [expr {$early_step * (2 * $decision - 1) + $code_step * ($code - 31.9285714285714285) + $offset}]
-        lappend early $decision
+    set means {}
+    set mean 45.25
+    foreach code [lrange {45 46 45 45 45 46 45 45 45 46 45 45} 0 [expr {$cycles - 1}]] {
+        set error [lindex $errors end]
+        set lagged [expr {$error > 0 ? 1 : 0}]
+        set offset [expr {($lagged ? $kick : -$kick) + $kfine * ($code - $mean) + $residual}]
+        lappend errors [expr {$error - $offset * $period / $f0}]
+        lappend late $lagged
         lappend codes $code
+        lappend means $mean
+        set mean [expr {$mean + ($lagged ? 1 : -1) * 4 / 1024.0}]
     }
-    return [list $deltas $early $codes]
+    return [dict create errors $errors late $late codes $codes means $means]
 }
 
-test step_fit-1.1 {planted kick and code steps are found} -body {
-    lassign [planted_steps 0.2e-12 -2.5e-12 0.0] deltas early codes
-    set fit [measure::step_fit $deltas $early $codes]
-    list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit code]] [expr {abs([dict get $fit offset]) < 1e-18}]
-} -result {2e-13 -2.5e-12 1}
+test kick_fit-1.1 {planted kick and residual from a late and an early run} -body {
+    set runs [list [planted_run 0.27e6 0.04e6 4e-12] [planted_run 0.27e6 0.04e6 -4e-12]]
+    within [measure::kick_fit $runs 2.8e6 4e9 4e-9] {0.27e6 0.04e6} 1.0
+} -result ok
 
-test step_fit-1.2 {sign of the kick follows the decision} -body {
-    lassign [planted_steps -0.3e-12 -2.5e-12 0.05e-12] deltas early codes
-    set fit [measure::step_fit $deltas $early $codes]
-    list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit offset]]
-} -result {-3e-13 5e-14}
+test kick_fit-1.2 {the runs in the other order} -body {
+    set runs [list [planted_run 0.17e6 -0.03e6 -4e-12] [planted_run 0.17e6 -0.03e6 4e-12]]
+    within [measure::kick_fit $runs 2.8e6 4e9 4e-9] {0.17e6 -0.03e6} 1.0
+} -result ok
 
-test step_fit-1.3 {fine code holds still: kick alone} -body {
-    set fit [measure::step_fit {0.3 -0.1 -0.1 0.3 -0.1} {1 0 0 1 0} {32 32 32 32 32}]
-    list [format %.4g [dict get $fit early]] [format %.4g [dict get $fit code]] [format %.4g [dict get $fit offset]]
-} -result {0.2 0 0.1}
+test kick_fit-1.3 {a reversed kick reads negative} -body {
+    set runs [list [planted_run -0.27e6 0.0 4e-12 4] [planted_run -0.27e6 0.0 -4e-12 4]]
+    within [measure::kick_fit $runs 2.8e6 4e9 4e-9] {-0.27e6 0.0} 1.0
+} -result ok
 
-test step_fit-2.1 {decisions never change} -body {
-    measure::step_fit {1 2 3 4} {1 1 1 1} {30 31 32 33}
-} -returnCodes error -match glob -result {*singular*}
+test kick_fit-1.4 {one run whose error crosses zero} -body {
+    within [measure::kick_fit [list [planted_run 0.3e6 0.05e6 1e-12 12]] 2.8e6 4e9 4e-9] {0.3e6 0.05e6} 1.0
+} -result ok
 
-test step_fit-2.4 {decisions never change, code still} -body {
-    measure::step_fit {1 2 3 4} {0 0 0 0} {30 30 30 30}
-} -returnCodes error -match glob -result {*EARLY never changes*}
+test kick_fit-2.1 {every decision late} -body {
+    measure::kick_fit [list [planted_run 0.2e6 0.0 4e-12]] 2.8e6 4e9 4e-9
+} -returnCodes error -match glob -result {*can't be told apart}
 
-test step_fit-2.2 {decision not 0 or 1} -body {
-    measure::step_fit {1 2 3 4} {1 0 2 1} {30 31 32 33}
+test kick_fit-2.2 {one cycle fewer of codes than errors give} -body {
+    set run [planted_run 0.2e6 0.0 4e-12]
+    dict set run codes [lrange [dict get $run codes] 1 end]
+    measure::kick_fit [list $run [planted_run 0.2e6 0.0 -4e-12]] 2.8e6 4e9 4e-9
+} -returnCodes error -match glob -result {*CODES holds 9 cycles; ERRORS gives 10}
+
+test kick_fit-2.3 {decision not 0 or 1} -body {
+    measure::kick_fit [list [dict create errors {1e-12 2e-12 3e-12} late {1 2} codes {30 31} means {30 30}]] 2.8e6 4e9 4e-9
 } -returnCodes error -match glob -result {*decisions are 0 or 1*}
 
-test step_fit-2.3 {lengths differ} -body {
-    measure::step_fit {1 2 3 4 5} {1 0 1 0 1} {30 31 32 33}
-} -returnCodes error -match glob -result {*differ in length*}
+test kick_fit-2.4 {garbled error} -body {
+    measure::kick_fit [list [dict create errors {1e-12 2ps 3e-12} late {1 0} codes {30 31} means {30 30}]] 2.8e6 4e9 4e-9
+} -returnCodes error -match glob -result {measure::kick_fit: *}
+
+test kick_fit-2.5 {a run without its codes} -body {
+    measure::kick_fit [list [dict create errors {1e-12 2e-12 3e-12} late {1 0} means {30 30}]] 2.8e6 4e9 4e-9
+} -returnCodes error -result {measure::kick_fit: a run holds no codes}
+
+test kick_fit-2.6 {period zero} -body {
+    measure::kick_fit [list [planted_run 0.2e6 0.0 4e-12] [planted_run 0.2e6 0.0 -4e-12]] 2.8e6 4e9 0
+} -returnCodes error -match glob -result {*must be positive*}
 
 # Exit status for tests/all.tcl
 set failed $::tcltest::numTests(Failed)

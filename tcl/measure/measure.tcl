@@ -496,39 +496,15 @@ proc ::measure::hann_offset {power peak} {
     return [expr {-(2.0 * $ratio - 1.0) / ($ratio + 1.0)}]
 }
 
-# Largest line at a multiple of FREF/DIVISION up to 2 FREF either side of the carrier, in dBc.
-# The waveform is cut to a whole number of carrier periods and Hann-windowed, so the carrier
-# sits on a bin and leaks nothing two bins away. Each line is read as the power summed over its
-# main lobe (two bins either side), which holds for a line between bins, so the span need not
-# hold whole FREF periods. F0 need only lie within a bin of the carrier; the carrier's own
-# frequency is taken from its lobe, and the cut is made again when it lies off the bin.
-proc ::measure::spur_dbc {times values f0 fref {division 32}} {
-    waveform spur_dbc $times $values
-    number spur_dbc F0 $f0
-    number spur_dbc FREF $fref
-    if {$f0 <= 0 || $fref <= 0} {
-        fail spur_dbc "F0 and FREF must be positive ($f0, $fref)"
-    }
-    if {![string is integer -strict $division] || $division < 1} {
-        fail spur_dbc "DIVISION must be a positive integer, not [show $division]"
-    }
-
-    # span
+# Power spectrum of a clock with its carrier on a bin: the waveform is cut to a whole number of
+# carrier periods and Hann-windowed, so the carrier leaks nothing two bins away. F0 need only lie
+# within a bin of the carrier; the carrier's own frequency is taken from its lobe, and the cut is
+# made again when it lies off the bin. Bins reach 2 FREF above the carrier. Returns power, the
+# carrier's bin and the cut's length. CALLER names the measurement in errors.
+proc ::measure::carrier_spectrum {caller times values f0 fref reach} {
     set start [lindex $times 0]
     set span [expr {[lindex $times end] - $start}]
-    set periods [expr {$span * $fref}]
-    # Lobes reach two bins either side, so lines FREF/DIVISION apart need four bins.
-    set needed [expr {4 * $division}]
-    if {$periods < $needed - 0.01} {
-        fail spur_dbc "the span holds [format %.3f $periods] FREF periods; lines FREF/$division apart need $needed"
-    }
-    if {$f0 - 2 * $fref < 4 / $span} {
-        fail spur_dbc "F0 ($f0) lies too close to zero for spurs at 2 FREF ($fref)"
-    }
-
-    # carrier on a bin
     set carrier $f0
-    set reach [expr {max(1, int($periods / $division / 2))}]
     for {set pass 0} {1} {incr pass} {
         set cycles [expr {int($carrier * $span)}]
         set length [expr {$cycles / $carrier}]
@@ -541,20 +517,53 @@ proc ::measure::spur_dbc {times values f0 fref {division 32}} {
             }
         }
         if {abs($peak - $cycles) > 1 || [lindex $power $peak] <= 0} {
-            fail spur_dbc "no carrier within a bin of F0 ($f0); the strongest line near it is at [format %.6g [expr {$peak / $length}]]"
+            fail $caller "no carrier within a bin of F0 ($f0); the strongest line near it is at [format %.6g [expr {$peak / $length}]]"
         }
         set found [expr {$peak + [hann_offset $power $peak]}]
         if {abs($found - $cycles) <= 0.01} {
             break
         }
         if {$pass > 0} {
-            fail spur_dbc "the carrier still lies [format %.3f [expr {$found - $cycles}]] bins off its bin after a second cut; it does not hold one frequency"
+            fail $caller "the carrier still lies [format %.3f [expr {$found - $cycles}]] bins off its bin after a second cut; it does not hold one frequency"
         }
         set carrier [expr {$found / $length}]
     }
-    set carrier_power [lobe $power $cycles]
+    return [dict create power $power bin $cycles length $length]
+}
 
-    # spurs
+proc ::measure::spur_inputs {caller times values f0 fref} {
+    waveform $caller $times $values
+    number $caller F0 $f0
+    number $caller FREF $fref
+    if {$f0 <= 0 || $fref <= 0} {
+        fail $caller "F0 and FREF must be positive ($f0, $fref)"
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$f0 - 2 * $fref < 4 / $span} {
+        fail $caller "F0 ($f0) lies too close to zero for spurs at 2 FREF ($fref)"
+    }
+    return [expr {$span * $fref}]
+}
+
+# Largest line at a multiple of FREF/DIVISION up to 2 FREF either side of the carrier, in dBc.
+# Each line is read as the power summed over its main lobe (two bins either side), which holds
+# for a line between bins, so the span need not hold whole FREF periods.
+proc ::measure::spur_dbc {times values f0 fref {division 32}} {
+    set periods [spur_inputs spur_dbc $times $values $f0 $fref]
+    if {![string is integer -strict $division] || $division < 1} {
+        fail spur_dbc "DIVISION must be a positive integer, not [show $division]"
+    }
+    # Lobes reach two bins either side, so lines FREF/DIVISION apart need four bins.
+    set needed [expr {4 * $division}]
+    if {$periods < $needed - 0.01} {
+        fail spur_dbc "the span holds [format %.3f $periods] FREF periods; lines FREF/$division apart need $needed"
+    }
+    set reach [expr {max(1, int($periods / $division / 2))}]
+    set spectrum [carrier_spectrum spur_dbc $times $values $f0 $fref $reach]
+    dict with spectrum {}
+    set carrier_power [lobe $power $bin]
+    set carrier [expr {$bin / $length}]
+
     set worst 0.0
     for {set step 1} {$step <= 2 * $division} {incr step} {
         foreach sign {-1 1} {
@@ -568,6 +577,38 @@ proc ::measure::spur_dbc {times values f0 fref {division 32}} {
 
     # a clean tone reads -300 dBc rather than failing on log of zero
     return [expr {10.0 * log10(max($worst / $carrier_power, 1e-30))}]
+}
+
+# Largest line anywhere from three bins to 2 FREF either side of the carrier, in dBc, and its
+# offset from the carrier in Hz, placed between bins from its neighbours. Each local peak is read as the power of its bin and both
+# neighbours, which holds a line's whole Hann lobe to 0.1 dB wherever it falls between bins
+# and reaches no carrier power from three bins out. The span must hold 8 FREF periods.
+proc ::measure::largest_tone_dbc {times values f0 fref} {
+    set periods [spur_inputs largest_tone_dbc $times $values $f0 $fref]
+    if {$periods < 7.99} {
+        fail largest_tone_dbc "the span holds [format %.3f $periods] FREF periods, fewer than 8"
+    }
+    set spectrum [carrier_spectrum largest_tone_dbc $times $values $f0 $fref [expr {max(1, int($periods / 16))}]]
+    dict with spectrum {}
+    set carrier_power [lobe $power $bin]
+    set reach [expr {int(2 * $fref * $length)}]
+    set worst 0.0
+    set offset 0.0
+    foreach sign {-1 1} {
+        for {set distance 3} {$distance <= $reach} {incr distance} {
+            set index [expr {$bin + $sign * $distance}]
+            set middle [lindex $power $index]
+            if {$middle < [lindex $power [expr {$index - 1}]] || $middle < [lindex $power [expr {$index + 1}]]} {
+                continue
+            }
+            set line [::tcl::mathop::+ {*}[lrange $power [expr {$index - 1}] [expr {$index + 1}]]]
+            if {$line > $worst} {
+                set worst $line
+                set offset [expr {($index + [hann_offset $power $index] - $bin) / $length}]
+            }
+        }
+    }
+    return [list [expr {10.0 * log10(max($worst / $carrier_power, 1e-30))}] $offset]
 }
 
 proc ::measure::lobe {power center} {
@@ -719,93 +760,59 @@ proc ::measure::window {times values from to} {
     return [list $kept_times $kept_values]
 }
 
-# Least-squares fit of per-cycle phase steps: DELTAS = early·(2·EARLY − 1) + code·(CODES − mean) + offset.
-# EARLY holds the detector's decisions (0 or 1) and CODES the fine code, both over the same cycles.
-proc ::measure::step_fit {deltas early codes} {
-    set count [numbers step_fit DELTAS $deltas 4]
-    if {[numbers step_fit EARLY $early 4] != $count || [numbers step_fit CODES $codes 4] != $count} {
-        fail step_fit "DELTAS, EARLY and CODES differ in length"
+# Kick step and frequency residual from runs that the kick corrects, each a dict of: errors,
+# the phase error at each reference edge (fbclk after the reference, in seconds), one more than
+# the cycles; late, 1 for each cycle in which the feedback lagged and 0 where it led; codes, the
+# fine code that ran in each cycle; and means, the integral path's mean code there. Each cycle's
+# phase step gives its frequency offset, from which the fine code's part (KFINE a code) is taken
+# out; what stays is fitted as the kick, towards zero error, plus a residual of one sign. F0 is
+# the output frequency and PERIOD the reference period. Returns {kick residual} in Hz. The cycles
+# must hold decisions of both signs.
+proc ::measure::kick_fit {runs kfine f0 period} {
+    foreach name {KFINE F0 PERIOD} value [list $kfine $f0 $period] {
+        number kick_fit $name $value
     }
-    foreach value $early {
-        if {$value != 0 && $value != 1} {
-            fail step_fit "EARLY holds $value; decisions are 0 or 1"
+    if {$f0 <= 0 || $period <= 0} {
+        fail kick_fit "F0 and PERIOD must be positive ($f0, $period)"
+    }
+    set signs {}
+    set offsets {}
+    foreach run $runs {
+        foreach key {errors late codes means} {
+            if {[catch {dict get $run $key} list]} {
+                fail kick_fit "a run holds no $key"
+            }
+            set $key $list
         }
-    }
-    set mean [expr {[::tcl::mathop::+ {*}$codes] / double($count)}]
-    set sums [dict create ss 0.0 sc 0.0 cc 0.0 s 0.0 c 0.0 ds 0.0 dc 0.0 d 0.0]
-    foreach delta $deltas decision $early code $codes {
-        set sign [expr {2.0 * $decision - 1.0}]
-        set centred [expr {$code - $mean}]
-        dict set sums ss [expr {[dict get $sums ss] + $sign * $sign}]
-        dict set sums sc [expr {[dict get $sums sc] + $sign * $centred}]
-        dict set sums cc [expr {[dict get $sums cc] + $centred * $centred}]
-        dict set sums s [expr {[dict get $sums s] + $sign}]
-        dict set sums c [expr {[dict get $sums c] + $centred}]
-        dict set sums ds [expr {[dict get $sums ds] + $delta * $sign}]
-        dict set sums dc [expr {[dict get $sums dc] + $delta * $centred}]
-        dict set sums d [expr {[dict get $sums d] + $delta}]
-    }
-    dict with sums {}
-
-    # A fine code that holds still has no step to fit; the kick alone is fitted then.
-    if {$cc == 0.0} {
-        set matrix [list [list $ss $s 0.0] [list $s $count 0.0] [list 0.0 0.0 1.0]]
-        set solution [solve3 $matrix [list $ds $d 0.0]]
-        if {$solution eq ""} {
-            fail step_fit "the fit is singular: EARLY never changes"
-        }
-        lassign $solution early_step offset
-        return [dict create early $early_step code 0.0 offset $offset]
-    }
-    set matrix [list [list $ss $sc $s] [list $sc $cc $c] [list $s $c $count]]
-    set right [list $ds $dc $d]
-    set solution [solve3 $matrix $right]
-    if {$solution eq ""} {
-        fail step_fit "the fit is singular: EARLY never changes, or follows the code"
-    }
-    lassign $solution early_step code_step offset
-    return [dict create early $early_step code $code_step offset $offset]
-}
-
-# Gaussian elimination with partial pivoting; empty when singular
-proc ::measure::solve3 {matrix right} {
-    set rows {}
-    foreach row $matrix value $right {
-        lappend rows [concat $row $value]
-    }
-    set scale 0.0
-    foreach row $matrix {
-        foreach value $row {
-            set scale [expr {max($scale, abs($value))}]
-        }
-    }
-    for {set column 0} {$column < 3} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
-            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
-                set pivot $row
+        set count [numbers kick_fit ERRORS $errors 2]
+        foreach {name list} [list LATE $late CODES $codes MEANS $means] {
+            if {[numbers kick_fit $name $list 1] != $count - 1} {
+                fail kick_fit "$name holds [llength $list] cycles; ERRORS gives [expr {$count - 1}]"
             }
         }
-        if {abs([lindex $rows $pivot $column]) <= 1e-9 * $scale} {
-            return {}
-        }
-        set swap [lindex $rows $column]
-        lset rows $column [lindex $rows $pivot]
-        lset rows $pivot $swap
-        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
-            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
-            for {set index $column} {$index < 4} {incr index} {
-                lset rows $row $index [expr {[lindex $rows $row $index] - $factor * [lindex $rows $column $index]}]
+        foreach error [lrange $errors 0 end-1] next [lrange $errors 1 end] lagged $late code $codes mean $means {
+            if {$lagged != 0 && $lagged != 1} {
+                fail kick_fit "LATE holds $lagged; decisions are 0 or 1"
             }
+            lappend signs [expr {$lagged ? 1.0 : -1.0}]
+            lappend offsets [expr {-($next - $error) * $f0 / $period - $kfine * ($code - $mean)}]
         }
     }
-    set solution {0 0 0}
-    for {set row 2} {$row >= 0} {incr row -1} {
-        set total [lindex $rows $row 3]
-        for {set index [expr {$row + 1}]} {$index < 3} {incr index} {
-            set total [expr {$total - [lindex $rows $row $index] * [lindex $solution $index]}]
-        }
-        lset solution $row [expr {$total / [lindex $rows $row $row]}]
+    if {[llength $signs] == 0} {
+        fail kick_fit "no runs"
     }
-    return $solution
+    set count [llength $signs]
+    set mean_sign [expr {[::tcl::mathop::+ {*}$signs] / $count}]
+    set mean_offset [expr {[::tcl::mathop::+ {*}$offsets] / $count}]
+    set spread 0.0
+    set product 0.0
+    foreach sign $signs offset $offsets {
+        set spread [expr {$spread + ($sign - $mean_sign) ** 2}]
+        set product [expr {$product + ($sign - $mean_sign) * ($offset - $mean_offset)}]
+    }
+    if {$spread == 0.0} {
+        fail kick_fit "every decision has one sign, so the kick and the residual can't be told apart"
+    }
+    set kick [expr {$product / $spread}]
+    return [list $kick [expr {$mean_offset - $kick * $mean_sign}]]
 }
