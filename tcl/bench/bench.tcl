@@ -3,6 +3,7 @@ package provide schooner::bench 1.0
 
 namespace eval ::bench {
     variable kit_netlist {}
+    variable session_marker @@schooner_session_done@@
 }
 
 proc ::bench::env_path {name} {
@@ -164,7 +165,108 @@ proc ::bench::run_all {runs} {
     return $logs
 }
 
-proc ::bench::check_log {name text log allowed_failures} {
+# Node voltages that 'print all > PATH' wrote after an operating point, without the models'
+# internal nodes and branch currents, which take no nodeset
+proc ::bench::op_values {path} {
+    if {[catch {open $path} handle]} {
+        error "no operating point was written to $path"
+    }
+    set values [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> node value] && ![string match *#* $node]
+                && [string is double -strict $value]} {
+            dict set values $node $value
+        }
+    }
+    close $handle
+    if {[dict size $values] == 0} {
+        error "$path holds no node voltages"
+    }
+    return $values
+}
+
+# .nodeset lines for VALUES, leaving out the nodes that a voltage source of BODY drives
+proc ::bench::nodesets {values body} {
+    set driven {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^v\S*\s+(\S+)\s+(\S+)\s} $line -> plus minus]} {
+            lappend driven [string tolower $plus] [string tolower $minus]
+        }
+    }
+    set entries {}
+    dict for {node value} $values {
+        if {[string tolower $node] ni $driven} {
+            lappend entries "v($node)=$value"
+        }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $entries]} {incr index 8} {
+        lappend lines "[expr {$index ? "+" : ".nodeset"}] [join [lrange $entries $index [expr {$index + 7}]]]"
+    }
+    return [join $lines \n]
+}
+
+# A run that the bench steers while it goes: ngspice reads commands from a pipe, after the
+# deck NAME.sp (BODY without a control section) is loaded. Returns the session for
+# bench::session_do and bench::session_end; everything ngspice prints goes to NAME.log.
+proc ::bench::session {name body} {
+    set deck [write_deck $name $body]
+    set path [file join [dir] $name.log]
+    set channel [open |[list ngspice -p 2>@1] r+]
+    fconfigure $channel -buffering line
+    set session [dict create name $name channel $channel path $path log [open $path w]]
+    session_do $session [list "source $deck"]
+    return $session
+}
+
+# Send COMMANDS to a session and wait until ngspice has carried them out; returns what it
+# printed. An error or abort in that output ends the session and stops the bench.
+proc ::bench::session_do {session commands} {
+    variable session_marker
+    set channel [dict get $session channel]
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo $session_marker"
+    flush $channel
+    set text ""
+    while {[gets $channel line] >= 0} {
+        puts [dict get $session log] $line
+        if {$line eq $session_marker} {
+            flush [dict get $session log]
+            if {[catch {check_log [dict get $session name] $text [dict get $session path] {} 0} message]} {
+                catch {close $channel}
+                close [dict get $session log]
+                error $message
+            }
+            return $text
+        }
+        append text $line \n
+    }
+    catch {close $channel} message
+    close [dict get $session log]
+    error "[dict get $session name]: ngspice ended in the middle of a command ($message); see [dict get $session path]"
+}
+
+# Quit the session and return its whole log, checked
+proc ::bench::session_end {session} {
+    set channel [dict get $session channel]
+    puts $channel quit
+    flush $channel
+    set rest [read $channel]
+    puts -nonewline [dict get $session log] $rest
+    close [dict get $session log]
+    if {[catch {close $channel} message]} {
+        error "[dict get $session name]: ngspice exited with an error ($message); see [dict get $session path]"
+    }
+    set handle [open [dict get $session path]]
+    set text [read $handle]
+    close $handle
+    check_log [dict get $session name] $text [dict get $session path] {} 0
+    return $text
+}
+
+proc ::bench::check_log {name text log allowed_failures {ended 1}} {
     set patterns {
         {(?i)^\s*error\y}
         {(?i)fatal}
@@ -194,7 +296,7 @@ proc ::bench::check_log {name text log allowed_failures} {
             }
         }
     }
-    if {![regexp {(?m)^\s*(Note: )?Simulation executed} $text] && ![regexp {(?i)CPU time since last call} $text]} {
+    if {$ended && ![regexp {(?m)^\s*(Note: )?Simulation executed} $text] && ![regexp {(?i)CPU time since last call} $text]} {
         error "$name: ngspice ran no analysis to its end; see $log"
     }
 }
