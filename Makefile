@@ -12,27 +12,31 @@ build: lint synth-check cosim osdi
 deps:
 	scripts/setup
 
-# the main job: block measurements and the behavioural loop at 4.0 GHz, typical corner
+# the main job: the loop bench at 4.0 GHz, typical corner (block measurements, the behavioural
+# loop, the settling run and the transistor run)
 loop: deps build
 	signoff sim $(CONFIG) loop --corner tt
 
-# The whole transistor loop after the same script, about two hours a corner, so outside CI.
-# Its figures are named full_*; record them, failures too: make loop-full CORNER=ss
-# The loop bench's time-out suits CI, so this run's configuration multiplies it.
-loop-full: build
-	printf 'include = "$(CONFIG)"\nname = "loop_full"\npatience = 4\n' > $(BUILD)/loop_full.toml
-	LOOP_FULL=1 signoff sim $(BUILD)/loop_full.toml loop --corner $(CORNER)
+LOOP_CELLS := "refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"
 
-# The settling run of the two-run form (fitted ring, every other block on transistors), about
-# 45 minutes a corner, so outside CI until it is cheaper: make loop-settle CORNER=tt
+# A configuration with one more loop bench, for runs outside CI: name, script, minutes, patience
+loop_config = printf 'include = "$(CONFIG)"\nname = "loop_$(1)"\npatience = $(4)\n\n[[bench]]\nname = "$(1)"\ncommand = "tclsh benches/$(2)"\ncell = [$(LOOP_CELLS)]\nminutes = $(3)\n' > $(BUILD)/loop_$(1).toml
+
+# The whole transistor loop, settled and held, several hours a corner, so outside CI. Its figures
+# are named full_*; record them, failures too: make loop-full CORNER=ss
+loop-full: build
+	$(call loop_config,full,full.tcl,120,4)
+	signoff sim $(BUILD)/loop_full.toml full --corner $(CORNER)
+
+# Either run of the loop bench's two-run form on its own, with the block measurements before it:
+# make loop-settle CORNER=ss (fitted ring, every other block on transistors)
 loop-settle: build
-	printf 'include = "$(CONFIG)"\nname = "loop_settle"\n\n[[bench]]\nname = "settle"\ncommand = "tclsh benches/settle.tcl"\ncell = ["refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"]\nminutes = 90\n' > $(BUILD)/loop_settle.toml
+	$(call loop_config,settle,settle.tcl,90,1)
 	signoff sim $(BUILD)/loop_settle.toml settle --corner $(CORNER)
 
-# The transistor run of the two-run form: probes of the whole deck at the settled codes, then
-# ten reference cycles started in lock, about half an hour of CPU at tt: make loop-locked CORNER=tt
+# make loop-locked CORNER=ss (probes of the whole deck, then ten reference cycles on transistors)
 loop-locked: build
-	printf 'include = "$(CONFIG)"\nname = "loop_locked"\n\n[[bench]]\nname = "locked"\ncommand = "tclsh benches/locked.tcl"\ncell = ["refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"]\nminutes = 180\n' > $(BUILD)/loop_locked.toml
+	$(call loop_config,locked,locked.tcl,90,1)
 	signoff sim $(BUILD)/loop_locked.toml locked --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss

@@ -1,4 +1,5 @@
-# Ten reference cycles of the whole transistor loop at 4.0 GHz, started in lock from transistor data
+# Two runs of ten reference cycles of the whole transistor loop at 4.0 GHz, started near lock from
+# transistor data
 lappend auto_path [file join [pwd] tcl]
 package require schooner::bench
 package require schooner::measure
@@ -8,12 +9,14 @@ package require schooner::loop
 
 set fout 4.0e9
 set cycles 10
+# The runs start this far late and early, beyond the modulator's pattern (one fine LSB for one
+# cycle, about 2.8 ps at tt), and must come back at the kick's rate.
+set offset 4e-12
 
-# Block measurements at this corner: tuning, kick and the gear fields from them
-set gains [blocks::loop_gains $fout]
+set gains [loop::gains $fout]
 dict with gains {}
 
-set result [loop::locked $codes $shift_trk $kprop $kfine $cycles]
+set result [loop::locked $codes $shift_trk $kprop $cycles $offset]
 dict for {name value} $result {
     bench::figure transistor_$name $value
 }

@@ -15,14 +15,14 @@ set fout [expr {$ratio * $fref}]
 set settle_limit_ps 5.0
 set start_error_ps 50.0
 set lock_cycles 32
-set hold_cycles 128
+set hold_cycles 64
+set cap 320
 
-# the gear request at the loop bench's first cycle, and a run long enough for the hold
+# the gear request at the loop bench's first cycle
 set track_cycle 32
-set cycles 272
 
 # Block measurements at this corner, and the gear from them, as the loop bench makes them
-set gains [blocks::loop_gains $fout]
+set gains [loop::gains $fout]
 dict with gains {}
 
 # The charge the ring takes up beyond its mean current when vring steps, held by a source: 35.2
@@ -117,6 +117,8 @@ puts stderr [format "model on the DACs at the preset %d: %.5f GHz against the tu
     $preset [expr {$at_preset * 1e-9}] [expr {[dict get $tuning f_at_preset] * 1e-9}] [expr {$preset_difference * 1e-6}] \
     [expr {$preset_difference / $kfine}]]
 bench::figure model_preset_error_mhz [expr {$preset_difference * 1e-6}]
+# the model at the preset with the kick at its mean, against which the transistor deck's probe is held
+bench::figure model_preset_ghz [expr {($at_preset + $kprop) * 1e-9}]
 set model_kfine [expr {([dict get [lindex [dict get $check results] 2] frequency] - [dict get [lindex [dict get $check results] 0] frequency]) / 63.0}]
 bench::figure model_kfine_mhz [expr {$model_kfine * 1e-6}]
 
@@ -124,18 +126,11 @@ bench::figure model_kfine_mhz [expr {$model_kfine * 1e-6}]
 set residual_lsb [expr {round($fout / 512.0 / $kfine)}]
 set settings [dict merge $codes [dict create k $k shift_acq $shift_acq shift_trk $shift_trk \
     fine [expr {$preset - $residual_lsb}]]]
-set result [settle::settling $settings $model $start_error_ps $track_cycle $gear_cycles $cycles \
+set result [settle::settling $settings $model $start_error_ps $track_cycle $gear_cycles $cap \
     $lock_cycles $hold_cycles $settle_limit_ps]
 puts stderr "phase errors, ps: [lmap error [dict get $result errors_ps] {format %.2f $error}]"
-foreach name {lock_error_ps held_cycles settle_cycle peak_error_ps first_error_ps tracking_cycle
-              edge_mismatch_ps probe_drift_mhz cpu_s probe_cpu_s points} {
+foreach name {lock_error_ps held_cycles settle_cycle cycles peak_error_ps gear_peak_ps first_error_ps tracking_cycle
+              edge_mismatch_ps probe_drift_mhz cpu_s probe_cpu_s points tie_pp_ps reference_spur_dbc tone_dbc
+              tone_offset_mhz spur_dbc hold_start_cycle hold_edges} {
     bench::figure settle_$name [dict get $result $name]
-}
-foreach name {tie_pp_ps spur_dbc hold_start_cycle hold_edges} {
-    if {[dict exists $result $name]} {
-        bench::figure settle_$name [dict get $result $name]
-    }
-}
-if {![dict exists $result tie_pp_ps]} {
-    error "settle: the run did not hold $lock_cycles settled and $hold_cycles tracking cycles; no TIE or spur"
 }

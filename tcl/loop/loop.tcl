@@ -32,6 +32,11 @@ namespace eval ::loop {
     # it still gains after 5 ns is below 0.02 ps.
     variable lock_start 5e-9
     variable probe_stop 10e-9
+
+    # Not started in lock: a first error more than this off the planned start, or a frequency
+    # left at the preset beyond what the kick takes up in ten cycles
+    variable first_limit 2e-12
+    variable residual_limit 0.05e6
 }
 
 # Each dac_bridge output of the deck: the nets the rail check reads
@@ -79,21 +84,23 @@ proc ::loop::logic_lines {settings rst_end track_start ramp} {
     }
     lappend lines ".model logic_inverter d_inverter rise_delay=1p fall_delay=1p"
     lappend lines "aanalog \[[join [lmap net [logic_nets] {string cat d $net}]]\] \[[join [logic_nets]]\] to_analog"
-    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd t_rise=$ramp t_fall=$ramp"
+    # Before the logic's first event its outputs are unknown, and the operating point is found
+    # there: read as low, with the ring held and the counter in reset.
+    lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=$vdd t_rise=$ramp t_fall=$ramp"
     return $lines
 }
 
 # The deck of the whole loop. SETTINGS holds the codes (range band fine trim mod) and the gear
-# fields (k shift_acq shift_trk). With START empty it computes the operating point without the
-# counter and prints every node; otherwise START holds that point as .ic lines, and the deck runs
-# the transient from it.
-proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop start waves} {
+# fields (k shift_acq shift_trk); with probe, sources stand in for the logic, and the reference is
+# held low. The operating point has the ring held and the counter in reset. With an empty GUESS
+# the deck only finds that point and prints it to WAVES; otherwise it runs the transient and
+# writes WAVES, from the operating point found again with GUESS as nodesets.
+proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop waves guess} {
     variable tref
     variable guide_spacing
     variable guide_after
     variable blocks
     variable driven
-    variable enable_at
     set vdd [bench::param vdd]
     # a local step: the namespace's stays for the other decks
     set step $::loop::step
@@ -101,11 +108,11 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         set step [dict get $settings step]
     }
     set lines {}
-    # Kit cells send every operating point to gmin stepping; noopiter goes there at once.
-    # The transient uses the default sparse solver. With KLU the deck holding both the counter
-    # and the detector took about 45 Newton iterations a point and steps of 0.03 to 0.3 ps
-    # from the start, at the same node voltages as a deck without either, which ran at 3.
-    if {$start eq ""} {
+    # Kit cells send every operating point to gmin stepping; noopiter goes there at once. KLU
+    # finds the operating point, where the sparse solver's stepping fails, but in the transient
+    # it takes about 15 Newton iterations a point and stops with a time step too small; the
+    # sparse solver runs at about 4 from that point given as nodesets.
+    if {$guess eq ""} {
         lappend lines ".option method=trap klu noopiter gmin=1e-10"
     } else {
         lappend lines ".option method=trap noopiter gmin=1e-10"
@@ -139,9 +146,7 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     lappend lines "xleveldiv ph1 ph5 div_p div_n vdd_lvlup 0 lvlup"
     lappend lines "xleveldummy ph3 ph7 dummy_p dummy_n vdd_lvlup 0 lvlup"
     lappend lines "xdiv2 div_p d2 vdd_div 0 div2"
-    if {$start ne ""} {
-        lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd_div 0 div58"
-    }
+    lappend lines "xdiv58 d2 mod1 mod0 enable fbclk vdd_div 0 div58"
     lappend lines "xbbpd refclk fbclk early vdd_bbpd 0 bbpd"
     lappend lines "xobuf0 clk0_p clk0_n clk0 vdd_obuf 0 obuf"
     lappend lines "xobuf90 clk90_p clk90_n clk90 vdd_obuf 0 obuf"
@@ -169,103 +174,42 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         lappend lines "xlogic_$net 0 vdd_logic ${net}_b $net INVx2_ASAP7_75t_R"
     }
 
-    # XSPICE's digital nets have no defined state at the operating point, so there every logic
-    # output is low, as before the logic's first event, and the codes arrive in the transient
-    # with the ring held. The operating point converges at code 0 as the block runs start, but
-    # not at every code. The counter is left out there and its output held low as it starts,
-    # since a floating fbclk stops the operating point from converging.
-    if {$start eq ""} {
-        lappend lines "vstart_fbclk fbclk 0 [dict get $settings fbclk_start]"
-        foreach net $driven {
-            lappend lines "vstart_$net ${net}_b 0 {vdd}"
-        }
-        lappend lines ".control" "op" "print all" ".endc"
-        return [join $lines \n]
-    }
-
     # Open-loop probe: the logic's outputs from sources at its code levels, timed as the
     # bridges drive them, with the reference held low
     if {[dict exists $settings probe]} {
         lappend lines {*}[probe_sources $settings]
-        lappend lines $start
         set names {refclk fbclk clk0 early}
-        lappend lines ".save [join [lmap name $names {string cat v( $name )}]]"
-        lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-        lappend lines "tran $step $stop 0 $step uic"
-        lappend lines "rusage everything"
-        lappend lines "wrdata $waves [join [lmap name $names {string cat v( $name )}]]"
-        lappend lines ".endc"
-        return [join $lines \n]
+    } else {
+        lappend lines {*}[logic_lines $settings $rst_end $track_start 20e-12]
+        set names [waves_names]
     }
-
-    lappend lines {*}[logic_lines $settings $rst_end $track_start 20e-12]
-
-    lappend lines $start
-    set names [waves_names]
-    lappend lines ".save [join [lmap name $names {expr {$name in $blocks ? "i(vmeter_$name)" : "v($name)"}}]]"
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-    lappend lines "tran $step $stop 0 $step uic"
-    lappend lines "rusage everything"
-    lappend lines "wrdata $waves [join [lmap name $names {expr {$name in $blocks ? "i(vmeter_$name)" : "v($name)"}}]]"
-    lappend lines ".endc"
+    set vectors [lmap name $names {expr {$name in $blocks ? "i(vmeter_$name)" : "v($name)"}}]
+    if {$guess eq ""} {
+        lappend lines ".control" "op" "print all > $waves" "rusage everything" ".endc"
+    } else {
+        lappend lines [bench::nodesets $guess [join $lines \n]]
+        lappend lines ".save [join $vectors]"
+        lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+        lappend lines "tran $step $stop 0 $step"
+        lappend lines "rusage everything"
+        lappend lines "wrdata $waves [join $vectors]"
+        lappend lines ".endc"
+    }
     set text [join $lines \n]
-    loopmodel::check_drivers loop $text
+    if {![dict exists $settings probe]} {
+        loopmodel::check_drivers loop $text
+    }
     return $text
 }
 
-# The operating point of the loop without its counter, whose kit flip-flops stop ngspice's
-# operating point from converging, as .ic lines for a transient with uic, and the counter's own
-# operating point for its nodes. The ring's enable is held low there, as the logic holds it in
-# reset, so the ring has one DC state.
-proc ::loop::start_point {settings} {
-    variable driven
-    # The counter alone has an operating point with its clock and modulus low, as the loop's
-    # logic holds them there; its output then holds fbclk in the loop's.
-    set lines [list "vsupply vdd 0 {vdd}" "vclock d2 0 0" "vmod1 mod1 0 0" "vmod0 mod0 0 0"]
-    lappend lines ".option method=trap klu noopiter gmin=1e-10"
-    lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58" ".control" "op" "print all" ".endc"
-    set counter [start_values [bench::run loop_start_counter [join $lines \n]]]
-    if {![dict exists $counter fbclk]} {
-        error "loop: the counter's operating point printed no fbclk; see loop_start_counter.log"
-    }
-    dict set settings fbclk_start [dict get $counter fbclk]
-
-    # Nets driven by sources and bridges take no .ic: KLU has no matrix entry for them.
-    set analog_nets [concat {ref_pad refclk pbias nbias vring early d2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-                     clk0_p clk0_n clk90_p clk90_n div_p div_n dummy_p dummy_n clk0 clk90 refclk_b early_b fbclk} $driven]
-    set values [start_values [bench::run loop_start [transistor_deck $settings 1 1 1 1 {} {}]]]
-    set lines {}
-    dict for {node value} $values {
-        if {[string match -nocase xdiv58.* $node] || !([string match *.* $node] || $node in $analog_nets)} {
-            continue
-        }
-        lappend lines ".ic v($node)=$value"
-    }
-    if {[llength $lines] < 100} {
-        error "loop: the operating point printed only [llength $lines] nodes; see loop_start.log"
-    }
-    # without the counter's own state its flip-flops start from 0 V
-    dict for {node value} $counter {
-        if {[string match -nocase xdiv58.* $node]} {
-            lappend lines ".ic v($node)=$value"
-        }
-    }
-    return [join $lines \n]
-}
-
-# Node voltages that an operating point printed. The models' internal nodes (name#di) are left
-# out, since ngspice ignores an .ic on them: they start the transient at 0 V, and its first steps
-# draw amperes and move pbias, refclk, early and fbclk by 0.2 V or more. The deck is back at this
-# point within about 50 ps, long before the ring's enable, except for its floating nodes.
-proc ::loop::start_values {log} {
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
-            regsub {^v\((.*)\)$} $node {\1} node
-            dict set values $node $value
-        }
-    }
-    return $values
+# Run the deck NAME: its operating point first, then the transient from it. Returns the
+# transient's log and the CPU seconds of both.
+proc ::loop::solve {name settings reference_delay track_start rst_end stop waves} {
+    set op_path [file join [bench::dir] ${name}_op.txt]
+    set op_log [bench::run ${name}_op [transistor_deck $settings $reference_delay $track_start $rst_end $stop $op_path {}]]
+    set guess [bench::op_values $op_path]
+    set log [bench::run $name [transistor_deck $settings $reference_delay $track_start $rst_end $stop $waves $guess]]
+    return [list $log [expr {[blocks::cpu_seconds $op_log] + [blocks::cpu_seconds $log]}]]
 }
 
 # A source on no block's net whose corners, every SPACING from BEFORE ahead of each of the
@@ -288,44 +232,80 @@ proc ::loop::step_guide {reference_delay stop spacing before after period} {
     return $lines
 }
 
-# Run the deck from START and read its waveforms
-proc ::loop::run {name settings reference_delay track_start rst_end stop start} {
+# Run the deck and read its waveforms
+proc ::loop::run {name settings reference_delay track_start rst_end stop} {
     set path [file join [bench::dir] $name.txt]
-    set log [bench::run $name [transistor_deck $settings $reference_delay $track_start $rst_end $stop $start $path]]
-    return [list $log [measure::read_wrdata $path [waves_names]]]
+    lassign [solve $name $settings $reference_delay $track_start $rst_end $stop $path] log cpu
+    return [list $log $cpu [measure::read_wrdata $path [waves_names]]]
 }
 
-# Open-loop probe with the reference held low: the first feedback edge after the ring has
-# settled, and the ring's frequency with the loop's own loads. The kick's step on the
-# detector's idle state is taken out with KPROP.
-proc ::loop::probe {name settings kprop} {
-    variable settle
-    variable tref
+# Sources in place of the logic for the open-loop probe: each output's inverted net low before
+# the logic's first event, as the bridges drive it, then the code from 2 ps with a 20 ps edge,
+# and enable_b falling as the request passes the input bridge, the core, the output inverter
+# and the output bridge.
+proc ::loop::probe_sources {settings} {
+    variable driven
+    variable enable_at
     set vdd [bench::param vdd]
-    set start [start_point $settings]
-    lassign [run $name $settings 1 1 1 [expr {$settle + 1.2 * $tref}] $start] log waves
-    lassign [dict get $waves fbclk] times values
-    set first {}
-    foreach edge [measure::crossings $times $values [expr {$vdd / 2}] rise] {
-        if {$edge > $settle} {
-            set first $edge
-            break
+    set codes [dict create]
+    foreach {field width} {trim 2 mod 2 range 2 band 5 fine 6} {
+        set value [dict get $settings $field]
+        for {set bit 0} {$bit < $width} {incr bit} {
+            dict set codes $field$bit [expr {($value >> $bit) & 1}]
         }
     }
-    if {$first eq ""} {
-        error "loop: no feedback edge after [expr {$settle * 1e9}] ns in $name; the ring or dividers did not start"
+    set lines {}
+    foreach net $driven {
+        if {$net eq "enable"} {
+            set fall [expr {$enable_at + 13e-12}]
+            lappend lines "vprobe_enable enable_b 0 pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 20e-12}]] 0)"
+            continue
+        }
+        set level [expr {[dict get $codes $net] ? 0 : $vdd}]
+        lappend lines "vprobe_$net ${net}_b 0 pwl(0 {vdd} 2p {vdd} 22p $level)"
     }
-    lassign [dict get $waves clk0] times values
-    set edges [lmap edge [measure::crossings $times $values [expr {$vdd / 2}] rise] {expr {$edge > $settle - 2e-9 ? $edge : [continue]}}]
-    lassign [dict get $waves early] times values
-    set sign [expr {[lindex $values end] > $vdd / 2 ? 1 : -1}]
-    return [list $start $first [expr {[measure::frequency $edges] + $sign * $kprop}]]
+    return $lines
 }
 
-# The whole loop on transistors from the codes of the block runs: two open-loop probes place the
-# fine preset and the first reference edge, then the loop runs from START_ERROR_PS with the
-# fine code one count (3 LSB) below the probe's lock point, the gear request at TRACK_CYCLE and
-# the RTL's gear change. Returns its figures.
+# Open-loop probe of the whole deck at the codes in SETTINGS, the reference held low: the first
+# feedback edge after lock_start, the frequency of clk0 from settle to probe_stop with the
+# loop's loads, and the detector's idle decision (1 for early), on which the kick rests.
+proc ::loop::probe {name settings} {
+    variable settle
+    variable lock_start
+    variable probe_stop
+    variable tref
+    set half [expr {[bench::param vdd] / 2}]
+    # every clk0 cycle of the window but two, so a missing edge fails
+    set least_edges [expr {int(($probe_stop - $settle) * 16 / $tref) - 2}]
+    set path [file join [bench::dir] $name.txt]
+    lassign [solve $name [dict merge $settings [dict create probe 1]] 1 1 1 $probe_stop $path] log cpu
+    set waves [measure::read_wrdata $path {refclk fbclk clk0 early}]
+    lassign [dict get $waves fbclk] times values
+    set first [lindex [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $lock_start ? $edge : [continue]}}] 0]
+    if {$first eq ""} {
+        error "loop: no feedback edge after [expr {$lock_start * 1e9}] ns in $name; the ring or dividers did not start"
+    }
+    lassign [dict get $waves clk0] times values
+    set edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}]
+    if {[llength $edges] < $least_edges} {
+        error "loop: only [llength $edges] clk0 edges after the settle in $name"
+    }
+    lassign [dict get $waves early] times values
+    return [dict create frequency [measure::frequency $edges] first $first \
+        early [expr {[lindex $values end] > $half ? 1 : 0}] cpu $cpu points [blocks::time_points $log]]
+}
+
+# The probe's frequency with the kick at its mean: the step is half the difference of early low
+# and high, so the idle state sits one step of KPROP off
+proc ::loop::mean_frequency {probe kprop} {
+    return [expr {[dict get $probe frequency] + ([dict get $probe early] ? 1 : -1) * $kprop}]
+}
+
+# The whole loop on transistors from the codes of the block runs: an open-loop probe places the
+# fine preset and a second the first reference edge, then the loop runs from START_ERROR_PS with
+# the fine code one count (3 LSB) below the probe's lock point, the gear request at TRACK_CYCLE
+# and the RTL's gear change. Returns its figures.
 proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold_cycles limit_ps} {
     variable tref
     set vdd [bench::param vdd]
@@ -333,22 +313,22 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
     set fout [expr {16.0 / $tref}]
     set settings [dict merge $codes $gear]
 
-    lassign [probe loop_probe_tune $settings $kprop] start first frequency
+    set tune [probe loop_probe_tune $settings]
     set offset [expr {round(16.0 / $tref / 512.0 / $kfine)}]
-    set fine [expr {[dict get $codes fine] + round(($fout - $frequency) / $kfine) - $offset}]
+    set fine [expr {[dict get $codes fine] + round(($fout - [mean_frequency $tune $kprop]) / $kfine) - $offset}]
     if {$fine < [dict get $gear k] || $fine > 62 - [dict get $gear k]} {
-        error "loop: the probe ran at [format %.4f [expr {$frequency * 1e-9}]] GHz, beyond the fine reach"
+        error "loop: the probe ran at [format %.4f [expr {[dict get $tune frequency] * 1e-9}]] GHz, beyond the fine reach"
     }
     dict set settings fine $fine
-    lassign [probe loop_probe $settings $kprop] start first frequency
+    set placed [probe loop_probe $settings]
 
     # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
     set rx_delay [blocks::refrx_delay]
-    set reference_delay [expr {$first - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
+    set reference_delay [expr {[dict get $placed first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
     set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
     set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
     set rst_end [expr {$reference_delay + 0.5 * $tref}]
-    lassign [run loop_main $settings $reference_delay $track_start $rst_end $stop $start] log waves
+    lassign [run loop_main $settings $reference_delay $track_start $rst_end $stop] log cpu waves
 
     # reference edges at the detector's pins; the rail check from the first after reset
     lassign [dict get $waves refclk] times values
@@ -389,7 +369,6 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
         set current [expr {$current + [measure::average $times $values $window_start $window_end]}]
     }
 
-    set cpu [blocks::cpu_seconds $log]
     set points [blocks::time_points $log]
     return [dict merge [dict create lock_error_ps $lock_error_ps \
         held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] \
@@ -397,112 +376,114 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
         cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]] $in_lock]
 }
 
-# Sources in place of the logic for the open-loop probe: each output's inverted net as its
-# bridge drives it (unknown, then the code from 2 ps with a 20 ps edge), and enable_b falling as
-# the request passes the input bridge, the core, the output inverter and the output bridge.
-proc ::loop::probe_sources {settings} {
-    variable driven
-    variable enable_at
-    set vdd [bench::param vdd]
-    set codes [dict create]
-    foreach {field width} {trim 2 mod 2 range 2 band 5 fine 6} {
-        set value [dict get $settings $field]
-        for {set bit 0} {$bit < $width} {incr bit} {
-            dict set codes $field$bit [expr {($value >> $bit) & 1}]
-        }
+# The integral path's mean fine code in each of the cycles after reset: the preset CODE and
+# FRACTION (of 1024) at first, then a step of 2^SHIFT fraction LSBs a cycle towards the
+# detector's decision of the cycle before (up where LATE holds 1), as the RTL's accumulator moves
+proc ::loop::integral_means {code fraction shift late} {
+    set mean [expr {$code + $fraction / 1024.0}]
+    set means {}
+    foreach lagged $late {
+        lappend means $mean
+        set mean [expr {$mean + ($lagged ? 1 : -1) * (1 << $shift) / 1024.0}]
     }
-    set lines {}
-    foreach net $driven {
-        if {$net eq "enable"} {
-            set fall [expr {$enable_at + 13e-12}]
-            lappend lines "vprobe_enable enable_b 0 pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 20e-12}]] 0)"
-            continue
-        }
-        set level [expr {[dict get $codes $net] ? 0 : $vdd}]
-        lappend lines "vprobe_$net ${net}_b 0 pwl(0 [expr {$vdd / 2}] 2p [expr {$vdd / 2}] 22p $level)"
-    }
-    return $lines
+    return $means
 }
 
-# Open-loop probes at the fine codes CODES, in parallel: the frequency of clk0 with the loop's
-# loads and the kick held in the detector's idle state, the first feedback edge after the ring
-# has settled, and the sign of early there. Returns the results by code.
-proc ::loop::lock_probes {settings codes start} {
-    variable settle
-    variable lock_start
-    variable probe_stop
+# One of the ten-cycle runs, from its waveforms WAVES: the rail check, the phase errors, the
+# count of ring cycles in each reference cycle, and per cycle, read at its middle, the detector's
+# decision, on which the kick acts, and the fine code that ran; TIE and the spur on the fref/2
+# lines that ten cycles hold; the analog blocks' power
+proc ::loop::ten_cycles {name waves rst_end cycles} {
     variable tref
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
-    set stop $probe_stop
-    # every clk0 cycle of the window but two, so a missing edge fails
-    set least_edges [expr {int(($stop - $settle) * 16 / $tref) - 2}]
-    set runs {}
-    foreach fine $codes {
-        set name probe_fine$fine
-        set path [file join [bench::dir] $name.txt]
-        lappend runs $name [transistor_deck [dict merge $settings [dict create fine $fine probe 1]] 1 1 1 $stop $start $path]
+    lassign [dict get $waves refclk] times values
+    set ref_edges [measure::crossings $times $values $half rise]
+    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
+    loopmodel::check_rails $name $waves [logic_nets] $checked $vdd
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: $name holds [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
     }
-    set logs [bench::run_all $runs]
-    set results [dict create]
-    foreach {name body} $runs fine $codes {
-        set waves [measure::read_wrdata [file join [bench::dir] $name.txt] {refclk fbclk clk0 early}]
-        lassign [dict get $waves fbclk] times values
-        set first [lindex [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $lock_start ? $edge : [continue]}}] 0]
-        if {$first eq ""} {
-            error "loop: no feedback edge after [expr {$lock_start * 1e9}] ns in $name; the ring or dividers did not start"
-        }
-        lassign [dict get $waves clk0] times values
-        set edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}]
-        if {[llength $edges] < $least_edges} {
-            error "loop: only [llength $edges] clk0 edges after the settle in $name"
-        }
+    lassign [dict get $waves fbclk] times values
+    set errors [measure::phase_errors $ref_edges [measure::crossings $times $values $half rise]]
+
+    lassign [dict get $waves clk0] times values
+    set clk_edges [measure::crossings $times $values $half rise]
+    set counts {}
+    foreach from [lrange $ref_edges 0 end-1] to [lrange $ref_edges 1 end] {
+        lappend counts [llength [lmap edge $clk_edges {expr {$edge >= $from && $edge < $to ? $edge : [continue]}}]]
+    }
+    if {[lsort -unique $counts] ne "16"} {
+        error "loop: $name counts $counts ring cycles in its reference cycles, not 16 in each"
+    }
+
+    set late {}
+    set fines {}
+    foreach edge [lrange $ref_edges 0 end-1] {
+        set middle [expr {$edge + $tref / 2}]
         lassign [dict get $waves early] times values
-        set early [expr {[lindex $values end] > $half ? 1 : 0}]
-        dict set results $fine [dict create frequency [measure::frequency $edges] first $first early $early \
-            cpu [blocks::cpu_seconds [dict get $logs $name]]]
+        lappend late [expr {[measure::value_at $times $values $middle] > $half ? 0 : 1}]
+        set fine 0
+        foreach bit {5 4 3 2 1 0} {
+            lassign [dict get $waves fine$bit] times values
+            set fine [expr {2 * $fine + ([measure::value_at $times $values $middle] > $half ? 1 : 0)}]
+        }
+        lappend fines $fine
     }
-    return $results
+
+    set first_ref [lindex $ref_edges 0]
+    set last_ref [lindex $ref_edges end]
+    set run_edges [lmap edge $clk_edges {expr {$edge >= $first_ref && $edge <= $last_ref ? $edge : [continue]}}]
+    set tie_pp [measure::peak_to_peak [measure::tie $run_edges [expr {$tref / 16.0}]]]
+    lassign [dict get $waves clk0] times values
+    lassign [measure::window $times $values $first_ref $last_ref] span_times span_values
+    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $run_edges] [expr {1.0 / $tref}] 2]
+    set current 0.0
+    foreach block $::loop::blocks {
+        lassign [dict get $waves $block] times values
+        set current [expr {$current + [measure::average $times $values $first_ref $last_ref]}]
+    }
+    puts stderr [format "%s: errors %s ps, late %s, fine %s" $name \
+        [join [lmap error $errors {format %.2f [expr {$error * 1e12}]}] " "] $late $fines]
+    return [dict create errors $errors late $late codes $fines tie_pp $tie_pp spur $spur power [expr {$current * $vdd}]]
 }
 
-# Ten reference cycles of the whole transistor loop, started in lock from transistor data: the
-# probes give the frequency at the integer code and one above, the run's preset fraction puts
-# the mean between them on N times fref, and the reference's first edge meets the first feedback
-# edge after the settle. The loop tracks with the tracking shift and no acquisition step.
-proc ::loop::locked {codes shift_trk kprop kfine cycles} {
+# The whole transistor loop for CYCLES reference cycles, started near lock from transistor data,
+# once OFFSET seconds late and once OFFSET early: probes at the integer code and one above place
+# the mean between them on N times fref by the preset fraction, and the reference's first edge
+# OFFSET from the first feedback edge after lock_start. The loop tracks with the tracking shift
+# and no acquisition step. Each run must move the error back towards zero; the kick's step and
+# the frequency residual are fitted on both runs together, and the kick judged against KPROP,
+# the kick bench's.
+proc ::loop::locked {codes shift_trk kprop cycles offset} {
     variable tref
     variable locked_step
-    set vdd [bench::param vdd]
-    set half [expr {$vdd / 2}]
+    variable first_limit
+    variable residual_limit
     set fout [expr {16.0 / $tref}]
     set settings [dict merge $codes [dict create k 0 shift_acq $shift_trk shift_trk $shift_trk preset_fraction 0 \
         step $locked_step]]
-    set start [start_point $settings]
 
-    # The mean frequency in lock is the probe's with early idle, moved by the kick's mean: the
-    # step is half the difference of early low and high, so the idle state sits one step off.
+    # probes, one ngspice process at a time; a pair moved by one code shares a probe with the last
     set code [dict get $codes fine]
-    # a pair moved by one code shares a probe with the last, so each code runs once
     set probes [dict create]
     set probe_cpu 0.0
     for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set missing [lmap fine [list $code [expr {$code + 1}]] {expr {[dict exists $probes $fine] ? [continue] : $fine}}]
-        if {[llength $missing] > 0} {
-            dict for {fine result} [lock_probes $settings $missing $start] {
+        foreach fine [list $code [expr {$code + 1}]] {
+            if {![dict exists $probes $fine]} {
+                set result [probe probe_fine$fine [dict merge $settings [dict create fine $fine]]]
                 dict set probes $fine $result
                 set probe_cpu [expr {$probe_cpu + [dict get $result cpu]}]
             }
         }
         set low [dict get $probes $code]
-        set high [dict get $probes [expr {$code + 1}]]
-        # each probe's own idle state
-        set f_low [expr {[dict get $low frequency] + ([dict get $low early] ? 1 : -1) * $kprop}]
-        set f_high [expr {[dict get $high frequency] + ([dict get $high early] ? 1 : -1) * $kprop}]
+        set f_low [mean_frequency $low $kprop]
+        set f_high [mean_frequency [dict get $probes [expr {$code + 1}]] $kprop]
         if {$f_high <= $f_low} {
             error "loop: fine code [expr {$code + 1}] runs no faster than $code in the probes"
         }
         set position [expr {($fout - $f_low) / ($f_high - $f_low)}]
-        puts stderr [format "probe at fine %d: %.5f and %.5f GHz in lock, %.3f of the step" $code \
+        puts stderr [format "probe at fine %d: %.5f and %.5f GHz with the kick at its mean, %.3f of the step" $code \
             [expr {$f_low * 1e-9}] [expr {$f_high * 1e-9}] $position]
         if {$position >= 0.0 && $position < 1.0} {
             break
@@ -516,91 +497,104 @@ proc ::loop::locked {codes shift_trk kprop kfine cycles} {
         error "loop: three probe pairs found no fine code below the lock frequency with the next above"
     }
     set fraction [expr {min(1023, int(round($position * 1024)))}]
-    set predicted [expr {$f_low + ($f_high - $f_low) * $fraction / 1024.0 - $fout}]
-    if {abs($predicted) > 0.2e6} {
-        error [format "loop: not started in lock: the preset leaves %.3f MHz" [expr {$predicted * 1e-6}]]
-    }
+    set kfine [expr {$f_high - $f_low}]
+    set predicted [expr {$f_low + $kfine * $fraction / 1024.0 - $fout}]
     dict set settings fine $code
     dict set settings preset_fraction $fraction
+    dict set settings guide 1
 
+    # Both runs start from one operating point: the reference is low there in either.
     # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
     set rx_delay [blocks::refrx_delay]
-    set reference_delay [expr {[dict get $low first] - $rx_delay - 25e-12}]
-    set rst_end [expr {$reference_delay + 0.5 * $tref}]
-    set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
-    lassign [run transistor_run [dict merge $settings [dict create guide 1]] $reference_delay $rst_end $rst_end $stop $start] log waves
-
-    lassign [dict get $waves refclk] times values
-    set ref_edges [measure::crossings $times $values $half rise]
-    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
-    loopmodel::check_rails transistor_run $waves [logic_nets] $checked $vdd
-    if {[llength $ref_edges] != $cycles + 1} {
-        error "loop: the transistor run holds [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    set placed [expr {[dict get $low first] - $rx_delay - 25e-12}]
+    set op_path [file join [bench::dir] transistor_op.txt]
+    set op_log [bench::run transistor_op [transistor_deck $settings $placed $placed $placed $placed $op_path {}]]
+    set guess [bench::op_values $op_path]
+    set runs {}
+    set plans {}
+    foreach {name sign} {transistor_late 1 transistor_early -1} {
+        set reference_delay [expr {$placed - $sign * $offset}]
+        set rst_end [expr {$reference_delay + 0.5 * $tref}]
+        set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
+        set path [file join [bench::dir] $name.txt]
+        lappend runs $name [transistor_deck $settings $reference_delay $rst_end $rst_end $stop $path $guess]
+        dict set plans $name [list $sign $rst_end $path]
     }
-    lassign [dict get $waves fbclk] times values
-    set errors [measure::phase_errors $ref_edges [measure::crossings $times $values $half rise]]
+    set logs [bench::run_all $runs]
 
-    # ring cycles in each reference cycle
-    lassign [dict get $waves clk0] times values
-    set clk_edges [measure::crossings $times $values $half rise]
-    set count_errors 0
-    foreach from [lrange $ref_edges 0 end-1] to [lrange $ref_edges 1 end] {
-        set count [llength [lmap edge $clk_edges {expr {$edge >= $from && $edge < $to ? $edge : [continue]}}]]
-        if {$count != 16} {
-            incr count_errors
+    set fitted {}
+    set cpu [blocks::cpu_seconds $op_log]
+    set points 0
+    set figures [dict create lock 0.0 tie 0.0 spur -1000.0 power 0.0]
+    dict for {name plan} $plans {
+        lassign $plan sign rst_end path
+        set run [ten_cycles $name [measure::read_wrdata $path [waves_names]] $rst_end $cycles]
+        set errors [dict get $run errors]
+        set first_error [lindex $errors 0]
+        if {abs($first_error - $sign * $offset) > $first_limit} {
+            error [format "loop: not started in lock: %s's first error is %.2f ps against the planned %.2f ps (at most %.1f ps off)" \
+                $name [expr {$first_error * 1e12}] [expr {$sign * $offset * 1e12}] [expr {$first_limit * 1e12}]]
         }
-    }
-
-    # Per cycle: the phase step, the decision the kick acted on and the fine code that ran
-    set deltas {}
-    set decisions {}
-    set fines {}
-    foreach edge [lrange $ref_edges 0 end-1] error [lrange $errors 0 end-1] next [lrange $errors 1 end] {
-        lappend deltas [expr {$next - $error}]
-        set middle [expr {$edge + $tref / 2}]
-        lassign [dict get $waves early] times values
-        lappend decisions [expr {[measure::value_at $times $values $middle] > $half ? 1 : 0}]
-        set fine 0
-        foreach bit {5 4 3 2 1 0} {
-            lassign [dict get $waves fine$bit] times values
-            set fine [expr {2 * $fine + ([measure::value_at $times $values $middle] > $half ? 1 : 0)}]
+        if {abs([lindex $errors end]) >= abs($first_error)} {
+            error [format "loop: %s did not correct: its error went from %.2f ps to %.2f ps" \
+                $name [expr {$first_error * 1e12}] [expr {[lindex $errors end] * 1e12}]]
         }
-        lappend fines $fine
+        dict set run means [integral_means $code $fraction $shift_trk [dict get $run late]]
+        lappend fitted $run
+        dict set figures lock [expr {max([dict get $figures lock], abs([measure::worst_abs $errors]))}]
+        dict set figures tie [expr {max([dict get $figures tie], [dict get $run tie_pp])}]
+        dict set figures spur [expr {max([dict get $figures spur], [dict get $run spur])}]
+        dict set figures power [expr {max([dict get $figures power], [dict get $run power])}]
+        dict set figures ${name}_first [expr {$first_error * 1e12}]
+        dict set figures ${name}_last [expr {[lindex $errors end] * 1e12}]
+        set cpu [expr {$cpu + [blocks::cpu_seconds [dict get $logs $name]]}]
+        incr points [blocks::time_points [dict get $logs $name]]
     }
-    set fit [measure::step_fit $deltas $decisions $fines]
-    set kick_loop [expr {[dict get $fit early] * $fout / $tref}]
-    set residual [expr {-[dict get $fit offset] * $fout / $tref}]
-    set first_error [lindex $errors 0]
-    puts stderr [format "transistor run: errors %s ps, early %s, fine %s" \
-        [join [lmap error $errors {format %.2f [expr {$error * 1e12}]}] " "] $decisions $fines]
-    puts stderr [format "transistor run: kick %.4f MHz (block %.4f), residual %.4f MHz, first error %.2f ps" \
-        [expr {$kick_loop * 1e-6}] [expr {$kprop * 1e-6}] [expr {$residual * 1e-6}] [expr {$first_error * 1e12}]]
-    if {abs($first_error) > 2e-12 || abs($residual) > 0.2e6} {
-        error [format "loop: not started in lock: first error %.2f ps, frequency residual %.3f MHz (at most 2 ps and 0.2 MHz)" \
-            [expr {$first_error * 1e12}] [expr {$residual * 1e-6}]]
+    lassign [measure::kick_fit $fitted $kfine $fout $tref] kick residual
+    puts stderr [format "transistor runs: kick %.4f MHz (kick bench %.4f), residual %.4f MHz (preset %.4f), fine LSB %.4f MHz" \
+        [expr {$kick * 1e-6}] [expr {$kprop * 1e-6}] [expr {$residual * 1e-6}] [expr {$predicted * 1e-6}] [expr {$kfine * 1e-6}]]
+    if {$kick <= 0} {
+        error [format "loop: the transistor runs did not correct with the kick's sign: kick read as %.4f MHz" [expr {$kick * 1e-6}]]
+    }
+    if {abs($residual) > $residual_limit} {
+        error [format "loop: not started in lock: the runs leave %.3f MHz at the preset (at most %.3f)" \
+            [expr {$residual * 1e-6}] [expr {$residual_limit * 1e-6}]]
     }
 
-    # TIE of clk0 over the run; spur on the fref/2 lines that ten cycles hold
-    set first_ref [lindex $ref_edges 0]
-    set last_ref [lindex $ref_edges end]
-    set run_edges [lmap edge $clk_edges {expr {$edge >= $first_ref && $edge <= $last_ref ? $edge : [continue]}}]
-    set tie_pp [measure::peak_to_peak [measure::tie $run_edges [expr {$tref / 16.0}]]]
-    lassign [dict get $waves clk0] times values
-    lassign [measure::window $times $values $first_ref $last_ref] span_times span_values
-    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $run_edges] [expr {1.0 / $tref}] 2]
-
-    set current 0.0
-    foreach block $::loop::blocks {
-        lassign [dict get $waves $block] times values
-        set current [expr {$current + [measure::average $times $values $first_ref $last_ref]}]
-    }
-    set cpu [blocks::cpu_seconds $log]
-    return [dict create lock_error_ps [expr {abs([measure::worst_abs $errors]) * 1e12}] \
-        first_error_ps [expr {$first_error * 1e12}] residual_mhz [expr {$residual * 1e-6}] \
-        kick_mhz [expr {$kick_loop * 1e-6}] kick_step_error_pct [expr {100.0 * abs($kick_loop - $kprop) / $kprop}] \
-        count_errors $count_errors tie_pp_ps [expr {$tie_pp * 1e12}] spur_dbc $spur \
-        power_mw [expr {$current * $vdd * 1e3}] fine $code preset_fraction $fraction \
-        probe_frequency_ghz [expr {[dict get $low frequency] * 1e-9}] \
+    dict with figures {}
+    return [dict create lock_error_ps [expr {$lock * 1e12}] \
+        late_first_error_ps $transistor_late_first late_last_error_ps $transistor_late_last \
+        early_first_error_ps $transistor_early_first early_last_error_ps $transistor_early_last \
+        residual_mhz [expr {$residual * 1e-6}] preset_residual_mhz [expr {$predicted * 1e-6}] kick_mhz [expr {$kick * 1e-6}] \
+        kick_step_error_pct [expr {100.0 * abs($kick - $kprop) / $kprop}] \
+        tie_pp_ps [expr {$tie * 1e12}] spur_dbc $spur power_mw [expr {$power * 1e3}] \
+        fine $code preset_fraction $fraction kfine_mhz [expr {$kfine * 1e-6}] \
+        preset_ghz [expr {[mean_frequency [dict get $probes [dict get $codes fine]] $kprop] * 1e-9}] \
         cpu_s [expr {$cpu + $probe_cpu}] probe_cpu_s $probe_cpu run_cpu_s $cpu \
-        run_points [blocks::time_points $log] cost_ms_per_point [expr {1e3 * $cpu / [blocks::time_points $log]}]]
+        run_points $points cost_ms_per_point [expr {1e3 * $cpu / $points}]]
+}
+
+# The loop's block measurements at TARGET (blocks::loop_gains), or, where SCHOONER_GAINS names a
+# file that the loop bench wrote for this corner, the measurements read from it
+proc ::loop::gains {target} {
+    if {![info exists ::env(SCHOONER_GAINS)] || $::env(SCHOONER_GAINS) eq ""} {
+        return [blocks::loop_gains $target]
+    }
+    set path $::env(SCHOONER_GAINS)
+    if {[catch {open $path} handle]} {
+        error "loop: the block measurements $path can't be read: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    if {[catch {dict size $text}] || [dict get $text corner] ne [bench::corner] || [dict get $text target] != $target} {
+        error "loop: $path holds no block measurements of corner [bench::corner] at $target Hz"
+    }
+    return [dict get $text gains]
+}
+
+# Write GAINS, measured at TARGET, for loop::gains in the loop bench's parallel runs
+proc ::loop::save_gains {gains target path} {
+    set handle [open $path w]
+    puts $handle [dict create corner [bench::corner] target $target gains $gains]
+    close $handle
 }

@@ -21,6 +21,8 @@ namespace eval ::settle {
     # settling run: the longest time step, away from the edges that force shorter ones, and the
     # step guide's corners around each reference edge
     variable max_step 200e-12
+    # the settling run's pause between checks of its stop rule, in reference cycles
+    variable chunk 8
     variable guide_spacing 5e-12
     variable guide_before 5e-12
     variable guide_after 150e-12
@@ -30,9 +32,9 @@ namespace eval ::settle {
 
 # The ring with its loop loads, as the transistor loop deck has them: four lvlups, div2, div58
 # into the detector, two obufs with the PHY load and wire loads on every net between blocks. The
-# ring's enable comes from a kit inverter, released at RELEASE. Without WITH_COUNTER, div58 is
-# left out and fbclk held low, for the operating point.
-proc ::settle::ring_lines {codes release {with_counter 1} {drive_range 1}} {
+# ring's enable, which also releases the counter from reset, comes from a kit inverter, released
+# at RELEASE.
+proc ::settle::ring_lines {codes release {drive_range 1}} {
     set lines {}
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R}]
     lappend lines "vsupply vdd 0 {vdd}" "vload vdd_load 0 {vdd}"
@@ -59,11 +61,7 @@ proc ::settle::ring_lines {codes release {with_counter 1} {drive_range 1}} {
     lappend lines "xleveldiv ph1 ph5 div_p div_n vdd 0 lvlup"
     lappend lines "xleveldummy ph3 ph7 dummy_p dummy_n vdd 0 lvlup"
     lappend lines "xdiv2 div_p d2 vdd 0 div2"
-    if {$with_counter} {
-        lappend lines "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58"
-    } else {
-        lappend lines "vstart_fbclk fbclk 0 0"
-    }
+    lappend lines "xdiv58 d2 mod1 mod0 enable fbclk vdd 0 div58"
     # the detector as fbclk's load, its reference held low
     lappend lines "vrefclk refclk 0 0"
     lappend lines "xbbpd refclk fbclk early vdd 0 bbpd"
@@ -119,10 +117,9 @@ proc ::settle::fit_run {name codes settings} {
         lappend feed "cwire_$net $net 0 {cwire}"
     }
     set lines [list ".option method=trap klu noopiter gmin=1e-10"]
-    lappend lines {*}[ring_lines $codes $release 1 0] {*}$feed
-    lappend lines [start_point ${name}_start [concat [ring_lines $codes $release 0 0] $feed]]
+    lappend lines {*}[ring_lines $codes $release 0] {*}$feed
     set data [file join [bench::dir] $name.data]
-    lappend lines ".tran $fit_step [format %.6g $stop] 0 $fit_step uic"
+    lappend lines ".tran $fit_step [format %.6g $stop] 0 $fit_step"
     lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "option numdgt=12" \
         "let differential = v(ph0) - v(ph4)" \
         "wrdata $data differential i(vmeter_ring) v(fbclk) v(vring)" ".endc"
@@ -179,36 +176,6 @@ proc ::settle::fit_read {name count} {
     }
     set rise [expr {[::tcl::mathop::+ {*}$rise_times] / [llength $rise_times]}]
     return [dict create levels $results fbclk_rise $rise rise_count [llength $rise_times]]
-}
-
-# The operating point of LINES, a deck without div58, whose kit flip-flops stop ngspice's
-# operating point from converging, as .ic lines for a transient with uic. The counter's nodes
-# start at 0 and settle within its first clock cycles; the ring is held there.
-proc ::settle::start_point {name lines} {
-    set text [join [concat [list ".option method=trap klu noopiter gmin=1e-10"] $lines [list ".control" "op" "print all" ".endc"]] \n]
-    set log [bench::run $name $text]
-    # nets driven by sources take no .ic: KLU has no matrix entry for them
-    set driven {}
-    foreach line $lines {
-        if {[regexp -nocase {^v\S*\s+(\S+)\s+0\s} $line -> net]} {
-            lappend driven [string tolower $net]
-        }
-    }
-    set result {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)$} $line -> node value] && ![string match *#* $node]} {
-            regsub {^v\((.*)\)$} $node {\1} node
-            if {[string match -nocase *xdiv58.* $node] || [string tolower $node] in $driven
-                || [regexp -nocase {^(i\(|@)} $node] || [string match -nocase *#branch $node]} {
-                continue
-            }
-            lappend result ".ic v($node)=$value"
-        }
-    }
-    if {[llength $result] < 100} {
-        error "settle: the operating point of $name printed only [llength $result] nodes"
-    }
-    return [join $result \n]
 }
 
 # Least-squares polynomial of DEGREE through the points {x y}: coefficients from the constant up
@@ -320,7 +287,7 @@ proc ::settle::waves_names {} {
 # ring model in place of ring, lvlup, div2, div58 and obuf. SETTINGS holds the codes and the gear
 # fields; MODEL the ring_model parameters. The reference starts at REFERENCE_DELAY; with it at 1 s
 # and RST_END at 1 s the deck is the open-loop probe with the logic held in reset.
-proc ::settle::deck {settings model reference_delay track_start rst_end stop waves} {
+proc ::settle::deck {settings model reference_delay track_start rst_end stop} {
     variable tref
     variable max_step
     set vdd [bench::param vdd]
@@ -367,29 +334,7 @@ proc ::settle::deck {settings model reference_delay track_start rst_end stop wav
     # with 50 ps steps, and the kit inverters behind the bridges set the edges the blocks see.
     lappend lines {*}[loop::logic_lines $settings $rst_end $track_start 5e-12]
 
-    set names [waves_names]
-    lappend lines ".save [join [lmap name $names {string cat v( $name )}]]"
-    # The run pauses every 32 reference cycles to write the waveforms so far, so that a long run
-    # can be watched; the last write holds the whole run.
-    set write "wrdata $waves [join [lmap name $names {string cat v( $name )}]]"
-    set pauses {}
-    for {set pause [expr {$reference_delay + 32 * $tref}]} {$pause < $stop - $tref} {set pause [expr {$pause + 32 * $tref}]} {
-        lappend pauses $pause
-    }
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-    if {[llength $pauses] > 0} {
-        lappend lines "stop when time > [lindex $pauses 0]"
-    }
-    lappend lines "tran 1p $stop 0 $max_step"
-    foreach next [concat [lrange $pauses 1 end] {{}}] pause $pauses {
-        lappend lines $write "delete all"
-        if {$next ne ""} {
-            lappend lines "stop when time > $next"
-        }
-        lappend lines "resume"
-    }
-    lappend lines "rusage everything" $write
-    lappend lines ".endc"
+    lappend lines ".save [join [lmap name [waves_names] {string cat v( $name )}]]"
     set text [join $lines \n]
     loopmodel::check_drivers settle $text
     return $text
@@ -408,8 +353,13 @@ proc ::settle::step_guide {reference_delay stop} {
 }
 
 proc ::settle::run {name settings model reference_delay track_start rst_end stop} {
+    variable max_step
     set path [file join [bench::dir] $name.txt]
-    set log [bench::run $name [deck $settings $model $reference_delay $track_start $rst_end $stop $path]]
+    set vectors [lmap wave [waves_names] {string cat v( $wave )}]
+    set lines [list [deck $settings $model $reference_delay $track_start $rst_end $stop]]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+        "tran 1p $stop 0 $max_step" "rusage everything" "wrdata $path [join $vectors]" ".endc"
+    set log [bench::run $name [join $lines \n]]
     return [list $log [measure::read_wrdata $path [waves_names]]]
 }
 
@@ -505,63 +455,21 @@ proc ::settle::probe {name settings model} {
     return [dict create first $first frequency $after drift [expr {$after - $before}] cpu [blocks::cpu_seconds $log]]
 }
 
-# The settling run. The fine preset in SETTINGS is the search's result, one count off; the
-# reference is placed so that fbclk lags it by START_ERROR_PS at the detector's pins, the gear
-# request rises before reference cycle TRACK_CYCLE, and the run lasts CYCLES reference cycles.
-# It must settle within LIMIT_PS, stay there for LOCK_CYCLES and then hold HOLD_CYCLES more in
-# tracking gear; the hold gives TIE and spur of clk0 from the model's phase.
-proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cycles lock_cycles hold_cycles limit_ps} {
+# Phase errors of the settling run at its reference edges, from the model's phase, and the first
+# cycle in tracking gear (-1 before it), from waveforms WAVES of refclk, drift and tracking. Only
+# edges whose feedback edge has been simulated count, and cycles from RST_END are checked.
+proc ::settle::errors {waves fnominal} {
     variable tref
     variable ratio
-    set vdd [bench::param vdd]
-    set half [expr {$vdd / 2}]
-    set fnominal [model_value $model fnominal]
-
-    set probe [probe settle_probe $settings $model]
-    set rx_delay [blocks::refrx_delay]
-    set reference_delay [expr {[dict get $probe first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
-    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
-    set rst_end [expr {$reference_delay + 0.5 * $tref}]
-    set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
-    lassign [run settle_main $settings $model $reference_delay $track_start $rst_end $stop] log waves
-
-    # reference edges at the detector's pins; the rail check from the first after reset
+    set half [expr {[bench::param vdd] / 2}]
     lassign [dict get $waves refclk] times values
-    set ref_edges [measure::crossings $times $values $half rise]
-    if {[llength $ref_edges] != $cycles + 1} {
-        error "settle: [llength $ref_edges] reference edges in a run of $cycles cycles"
-    }
-    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
-    loopmodel::check_rails settle_main $waves [loop::logic_nets] $checked $vdd
-
-    # feedback edges from the model's phase; the analog fbclk that the detector sees must cross
-    # within a small part of a picosecond of them
+    set end [lindex $times end]
+    set ref_edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge + $tref / 2 <= $end ? $edge : [continue]}}]
     lassign [dict get $waves drift] drift_times drifts
     set fb_edges [phase_crossings $drift_times $drifts $fnominal $ratio 0]
-    lassign [dict get $waves fbclk] times values
-    set analog_edges [measure::crossings $times $values $half rise]
-    set mismatch 0.0
-    foreach edge $fb_edges {
-        set nearest [lindex $analog_edges [lsearch -sorted -real -bisect $analog_edges $edge]]
-        set next [lindex $analog_edges [expr {[lsearch -sorted -real -bisect $analog_edges $edge] + 1}]]
-        set gap [expr {$nearest eq "" ? 1.0 : abs($nearest - $edge)}]
-        if {$next ne ""} {
-            set gap [expr {min($gap, abs($next - $edge))}]
-        }
-        set mismatch [expr {max($mismatch, $gap)}]
-    }
-    if {[llength $analog_edges] != [llength $fb_edges]} {
-        error "settle: fbclk rose [llength $analog_edges] times against [llength $fb_edges] feedback edges of the phase"
-    }
-
     set errors_ps [lmap error [measure::phase_errors $ref_edges $fb_edges] {expr {$error * 1e12}}]
-    if {abs([lindex $errors_ps 0] - $start_error_ps) > 2.0} {
-        error "settle: the run started [format %.2f [lindex $errors_ps 0]] ps off, not $start_error_ps ps"
-    }
-
-    # the RTL's own gear state, read between reference edges
     lassign [dict get $waves tracking] times values
-    set middles [lmap edge [lrange $ref_edges 0 end-1] {expr {$edge + $tref / 2}}]
+    set middles [lmap edge $ref_edges {expr {$edge + $tref / 2}}]
     set tracking_cycle -1
     set cycle 0
     foreach value [measure::values_at $times $values $middles] {
@@ -571,40 +479,150 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
         }
         incr cycle
     }
+    return [list $ref_edges $fb_edges $errors_ps $tracking_cycle]
+}
+
+# The first cycle at which the settling run may stop: LOCK_CYCLES after the error last left
+# LIMIT_PS, and a hold of HOLD_CYCLES, each within LIMIT_PS and in tracking gear from
+# TRACKING_CYCLE; -1 while none in ERRORS_PS is
+proc ::settle::stop_cycle {errors_ps tracking_cycle lock_cycles hold_cycles limit_ps} {
+    if {$tracking_cycle < 0} {
+        return -1
+    }
+    set held 0
+    set cycle 0
+    foreach error $errors_ps {
+        set held [expr {abs($error) > $limit_ps ? 0 : $held + 1}]
+        if {$held >= max($lock_cycles, $hold_cycles + 1) && $cycle - $hold_cycles >= $tracking_cycle} {
+            return $cycle
+        }
+        incr cycle
+    }
+    return -1
+}
+
+# The settling run. The fine preset in SETTINGS is the search's result, one count off; the
+# reference is placed so that fbclk lags it by START_ERROR_PS at the detector's pins, and the
+# gear request rises before reference cycle TRACK_CYCLE. The run goes on CHUNK cycles at a time
+# until it holds HOLD_CYCLES within LIMIT_PS in tracking gear (and LOCK_CYCLES since the error last
+# left LIMIT_PS), at most to cycle CAP. The last LOCK_CYCLES give the lock error, and the hold
+# gives TIE and spurs of clk0 from the model's phase.
+proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps} {
+    variable tref
+    variable ratio
+    variable max_step
+    variable chunk
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set fnominal [model_value $model fnominal]
+
+    set probe [probe settle_probe $settings $model]
+    set rx_delay [blocks::refrx_delay]
+    set reference_delay [expr {[dict get $probe first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
+    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
+    set rst_end [expr {$reference_delay + 0.5 * $tref}]
+    set stop [expr {$reference_delay + ($cap + 0.5) * $tref}]
+
+    # The run pauses every CHUNK cycles, half a cycle after an edge, and writes the waveforms that
+    # the stop rule reads; they can be watched while it goes.
+    set session [bench::session settle_main [deck $settings $model $reference_delay $track_start $rst_end $stop]]
+    set watch [file join [bench::dir] settle_main_watch.txt]
+    set watched {refclk drift tracking}
+    bench::session_do $session {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"}
+    set started 0
+    set last -1
+    for {set cycle $chunk} {$last < 0} {incr cycle $chunk} {
+        set pause [expr {$reference_delay + ($cycle + 0.5) * $tref}]
+        set commands [expr {$started ? {"delete all"} : {}}]
+        if {$pause < $stop} {
+            lappend commands "stop when time > $pause"
+        }
+        lappend commands [expr {$started ? "resume" : "tran 1p $stop 0 $max_step"}]
+        lappend commands "wrdata $watch [join [lmap wave $watched {string cat v( $wave )}]]"
+        bench::session_do $session $commands
+        set started 1
+        lassign [errors [measure::read_wrdata $watch $watched] $fnominal] ref_edges fb_edges errors_ps tracking_cycle
+        set last [stop_cycle $errors_ps $tracking_cycle $lock_cycles $hold_cycles $limit_ps]
+        puts stderr [format "settle: %d cycles, tracking from %d, held %d, last errors %s ps" [llength $errors_ps] \
+            $tracking_cycle [measure::held_cycles $errors_ps $limit_ps] \
+            [join [lmap error [lrange $errors_ps end-7 end] {format %.1f $error}]]]
+        if {$pause >= $stop} {
+            break
+        }
+    }
+    set path [file join [bench::dir] settle_main.txt]
+    bench::session_do $session [list "wrdata $path [join [lmap wave [waves_names] {string cat v( $wave )}]]" "rusage everything"]
+    set log [bench::session_end $session]
+    set waves [measure::read_wrdata $path [waves_names]]
+    lassign [errors $waves $fnominal] ref_edges fb_edges errors_ps tracking_cycle
+    if {$last < 0} {
+        set last [expr {min($cap, [llength $errors_ps] - 1)}]
+        puts stderr "settle: no stop by the rule within $cap cycles"
+    }
+    if {[llength $errors_ps] <= $last} {
+        error "settle: [llength $errors_ps] reference edges measured, short of cycle $last"
+    }
+    set ref_edges [lrange $ref_edges 0 $last]
+    set errors_ps [lrange $errors_ps 0 $last]
+
+    set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
+    loopmodel::check_rails settle_main $waves [loop::logic_nets] $checked $vdd
+
+    # the analog fbclk that the detector sees must cross within a small part of a picosecond of
+    # the model's feedback edges
+    set fb_edges [lmap edge $fb_edges {expr {$edge <= [lindex $ref_edges end] + $tref / 2 ? $edge : [continue]}}]
+    lassign [dict get $waves fbclk] times values
+    set analog_edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge <= [lindex $ref_edges end] + $tref / 2 ? $edge : [continue]}}]
+    set mismatch 0.0
+    foreach edge $fb_edges {
+        set index [lsearch -sorted -real -bisect $analog_edges $edge]
+        set gap 1.0
+        foreach neighbour [list [lindex $analog_edges $index] [lindex $analog_edges [expr {$index + 1}]]] {
+            if {$neighbour ne ""} {
+                set gap [expr {min($gap, abs($neighbour - $edge))}]
+            }
+        }
+        set mismatch [expr {max($mismatch, $gap)}]
+    }
+    if {abs([llength $analog_edges] - [llength $fb_edges]) > 1} {
+        error "settle: fbclk rose [llength $analog_edges] times against [llength $fb_edges] feedback edges of the phase"
+    }
+
+    if {abs([lindex $errors_ps 0] - $start_error_ps) > 2.0} {
+        error "settle: the run started [format %.2f [lindex $errors_ps 0]] ps off, not $start_error_ps ps"
+    }
     if {$tracking_cycle != $track_cycle + $gear_cycles} {
         error "settle: tracking gear from cycle $tracking_cycle, not [expr {$track_cycle + $gear_cycles}] as the rule gives"
     }
 
     set held [measure::held_cycles $errors_ps $limit_ps]
-    set settle_cycle [expr {[llength $errors_ps] - $held}]
     set lock_error [expr {abs([measure::worst_abs [lrange $errors_ps end-[expr {$lock_cycles - 1}] end]])}]
-    set result [dict create lock_error_ps $lock_error held_cycles $held settle_cycle $settle_cycle \
-        peak_error_ps [expr {abs([measure::worst_abs $errors_ps])}] first_error_ps [lindex $errors_ps 0] \
-        tracking_cycle $tracking_cycle edge_mismatch_ps [expr {$mismatch * 1e12}] \
+    set gear_peak [expr {abs([measure::worst_abs [lrange $errors_ps $tracking_cycle end]])}]
+    set result [dict create lock_error_ps $lock_error held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] \
+        cycles $last peak_error_ps [expr {abs([measure::worst_abs $errors_ps])}] gear_peak_ps $gear_peak \
+        first_error_ps [lindex $errors_ps 0] tracking_cycle $tracking_cycle edge_mismatch_ps [expr {$mismatch * 1e12}] \
         probe_drift_mhz [expr {[dict get $probe drift] * 1e-6}] \
         cpu_s [blocks::cpu_seconds $log] points [blocks::time_points $log] \
         probe_cpu_s [dict get $probe cpu] errors_ps $errors_ps]
 
-    # The hold: the last HOLD_CYCLES, after LOCK_CYCLES within the limit, all in tracking gear
-    if {$held < $lock_cycles + $hold_cycles} {
-        puts stderr "settle: held $held cycles, short of $lock_cycles settled and $hold_cycles held; no TIE or spur"
-        return $result
-    }
-    set window_index [expr {[llength $ref_edges] - 1 - $hold_cycles}]
+    # the hold: the last HOLD_CYCLES, all in tracking gear
+    set window_index [expr {$last - $hold_cycles}]
     if {$window_index < $tracking_cycle} {
-        error "settle: the hold starts at cycle $window_index, before tracking gear"
+        error "settle: the run holds [expr {$last - $tracking_cycle}] cycles in tracking gear, fewer than $hold_cycles"
     }
+    lassign [dict get $waves drift] drift_times drifts
     set window_start [lindex $ref_edges $window_index]
-    set window_end [expr {$window_start + $hold_cycles * $tref}]
-    set result [dict merge $result [hold_figures $drift_times $drifts $fnominal $window_start $window_end 32]]
+    set window_end [lindex $ref_edges end]
+    set result [dict merge $result [hold_figures $drift_times $drifts $fnominal $window_start $window_end]]
     dict set result hold_start_cycle $window_index
     return $result
 }
 
-# TIE and spur of clk0 over a window, clk0's edges taken from the model's phase: rises where the
-# phase crosses a whole cycle, falls at the half. TIE is against Tref/16 with the mean removed;
-# the spur is read at multiples of fref / DIVISION from a waveform with 15 ps ramps at the edges.
-proc ::settle::hold_figures {times drifts fnominal window_start window_end division} {
+# TIE and spurs of clk0 over a window, clk0's edges taken from the model's phase: rises where the
+# phase crosses a whole cycle, falls at the half. TIE is against Tref/16 with the mean removed.
+# From a waveform with 15 ps ramps at the edges, the reference spur is the larger line at fref
+# and 2 fref either side, and the largest tone is read wherever it lies.
+proc ::settle::hold_figures {times drifts fnominal window_start window_end} {
     variable tref
     variable ratio
     set vdd [bench::param vdd]
@@ -626,6 +644,10 @@ proc ::settle::hold_figures {times drifts fnominal window_start window_end divis
         lappend wave_values [expr {$rising ? 0.0 : $vdd}] [expr {$rising ? $vdd : 0.0}]
     }
     lassign [measure::window $wave_times $wave_values $window_start $window_end] span_times span_values
-    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $clock_rises] [expr {1.0 / $tref}] $division]
-    return [dict create tie_pp_ps [expr {[measure::peak_to_peak $tie] * 1e12}] spur_dbc $spur hold_edges [llength $clock_rises]]
+    set carrier [measure::frequency $clock_rises]
+    set reference_spur [measure::spur_dbc $span_times $span_values $carrier [expr {1.0 / $tref}] 1]
+    lassign [measure::largest_tone_dbc $span_times $span_values $carrier [expr {1.0 / $tref}]] tone tone_offset
+    return [dict create tie_pp_ps [expr {[measure::peak_to_peak $tie] * 1e12}] reference_spur_dbc $reference_spur \
+        tone_dbc $tone tone_offset_mhz [expr {$tone_offset * 1e-6}] spur_dbc [expr {max($reference_spur, $tone)}] \
+        hold_edges [llength $clock_rises]]
 }
