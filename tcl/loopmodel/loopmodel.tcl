@@ -37,6 +37,10 @@ namespace eval ::loopmodel {
     variable required {
         f0 kfine kprop n preset shift_trk shift_acq track_cycle cycles phase_error_ps
     }
+
+    # sweep: runs at once, one ngspice process each; request cycles after the first
+    variable parallel 2
+    variable request_offsets {0 1 2 3 4 5 6 7}
 }
 
 proc ::loopmodel::library {} {
@@ -356,14 +360,12 @@ proc ::loopmodel::wrap {error_ps period_ps} {
     return [expr {$error_ps - $period_ps * round($error_ps / $period_ps)}]
 }
 
-# Run the behavioural loop. Returns phase_errors_ps (one a reference edge from edge 0),
-# fine_codes (held over each cycle), tracking_cycle (the first edge after which the RTL shows
-# tracking gear, -1 if never), cpu_seconds, points (time points simulated) and the parameters used.
-proc ::loopmodel::run {name params} {
+# The deck of one behavioural loop run as a dict: name, body (for bench::run or bench::run_all),
+# and what loopmodel::result reads back.
+proc ::loopmodel::prepare {name params} {
     variable output_fields
     set params [check_params $params]
     lassign [deck $params] text tref period tstop sample max_step
-    set vdd [dict get $params vdd]
     set data [file join [bench::dir] $name.data]
     file delete -force $data
     set logic_nets [concat $output_fields early]
@@ -397,7 +399,18 @@ wrdata $data [join $vectors]
 rusage tranpoints
 .endc
 "
-    set log [bench::run $name $text]
+    return [dict create name $name body $text params $params data $data vectors $vectors \
+        logic_nets $logic_nets tref $tref period $period]
+}
+
+# The result of a run from its prepared dict and ngspice's LOG. Returns phase_errors_ps (one a
+# reference edge from edge 0), fine_codes (held over each cycle), tracking_cycle (the first edge
+# after which the RTL shows tracking gear, -1 if never), cpu_seconds, points (time points
+# simulated) and the parameters used.
+proc ::loopmodel::result {prepared log} {
+    dict with prepared {}
+    set vdd [dict get $params vdd]
+    set cycles [dict get $params cycles]
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]
         || ![regexp {Transient timepoints = (\d+)} $log -> points]} {
         error "loopmodel: $name: ngspice printed no analysis time or time point count"
@@ -458,4 +471,92 @@ rusage tranpoints
 
     return [dict create phase_errors_ps $phase_errors fine_codes $fine_codes tracking_cycle $tracking_cycle \
         cpu_seconds $cpu points $points params $params]
+}
+
+# Run the behavioural loop once; returns what loopmodel::result returns
+proc ::loopmodel::run {name params} {
+    set prepared [prepare $name $params]
+    return [result $prepared [bench::run $name [dict get $prepared body]]]
+}
+
+# The loop bench's model runs on the block measurements GAINS (codes kfine kprop and the fields
+# of loopmodel::gear) at output ratio RATIO: from START_ERROR_PS late or early, one count of the
+# search's longest window fast or slow, with the gear request at TRACK_CYCLE and each of the
+# seven cycles after it, so that the request meets every phase of the acquisition limit cycle.
+# Each run lasts CYCLES and must reach tracking gear where the rule says. Returns the worst of the
+# runs: lock_error_ps over the last HOLD_CYCLES, settle_cycle and held_cycles against LIMIT_PS,
+# peak_error_ps, and gear_peak_ps from the cycle tracking is set (gear_peak_run names its run),
+# with runs, cycles and cpu_seconds of them all.
+proc ::loopmodel::sweep {gains ratio start_error_ps track_cycle cycles hold_cycles limit_ps} {
+    variable fref
+    variable parallel
+    variable request_offsets
+    foreach key {codes kfine kprop k shift_trk shift_acq gear_cycles} {
+        if {![dict exists $gains $key]} {
+            error "loopmodel: the sweep's gains have no $key"
+        }
+        set $key [dict get $gains $key]
+    }
+    set vdd [bench::param vdd]
+    set fout [expr {$ratio * $fref}]
+    # one count of the search's 512-cycle window: 7.8 MHz at N = 16
+    set residual [expr {$fout / 512.0}]
+    set preset [dict get $codes fine]
+    set start_code [start_code $preset $k]
+
+    set runs {}
+    foreach {lag sign} {1 -1 1 1 -1 -1 -1 1} {
+        foreach offset $request_offsets {
+            set request [expr {$track_cycle + $offset}]
+            set name model_[expr {$lag > 0 ? "late" : "early"}]_[expr {$sign > 0 ? "fast" : "slow"}]_$request
+            lappend runs $name [dict create f0 [expr {$fout + $sign * $residual - $kfine * $start_code}] \
+                kfine $kfine kprop $kprop n $ratio preset $preset k $k shift_trk $shift_trk \
+                shift_acq $shift_acq track_cycle $request cycles $cycles \
+                phase_error_ps [expr {$lag * $start_error_ps}] vdd $vdd]
+        }
+    }
+
+    set worst [dict create runs 0 cycles $cycles lock_error_ps 0.0 held_cycles $cycles settle_cycle 0 \
+        peak_error_ps 0.0 gear_peak_ps -1.0 gear_peak_run {} cpu_seconds 0.0]
+    for {set first 0} {$first < [llength $runs]} {incr first [expr {2 * $parallel}]} {
+        set batch [lrange $runs $first [expr {$first + 2 * $parallel - 1}]]
+        set prepared [dict create]
+        set bodies {}
+        foreach {name params} $batch {
+            dict set prepared $name [prepare $name $params]
+            lappend bodies $name [dict get $prepared $name body]
+        }
+        set logs [bench::run_all $bodies]
+        foreach {name params} $batch {
+            set result [result [dict get $prepared $name] [dict get $logs $name]]
+            set errors [dict get $result phase_errors_ps]
+            set start_ps [dict get $params phase_error_ps]
+            if {abs([lindex $errors 0] - $start_ps) > 2.0} {
+                error "loopmodel: $name started [format %.2f [lindex $errors 0]] ps off, not $start_ps ps"
+            }
+            set expected [expr {[dict get $params track_cycle] + $gear_cycles}]
+            set tracking [dict get $result tracking_cycle]
+            if {$tracking != $expected} {
+                error "loopmodel: $name reached tracking gear at cycle $tracking, not $expected as the rule gives"
+            }
+            set lock [expr {abs([measure::worst_abs [lrange $errors end-[expr {$hold_cycles - 1}] end]])}]
+            set held [measure::held_cycles $errors $limit_ps]
+            set settle [expr {[llength $errors] - $held}]
+            set peak [expr {abs([measure::worst_abs $errors])}]
+            set gear_peak [expr {abs([measure::worst_abs [lrange $errors $tracking end]])}]
+            puts stderr [format "%s: lock %.2f ps, settled at cycle %d, held %d, peak %.1f ps, from tracking at cycle %d %.2f ps, %.1f s" \
+                $name $lock $settle $held $peak $tracking $gear_peak [dict get $result cpu_seconds]]
+            dict set worst lock_error_ps [expr {max([dict get $worst lock_error_ps], $lock)}]
+            dict set worst held_cycles [expr {min([dict get $worst held_cycles], $held)}]
+            dict set worst settle_cycle [expr {max([dict get $worst settle_cycle], $settle)}]
+            dict set worst peak_error_ps [expr {max([dict get $worst peak_error_ps], $peak)}]
+            if {$gear_peak > [dict get $worst gear_peak_ps]} {
+                dict set worst gear_peak_ps $gear_peak
+                dict set worst gear_peak_run $name
+            }
+            dict set worst cpu_seconds [expr {[dict get $worst cpu_seconds] + [dict get $result cpu_seconds]}]
+            dict incr worst runs
+        }
+    }
+    return $worst
 }
