@@ -18,7 +18,6 @@ set start_error_ps 50.0
 # Gear request at a fixed cycle, about twice the 15-cycle pull-in of one count. The RTL then
 # runs its staged change, and the sequencer will move this request to detected settling.
 set track_cycle 32
-set cycles 192
 
 # Block measurements at this corner: tuning, kick and the gear fields from them
 set gains [blocks::loop_gains $fout]
@@ -26,8 +25,8 @@ dict with gains {}
 
 # Behavioural loop from the preset codes, 50 ps late or early, one count fast or slow, with the
 # request at each phase of the acquisition limit cycle. Every figure is the worst run.
-set worst [loopmodel::sweep $gains $ratio $start_error_ps $track_cycle $cycles $hold_cycles $settle_limit_ps]
-puts stderr "largest phase error from tracking gear in run [dict get $worst gear_peak_run]"
+set worst [loopmodel::sweep $gains $ratio $start_error_ps $track_cycle $hold_cycles $settle_limit_ps]
+puts stderr "model runs of [dict get $worst cycles] cycles; largest phase error from tracking gear in run [dict get $worst gear_peak_run]"
 bench::figure model_runs [dict get $worst runs]
 bench::figure model_k $k
 bench::figure model_shift_acq $shift_acq

@@ -38,9 +38,15 @@ namespace eval ::loopmodel {
         f0 kfine kprop n preset shift_trk shift_acq track_cycle cycles phase_error_ps
     }
 
-    # sweep: runs at once, one ngspice process each; request cycles after the first
+    # Reference cycles a stage of the gear change, as rtl/gear.sv has it: longer than the
+    # acquisition limit cycle of about 7 cycles.
+    variable stage_cycles 8
+
+    # sweep: runs at once, one ngspice process each; request cycles after the first; room after
+    # the last request's change for the slew that the kick leaves (up to about 30 cycles)
     variable parallel 2
     variable request_offsets {0 1 2 3 4 5 6 7}
+    variable slew_cycles 32
 }
 
 proc ::loopmodel::library {} {
@@ -254,9 +260,11 @@ proc ::loopmodel::check_params {params} {
 # The gear fields from the measured fine LSB KFINE and kick step KPROP (Hz): k fine LSB for the
 # planned ±5 MHz of acquisition step, at most the 2-bit field's 3; integral shifts for a
 # tracking step of a twentieth of the kick and an acquisition step of about 0.6 MHz a cycle;
-# and the cycles from the request to tracking by the RTL's rule (one shift step every 4 cycles,
-# then k to 0 four cycles later). The register block will hold them.
+# and gear_cycles, from the request to tracking by the RTL's rule: one move a stage of
+# stage_cycles, first the shift a step at a time to the tracking shift, then k an LSB at a time
+# to 0, with tracking set at the last move. The register block will hold them.
 proc ::loopmodel::gear {kfine kprop} {
+    variable stage_cycles
     if {$kfine <= 0 || $kprop <= 0} {
         error "loopmodel: the gear needs a positive fine LSB and kick step, not $kfine and $kprop"
     }
@@ -270,8 +278,9 @@ proc ::loopmodel::gear {kfine kprop} {
     if {$shift_acq <= $shift_trk} {
         error "loopmodel: acquisition shift $shift_acq is not above the tracking shift $shift_trk"
     }
+    set moves [expr {$shift_acq - $shift_trk + max(1, $k)}]
     return [dict create k $k shift_trk $shift_trk shift_acq $shift_acq \
-        gear_cycles [expr {4 * ($shift_acq - $shift_trk + 1) - 1}]]
+        gear_cycles [expr {$stage_cycles * $moves - 1}]]
 }
 
 # The fine code that the RTL loads at reset: the preset within its clamp
@@ -483,14 +492,15 @@ proc ::loopmodel::run {name params} {
 # of loopmodel::gear) at output ratio RATIO: from START_ERROR_PS late or early, one count of the
 # search's longest window fast or slow, with the gear request at TRACK_CYCLE and each of the
 # seven cycles after it, so that the request meets every phase of the acquisition limit cycle.
-# Each run lasts CYCLES and must reach tracking gear where the rule says. Returns the worst of the
-# runs: lock_error_ps over the last HOLD_CYCLES, settle_cycle and held_cycles against LIMIT_PS,
+# Each run must reach tracking gear where the rule says, and lasts slew_cycles and HOLD_CYCLES
+# beyond the last request's change. Returns the worst of the runs: lock_error_ps over the last HOLD_CYCLES, settle_cycle and held_cycles against LIMIT_PS,
 # peak_error_ps, and gear_peak_ps from the cycle tracking is set (gear_peak_run names its run),
 # with runs, cycles and cpu_seconds of them all.
-proc ::loopmodel::sweep {gains ratio start_error_ps track_cycle cycles hold_cycles limit_ps} {
+proc ::loopmodel::sweep {gains ratio start_error_ps track_cycle hold_cycles limit_ps} {
     variable fref
     variable parallel
     variable request_offsets
+    variable slew_cycles
     foreach key {codes kfine kprop k shift_trk shift_acq gear_cycles} {
         if {![dict exists $gains $key]} {
             error "loopmodel: the sweep's gains have no $key"
@@ -503,6 +513,7 @@ proc ::loopmodel::sweep {gains ratio start_error_ps track_cycle cycles hold_cycl
     set residual [expr {$fout / 512.0}]
     set preset [dict get $codes fine]
     set start_code [start_code $preset $k]
+    set cycles [expr {$track_cycle + [lindex $request_offsets end] + $gear_cycles + $slew_cycles + $hold_cycles}]
 
     set runs {}
     foreach {lag sign} {1 -1 1 1 -1 -1 -1 1} {
