@@ -319,3 +319,25 @@ Between sweeps whose dwells differ by less than 0.05%, single band readings move
 by up to 6 points at tt and 13 at ss: each band is read over one window of a few ring periods, and the ring's phase
 at the code switch moves the reading. The least overlap moved by 1.8 points at ss and 1.7 at ff when the range search
 and the ff step changed, against a bound of 20%. Longer windows would steady it at a higher cost.
+
+## The gear change left the integrator beyond the kick
+
+The staged change moved the integral shift every 4 cycles, shorter than the acquisition limit cycle of about 7, and
+dropped k from 2 or 3 LSB to 0 in one step, leaving only the 0.17 to 0.28 MHz kick. Where the integrator was further
+off than the kick, the phase slewed after tracking was set. On the loop bench's 32 model runs at commit fda4fde
+(old rule, 192 cycles), the largest phase error from the cycle tracking is set was 11.66 ps at tt
+(model_late_fast_34), 9.06 ps at ss (model_early_slow_39) and 11.92 ps at ff (model_late_slow_33), against 10 ps.
+Each stage now lasts 8 cycles: the shift moves one step a stage to the tracking shift, then k drops one LSB a stage,
+and tracking is set as k reaches 0 (63 cycles from the request at tt and ff, 79 at ss). The runs last 32 cycles past
+the last request's change for the slew, then the 32-cycle window. The same 32 runs on the loop bench at commit
+5b587ee give 7.92 ps at tt (model_late_slow_33), 4.68 ps at ss (model_early_fast_35) and 5.78 ps at ff
+(model_early_fast_33).
+
+Stage lengths of 8 to 16 on the measured gains of each corner, with the runs extended to 160 cycles past the last
+request's change, gave 5.7 to 7.9 ps at tt, 3.2 to 6.3 at ss and 5.8 to 7.1 at ff, with no length best at every
+corner. Most of what remains is the phase that the k = 1 stage leaves at the change, and a slew where the
+integrator is still further off than the kick: at the tracking shift it converges with a time constant of
+k·Kfine over the integral step, 256 cycles at k = 1, so a longer stage barely shrinks it. The margin is thin where k
+changes: with Kfine scaled by 0.97 to 1.03 at each corner, 8 cycles reached 10.46 ps at ff with Kfine 2% low,
+where k becomes 3, and 12 cycles reached 10.84 ps at ff with Kfine 3% high; 16 cycles stayed within 7.9 ps. 8
+cycles is the shortest length that holds at all three corners on their own gains.
