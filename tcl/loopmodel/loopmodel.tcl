@@ -493,9 +493,10 @@ proc ::loopmodel::run {name params} {
 # search's longest window fast or slow, with the gear request at TRACK_CYCLE and each of the
 # seven cycles after it, so that the request meets every phase of the acquisition limit cycle.
 # Each run must reach tracking gear where the rule says, and lasts slew_cycles and HOLD_CYCLES
-# beyond the last request's change. Returns the worst of the runs: lock_error_ps over the last HOLD_CYCLES, settle_cycle and held_cycles against LIMIT_PS,
-# peak_error_ps, and gear_peak_ps from the cycle tracking is set (gear_peak_run names its run),
-# with runs, cycles and cpu_seconds of them all.
+# beyond the last request's change. Returns the worst of the runs: lock_error_ps over the last
+# HOLD_CYCLES, settle_cycle and held_cycles against LIMIT_PS, peak_error_ps, and gear_peak_ps
+# from the cycle tracking is set (gear_peak_run names its run), with runs, cycles and
+# cpu_seconds of them all.
 proc ::loopmodel::sweep {gains ratio start_error_ps track_cycle hold_cycles limit_ps} {
     variable fref
     variable parallel
