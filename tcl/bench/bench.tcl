@@ -235,6 +235,13 @@ proc ::bench::session_do {session commands} {
         if {$line eq $session_marker} {
             flush [dict get $session log]
             if {[catch {check_log [dict get $session name] $text [dict get $session path] {} 0} message]} {
+                # the cost so far goes to the log before the session ends
+                catch {
+                    puts $channel "rusage everything"
+                    puts $channel quit
+                    flush $channel
+                    puts -nonewline [dict get $session log] [read $channel]
+                }
                 catch {close $channel}
                 close [dict get $session log]
                 error $message

@@ -108,14 +108,14 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         set step [dict get $settings step]
     }
     set lines {}
-    # Kit cells send every operating point to gmin stepping; noopiter goes there at once. KLU
-    # finds the operating point, where the sparse solver's stepping fails, but in the transient
-    # it takes about 15 Newton iterations a point and stops with a time step too small; the
-    # sparse solver runs at about 4 from that point given as nodesets.
+    # KLU finds the operating point, where the sparse solver's gmin and source stepping fail,
+    # but in the transient it takes about 15 Newton iterations a point and stops with a time
+    # step too small; the sparse solver runs at about 4 from that point given as nodesets. At ff
+    # the stepping missed the point after 100 Newton iterations, and 1000 reach it directly.
     if {$guess eq ""} {
-        lappend lines ".option method=trap klu noopiter gmin=1e-10"
+        lappend lines ".option method=trap klu itl1=1000"
     } else {
-        lappend lines ".option method=trap noopiter gmin=1e-10"
+        lappend lines ".option method=trap noopiter"
     }
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R}]
 
@@ -376,24 +376,11 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
         cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]] $in_lock]
 }
 
-# The integral path's mean fine code in each of the cycles after reset: the preset CODE and
-# FRACTION (of 1024) at first, then a step of 2^SHIFT fraction LSBs a cycle towards the
-# detector's decision of the cycle before (up where LATE holds 1), as the RTL's accumulator moves
-proc ::loop::integral_means {code fraction shift late} {
-    set mean [expr {$code + $fraction / 1024.0}]
-    set means {}
-    foreach lagged $late {
-        lappend means $mean
-        set mean [expr {$mean + ($lagged ? 1 : -1) * (1 << $shift) / 1024.0}]
-    }
-    return $means
-}
-
-# One of the ten-cycle runs, from its waveforms WAVES: the rail check, the phase errors, the
-# count of ring cycles in each reference cycle, and per cycle, read at its middle, the detector's
-# decision, on which the kick acts, and the fine code that ran; TIE and the spur on the fref/2
-# lines that ten cycles hold; the analog blocks' power
-proc ::loop::ten_cycles {name waves rst_end cycles} {
+# One of the short transistor runs, from its waveforms WAVES: the rail check, the phase errors,
+# the count of ring cycles in each reference cycle, and per cycle, read at its middle, the
+# detector's decision, on which the kick acts, and the fine code that ran; TIE, the spur on the
+# fref/2 lines that eight cycles or more hold, and the analog blocks' power
+proc ::loop::short_run {name waves rst_end cycles} {
     variable tref
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
@@ -437,7 +424,10 @@ proc ::loop::ten_cycles {name waves rst_end cycles} {
     set tie_pp [measure::peak_to_peak [measure::tie $run_edges [expr {$tref / 16.0}]]]
     lassign [dict get $waves clk0] times values
     lassign [measure::window $times $values $first_ref $last_ref] span_times span_values
-    set spur [measure::spur_dbc $span_times $span_values [measure::frequency $run_edges] [expr {1.0 / $tref}] 2]
+    set spur {}
+    if {$cycles >= 8} {
+        set spur [measure::spur_dbc $span_times $span_values [measure::frequency $run_edges] [expr {1.0 / $tref}] 2]
+    }
     set current 0.0
     foreach block $::loop::blocks {
         lassign [dict get $waves $block] times values
@@ -448,14 +438,76 @@ proc ::loop::ten_cycles {name waves rst_end cycles} {
     return [dict create errors $errors late $late codes $fines tie_pp $tie_pp spur $spur power [expr {$current * $vdd}]]
 }
 
-# The whole transistor loop for CYCLES reference cycles, started near lock from transistor data,
-# once OFFSET seconds late and once OFFSET early: probes at the integer code and one above place
-# the mean between them on N times fref by the preset fraction, and the reference's first edge
-# OFFSET from the first feedback edge after lock_start. The loop tracks with the tracking shift
-# and no acquisition step. Each run must move the error back towards zero; the kick's step and
-# the frequency residual are fitted on both runs together, and the kick judged against KPROP,
-# the kick bench's.
-proc ::loop::locked {codes shift_trk kprop cycles offset} {
+# Cycles of a run that show the kick alone: the fine code at the preset's integer CODE, as in the
+# cycle before (a code step leaves the fine DAC settling into the next cycle), and an error at
+# the cycle's start at least LIMIT from zero, where the detector's decision is clear and agrees
+# with the error's sign. Returns them as {step late code} for measure::kick_fit.
+proc ::loop::clean_cycles {run code limit} {
+    set cycles {}
+    set previous $code
+    foreach error [lrange [dict get $run errors] 0 end-1] next [lrange [dict get $run errors] 1 end] \
+            lagged [dict get $run late] fine [dict get $run codes] {
+        if {$fine == $code && $previous == $code && abs($error) >= $limit && $lagged == ($error > 0)} {
+            lappend cycles [list [expr {$next - $error}] $lagged $fine]
+        }
+        set previous $fine
+    }
+    return $cycles
+}
+
+# A pair of runs of the whole loop for CYCLES reference cycles from one operating point, NAME_late
+# and NAME_early, with the reference's first edge OFFSET ahead of and behind PLACED. Returns the
+# runs' results by name (short_run, with the planned start), their CPU seconds and time points.
+proc ::loop::pair {name settings placed offset cycles} {
+    variable tref
+    set op_path [file join [bench::dir] ${name}_op.txt]
+    set op_log [bench::run ${name}_op [transistor_deck $settings $placed $placed $placed $placed $op_path {}]]
+    set guess [bench::op_values $op_path]
+    set decks {}
+    set plans {}
+    foreach {run sign} [list ${name}_late 1 ${name}_early -1] {
+        set reference_delay [expr {$placed - $sign * $offset}]
+        set rst_end [expr {$reference_delay + 0.5 * $tref}]
+        set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
+        set path [file join [bench::dir] $run.txt]
+        lappend decks $run [transistor_deck $settings $reference_delay $rst_end $rst_end $stop $path $guess]
+        dict set plans $run [list $sign $rst_end $path]
+    }
+    set logs [bench::run_all $decks]
+    set results [dict create]
+    set cpu [blocks::cpu_seconds $op_log]
+    set points 0
+    dict for {run plan} $plans {
+        lassign $plan sign rst_end path
+        set result [short_run $run [measure::read_wrdata $path [waves_names]] $rst_end $cycles]
+        dict set result planned [expr {$sign * $offset}]
+        dict set results $run $result
+        set cpu [expr {$cpu + [blocks::cpu_seconds [dict get $logs $run]]}]
+        incr points [blocks::time_points [dict get $logs $run]]
+    }
+    return [list $results $cpu $points]
+}
+
+# The kick and the frequency residual at MEAN from the clean cycles of RESULTS (loop::pair)
+proc ::loop::pair_fit {results code mean kfine} {
+    variable tref
+    variable first_limit
+    set cycles {}
+    dict for {run result} $results {
+        lappend cycles {*}[clean_cycles $result $code $first_limit]
+    }
+    return [measure::kick_fit $cycles $kfine $mean [expr {16.0 / $tref}] $tref]
+}
+
+# The whole transistor loop started near lock from transistor data, OFFSET seconds late and
+# OFFSET early. Probes at the integer code and one above place the mean between them on N times
+# fref by the preset fraction, and the reference's first edge OFFSET from the first feedback edge
+# after lock_start. The loop tracks with the tracking shift and no acquisition step. A short
+# pair of PLACING cycles measures the frequency that the loop deck leaves at that preset, and the
+# fraction is moved by it; then a pair of CYCLES must start within the residual guard, and move
+# each error back towards zero. The kick's step and the residual are fitted on both runs'
+# clean cycles, and the kick judged against KPROP, the kick bench's.
+proc ::loop::locked {codes shift_trk kprop placing cycles offset} {
     variable tref
     variable locked_step
     variable first_limit
@@ -496,63 +548,51 @@ proc ::loop::locked {codes shift_trk kprop cycles offset} {
     if {$position < 0.0 || $position >= 1.0} {
         error "loop: three probe pairs found no fine code below the lock frequency with the next above"
     }
-    set fraction [expr {min(1023, int(round($position * 1024)))}]
     set kfine [expr {$f_high - $f_low}]
-    set predicted [expr {$f_low + $kfine * $fraction / 1024.0 - $fout}]
+    set fraction [expr {min(1023, int(round($position * 1024)))}]
     dict set settings fine $code
-    dict set settings preset_fraction $fraction
-    dict set settings guide 1
 
-    # Both runs start from one operating point: the reference is low there in either.
     # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
-    set rx_delay [blocks::refrx_delay]
-    set placed [expr {[dict get $low first] - $rx_delay - 25e-12}]
-    set op_path [file join [bench::dir] transistor_op.txt]
-    set op_log [bench::run transistor_op [transistor_deck $settings $placed $placed $placed $placed $op_path {}]]
-    set guess [bench::op_values $op_path]
-    set runs {}
-    set plans {}
-    foreach {name sign} {transistor_late 1 transistor_early -1} {
-        set reference_delay [expr {$placed - $sign * $offset}]
-        set rst_end [expr {$reference_delay + 0.5 * $tref}]
-        set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
-        set path [file join [bench::dir] $name.txt]
-        lappend runs $name [transistor_deck $settings $reference_delay $rst_end $rst_end $stop $path $guess]
-        dict set plans $name [list $sign $rst_end $path]
-    }
-    set logs [bench::run_all $runs]
+    set placed [expr {[dict get $low first] - [blocks::refrx_delay] - 25e-12}]
 
-    set fitted {}
-    set cpu [blocks::cpu_seconds $op_log]
-    set points 0
+    # the placing pair, then the fraction moved by the residual it leaves
+    dict set settings preset_fraction $fraction
+    lassign [pair placing $settings $placed $offset $placing] results cpu points
+    set placing_cpu $cpu
+    lassign [pair_fit $results $code [expr {$code + $fraction / 1024.0}] $kfine] placing_kick placing_residual
+    set fraction [expr {int(round($fraction - $placing_residual / $kfine * 1024))}]
+    puts stderr [format "placing pair: kick %.4f MHz, residual %.4f MHz; fraction moved to %d" \
+        [expr {$placing_kick * 1e-6}] [expr {$placing_residual * 1e-6}] $fraction]
+    if {$fraction < 0 || $fraction > 1023} {
+        error "loop: the placing pair moves the preset beyond fine code $code"
+    }
+    dict set settings preset_fraction $fraction
+    lassign [pair transistor $settings $placed $offset $cycles] results cpu points
+    set mean [expr {$code + $fraction / 1024.0}]
+    lassign [pair_fit $results $code $mean $kfine] kick residual
+    puts stderr [format "transistor pair: kick %.4f MHz (kick bench %.4f), residual %.4f MHz, fine LSB %.4f MHz" \
+        [expr {$kick * 1e-6}] [expr {$kprop * 1e-6}] [expr {$residual * 1e-6}] [expr {$kfine * 1e-6}]]
+
     set figures [dict create lock 0.0 tie 0.0 spur -1000.0 power 0.0]
-    dict for {name plan} $plans {
-        lassign $plan sign rst_end path
-        set run [ten_cycles $name [measure::read_wrdata $path [waves_names]] $rst_end $cycles]
-        set errors [dict get $run errors]
+    dict for {run result} $results {
+        set errors [dict get $result errors]
         set first_error [lindex $errors 0]
-        if {abs($first_error - $sign * $offset) > $first_limit} {
+        set planned [dict get $result planned]
+        if {abs($first_error - $planned) > $first_limit} {
             error [format "loop: not started in lock: %s's first error is %.2f ps against the planned %.2f ps (at most %.1f ps off)" \
-                $name [expr {$first_error * 1e12}] [expr {$sign * $offset * 1e12}] [expr {$first_limit * 1e12}]]
+                $run [expr {$first_error * 1e12}] [expr {$planned * 1e12}] [expr {$first_limit * 1e12}]]
         }
         if {abs([lindex $errors end]) >= abs($first_error)} {
             error [format "loop: %s did not correct: its error went from %.2f ps to %.2f ps" \
-                $name [expr {$first_error * 1e12}] [expr {[lindex $errors end] * 1e12}]]
+                $run [expr {$first_error * 1e12}] [expr {[lindex $errors end] * 1e12}]]
         }
-        dict set run means [integral_means $code $fraction $shift_trk [dict get $run late]]
-        lappend fitted $run
         dict set figures lock [expr {max([dict get $figures lock], abs([measure::worst_abs $errors]))}]
-        dict set figures tie [expr {max([dict get $figures tie], [dict get $run tie_pp])}]
-        dict set figures spur [expr {max([dict get $figures spur], [dict get $run spur])}]
-        dict set figures power [expr {max([dict get $figures power], [dict get $run power])}]
-        dict set figures ${name}_first [expr {$first_error * 1e12}]
-        dict set figures ${name}_last [expr {[lindex $errors end] * 1e12}]
-        set cpu [expr {$cpu + [blocks::cpu_seconds [dict get $logs $name]]}]
-        incr points [blocks::time_points [dict get $logs $name]]
+        dict set figures tie [expr {max([dict get $figures tie], [dict get $result tie_pp])}]
+        dict set figures spur [expr {max([dict get $figures spur], [dict get $result spur])}]
+        dict set figures power [expr {max([dict get $figures power], [dict get $result power])}]
+        dict set figures [string map {transistor_ ""} $run]_first [expr {$first_error * 1e12}]
+        dict set figures [string map {transistor_ ""} $run]_last [expr {[lindex $errors end] * 1e12}]
     }
-    lassign [measure::kick_fit $fitted $kfine $fout $tref] kick residual
-    puts stderr [format "transistor runs: kick %.4f MHz (kick bench %.4f), residual %.4f MHz (preset %.4f), fine LSB %.4f MHz" \
-        [expr {$kick * 1e-6}] [expr {$kprop * 1e-6}] [expr {$residual * 1e-6}] [expr {$predicted * 1e-6}] [expr {$kfine * 1e-6}]]
     if {$kick <= 0} {
         error [format "loop: the transistor runs did not correct with the kick's sign: kick read as %.4f MHz" [expr {$kick * 1e-6}]]
     }
@@ -563,15 +603,15 @@ proc ::loop::locked {codes shift_trk kprop cycles offset} {
 
     dict with figures {}
     return [dict create lock_error_ps [expr {$lock * 1e12}] \
-        late_first_error_ps $transistor_late_first late_last_error_ps $transistor_late_last \
-        early_first_error_ps $transistor_early_first early_last_error_ps $transistor_early_last \
-        residual_mhz [expr {$residual * 1e-6}] preset_residual_mhz [expr {$predicted * 1e-6}] kick_mhz [expr {$kick * 1e-6}] \
+        late_first_error_ps $late_first late_last_error_ps $late_last early_first_error_ps $early_first \
+        early_last_error_ps $early_last residual_mhz [expr {$residual * 1e-6}] \
+        placing_residual_mhz [expr {$placing_residual * 1e-6}] kick_mhz [expr {$kick * 1e-6}] \
         kick_step_error_pct [expr {100.0 * abs($kick - $kprop) / $kprop}] \
         tie_pp_ps [expr {$tie * 1e12}] spur_dbc $spur power_mw [expr {$power * 1e3}] \
         fine $code preset_fraction $fraction kfine_mhz [expr {$kfine * 1e-6}] \
         preset_ghz [expr {[mean_frequency [dict get $probes [dict get $codes fine]] $kprop] * 1e-9}] \
-        cpu_s [expr {$cpu + $probe_cpu}] probe_cpu_s $probe_cpu run_cpu_s $cpu \
-        run_points $points cost_ms_per_point [expr {1e3 * $cpu / $points}]]
+        cpu_s [expr {$probe_cpu + $placing_cpu + $cpu}] probe_cpu_s $probe_cpu placing_cpu_s $placing_cpu \
+        run_cpu_s $cpu run_points $points cost_ms_per_point [expr {1e3 * $cpu / $points}]]
 }
 
 # The loop's block measurements at TARGET (blocks::loop_gains), or, where SCHOONER_GAINS names a

@@ -760,16 +760,15 @@ proc ::measure::window {times values from to} {
     return [list $kept_times $kept_values]
 }
 
-# Kick step and frequency residual from runs that the kick corrects, each a dict of: errors,
-# the phase error at each reference edge (fbclk after the reference, in seconds), one more than
-# the cycles; late, 1 for each cycle in which the feedback lagged and 0 where it led; codes, the
-# fine code that ran in each cycle; and means, the integral path's mean code there. Each cycle's
-# phase step gives its frequency offset, from which the fine code's part (KFINE a code) is taken
-# out; what stays is fitted as the kick, towards zero error, plus a residual of one sign. F0 is
-# the output frequency and PERIOD the reference period. Returns {kick residual} in Hz. The cycles
-# must hold decisions of both signs.
-proc ::measure::kick_fit {runs kfine f0 period} {
-    foreach name {KFINE F0 PERIOD} value [list $kfine $f0 $period] {
+# Kick step and frequency residual from cycles of runs that the kick corrects, each {step late
+# code}: the change of the phase error (fbclk after the reference, in seconds) over the cycle,
+# 1 where the feedback lagged and 0 where it led, and the fine code that ran. Each step gives
+# the cycle's frequency offset, from which the fine code's part about the preset MEAN code
+# (KFINE a code) is taken out; what stays is fitted as the kick, towards zero error, plus a
+# residual of one sign. F0 is the output frequency and PERIOD the reference period. Returns
+# {kick residual} in Hz. The cycles must hold decisions of both signs.
+proc ::measure::kick_fit {cycles kfine mean f0 period} {
+    foreach name {KFINE MEAN F0 PERIOD} value [list $kfine $mean $f0 $period] {
         number kick_fit $name $value
     }
     if {$f0 <= 0 || $period <= 0} {
@@ -777,31 +776,23 @@ proc ::measure::kick_fit {runs kfine f0 period} {
     }
     set signs {}
     set offsets {}
-    foreach run $runs {
-        foreach key {errors late codes means} {
-            if {[catch {dict get $run $key} list]} {
-                fail kick_fit "a run holds no $key"
-            }
-            set $key $list
+    foreach cycle $cycles {
+        if {[llength $cycle] != 3} {
+            fail kick_fit "a cycle is not {step late code}: [show $cycle]"
         }
-        set count [numbers kick_fit ERRORS $errors 2]
-        foreach {name list} [list LATE $late CODES $codes MEANS $means] {
-            if {[numbers kick_fit $name $list 1] != $count - 1} {
-                fail kick_fit "$name holds [llength $list] cycles; ERRORS gives [expr {$count - 1}]"
-            }
+        lassign $cycle step lagged code
+        number kick_fit STEP $step
+        number kick_fit CODE $code
+        if {$lagged ne "0" && $lagged ne "1"} {
+            fail kick_fit "LATE holds [show $lagged]; decisions are 0 or 1"
         }
-        foreach error [lrange $errors 0 end-1] next [lrange $errors 1 end] lagged $late code $codes mean $means {
-            if {$lagged != 0 && $lagged != 1} {
-                fail kick_fit "LATE holds $lagged; decisions are 0 or 1"
-            }
-            lappend signs [expr {$lagged ? 1.0 : -1.0}]
-            lappend offsets [expr {-($next - $error) * $f0 / $period - $kfine * ($code - $mean)}]
-        }
-    }
-    if {[llength $signs] == 0} {
-        fail kick_fit "no runs"
+        lappend signs [expr {$lagged ? 1.0 : -1.0}]
+        lappend offsets [expr {-$step * $f0 / $period - $kfine * ($code - $mean)}]
     }
     set count [llength $signs]
+    if {$count < 2} {
+        fail kick_fit "$count cycles; the fit needs two or more"
+    }
     set mean_sign [expr {[::tcl::mathop::+ {*}$signs] / $count}]
     set mean_offset [expr {[::tcl::mathop::+ {*}$offsets] / $count}]
     set spread 0.0

@@ -18,9 +18,12 @@ namespace eval ::settle {
     variable setting_settle 0.8e-9
     variable fit_step 2e-12
 
-    # settling run: the longest time step, away from the edges that force shorter ones, and the
-    # step guide's corners around each reference edge
-    variable max_step 200e-12
+    # Settling run: the longest time step, away from the edges that force shorter ones, and the
+    # step guide's corners around each reference edge. At ss the open-loop probe stopped with a
+    # time step too small on fbclk's rising edges into the detector with refclk low, at some
+    # step limits and not others (200 and 20 ps, not 50 ps), so a run that stops so is run
+    # again at the next limit.
+    variable max_steps {200e-12 50e-12 20e-12}
     # the settling run's pause between checks of its stop rule, in reference cycles
     variable chunk 8
     variable guide_spacing 5e-12
@@ -28,6 +31,10 @@ namespace eval ::settle {
     variable guide_after 150e-12
     # the codes reach the DACs through the logic's bridges; the reference starts after this
     variable settle_time 20e-9
+}
+
+proc ::settle::options {} {
+    return ".option method=trap klu noopiter"
 }
 
 # The ring with its loop loads, as the transistor loop deck has them: four lvlups, div2, div58
@@ -116,7 +123,7 @@ proc ::settle::fit_run {name codes settings} {
     foreach net {vring_dac kick_early} {
         lappend feed "cwire_$net $net 0 {cwire}"
     }
-    set lines [list ".option method=trap klu noopiter gmin=1e-10"]
+    set lines [list [options]]
     lappend lines {*}[ring_lines $codes $release 0] {*}$feed
     set data [file join [bench::dir] $name.data]
     lappend lines ".tran $fit_step [format %.6g $stop] 0 $fit_step"
@@ -289,11 +296,10 @@ proc ::settle::waves_names {} {
 # and RST_END at 1 s the deck is the open-loop probe with the logic held in reset.
 proc ::settle::deck {settings model reference_delay track_start rst_end stop} {
     variable tref
-    variable max_step
     set vdd [bench::param vdd]
     set driven $loop::driven
     set lines {}
-    lappend lines ".option method=trap klu noopiter gmin=1e-10"
+    lappend lines [options]
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R}]
     lappend lines "vsupply vdd 0 {vdd}" "vlogic vdd_logic 0 {vdd}"
 
@@ -353,14 +359,38 @@ proc ::settle::step_guide {reference_delay stop} {
 }
 
 proc ::settle::run {name settings model reference_delay track_start rst_end stop} {
-    variable max_step
     set path [file join [bench::dir] $name.txt]
     set vectors [lmap wave [waves_names] {string cat v( $wave )}]
-    set lines [list [deck $settings $model $reference_delay $track_start $rst_end $stop]]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
-        "tran 1p $stop 0 $max_step" "rusage everything" "wrdata $path [join $vectors]" ".endc"
-    set log [bench::run $name [join $lines \n]]
-    return [list $log [measure::read_wrdata $path [waves_names]]]
+    set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop]
+    variable max_steps
+    set cpu 0.0
+    foreach max_step $max_steps {
+        set lines [list $circuit ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
+            "tran 1p $stop 0 $max_step" "rusage everything" "wrdata $path [join $vectors]" ".endc"]
+        if {![catch {bench::run $name [join $lines \n]} log]} {
+            break
+        }
+        set cpu [expr {$cpu + [retry_cost $name $log $max_step]}]
+    }
+    return [list $log [measure::read_wrdata $path [waves_names]] [expr {$cpu + [blocks::cpu_seconds $log]}]]
+}
+
+# After run NAME stopped with MESSAGE at step limit MAX_STEP: its CPU seconds, with its log kept
+# as NAME.failed_LIMIT.log, where it stopped with a time step too small and a smaller limit is
+# left; every other failure stops the bench
+proc ::settle::retry_cost {name message max_step} {
+    variable max_steps
+    set log [file join [bench::dir] $name.log]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {![string match "*Timestep too small*" $text] || $max_step == [lindex $max_steps end]} {
+        error $message
+    }
+    set kept [file join [bench::dir] $name.failed_[format %.0f [expr {$max_step * 1e12}]]ps.log]
+    file rename -force $log $kept
+    puts stderr "$name: stopped with a time step too small at a step limit of [format %.3g $max_step] s, run again at the next ($kept)"
+    return [expr {[regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds] ? $seconds : 0.0}]
 }
 
 # Times at which (FNOMINAL t + drift) / DIVIDE - OFFSET rises through a whole number
@@ -391,7 +421,7 @@ proc ::settle::dac_run {name settings model windows} {
     set starts [concat 0 [lmap window [lrange $windows 1 end] {lindex $window 0}]]
     set stop [lindex $windows end end]
     set data [file join [bench::dir] $name.data]
-    set lines [list ".option method=trap klu noopiter gmin=1e-10" "vsupply vdd 0 {vdd}"]
+    set lines [list [options] "vsupply vdd 0 {vdd}"]
     lappend lines "xbias range1 range0 pbias nbias vdd 0 bias"
     lappend lines "xband band4 band3 band2 band1 band0 pbias vring vdd 0 band_dac"
     lappend lines "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac"
@@ -435,7 +465,7 @@ proc ::settle::probe {name settings model} {
     variable tref
     variable ratio
     set stop [expr {$settle_time + 1.2 * $tref}]
-    lassign [run $name $settings $model 1 1 1 $stop] log waves
+    lassign [run $name $settings $model 1 1 1 $stop] log waves cpu
     lassign [dict get $waves drift] times drifts
     set fnominal [model_value $model fnominal]
     set first {}
@@ -452,7 +482,7 @@ proc ::settle::probe {name settings model} {
     lassign [measure::values_at $times $drifts $marks] early middle late
     set before [expr {$fnominal + ($middle - $early) / 4e-9}]
     set after [expr {$fnominal + ($late - $middle) / 4e-9}]
-    return [dict create first $first frequency $after drift [expr {$after - $before}] cpu [blocks::cpu_seconds $log]]
+    return [dict create first $first frequency $after drift [expr {$after - $before}] cpu $cpu]
 }
 
 # Phase errors of the settling run at its reference edges, from the model's phase, and the first
@@ -501,31 +531,14 @@ proc ::settle::stop_cycle {errors_ps tracking_cycle lock_cycles hold_cycles limi
     return -1
 }
 
-# The settling run. The fine preset in SETTINGS is the search's result, one count off; the
-# reference is placed so that fbclk lags it by START_ERROR_PS at the detector's pins, and the
-# gear request rises before reference cycle TRACK_CYCLE. The run goes on CHUNK cycles at a time
-# until it holds HOLD_CYCLES within LIMIT_PS in tracking gear (and LOCK_CYCLES since the error last
-# left LIMIT_PS), at most to cycle CAP. The last LOCK_CYCLES give the lock error, and the hold
-# gives TIE and spurs of clk0 from the model's phase.
-proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps} {
+# The settling deck CIRCUIT as a steered session at step limit MAX_STEP. It pauses every chunk
+# cycles, half a cycle after an edge, and writes the waveforms that the stop rule reads, which
+# can be watched while it goes, until the rule (stop_cycle) is met or the run reaches STOP.
+# Returns the session, ready for its last commands, and the stop cycle (-1 where none).
+proc ::settle::steer {circuit reference_delay stop max_step fnominal lock_cycles hold_cycles limit_ps} {
     variable tref
-    variable ratio
-    variable max_step
     variable chunk
-    set vdd [bench::param vdd]
-    set half [expr {$vdd / 2}]
-    set fnominal [model_value $model fnominal]
-
-    set probe [probe settle_probe $settings $model]
-    set rx_delay [blocks::refrx_delay]
-    set reference_delay [expr {[dict get $probe first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
-    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
-    set rst_end [expr {$reference_delay + 0.5 * $tref}]
-    set stop [expr {$reference_delay + ($cap + 0.5) * $tref}]
-
-    # The run pauses every CHUNK cycles, half a cycle after an edge, and writes the waveforms that
-    # the stop rule reads; they can be watched while it goes.
-    set session [bench::session settle_main [deck $settings $model $reference_delay $track_start $rst_end $stop]]
+    set session [bench::session settle_main $circuit]
     set watch [file join [bench::dir] settle_main_watch.txt]
     set watched {refclk drift tracking}
     bench::session_do $session {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"}
@@ -550,6 +563,39 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
             break
         }
     }
+    return [list $session $last]
+}
+
+# The settling run. The fine preset in SETTINGS is the search's result, one count off; the
+# reference is placed so that fbclk lags it by START_ERROR_PS at the detector's pins, and the
+# gear request rises before reference cycle TRACK_CYCLE. The run goes on CHUNK cycles at a time
+# until it holds HOLD_CYCLES within LIMIT_PS in tracking gear (and LOCK_CYCLES since the error last
+# left LIMIT_PS), at most to cycle CAP. The last LOCK_CYCLES give the lock error, and the hold
+# gives TIE and spurs of clk0 from the model's phase.
+proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps} {
+    variable tref
+    variable ratio
+    variable max_steps
+    set vdd [bench::param vdd]
+    set half [expr {$vdd / 2}]
+    set fnominal [model_value $model fnominal]
+
+    set probe [probe settle_probe $settings $model]
+    set rx_delay [blocks::refrx_delay]
+    set reference_delay [expr {[dict get $probe first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
+    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
+    set rst_end [expr {$reference_delay + 0.5 * $tref}]
+    set stop [expr {$reference_delay + ($cap + 0.5) * $tref}]
+
+    set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop]
+    set retry_cpu 0.0
+    foreach max_step $max_steps {
+        if {![catch {steer $circuit $reference_delay $stop $max_step $fnominal $lock_cycles $hold_cycles $limit_ps} result]} {
+            break
+        }
+        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result $max_step]}]
+    }
+    lassign $result session last
     set path [file join [bench::dir] settle_main.txt]
     bench::session_do $session [list "wrdata $path [join [lmap wave [waves_names] {string cat v( $wave )}]]" "rusage everything"]
     set log [bench::session_end $session]
@@ -602,7 +648,7 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
         cycles $last peak_error_ps [expr {abs([measure::worst_abs $errors_ps])}] gear_peak_ps $gear_peak \
         first_error_ps [lindex $errors_ps 0] tracking_cycle $tracking_cycle edge_mismatch_ps [expr {$mismatch * 1e12}] \
         probe_drift_mhz [expr {[dict get $probe drift] * 1e-6}] \
-        cpu_s [blocks::cpu_seconds $log] points [blocks::time_points $log] \
+        cpu_s [expr {[blocks::cpu_seconds $log] + $retry_cpu}] points [blocks::time_points $log] \
         probe_cpu_s [dict get $probe cpu] errors_ps $errors_ps]
 
     # the hold: the last HOLD_CYCLES, all in tracking gear

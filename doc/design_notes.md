@@ -341,3 +341,37 @@ k·Kfine over the integral step, 256 cycles at k = 1, so a longer stage barely s
 changes: with Kfine scaled by 0.97 to 1.03 at each corner, 8 cycles reached 10.46 ps at ff with Kfine 2% low,
 where k becomes 3, and 12 cycles reached 10.84 ps at ff with Kfine 3% high; 16 cycles stayed within 7.9 ps. 8
 cycles is the shortest length that holds at all three corners on their own gains.
+
+## The whole loop deck found no operating point with the sparse solver
+
+With the counter reset by the ring's enable and no source on fbclk, the whole loop deck (probe form, tt) failed
+dynamic gmin, true gmin and source stepping and the transient operating point with the default sparse solver, and
+so did the same deck at the default gmin. KLU found the point (about 690 iterations with the earlier detector and
+div2), but its transient took about 15 Newton iterations a point and stopped with a time step too small at 3.2 ns,
+as the older decks with a counter and a detector had crawled. Each loop deck now runs twice: an operating-point run
+of the same deck with KLU, whose node voltages the transient deck then takes as nodesets, from which the sparse
+solver's true gmin stepping finds the same point and the transient runs at about 4 iterations a point. Nothing is
+forced: the nodesets only start the solver, and no node is given a value by a source or an `.ic`.
+
+## Ten transistor cycles late throughout could not tell the kick from a residual
+
+The first ten-cycle run started 4 ps late, and the feedback lagged in every cycle, so the kick and any frequency left
+at the preset both pull the error back at the same sign. It read a kick of 0.496 MHz against the kick bench's 0.276 MHz.
+The ring in the closed loop ran faster than the open-loop probes had predicted at the same code and kick state:
+clk0 read 3.99970 GHz over the run's cycles at the integer code against 3.99959 GHz in the probe (tt). A probe with the
+reference running 1 ns ahead of fbclk read 0.03 MHz faster; a 50 ns probe showed no drift beyond ±0.06 MHz; a
+probe with one step-guide burst read 0.23 MHz faster, so the 1.25 ps guide after each reference edge moved the
+closed-loop runs' frequency against the probes' as well, and the runs now step at the probes' 2.5 ps throughout. The
+cycles in which the code stepped to the upper code read the fine step 0.1 to 0.8 MHz above the probes' static step,
+since the fine DAC settles into the cycle after. The transistor runs now start once 4 ps late and once 4 ps early,
+and the kick and the residual are fitted together on the cycles at the integer code that follow one at the same code
+and start at least 2 ps from zero. A short placing pair moves the preset fraction by the residual it reads before the
+pair that is judged.
+
+## The settling run's hold took in the gear change's tail
+
+The first settling run that stopped by a count took its TIE and spur window as the 64 cycles from tracking gear on.
+At tt (earlier detector, 4-cycle gear stages) it stopped at cycle 123 with the window from cycle 59, where the error
+was still 6.6 ps: TIE read 9.80 ps and the largest tone −36.3 dBc at −9.9 MHz, both from the settling tail. The run
+now stops when it has held 64 cycles within ±5 ps in tracking gear, which also gives the 32 cycles of the lock window,
+and the window is those 64 cycles.
