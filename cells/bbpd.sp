@@ -25,6 +25,7 @@ Nprecharge_sense_p sense_p refclk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*si
 Nprecharge_sense_n sense_n refclk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Nprecharge_drain_p drain_p refclk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Nprecharge_drain_n drain_n refclk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
+Nprecharge_tail tail refclk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)} $ no input device holds the tail while refclk is low
 Ctail tail vss {cwire}
 Cdrain_p drain_p vss {cwire}
 Cdrain_n drain_n vss {cwire}
@@ -50,12 +51,12 @@ Creset_b reset_b vss {cwire}
 * set-reset latch
 Nearly_set_p early set_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)} $ drives the kick gate and a logic inverter
 Nearly_hold_p early late vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nearly_set_n early set_b early_stack vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)} $ two in series
-Nearly_hold_n early_stack late vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)}
+Nearly_hold_n early late early_stack vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)} $ two in series
+Nearly_set_n early_stack set_b vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)} $ on while refclk is low, so the stack node rests at ground
 Nlate_reset_p late reset_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Nlate_hold_p late early vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
-Nlate_reset_n late reset_b late_stack vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)}
-Nlate_hold_n late_stack early vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)}
+Nlate_hold_n late early late_stack vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)}
+Nlate_reset_n late_stack reset_b vss vss nmos_lvt l=20n nfin=3 delvtrand={mm*sigvt1/sqrt(3)*agauss(0,1,1)}
 Cearly_stack early_stack vss {cwire}
 Clate_stack late_stack vss {cwire}
 Clate late vss {cwire}
