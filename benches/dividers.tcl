@@ -34,19 +34,11 @@ if {[bench::corner] eq "ff"} {
     set attempts [lrange $attempts 2 end]
 }
 
-# Every deck starts from a supply ramp. At full supply the count decks find no operating point,
-# nor does a lone kit DFFHQNx1 with its clock low: its slave latch holds through a keeper loop,
-# so the operating point has two stable solutions, and gmin and source stepping both fail. The
-# chain without the counter converges with some option sets and not with others. The ring stays
-# held until the bias has settled.
-set ramp 0.5e-9
-set release 2.5e-9
+# Every deck starts from its operating point at full supply, with the ring held and the counter
+# in reset by the same enable, and releases both together. The ring is within 0.1% of its final
+# frequency 3 ns after the release.
+set release 1.0e-9
 set measure_from 4.0e-9
-
-# The count run releases the ring 1.5 ns sooner. It then starts slowly, near 1.8 GHz for its first
-# period at tt, and is within 0.1% of its final frequency by 4 ns; the counter's first periods
-# after waking, which are not counted, pass meanwhile.
-set count_release 1.0e-9
 
 set cpu_total 0.0
 
@@ -65,6 +57,9 @@ proc run_deck {name body} {
         close $handle
         if {[regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $full -> seconds]} {
             set ::cpu_total [expr {$::cpu_total + $seconds}]
+            if {!$failed && [regexp {Transient timepoints\s*=\s*(\d+)} $full -> points]} {
+                note [format "%s: %.1f s, %d time points, %.2f ms a point" $name $seconds $points [expr {1e3 * $seconds / $points}]]
+            }
         } elseif {!$failed} {
             error "$name: the log holds no analysis time"
         }
@@ -79,23 +74,17 @@ proc run_deck {name body} {
     }
 }
 
-# Bias, both DACs, the ring with its enable, four lvlup and div2 on ph1/ph5, at fixed codes.
-# Code bits that are set follow the supply ramp.
-proc chain_lines {range band fine {release ""}} {
-    global ramp edge
-    if {$release eq ""} {
-        set release $::release
-    }
-    set rise [format %.6g $ramp]
-    set lines [list "vsupply vdd 0 pwl(0 0 $rise {vdd})" \
-        "venable enable 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + $edge}]] {vdd})"]
+# Bias, both DACs, the ring with its enable, four lvlup and div2 on ph1/ph5, at fixed codes. The
+# enable comes from the logic through a kit inverter, as in the loop.
+proc chain_lines {range band fine} {
+    global release edge
+    set lines [list "vsupply vdd 0 {vdd}" \
+        "venable_b enable_b 0 pwl(0 {vdd} [format %.6g $release] {vdd} [format %.6g [expr {$release + $edge}]] 0)" \
+        "xenable 0 vdd enable_b enable INVx2_ASAP7_75t_R" \
+        "cenable enable 0 {cwire}"]
     foreach {name width code} [list range 2 $range band 5 $band fine 6 $fine] {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            if {($code >> $bit) & 1} {
-                lappend lines "v$name$bit $name$bit 0 pwl(0 0 $rise {vdd})"
-            } else {
-                lappend lines "v$name$bit $name$bit 0 dc 0"
-            }
+            lappend lines "v$name$bit $name$bit 0 dc [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
         }
     }
     lappend lines \
@@ -139,10 +128,10 @@ proc settled_frequency {name times difference from to} {
     return [measure::frequency $edges]
 }
 
-# Ring frequencies in one run from the supply ramp. Each setting {range band fine} is measured
-# over WINDOW; the first from the start of measurement, each later one SETTLE after it is set.
+# Ring frequencies in one run. Each setting {range band fine} is measured over WINDOW; the first
+# from the start of measurement, each later one SETTLE after it is set.
 proc ring_run {name settings settle window} {
-    global folder measure_from ramp edge
+    global folder measure_from edge
     set starts [list 0]
     set windows [list $measure_from]
     for {set index 1} {$index < [llength $settings]} {incr index} {
@@ -156,7 +145,7 @@ proc ring_run {name settings settle window} {
     foreach {field prefix width} {0 range 2 1 band 5 2 fine 6} {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
             set level [expr {([lindex $settings 0 $field] >> $bit) & 1}]
-            set points [list 0 0 [format %.6g $ramp] [expr {$level ? "{vdd}" : 0}]]
+            set points [list 0 [expr {$level ? "{vdd}" : 0}]]
             foreach setting [lrange $settings 1 end] start [lrange $starts 1 end] {
                 set next [expr {([lindex $setting $field] >> $bit) & 1}]
                 if {$next != $level} {
@@ -222,25 +211,22 @@ note "range code $best_code"
 # falling fbclk edge after four counted periods at the top setting; that edge comes four d2
 # periods before a reload, so the ring settles before the first period counted at the bottom
 # setting. The run stops on the fifth fbclk rise after the change, and the stop time stays as
-# the bound. One run in place of one for each setting saves a ring start and lets the counter
-# wake at the top setting's speed.
+# the bound. One run in place of one for each setting saves a ring start.
 proc count_run {name fmax fmin} {
-    global best_code folder periods_per_modulus vdd edge half measure_from
-    set release $::count_release
+    global best_code folder periods_per_modulus vdd edge half measure_from release
     set counted [expr {4 * $periods_per_modulus}]
     set top_d2 [expr {2.0 / $fmax}]
     set bottom_d2 [expr {2.0 / $fmin}]
 
-    # The counter and its output flip-flop wake in any state, so an fbclk rise on the first d2
-    # edge after the release need not be a reload; any later rise is one. Counting starts at the
-    # first such rise, within 9 d2 periods, and then needs 26 d2 periods for the four moduli.
-    # The ring takes up to about 1.3 ns to start, and the period that holds the code change up
-    # to 8 d2 periods.
+    # The counter leaves reset in its terminal state, so the first d2 rise after the release is a
+    # reload and raises fbclk. The bench's logic counts from the second d2 rise. Four moduli take
+    # 26 d2 periods and the period that holds the code change up to 8, and the bound allows 9 more
+    # ahead of them. The ring takes up to about 1.3 ns to start.
     set stop [expr {$release + 1.5e-9 + 1.03 * ((9 + 26 * $periods_per_modulus + 8) * $top_d2
         + (26 * $periods_per_modulus + 1) * $bottom_d2)}]
 
     set lines {}
-    foreach line [chain_lines $best_code 31 63 $release] {
+    foreach line [chain_lines $best_code 31 63] {
         if {[regexp {^v(band|fine)[0-9] } $line]} {
             continue
         }
@@ -263,9 +249,9 @@ proc count_run {name fmax fmin} {
         ".model drive dac_bridge(out_low=0 out_high={vdd} t_rise=[format %.6g $edge] t_fall=[format %.6g $edge])" \
         "xmoddrive1 0 vdd modsource1 mod1 INVx2_ASAP7_75t_R" \
         "xmoddrive0 0 vdd modsource0 mod0 INVx2_ASAP7_75t_R" \
-        "xdiv58 d2 mod1 mod0 fbclk vdd 0 div58"
+        "xdiv58 d2 mod1 mod0 enable fbclk vdd 0 div58"
 
-    # Rises of fbclk from the second d2 rise after the release, which the count below accepts
+    # fbclk rises counted from the second d2 rise
     lappend lines \
         "astart \[enable d2\] \[enable_digital d2_digital\] sample" \
         "aready1 enable_digital d2_digital null null ready1 ready1_n flop" \
@@ -287,10 +273,21 @@ proc count_run {name fmax fmin} {
     }
     lappend lines "adone \[$previous\] \[done\] drive"
 
-    # fbclk loads: the detector's input inverter and the logic's input, both as a kit INVx2
+    # fbclk loads: the detector's two 8-fin input inverters with the gates they drive (the dummy
+    # inverter and the input pair), the logic's kit INVx2 and wire
     lappend lines \
-        "xdetector 0 vdd fbclk detector_in INVx2_ASAP7_75t_R" \
-        "xlogic 0 vdd fbclk logic_in INVx2_ASAP7_75t_R"
+        "ndetector_np detector_n fbclk vdd vdd pmos_lvt l=20n nfin=8" \
+        "ndetector_nn detector_n fbclk 0 0 nmos_lvt l=20n nfin=8" \
+        "ndetector_pp detector_p detector_n vdd vdd pmos_lvt l=20n nfin=8" \
+        "ndetector_pn detector_p detector_n 0 0 nmos_lvt l=20n nfin=8" \
+        "ndetector_dummyp vdd detector_p vdd vdd pmos_lvt l=20n nfin=8" \
+        "ndetector_dummyn 0 detector_p 0 0 nmos_lvt l=20n nfin=8" \
+        "ndetector_inputn 0 detector_n 0 0 nmos_lvt l=20n nfin=8" \
+        "ndetector_inputp 0 detector_p 0 0 nmos_lvt l=20n nfin=8" \
+        "cdetector_n detector_n 0 {cwire}" \
+        "cdetector_p detector_p 0 {cwire}" \
+        "xlogic 0 vdd fbclk logic_in INVx2_ASAP7_75t_R" \
+        "cfbclk fbclk 0 {cwire}"
 
     lappend lines @options@ \
         ".tran 1p [format %.6g $stop] 0 @step@" \
@@ -335,8 +332,18 @@ proc count_run {name fmax fmin} {
         error "$name: d2 never rose after the ring's release"
     }
     set fb_rises [lmap rise [measure::crossings $times $fbclk $half rise] {
-        expr {$rise > $first_edge + $top_d2 / 2 ? $rise : [continue]}
+        expr {$rise > $release ? $rise : [continue]}
     }]
+
+    # The first fbclk rise after the release must come on the first d2 rise.
+    if {[llength $fb_rises] == 0} {
+        error "$name: fbclk never rose after the release"
+    }
+    set first_rise_edges [llength [lmap rise $d2_rises {
+        expr {$rise > $release && $rise < [lindex $fb_rises 0] ? $rise : [continue]}
+    }]]
+    note [format "%s: first fbclk rise %.1f ps after the first d2 rise, on d2 rise %d after the release" \
+        $name [expr {([lindex $fb_rises 0] - $first_edge) * 1e12}] $first_rise_edges]
 
     # Periods at the bottom setting count from the first fbclk rise two of its d2 periods or more
     # after the change. At tt the ring ran 1.7% slow in its first period after the change, 0.4%
@@ -393,7 +400,7 @@ proc count_run {name fmax fmin} {
         lappend reloads $reload
         set allowed [lsort -unique [list [{*}$modulus_at [expr {$reload - $d2_period / 2}]] [{*}$modulus_at [expr {$reload + $d2_period / 2}]]]]
         set index [lsearch -bisect -real $all_rises $from]
-        if {$index < 1 || $index + 1 >= [llength $all_rises]} {
+        if {$index < 0 || $index + 1 >= [llength $all_rises]} {
             error [format "%s: no ring edges around the fbclk edge at %.4f ns" $name [expr {$from * 1e9}]]
         }
         set before [lindex $all_rises $index]
@@ -471,6 +478,10 @@ proc count_run {name fmax fmin} {
     set total 0
     foreach phase {top bottom change} {
         incr total [dict get $errors $phase]
+    }
+    if {$first_rise_edges != 1} {
+        incr total
+        note "$name: the first fbclk rise came on d2 rise $first_rise_edges after the release, not the first"
     }
     return [list $bottom_frequency $top_frequency $total]
 }

@@ -1,50 +1,217 @@
 * divide-by-5 to 8 counter
-.subckt div58 clk mod1 mod0 fbclk vdd vss
+.subckt div58 clk mod1 mod0 enable fbclk vdd vss
 
-* modulus inputs
-Xmodinv1 vss vdd mod1 mod1b INVx2_ASAP7_75t_R
-Xmodinv0 vss vdd mod0 mod0b INVx2_ASAP7_75t_R
+* logic inputs
+Xmod1 vss vdd mod1 mod1_n INVx2_ASAP7_75t_R
+Xmod0 vss vdd mod0 mod0_n INVx2_ASAP7_75t_R
+Xenable vss vdd enable reset INVx2_ASAP7_75t_R
+Nrun_p run reset vdd vdd pmos_lvt l=20n nfin=2
+Nrun_n run reset vss vss nmos_lvt l=20n nfin=2
 
-* The count runs up from 3 - mod to 7 and reloads there, so mod is read only
-* at the terminal state and a change mid-count takes effect at the next reload.
-* A change inside the reload edge's setup window can load a mix of old and new
-* bits, so one count may then take any of the four moduli.
-* Flip-flops hold the count inverted (QN).
-Xbit0 vss vdd clk next0 count0b DFFHQNx1_ASAP7_75t_R $ smallest flip-flop, the loop has slack at 2.5 GHz
-Xbit1 vss vdd clk next1 count1b DFFHQNx1_ASAP7_75t_R
-Xbit2 vss vdd clk next2 count2b DFFHQNx1_ASAP7_75t_R
+* Clock gate: no clock reaches the flip-flops while reset, and the first d2 rise after
+* release is the first count.
+Ngate_p1 clock_n clk vdd vdd pmos_lvt l=20n nfin=4
+Ngate_p2 clock_n run vdd vdd pmos_lvt l=20n nfin=4
+Ngate_n1 clock_n clk gate_stack vss nmos_lvt l=20n nfin=4 $ d2 sees 8 fins
+Ngate_n2 gate_stack run vss vss nmos_lvt l=20n nfin=4
+Ngate_rest gate_stack reset vss vss nmos_lvt l=20n nfin=1 $ else the stack floats between two off devices
+Nclock_p clock clock_n vdd vdd pmos_lvt l=20n nfin=4 $ 16 fins of flip-flop clock each phase
+Nclock_n clock clock_n vss vss nmos_lvt l=20n nfin=4
+
+* The count runs up from 3 - mod to 7 and reloads there, so mod is read only at
+* the terminal state and a change mid-count takes effect at the next reload.
+* Each flip-flop is a static master-slave pair of transmission-gate latches, master
+* open while the clock is low; its output is the inverse of its input, so the
+* next-state gates give the inverted next state. Reset sets the count to 7.
+* Static, not TSPC: a TSPC output dips when it holds a high level through a clock
+* edge, which would put a glitch on fbclk.
+
+* bit 0
+Nbit0_in_n next0_n clock_n bit0_master vss nmos_lvt l=20n nfin=1 $ 1 fin still counts at 3.5 GHz of d2, ss
+Nbit0_in_p next0_n clock bit0_master vdd pmos_lvt l=20n nfin=1
+Nbit0_master_n bit0_master_n bit0_master vss vss nmos_lvt l=20n nfin=1
+Nbit0_master_p bit0_master_n bit0_master vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_hold_n bit0_hold bit0_master_n vss vss nmos_lvt l=20n nfin=1
+Nbit0_hold_p bit0_hold bit0_master_n vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_loop_n bit0_hold clock bit0_master vss nmos_lvt l=20n nfin=1 $ master loop, closed while the clock is high
+Nbit0_loop_p bit0_hold clock_n bit0_master vdd pmos_lvt l=20n nfin=1
+Nbit0_pass_n bit0_master_n clock bit0_slave vss nmos_lvt l=20n nfin=1
+Nbit0_pass_p bit0_master_n clock_n bit0_slave vdd pmos_lvt l=20n nfin=1
+Nbit0_slave_n bit0_n bit0_slave vss vss nmos_lvt l=20n nfin=1
+Nbit0_slave_p bit0_n bit0_slave vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_drive_n bit0 bit0_n vss vss nmos_lvt l=20n nfin=1
+Nbit0_drive_p bit0 bit0_n vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_keep_n bit0 clock_n bit0_slave vss nmos_lvt l=20n nfin=1 $ slave loop, closed while the clock is low
+Nbit0_keep_p bit0 clock bit0_slave vdd pmos_lvt l=20n nfin=1
+Nbit0_set bit0_slave run vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins overpower the slave loop through its gate
+
+* bit 1
+Nbit1_in_n next1_n clock_n bit1_master vss nmos_lvt l=20n nfin=1
+Nbit1_in_p next1_n clock bit1_master vdd pmos_lvt l=20n nfin=1
+Nbit1_master_n bit1_master_n bit1_master vss vss nmos_lvt l=20n nfin=1
+Nbit1_master_p bit1_master_n bit1_master vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_hold_n bit1_hold bit1_master_n vss vss nmos_lvt l=20n nfin=1
+Nbit1_hold_p bit1_hold bit1_master_n vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_loop_n bit1_hold clock bit1_master vss nmos_lvt l=20n nfin=1
+Nbit1_loop_p bit1_hold clock_n bit1_master vdd pmos_lvt l=20n nfin=1
+Nbit1_pass_n bit1_master_n clock bit1_slave vss nmos_lvt l=20n nfin=1
+Nbit1_pass_p bit1_master_n clock_n bit1_slave vdd pmos_lvt l=20n nfin=1
+Nbit1_slave_n bit1_n bit1_slave vss vss nmos_lvt l=20n nfin=1
+Nbit1_slave_p bit1_n bit1_slave vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_drive_n bit1 bit1_n vss vss nmos_lvt l=20n nfin=1
+Nbit1_drive_p bit1 bit1_n vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_keep_n bit1 clock_n bit1_slave vss nmos_lvt l=20n nfin=1
+Nbit1_keep_p bit1 clock bit1_slave vdd pmos_lvt l=20n nfin=1
+Nbit1_set bit1_slave run vdd vdd pmos_lvt l=20n nfin=2
+
+* bit 2
+Nbit2_in_n next2_n clock_n bit2_master vss nmos_lvt l=20n nfin=1
+Nbit2_in_p next2_n clock bit2_master vdd pmos_lvt l=20n nfin=1
+Nbit2_master_n bit2_master_n bit2_master vss vss nmos_lvt l=20n nfin=1
+Nbit2_master_p bit2_master_n bit2_master vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_hold_n bit2_hold bit2_master_n vss vss nmos_lvt l=20n nfin=1
+Nbit2_hold_p bit2_hold bit2_master_n vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_loop_n bit2_hold clock bit2_master vss nmos_lvt l=20n nfin=1
+Nbit2_loop_p bit2_hold clock_n bit2_master vdd pmos_lvt l=20n nfin=1
+Nbit2_pass_n bit2_master_n clock bit2_slave vss nmos_lvt l=20n nfin=1
+Nbit2_pass_p bit2_master_n clock_n bit2_slave vdd pmos_lvt l=20n nfin=1
+Nbit2_slave_n bit2_n bit2_slave vss vss nmos_lvt l=20n nfin=1
+Nbit2_slave_p bit2_n bit2_slave vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_drive_n bit2 bit2_n vss vss nmos_lvt l=20n nfin=1
+Nbit2_drive_p bit2 bit2_n vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_keep_n bit2 clock_n bit2_slave vss nmos_lvt l=20n nfin=1
+Nbit2_keep_p bit2 clock bit2_slave vdd pmos_lvt l=20n nfin=1
+Nbit2_set bit2_slave run vdd vdd pmos_lvt l=20n nfin=2
 
 * terminal state 7
-Xterminal vss vdd count2b count1b count0b terminal NOR3xp33_ASAP7_75t_R
+Nterminal_p1 terminal_stack1 bit2_n vdd vdd pmos_lvt l=20n nfin=2 $ three in series
+Nterminal_p2 terminal_stack2 bit1_n terminal_stack1 vdd pmos_lvt l=20n nfin=2
+Nterminal_p3 terminal bit0_n terminal_stack2 vdd pmos_lvt l=20n nfin=2
+Nterminal_n1 terminal bit2_n vss vss nmos_lvt l=20n nfin=1
+Nterminal_n2 terminal bit1_n vss vss nmos_lvt l=20n nfin=1
+Nterminal_n3 terminal bit0_n vss vss nmos_lvt l=20n nfin=1
 
-* next state: increment, or load 3 - mod at the terminal state
-Xload0 vss vdd terminal mod0b count0b next0 AO21x1_ASAP7_75t_R
-Xtoggle1 vss vdd count1b count0b toggle1 XOR2xp5_ASAP7_75t_R
-Xload1 vss vdd terminal mod1b toggle1 next1 AO21x1_ASAP7_75t_R
-Xcarry vss vdd count1b count0b carry NOR2xp33_ASAP7_75t_R
-Xtoggle2 vss vdd count2b carry next2 XNOR2xp5_ASAP7_75t_R
+* carry into bit 2
+Ncarry_p1 carry_n bit1 vdd vdd pmos_lvt l=20n nfin=1
+Ncarry_p2 carry_n bit0 vdd vdd pmos_lvt l=20n nfin=1
+Ncarry_n1 carry_n bit1 carry_stack vss nmos_lvt l=20n nfin=1
+Ncarry_n2 carry_stack bit0 vss vss nmos_lvt l=20n nfin=1
+Ncarry_inv_p carry carry_n vdd vdd pmos_lvt l=20n nfin=1
+Ncarry_inv_n carry carry_n vss vss nmos_lvt l=20n nfin=1
+
+* next bit 0: not bit0, or mod0_n at the terminal state
+Nnext0_p1 next0_stack terminal vdd vdd pmos_lvt l=20n nfin=1
+Nnext0_p2 next0_stack mod0_n vdd vdd pmos_lvt l=20n nfin=1
+Nnext0_p3 next0_n bit0_n next0_stack vdd pmos_lvt l=20n nfin=1
+Nnext0_n1 next0_n terminal next0_foot vss nmos_lvt l=20n nfin=1
+Nnext0_n2 next0_foot mod0_n vss vss nmos_lvt l=20n nfin=1
+Nnext0_n3 next0_n bit0_n vss vss nmos_lvt l=20n nfin=1
+
+* next bit 1: bit1 xor bit0, or mod1_n at the terminal state
+Nnext1_p1 next1_stack1 bit1 vdd vdd pmos_lvt l=20n nfin=2 $ three pairs in series
+Nnext1_p2 next1_stack1 bit0_n vdd vdd pmos_lvt l=20n nfin=2
+Nnext1_p3 next1_stack2 bit1_n next1_stack1 vdd pmos_lvt l=20n nfin=2
+Nnext1_p4 next1_stack2 bit0 next1_stack1 vdd pmos_lvt l=20n nfin=2
+Nnext1_p5 next1_n terminal next1_stack2 vdd pmos_lvt l=20n nfin=2
+Nnext1_p6 next1_n mod1_n next1_stack2 vdd pmos_lvt l=20n nfin=2
+Nnext1_n1 next1_n bit1 next1_foot1 vss nmos_lvt l=20n nfin=1
+Nnext1_n2 next1_foot1 bit0_n vss vss nmos_lvt l=20n nfin=1
+Nnext1_n3 next1_n bit1_n next1_foot2 vss nmos_lvt l=20n nfin=1
+Nnext1_n4 next1_foot2 bit0 vss vss nmos_lvt l=20n nfin=1
+Nnext1_n5 next1_n terminal next1_foot3 vss nmos_lvt l=20n nfin=1
+Nnext1_n6 next1_foot3 mod1_n vss vss nmos_lvt l=20n nfin=1
+
+* next bit 2: bit2 xor carry
+Nnext2_p1 next2_stack bit2 vdd vdd pmos_lvt l=20n nfin=1
+Nnext2_p2 next2_stack carry_n vdd vdd pmos_lvt l=20n nfin=1
+Nnext2_p3 next2_n bit2_n next2_stack vdd pmos_lvt l=20n nfin=1
+Nnext2_p4 next2_n carry next2_stack vdd pmos_lvt l=20n nfin=1
+Nnext2_n1 next2_n bit2 next2_foot1 vss nmos_lvt l=20n nfin=1
+Nnext2_n2 next2_foot1 carry_n vss vss nmos_lvt l=20n nfin=1
+Nnext2_n3 next2_n bit2_n next2_foot2 vss nmos_lvt l=20n nfin=1
+Nnext2_n4 next2_foot2 carry vss vss nmos_lvt l=20n nfin=1
 
 * The output flip-flop rises on the reload edge and stays high from the loaded
 * count to 3, so every rising edge sits at the same place in the count.
-Xoutdecode vss vdd count2b carry outd NOR2xp33_ASAP7_75t_R
-Xout vss vdd clk outd outq DFFHQNx1_ASAP7_75t_R
+Nnext_out_p1 next_out_stack bit2_n vdd vdd pmos_lvt l=20n nfin=1
+Nnext_out_p2 next_out_n carry next_out_stack vdd pmos_lvt l=20n nfin=1
+Nnext_out_n1 next_out_n bit2_n vss vss nmos_lvt l=20n nfin=1
+Nnext_out_n2 next_out_n carry vss vss nmos_lvt l=20n nfin=1
+Nout_in_n next_out_n clock_n out_master vss nmos_lvt l=20n nfin=1
+Nout_in_p next_out_n clock out_master vdd pmos_lvt l=20n nfin=1
+Nout_master_n out_master_n out_master vss vss nmos_lvt l=20n nfin=1
+Nout_master_p out_master_n out_master vdd vdd pmos_lvt l=20n nfin=1
+Nout_hold_n out_hold out_master_n vss vss nmos_lvt l=20n nfin=1
+Nout_hold_p out_hold out_master_n vdd vdd pmos_lvt l=20n nfin=1
+Nout_loop_n out_hold clock out_master vss nmos_lvt l=20n nfin=1
+Nout_loop_p out_hold clock_n out_master vdd pmos_lvt l=20n nfin=1
+Nout_pass_n out_master_n clock out_slave vss nmos_lvt l=20n nfin=1
+Nout_pass_p out_master_n clock_n out_slave vdd pmos_lvt l=20n nfin=1
+Nout_slave_n out_n out_slave vss vss nmos_lvt l=20n nfin=1
+Nout_slave_p out_n out_slave vdd vdd pmos_lvt l=20n nfin=1
+Nout_drive_n out out_n vss vss nmos_lvt l=20n nfin=1
+Nout_drive_p out out_n vdd vdd pmos_lvt l=20n nfin=1
+Nout_keep_n out clock_n out_slave vss nmos_lvt l=20n nfin=1
+Nout_keep_p out clock out_slave vdd pmos_lvt l=20n nfin=1
+Nout_clear out_slave reset vss vss nmos_lvt l=20n nfin=2 $ fbclk low in reset
 
 * output buffer
-Xbuffer1 vss vdd outq outqb INVx1_ASAP7_75t_R
-Xbuffer2 vss vdd outqb fbclk INVx3_ASAP7_75t_R $ detector's 6-fin input and a logic INVx2
+Nbuffer_p fbclk_n out vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n fbclk_n out vss vss nmos_lvt l=20n nfin=2
+Ndriver_p fbclk fbclk_n vdd vdd pmos_lvt l=20n nfin=5 $ edges of about 10 ps into the detector's 16-fin input pair and a logic INVx2
+Ndriver_n fbclk fbclk_n vss vss nmos_lvt l=20n nfin=5
 
-Cmod1b mod1b vss {cwire}
-Cmod0b mod0b vss {cwire}
-Cnext0 next0 vss {cwire}
-Cnext1 next1 vss {cwire}
-Cnext2 next2 vss {cwire}
-Ccount0b count0b vss {cwire}
-Ccount1b count1b vss {cwire}
-Ccount2b count2b vss {cwire}
+Cmod1_n mod1_n vss {cwire}
+Cmod0_n mod0_n vss {cwire}
+Creset reset vss {cwire}
+Crun run vss {cwire}
+Cclock_n clock_n vss {cwire}
+Cgate_stack gate_stack vss {cwire}
+Cclock clock vss {cwire}
+Cbit0_master bit0_master vss {cwire}
+Cbit0_master_n bit0_master_n vss {cwire}
+Cbit0_hold bit0_hold vss {cwire}
+Cbit0_slave bit0_slave vss {cwire}
+Cbit0_n bit0_n vss {cwire}
+Cbit0 bit0 vss {cwire}
+Cbit1_master bit1_master vss {cwire}
+Cbit1_master_n bit1_master_n vss {cwire}
+Cbit1_hold bit1_hold vss {cwire}
+Cbit1_slave bit1_slave vss {cwire}
+Cbit1_n bit1_n vss {cwire}
+Cbit1 bit1 vss {cwire}
+Cbit2_master bit2_master vss {cwire}
+Cbit2_master_n bit2_master_n vss {cwire}
+Cbit2_hold bit2_hold vss {cwire}
+Cbit2_slave bit2_slave vss {cwire}
+Cbit2_n bit2_n vss {cwire}
+Cbit2 bit2 vss {cwire}
+Cterminal_stack1 terminal_stack1 vss {cwire}
+Cterminal_stack2 terminal_stack2 vss {cwire}
 Cterminal terminal vss {cwire}
-Ctoggle1 toggle1 vss {cwire}
+Ccarry_n carry_n vss {cwire}
+Ccarry_stack carry_stack vss {cwire}
 Ccarry carry vss {cwire}
-Coutd outd vss {cwire}
-Coutq outq vss {cwire}
-Coutqb outqb vss {cwire}
+Cnext0_stack next0_stack vss {cwire}
+Cnext0_foot next0_foot vss {cwire}
+Cnext0_n next0_n vss {cwire}
+Cnext1_stack1 next1_stack1 vss {cwire}
+Cnext1_stack2 next1_stack2 vss {cwire}
+Cnext1_foot1 next1_foot1 vss {cwire}
+Cnext1_foot2 next1_foot2 vss {cwire}
+Cnext1_foot3 next1_foot3 vss {cwire}
+Cnext1_n next1_n vss {cwire}
+Cnext2_stack next2_stack vss {cwire}
+Cnext2_foot1 next2_foot1 vss {cwire}
+Cnext2_foot2 next2_foot2 vss {cwire}
+Cnext2_n next2_n vss {cwire}
+Cnext_out_stack next_out_stack vss {cwire}
+Cnext_out_n next_out_n vss {cwire}
+Cout_master out_master vss {cwire}
+Cout_master_n out_master_n vss {cwire}
+Cout_hold out_hold vss {cwire}
+Cout_slave out_slave vss {cwire}
+Cout_n out_n vss {cwire}
+Cout out vss {cwire}
+Cfbclk_n fbclk_n vss {cwire}
 .ends div58
