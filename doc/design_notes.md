@@ -319,3 +319,97 @@ Between sweeps whose dwells differ by less than 0.05%, single band readings move
 by up to 6 points at tt and 13 at ss: each band is read over one window of a few ring periods, and the ring's phase
 at the code switch moves the reading. The least overlap moved by 1.8 points at ss and 1.7 at ff when the range search
 and the ff step changed, against a bound of 20%. Longer windows would steady it at a higher cost.
+
+## The detector's tail is now reset while refclk is low
+
+With refclk low, bbpd's tail was held only by the input device whose gate was high, in weak inversion, and by its
+wire load, so every fbclk edge coupled into it and the last decision set its level at the next refclk edge. A 2-fin
+PMOS now precharges the tail to vdd beside the drains' precharges, and the set-reset latch's NMOS stacks put the
+device gated by set_b or reset_b, which is on while refclk is low, next to ground, so the stack nodes rest at ground
+instead of a threshold below early. Every other node of the sense stage was already precharged, and the latch's
+outputs are driven. The detector bench, before and after, at tt, ss and ff:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset, ps | 0.049 → 0.364 | −0.017 → 0.355 | −0.092 → 0.207 |
+| window, ps | 0.0063 → 0.0093 | 0.0060 → 0.0071 | 0.0071 → 0.0097 |
+| offset sigma, 20 seeds, ps | 0.492 → 0.480 | 0.694 → 0.700 | 0.345 → 0.341 |
+| clock to early, ps | 31.6 → 32.5 | 47.8 → 49.1 | 23.3 → 24.1 |
+
+The offset moved by about 0.3 ps because each decision now starts with the tail at vdd, so the input pair conducts
+a little later after refclk's edge. It stays within 1 ps at every corner and below the seeds' spread.
+
+The history effect is gone. A bisection of one reference cycle run straight from the operating point (a hand script
+on the bench's circuit, 0.005 ps steps) flipped at 0.147 to 0.150 ps at tt before the repair, against 0.046 to 0.052
+ps after one decision, and at 0.030 to 0.033 ps at ff against −0.096 to −0.089 ps. After it, the flip from the
+operating point is 0.359 to 0.362 ps at tt against 0.359 to 0.368 ps after a decision, 0.349 to 0.359 ps at ss against
+0.351 to 0.359 ps, and 0.202 to 0.206 ps at ff against 0.203 to 0.213 ps. The probes still run one clear decision of
+the other sign first, so a latch that kept its last decision would still widen the window.
+
+In a hand run at ss with refclk held low and tanh fbclk edges straight on the detector at 2 ps steps, the tail
+peaked at 0.709 V before and 0.690 V after on the 0.665 V supply: the input pair's gates still couple the fbclk edges
+in, but into a node the precharge holds. At 10 to 50 ps steps that deck stopped at fb_n in both versions, so the
+repair does not change the settling run's need for its step guide; the settling run at ss was not run here.
+
+The set-reset latch still holds either decision while refclk is low, as it must for the kick, so the detector has
+two stable operating points. With early loaded as in the loop (the kick's and the logic's INVx2) every operating
+point run here found early low; with early unloaded the solver found the latch's balanced point, early and late at
+0.33 V.
+
+## div2's held state
+
+div2's q floats while its clock is low, which is the level the lvlup gives it while the ring is held. The first
+keeper, a clock-gated PMOS pair fed back from d2, held q at vdd, but it keeps either level, and gmin stepping found
+the low branch while gmin outweighed the leakage and then lost it: the dividers bench's count deck found no operating
+point at tt with KLU (dynamic and true gmin stepping and source stepping all failed). The keeper is now an off 8-fin
+slvt PMOS from vdd to q, whose leakage outweighs the output stage's, so the held clock leaves one state, q within
+1 mV (tt, ss) and 3 mV (ff) of vdd and d2 below 0.1 mV. The old div2 sat at q = 0.42 V at tt and had no operating
+point at ff or at ss and −40 °C. A 2-fin keeper left gmin stepping failing at −40 °C on div2 alone, so it is 8 fins.
+Since it holds no level, it fights no write: with a 15 ps edged clock div2 still divides at 18 GHz at ss, and q low
+holds through 0.7 ns of clock low at ff and 125 °C (1 ns at ss), where the ring's slowest half period is 0.29 ns. Its
+hold is leakage, about 35 nS at ff, and the precharge stage's foot still floats between two off devices while held
+(about 25 mV); a precharge on it did not make the operating points below any more robust.
+
+## The hand-written counter
+
+div58 is now a transistor counter with four static master-slave flip-flops of transmission-gate latches, a clock
+gate and an enable port. While enable is low the gate holds the flip-flops' clock low, the count is set to 7 (its
+terminal state) and the output flip-flop is cleared, so the counter has one operating point and fbclk is low. The
+first d2 rise after the release reloads and raises fbclk, 41.0, 56.6 and 30.2 ps after that d2 rise at tt, ss and ff
+(dividers bench), since d2 is low while the ring is held. A first cut with TSPC flip-flops was dropped: a TSPC output
+dips when it holds a high level through a clock edge (0.27 V on a count bit at ff), which on the output flip-flop is a
+glitch on fbclk. Its count runs also stopped trap at reload edges, but with the bench's unloaded stand-in described
+below, so that is not held against it. Clocked-inverter latches came next, and the counter alone then had no operating
+point at ff (NaN in every node). Replacing parts of it with sources pointed at the clock gate's NAND stack, a node
+between two off devices while held, at −40 °C. Transmission-gate latches have no series node, and the NAND's
+stack node is now pulled to ground in reset; the counter alone then finds its operating point at ff.
+
+The counter has 135 FinFETs, 147 R and 122 C (the R and 69 of the C belong to the three kit INVx2 on mod1, mod0 and
+enable), against 162 FinFETs, 2,327 R and 2,130 C for the kit counter. In the dividers bench at tt, the count run
+cost 208.4 s for 10,350 time points (20.1 ms a point) with the kit counter and 127.3 s for 9,999 points (12.7 ms a
+point) with this one, both at 4 ps on a shared machine; an earlier run of the same deck took 161.0 s.
+
+## The dividers bench's stand-in loads stopped trap
+
+The counter's first output driver had 8 fins (6 to 7 ps edges on fbclk at tt, against 9 to 10 ps from the kit INVx3),
+and the bench stood for the detector with an 8-fin inverter whose output had nothing on it. At ff the count run then
+stopped with a time step too small at 2.5 and 2 ps, three times at three different places, and each time the node that
+moved most in the last step (0.45 to 0.58 V in 2 or 2.5 ps) was an unloaded inverter output of the stand-in. The
+bench now stands for the detector's input stage as it is, two 8-fin inverters with the dummy and input pair's gates on
+them, and the driver has 5 fins (about 10 ps edges). The count run steps at 4 ps at tt and ss again.
+
+The supply ramp is gone: it was there for the kit flip-flops, and every deck of the bench now finds its operating
+point at full supply at tt, ss and ff with the bench's own solver settings. All runs release the ring and the counter
+at 1.0 ns.
+
+## The held loop chain's operating point at ff
+
+A hand deck of refrx, bias, both DACs, the ring held by its enable, four lvlup, div2, div58 in reset and bbpd, with
+every logic input low through a kit INVx2, found its operating point at tt and ss with both `.option method=trap klu
+noopiter gmin=1e-10` and the same without klu, in one state (fbclk, d2 and early low, q and the tail at vdd, the count
+at 7). At ff it passes without klu and fails with it. The failure is not tied to one node: with KLU at ff, one of six
+random orderings of the same netlist passed, div2's keeper passed with 6 or 16 fins or a 24 nm length and failed with
+4, 8 or 12 fins, and KLU warned of a singular matrix at model-internal nodes of unrelated devices. Deleting div2 or the
+counter from the ff deck made it pass, deleting the detector did not, and a 100 kΩ resistor in place of div2's keeper
+passed. At ss and −40 °C the deck fails with both solvers, as did the same deck with the old div2 and bbpd and a source
+on fbclk.
