@@ -1102,73 +1102,68 @@ test largest_tone_dbc-2.3 {garbled waveform} -body {
 
 # kick_fit
 
-# A run in which each cycle's frequency offset is the kick (towards zero error), the fine code's
-# part about the mean code and a residual
-proc planted_run {kick residual start {cycles 10}} {
+# Cycles {step late code} of a run in which each cycle's frequency offset is the kick (towards
+# zero error), the fine code's part about the mean code 45.25 and a residual
+proc planted_cycles {kick residual start {count 10}} {
     set kfine 2.8e6
-    set f0 4e9
-    set period 4e-9
-    set errors [list $start]
-    set late {}
-    set codes {}
-    set means {}
-    set mean 45.25
-    foreach code [lrange {45 46 45 45 45 46 45 45 45 46 45 45} 0 [expr {$cycles - 1}]] {
-        set error [lindex $errors end]
+    set error $start
+    set cycles {}
+    foreach code [lrange {45 46 45 45 45 46 45 45 45 46 45 45} 0 [expr {$count - 1}]] {
         set lagged [expr {$error > 0 ? 1 : 0}]
-        set offset [expr {($lagged ? $kick : -$kick) + $kfine * ($code - $mean) + $residual}]
-        lappend errors [expr {$error - $offset * $period / $f0}]
-        lappend late $lagged
-        lappend codes $code
-        lappend means $mean
-        set mean [expr {$mean + ($lagged ? 1 : -1) * 4 / 1024.0}]
+        set offset [expr {($lagged ? $kick : -$kick) + $kfine * ($code - 45.25) + $residual}]
+        set step [expr {-$offset * 4e-9 / 4e9}]
+        lappend cycles [list $step $lagged $code]
+        set error [expr {$error + $step}]
     }
-    return [dict create errors $errors late $late codes $codes means $means]
+    return $cycles
 }
 
 test kick_fit-1.1 {planted kick and residual from a late and an early run} -body {
-    set runs [list [planted_run 0.27e6 0.04e6 4e-12] [planted_run 0.27e6 0.04e6 -4e-12]]
-    within [measure::kick_fit $runs 2.8e6 4e9 4e-9] {0.27e6 0.04e6} 1.0
+    set cycles [concat [planted_cycles 0.27e6 0.04e6 4e-12] [planted_cycles 0.27e6 0.04e6 -4e-12]]
+    within [measure::kick_fit $cycles 2.8e6 45.25 4e9 4e-9] {0.27e6 0.04e6} 1.0
 } -result ok
 
 test kick_fit-1.2 {the runs in the other order} -body {
-    set runs [list [planted_run 0.17e6 -0.03e6 -4e-12] [planted_run 0.17e6 -0.03e6 4e-12]]
-    within [measure::kick_fit $runs 2.8e6 4e9 4e-9] {0.17e6 -0.03e6} 1.0
+    set cycles [concat [planted_cycles 0.17e6 -0.03e6 -4e-12] [planted_cycles 0.17e6 -0.03e6 4e-12]]
+    within [measure::kick_fit $cycles 2.8e6 45.25 4e9 4e-9] {0.17e6 -0.03e6} 1.0
 } -result ok
 
 test kick_fit-1.3 {a reversed kick reads negative} -body {
-    set runs [list [planted_run -0.27e6 0.0 4e-12 4] [planted_run -0.27e6 0.0 -4e-12 4]]
-    within [measure::kick_fit $runs 2.8e6 4e9 4e-9] {-0.27e6 0.0} 1.0
+    set cycles [concat [planted_cycles -0.27e6 0.0 4e-12 4] [planted_cycles -0.27e6 0.0 -4e-12 4]]
+    within [measure::kick_fit $cycles 2.8e6 45.25 4e9 4e-9] {-0.27e6 0.0} 1.0
 } -result ok
 
 test kick_fit-1.4 {one run whose error crosses zero} -body {
-    within [measure::kick_fit [list [planted_run 0.3e6 0.05e6 1e-12 12]] 2.8e6 4e9 4e-9] {0.3e6 0.05e6} 1.0
+    within [measure::kick_fit [planted_cycles 0.3e6 0.05e6 1e-12 12] 2.8e6 45.25 4e9 4e-9] {0.3e6 0.05e6} 1.0
+} -result ok
+
+test kick_fit-1.5 {the code's part is taken about the given mean} -body {
+    set cycles [concat [planted_cycles 0.27e6 0.0 4e-12] [planted_cycles 0.27e6 0.0 -4e-12]]
+    within [measure::kick_fit $cycles 2.8e6 45.0 4e9 4e-9] [list 0.27e6 [expr {-0.25 * 2.8e6}]] 1.0
 } -result ok
 
 test kick_fit-2.1 {every decision late} -body {
-    measure::kick_fit [list [planted_run 0.2e6 0.0 4e-12]] 2.8e6 4e9 4e-9
+    measure::kick_fit [planted_cycles 0.2e6 0.0 4e-12] 2.8e6 45.25 4e9 4e-9
 } -returnCodes error -match glob -result {*can't be told apart}
 
-test kick_fit-2.2 {one cycle fewer of codes than errors give} -body {
-    set run [planted_run 0.2e6 0.0 4e-12]
-    dict set run codes [lrange [dict get $run codes] 1 end]
-    measure::kick_fit [list $run [planted_run 0.2e6 0.0 -4e-12]] 2.8e6 4e9 4e-9
-} -returnCodes error -match glob -result {*CODES holds 9 cycles; ERRORS gives 10}
+test kick_fit-2.2 {a cycle without its code} -body {
+    measure::kick_fit {{1e-13 1 45} {-1e-13 0}} 2.8e6 45.25 4e9 4e-9
+} -returnCodes error -match glob -result {*is not {step late code}*}
 
 test kick_fit-2.3 {decision not 0 or 1} -body {
-    measure::kick_fit [list [dict create errors {1e-12 2e-12 3e-12} late {1 2} codes {30 31} means {30 30}]] 2.8e6 4e9 4e-9
+    measure::kick_fit {{1e-13 1 45} {-1e-13 2 45}} 2.8e6 45.25 4e9 4e-9
 } -returnCodes error -match glob -result {*decisions are 0 or 1*}
 
-test kick_fit-2.4 {garbled error} -body {
-    measure::kick_fit [list [dict create errors {1e-12 2ps 3e-12} late {1 0} codes {30 31} means {30 30}]] 2.8e6 4e9 4e-9
+test kick_fit-2.4 {garbled step} -body {
+    measure::kick_fit {{1e-13 1 45} {0.1ps 0 45}} 2.8e6 45.25 4e9 4e-9
 } -returnCodes error -match glob -result {measure::kick_fit: *}
 
-test kick_fit-2.5 {a run without its codes} -body {
-    measure::kick_fit [list [dict create errors {1e-12 2e-12 3e-12} late {1 0} means {30 30}]] 2.8e6 4e9 4e-9
-} -returnCodes error -result {measure::kick_fit: a run holds no codes}
+test kick_fit-2.5 {one cycle} -body {
+    measure::kick_fit {{1e-13 1 45}} 2.8e6 45.25 4e9 4e-9
+} -returnCodes error -result {measure::kick_fit: 1 cycles; the fit needs two or more}
 
 test kick_fit-2.6 {period zero} -body {
-    measure::kick_fit [list [planted_run 0.2e6 0.0 4e-12] [planted_run 0.2e6 0.0 -4e-12]] 2.8e6 4e9 0
+    measure::kick_fit [concat [planted_cycles 0.2e6 0.0 4e-12] [planted_cycles 0.2e6 0.0 -4e-12]] 2.8e6 45.25 4e9 0
 } -returnCodes error -match glob -result {*must be positive*}
 
 # Exit status for tests/all.tcl
