@@ -37,6 +37,12 @@ namespace eval ::loop {
     # left at the preset beyond what the kick takes up in ten cycles
     variable first_limit 2e-12
     variable residual_limit 0.05e6
+
+    # Solvers of the whole deck's operating point, tried in turn. Its gmin and source stepping
+    # missed the point erratically, with small changes of any cell: KLU found it at tt and ss
+    # and the sparse solver at ff, each where the other failed, and 1000 direct Newton
+    # iterations found it where 100 had sent KLU to stepping that failed.
+    variable op_solvers {"method=trap klu itl1=1000" "method=trap itl1=1000"}
 }
 
 # Each dac_bridge output of the deck: the nets the rail check reads
@@ -108,12 +114,11 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         set step [dict get $settings step]
     }
     set lines {}
-    # KLU finds the operating point, where the sparse solver's gmin and source stepping fail,
-    # but in the transient it takes about 15 Newton iterations a point and stops with a time
-    # step too small; the sparse solver runs at about 4 from that point given as nodesets. At ff
-    # the stepping missed the point after 100 Newton iterations, and 1000 reach it directly.
+    # The operating point's solvers are loop::op_solvers. In the transient KLU takes about 15
+    # Newton iterations a point and stops with a time step too small; the sparse solver runs at
+    # about 4 from the operating point given as nodesets.
     if {$guess eq ""} {
-        lappend lines ".option method=trap klu itl1=1000"
+        lappend lines ".option [lindex $::loop::op_solvers 0]"
     } else {
         lappend lines ".option method=trap noopiter"
     }
@@ -202,14 +207,41 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     return $text
 }
 
+# The operating point of the deck TEXT (transistor_deck with no guess) as run NAME, by each of
+# op_solvers in turn until one finds it. Returns the node voltages that it printed to PATH and the
+# CPU seconds of every attempt.
+proc ::loop::operating_point {name text path} {
+    variable op_solvers
+    set cpu 0.0
+    foreach solver $op_solvers {
+        regsub {^\.option [^\n]*} $text ".option $solver" text
+        if {![catch {bench::run $name $text} log]} {
+            return [list [bench::op_values $path] [expr {$cpu + [blocks::cpu_seconds $log]}]]
+        }
+        set message $log
+        set handle [open [file join [bench::dir] $name.log]]
+        set log [read $handle]
+        close $handle
+        if {![string match "*operating point could not be simulated*" $log]} {
+            error $message
+        }
+        regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log -> seconds
+        set cpu [expr {$cpu + ([info exists seconds] ? $seconds : 0.0)}]
+        set kept [file join [bench::dir] $name.failed[lsearch -exact $op_solvers $solver].log]
+        file rename -force [file join [bench::dir] $name.log] $kept
+        puts stderr "$name: no operating point with $solver, run again with the next solver ($kept)"
+    }
+    error "$name: no solver of [join $op_solvers {, }] found the operating point"
+}
+
 # Run the deck NAME: its operating point first, then the transient from it. Returns the
 # transient's log and the CPU seconds of both.
 proc ::loop::solve {name settings reference_delay track_start rst_end stop waves} {
     set op_path [file join [bench::dir] ${name}_op.txt]
-    set op_log [bench::run ${name}_op [transistor_deck $settings $reference_delay $track_start $rst_end $stop $op_path {}]]
-    set guess [bench::op_values $op_path]
+    lassign [operating_point ${name}_op [transistor_deck $settings $reference_delay $track_start $rst_end $stop $op_path {}] \
+        $op_path] guess op_cpu
     set log [bench::run $name [transistor_deck $settings $reference_delay $track_start $rst_end $stop $waves $guess]]
-    return [list $log [expr {[blocks::cpu_seconds $op_log] + [blocks::cpu_seconds $log]}]]
+    return [list $log [expr {$op_cpu + [blocks::cpu_seconds $log]}]]
 }
 
 # A source on no block's net whose corners, every SPACING from BEFORE ahead of each of the
@@ -461,8 +493,8 @@ proc ::loop::clean_cycles {run code limit} {
 proc ::loop::pair {name settings placed offset cycles} {
     variable tref
     set op_path [file join [bench::dir] ${name}_op.txt]
-    set op_log [bench::run ${name}_op [transistor_deck $settings $placed $placed $placed $placed $op_path {}]]
-    set guess [bench::op_values $op_path]
+    lassign [operating_point ${name}_op [transistor_deck $settings $placed $placed $placed $placed $op_path {}] $op_path] \
+        guess op_cpu
     set decks {}
     set plans {}
     foreach {run sign} [list ${name}_late 1 ${name}_early -1] {
@@ -475,7 +507,7 @@ proc ::loop::pair {name settings placed offset cycles} {
     }
     set logs [bench::run_all $decks]
     set results [dict create]
-    set cpu [blocks::cpu_seconds $op_log]
+    set cpu $op_cpu
     set points 0
     dict for {run plan} $plans {
         lassign $plan sign rst_end path
