@@ -201,3 +201,44 @@ plan against a cycle model of the loop arithmetic.
      - medium
      - Accept a fine result only k + c + 1 LSB inside the DAC's ends, and measure "near a rail" from the clamp.
      - Not built yet (frequency search, logic bench). Listed as pending.
+   * - R19
+     - The detector's tail node floated while refclk was low, so fbclk's edges rang it above the supply, the
+       settling run's probe stopped at ss, and the first decision after the operating point differed from later ones.
+     - high
+     - A PMOS precharge resets the tail with the drains and sense nodes while refclk is low. The loop decks run at the
+       default tolerances and gmin.
+     - detector bench at tt, ss and ff (offset, window, seeds) with the history effect gone; the loop bench's settling
+       run at tt, ss and ff, whose decks stop at some step limits on fbclk's edges into the detector with refclk low
+       and are run again at the next (design notes).
+   * - R20
+     - The loop deck had no start of its own: div2's dynamic node held only by leakage, and a counter of kit
+       flip-flops with no reset and several DC states, held by a source on fbclk and a pasted counter state.
+     - high
+     - A leakage keeper on div2's dynamic node and a hand-written static counter held in reset while the ring's
+       enable is low. Every loop deck finds its own operating point with no source on a block's net.
+     - dividers bench at tt, ss and ff (count row, first edge after release); every deck of the loop bench at tt, ss
+       and ff, whose operating point comes from the deck itself (KLU, or the sparse solver at ff).
+   * - R21
+     - The ten-cycle transistor run could not fail: started within 2 ps and 0.2 MHz, ten cycles stay within about
+       10 ps with the kick reversed, and the spur was read only at multiples of fref/2.
+     - high
+     - Two runs started 4 ps late and 4 ps early, each of which must move its error back towards zero; the kick and
+       the residual fitted on both, with the residual within 0.05 MHz; the spur also read as the largest tone of the
+       settling run's hold.
+     - loop bench at tt, ss and ff (transistor runs, kick_model, spur); the kick polarity fault applied by hand to a
+       copy stops the transistor runs (README).
+   * - R22
+     - The 0°-to-90° spacing missed at 2.5 GHz at every corner and the duty cycle at ff: relative mismatch on a ring
+       with little device area, and lvlup's unequal rise and fall.
+     - high
+     - The ring's devices carry the phase load in place of ideal capacitors, scaled up with the DACs, the kick and the
+       bias; lvlup's input pair larger and its edges balanced.
+     - clocks bench over 20 seeds at 2.5 and 4.0 GHz at tt, ss and ff, and the other benches rerun on the new ring;
+       power from the transistor runs.
+   * - R23
+     - The gear change dropped the proportional step 20 to 28 times at once after 4-cycle stages, and the model's
+       phase reached 11.5 ps after tracking was set.
+     - medium
+     - Stages of 8 cycles: the integral shift drops by one a stage, then k by one LSB a stage, and tracking is set as
+       k reaches 0.
+     - loop bench's model runs at tt, ss and ff (row gear_peak_ps); the settling run's gear change.
