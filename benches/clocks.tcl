@@ -130,9 +130,20 @@ proc code_lines {setting} {
     return [blocks::code_waves [list $setting] {0}]
 }
 
+# The lvlups are latches, and the held operating point missed every solver setting at some
+# codes (range 1 band 31 at tt) without a hint of their state; every held point found has their
+# n outputs high.
+proc level_nodesets {} {
+    set nodesets {}
+    foreach level {0 90 div dummy} {
+        lappend nodesets "v(level${level}_n)={vdd}" v(level${level}_p)=0
+    }
+    return ".nodeset [join $nodesets]"
+}
+
 proc tuning_deck {setting data stop options} {
     global release step
-    set lines [list $options [blocks::core_lines $release] [code_lines $setting]]
+    set lines [list $options [blocks::core_lines $release] [level_nodesets] [code_lines $setting]]
     lappend lines ".tran [format %.6g $step] [format %.6g $stop] [format %.6g [expr {$release + 0.4e-9}]] [format %.6g $step]" \
         ".control" "run" "rusage everything" "set wr_singlescale" "let differential = v(ph0) - v(ph4)" \
         "wrdata $data differential" ".endc"

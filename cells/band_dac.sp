@@ -9,19 +9,19 @@ Xband1 vss vdd band1 band1_n INVx2_ASAP7_75t_R
 Xband0 vss vdd band0 band0_n INVx2_ASAP7_75t_R
 
 * base, puts band 0 near 2.1 GHz
-Nbase vring pbias vdd vdd pmos_lvt l=100n nfin=122 $ long gate, fin-count mirror of the bias unit
+Nbase vring pbias vdd vdd pmos_lvt l=100n nfin=940 $ long gate, fin-count mirror of the bias unit
 
-* binary steps, 11 unit fins a step
-Nsource4 drain4 pbias vdd vdd pmos_lvt l=100n nfin=176
-Nsource3 drain3 pbias vdd vdd pmos_lvt l=100n nfin=88
-Nsource2 drain2 pbias vdd vdd pmos_lvt l=100n nfin=44
-Nsource1 drain1 pbias vdd vdd pmos_lvt l=100n nfin=22
-Nsource0 drain0 pbias vdd vdd pmos_lvt l=100n nfin=11
-Nswitch4 vring band4_n drain4 vdd pmos_slvt l=20n nfin=64 $ slvt and wide, its source sits near vring
-Nswitch3 vring band3_n drain3 vdd pmos_slvt l=20n nfin=32
-Nswitch2 vring band2_n drain2 vdd pmos_slvt l=20n nfin=16
-Nswitch1 vring band1_n drain1 vdd pmos_slvt l=20n nfin=8
-Nswitch0 vring band0_n drain0 vdd pmos_slvt l=20n nfin=4
+* binary steps, 134 unit fins a step
+Nsource4 drain4 pbias vdd vdd pmos_lvt l=100n nfin=2144
+Nsource3 drain3 pbias vdd vdd pmos_lvt l=100n nfin=1072
+Nsource2 drain2 pbias vdd vdd pmos_lvt l=100n nfin=536
+Nsource1 drain1 pbias vdd vdd pmos_lvt l=100n nfin=268
+Nsource0 drain0 pbias vdd vdd pmos_lvt l=100n nfin=134
+Nswitch4 vring band4_n drain4 vdd pmos_slvt l=20n nfin=768 $ slvt and wide, its source sits near vring
+Nswitch3 vring band3_n drain3 vdd pmos_slvt l=20n nfin=384
+Nswitch2 vring band2_n drain2 vdd pmos_slvt l=20n nfin=192
+Nswitch1 vring band1_n drain1 vdd pmos_slvt l=20n nfin=96
+Nswitch0 vring band0_n drain0 vdd pmos_slvt l=20n nfin=48
 
 * wire loads
 Cw1 band4_n vss {cwire}

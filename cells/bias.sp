@@ -26,13 +26,13 @@ Nmiddump midleg range1_n vss vss nmos_lvt l=20n nfin=2
 Nmid nmid nmid vss vss nmos_lvt l=100n nfin=8
 
 * range x0.75 / x1.0 (range0)
-Npbbase pbias nmid vss vss nmos_lvt l=100n nfin=24
-Npbextra pbleg nmid vss vss nmos_lvt l=100n nfin=8
-Npbon pbleg range0_n pbias vdd pmos_slvt l=20n nfin=8 $ source side is pbias, about 0.35 V
-Npbdump vdd range0_n pbleg vss nmos_slvt l=20n nfin=2
+Npbbase pbias nmid vss vss nmos_lvt l=100n nfin=120
+Npbextra pbleg nmid vss vss nmos_lvt l=100n nfin=40
+Npbon pbleg range0_n pbias vdd pmos_slvt l=20n nfin=40 $ source side is pbias, about 0.35 V
+Npbdump vdd range0_n pbleg vss nmos_slvt l=20n nfin=10
 
 * outputs
-Npbdiode pbias pbias vdd vdd pmos_lvt l=100n nfin=40 $ 40 uA for a fast pbias
+Npbdiode pbias pbias vdd vdd pmos_lvt l=100n nfin=200 $ 200 uA, as the DACs hang 5,500 fins of gate on pbias
 Nnbleg nbias pbias vdd vdd pmos_lvt l=100n nfin=10
 Nnbdiode nbias nbias vss vss nmos_lvt l=100n nfin=10
 Cpbias pbias vdd {100f*cscale}

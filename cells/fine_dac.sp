@@ -57,8 +57,8 @@ Ndump_both d_both both vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8
 * Rsum drops about 30 mV at full scale at ff and 70 mV on ss range 3, within the units' headroom.
 Nsumdiode fsum fsum sumsource vdd pmos_slvt l=100n nfin=1024 delvtrand={mm*sigvt1/sqrt(1024)*agauss(0,1,1)} $ slvt and wide for fsum headroom
 Rsum vdd sumsource {250*rscale}
-Noutput vring fsum outsource vdd pmos_slvt l=100n nfin=160 delvtrand={mm*sigvt1/sqrt(160)*agauss(0,1,1)} $ 160/1024 of the 2-unit inner LSB
-Routput vdd outsource {1600*rscale} $ same drop as Rsum at 160/1024 of its current
+Noutput vring fsum outsource vdd pmos_slvt l=100n nfin=1976 delvtrand={mm*sigvt1/sqrt(1976)*agauss(0,1,1)} $ 1976/1024 of the 2-unit inner LSB, two band steps over 63 codes
+Routput vdd outsource {130*rscale} $ same drop as Rsum at 1976/1024 of its current
 
 * wire loads
 Cw1 fgate vss {cwire}

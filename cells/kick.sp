@@ -17,17 +17,17 @@ Nsink pgate rgate ssource vss nmos_slvt l=800n nfin=20 delvtrand={mm*sigvt1/sqrt
 Rsink ssource vss {192k*rscale} $ the replica's density and drop
 
 * source gate
-Ndiode pgate pgate pdiode vdd pmos_lvt l=200n nfin=1024 delvtrand={mm*sigvt1/sqrt(1024)*agauss(0,1,1)} $ 16 times the base leg
+Ndiode pgate pgate pdiode vdd pmos_lvt l=200n nfin=1024 delvtrand={mm*sigvt1/sqrt(1024)*agauss(0,1,1)} $ the base leg at 1024/984 of its current
 Rdiode vdd pdiode {96k*rscale} $ 0.06 V drop at range x1.0, 0.11 V at x1.8, what vring leaves at ss
 
 * source legs, the same density and drop as the diode
-Nbase source pgate pbase vdd pmos_lvt l=200n nfin=64 delvtrand={mm*sigvt1/sqrt(64)*agauss(0,1,1)} $ 64 fins at the diode's density
-Rbase vdd pbase {1.54meg*rscale}
-Ntrim0 trimdrain0 pgate ptrim0 vdd pmos_lvt l=200n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ a quarter of the base leg
-Rtrim0 vdd ptrim0 {6.14meg*rscale}
+Nbase source pgate pbase vdd pmos_lvt l=200n nfin=984 delvtrand={mm*sigvt1/sqrt(984)*agauss(0,1,1)} $ 984 fins at the diode's density, for a ring of 0.6 MHz/uA at 4 GHz
+Rbase vdd pbase {100k*rscale}
+Ntrim0 trimdrain0 pgate ptrim0 vdd pmos_lvt l=200n nfin=246 delvtrand={mm*sigvt1/sqrt(246)*agauss(0,1,1)} $ a quarter of the base leg
+Rtrim0 vdd ptrim0 {400k*rscale}
 Ntrimswitch0 source trim0_n trimdrain0 vdd pmos_lvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
-Ntrim1 trimdrain1 pgate ptrim1 vdd pmos_lvt l=200n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)} $ half the base leg
-Rtrim1 vdd ptrim1 {3.07meg*rscale}
+Ntrim1 trimdrain1 pgate ptrim1 vdd pmos_lvt l=200n nfin=492 delvtrand={mm*sigvt1/sqrt(492)*agauss(0,1,1)} $ half the base leg
+Rtrim1 vdd ptrim1 {200k*rscale}
 Ntrimswitch1 source trim1_n trimdrain1 vdd pmos_lvt l=20n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)}
 
 * steering, into vring while early is low
@@ -41,7 +41,7 @@ Ndumpin dumpmirror vring dumptail vss nmos_slvt l=40n nfin=16 delvtrand={mm*sigv
 Ndumpfeedback dump dump dumptail vss nmos_slvt l=40n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
 Ndumpload dumpmirror dumpmirror vdd vdd pmos_lvt l=100n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
 Ndumpout dump dumpmirror vdd vdd pmos_lvt l=100n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
-Ndumptail dumptail nbias vss vss nmos_lvt l=100n nfin=1 delvtrand={mm*sigvt1/sqrt(1)*agauss(0,1,1)} $ about 1 uA
+Ndumptail dumptail nbias vss vss nmos_lvt l=100n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)} $ about 4 uA, above the largest kick
 Cdump dump vss {20f*cscale}
 
 * wire loads

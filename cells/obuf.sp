@@ -2,14 +2,14 @@
 .subckt obuf inp inn clk vdd vss mm=0
 
 * stage 1, true chain from inn so that clk follows inp
-Ntrue1p true1 inn vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ 8 fins, the first stage sets most of the offset
-Ntrue1n true1 inn vss vss nmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
-Ncomp1p comp1 inp vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
-Ncomp1n comp1 inp vss vss nmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
-Ntie1p comp1 true1 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)} $ half strength, pulls the chains' edges together
-Ntie1n comp1 true1 vss vss nmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
-Ntie1bp true1 comp1 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
-Ntie1bn true1 comp1 vss vss nmos_lvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
+Ntrue1p true1 inn vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)} $ 16 fins, the first stage sets most of the offset
+Ntrue1n true1 inn vss vss nmos_lvt l=20n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
+Ncomp1p comp1 inp vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
+Ncomp1n comp1 inp vss vss nmos_lvt l=20n nfin=16 delvtrand={mm*sigvt1/sqrt(16)*agauss(0,1,1)}
+Ntie1p comp1 true1 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ half strength, pulls the chains' edges together
+Ntie1n comp1 true1 vss vss nmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+Ntie1bp true1 comp1 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+Ntie1bn true1 comp1 vss vss nmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
 
 * stage 2
 Ntrue2p true2 true1 vdd vdd pmos_lvt l=20n nfin=24 delvtrand={mm*sigvt1/sqrt(24)*agauss(0,1,1)}
