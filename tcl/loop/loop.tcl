@@ -116,11 +116,12 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     set lines {}
     # The operating point's solvers are loop::op_solvers. In the transient KLU takes about 15
     # Newton iterations a point and stops with a time step too small; the sparse solver runs at
-    # about 4 from the operating point given as nodesets.
+    # about 4 from the operating point given as nodesets, which Newton's own iterations reach
+    # there (at ff gmin stepping from them failed).
     if {$guess eq ""} {
         lappend lines ".option [lindex $::loop::op_solvers 0]"
     } else {
-        lappend lines ".option method=trap noopiter"
+        lappend lines ".option method=trap itl1=1000"
     }
     lappend lines [bench::kit_cells {INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R}]
 
@@ -587,7 +588,11 @@ proc ::loop::locked {codes shift_trk kprop placing cycles offset} {
     # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
     set placed [expr {[dict get $low first] - [blocks::refrx_delay] - 25e-12}]
 
-    # the placing pair, then the fraction moved by the residual it leaves
+    # The placing pair, then the fraction moved by the residual it leaves. The runs step at
+    # 1.25 ps for 150 ps after each reference edge, where the receiver, the detector and the
+    # logic switch (at 2.5 ps throughout a run stopped there at tt); the probes have no edge
+    # there, and the placing pair takes up what the finer steps move.
+    dict set settings guide 1
     dict set settings preset_fraction $fraction
     lassign [pair placing $settings $placed $offset $placing] results cpu points
     set placing_cpu $cpu

@@ -16,7 +16,15 @@ namespace eval ::settle {
     variable first_setting 1.5e-9
     variable dwell 2.5e-9
     variable setting_settle 0.8e-9
-    variable fit_step 2e-12
+    # Solver and step of the fit run, tried in turn after a failed operating point or a time
+    # step too small. At ff KLU's transient stopped 0.3 ns after the release; the sparse solver
+    # stopped on fbclk's edges into the detector with refclk low at 2 and 2.5 ps, not at 1.5 or 1.
+    variable fit_attempts {
+        {"method=trap klu noopiter" 2e-12}
+        {"method=trap itl1=1000" 2e-12}
+        {"method=trap itl1=1000" 1.5e-12}
+        {"method=trap itl1=1000" 1e-12}
+    }
 
     # Settling run: the longest time step, away from the edges that force shorter ones, and the
     # step guide's corners around each reference edge. At ss the open-loop probe stopped with a
@@ -74,11 +82,12 @@ proc ::settle::ring_lines {codes release {drive_range 1}} {
     lappend lines "xbbpd refclk fbclk early vdd 0 bbpd"
     lappend lines "xobuf0 clk0_p clk0_n clk0 vdd 0 obuf"
     lappend lines "xobuf90 clk90_p clk90_n clk90 vdd 0 obuf"
+    # the PHY load as the loop deck has it: one inverter simulated, seven more copied by its current
     foreach clock {clk0 clk90} {
-        for {set index 0} {$index < 8} {incr index} {
-            lappend lines "xload_${clock}_$index 0 vdd_load $clock load_${clock}_$index INVx4_ASAP7_75t_R"
-        }
-        lappend lines "cload_$clock $clock 0 10f"
+        lappend lines "vload_input_$clock $clock load_input_$clock 0" \
+            "xload_$clock 0 vdd_load load_input_$clock load_output_$clock INVx4_ASAP7_75t_R" \
+            "fload_copies_$clock $clock 0 vload_input_$clock 7" \
+            "cload_$clock $clock 0 10f"
     }
     foreach net {pbias nbias vring early fbclk d2 clk0_p clk0_n clk90_p clk90_n div_p div_n
                  dummy_p dummy_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 enable range1 range0 mod1 mod0} {
@@ -107,12 +116,14 @@ proc ::settle::setting_windows {count} {
 # the 10-to-90% rise time of fbclk.
 proc ::settle::fit_run {name codes settings} {
     variable release
-    variable fit_step
+    variable fit_attempts
     set windows [setting_windows [llength $settings]]
     set stop [lindex $windows end end]
     set starts [concat 0 [lmap window [lrange $windows 1 end] {lindex $window 0}]]
     set trim [dict get $codes trim]
-    set feed [list [blocks::code_waves $settings $starts]]
+    # The codes start at 0, as the logic's do at the operating point, and take the first setting
+    # while the ring is still held.
+    set feed [list [blocks::code_waves [linsert $settings 0 {0 0 0}] [concat 0 0.05e-9 [lrange $starts 1 end]]]]
     lappend feed "xband band4 band3 band2 band1 band0 pbias vring_dac vdd 0 band_dac"
     lappend feed "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring_dac vdd 0 fine_dac"
     lappend feed "vtrim1 trim1 0 {vdd*[expr {($trim >> 1) & 1}]}" "vtrim0 trim0 0 {vdd*[expr {$trim & 1}]}"
@@ -123,15 +134,24 @@ proc ::settle::fit_run {name codes settings} {
     foreach net {vring_dac kick_early} {
         lappend feed "cwire_$net $net 0 {cwire}"
     }
-    set lines [list [options]]
-    lappend lines {*}[ring_lines $codes $release 0] {*}$feed
     set data [file join [bench::dir] $name.data]
-    lappend lines ".tran $fit_step [format %.6g $stop] 0 $fit_step"
-    lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "option numdgt=12" \
-        "let differential = v(ph0) - v(ph4)" \
-        "wrdata $data differential i(vmeter_ring) v(fbclk) v(vring)" ".endc"
-    set log [bench::run $name [join $lines \n]]
-    return [dict merge [fit_read $name [llength $settings]] [dict create cpu [blocks::cpu_seconds $log] points [blocks::time_points $log]]]
+    set cpu 0.0
+    foreach attempt $fit_attempts {
+        lassign $attempt solver step
+        set lines [list ".option $solver"]
+        lappend lines {*}[ring_lines $codes $release 0] {*}$feed
+        lappend lines ".tran $step [format %.6g $stop] 0 $step"
+        lappend lines ".control" "run" "rusage everything" "set wr_singlescale" "option numdgt=12" \
+            "let differential = v(ph0) - v(ph4)" \
+            "wrdata $data differential i(vmeter_ring) v(fbclk) v(vring)" ".endc"
+        if {![catch {bench::run $name [join $lines \n]} log]} {
+            break
+        }
+        set cpu [expr {$cpu + [retry_cost $name $log "$solver at [format %.3g $step] s" \
+            [expr {$attempt eq [lindex $fit_attempts end]}]]}]
+    }
+    return [dict merge [fit_read $name [llength $settings]] \
+        [dict create cpu [expr {$cpu + [blocks::cpu_seconds $log]}] points [blocks::time_points $log]]]
 }
 
 # The figures of a fit run from its data file
@@ -370,26 +390,30 @@ proc ::settle::run {name settings model reference_delay track_start rst_end stop
         if {![catch {bench::run $name [join $lines \n]} log]} {
             break
         }
-        set cpu [expr {$cpu + [retry_cost $name $log $max_step]}]
+        set cpu [expr {$cpu + [retry_cost $name $log "a step limit of [format %.3g $max_step] s" \
+            [expr {$max_step == [lindex $max_steps end]}]]}]
     }
     return [list $log [measure::read_wrdata $path [waves_names]] [expr {$cpu + [blocks::cpu_seconds $log]}]]
 }
 
-# After run NAME stopped with MESSAGE at step limit MAX_STEP: its CPU seconds, with its log kept
-# as NAME.failed_LIMIT.log, where it stopped with a time step too small and a smaller limit is
-# left; every other failure stops the bench
-proc ::settle::retry_cost {name message max_step} {
-    variable max_steps
+# After run NAME stopped with MESSAGE at SETTING (its solver or step limit): its CPU seconds, with
+# its log kept as NAME.failedN.log, where it stopped with a time step too small or found no
+# operating point and another setting is left (LAST false); every other failure stops the bench
+proc ::settle::retry_cost {name message setting last} {
+    variable failed
     set log [file join [bench::dir] $name.log]
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {![string match "*Timestep too small*" $text] || $max_step == [lindex $max_steps end]} {
+    if {$last || !([string match "*Timestep too small*" $text] || [string match "*operating point could not be simulated*" $text])} {
         error $message
     }
-    set kept [file join [bench::dir] $name.failed_[format %.0f [expr {$max_step * 1e12}]]ps.log]
+    if {![info exists failed($name)]} {
+        set failed($name) 0
+    }
+    set kept [file join [bench::dir] $name.failed[incr failed($name)].log]
     file rename -force $log $kept
-    puts stderr "$name: stopped with a time step too small at a step limit of [format %.3g $max_step] s, run again at the next ($kept)"
+    puts stderr "$name: stopped with $setting, run again with the next setting ($kept)"
     return [expr {[regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds] ? $seconds : 0.0}]
 }
 
@@ -593,7 +617,8 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
         if {![catch {steer $circuit $reference_delay $stop $max_step $fnominal $lock_cycles $hold_cycles $limit_ps} result]} {
             break
         }
-        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result $max_step]}]
+        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result "a step limit of [format %.3g $max_step] s" \
+            [expr {$max_step == [lindex $max_steps end]}]]}]
     }
     lassign $result session last
     set path [file join [bench::dir] settle_main.txt]

@@ -360,13 +360,13 @@ at the preset both pull the error back at the same sign. It read a kick of 0.496
 The ring in the closed loop ran faster than the open-loop probes had predicted at the same code and kick state:
 clk0 read 3.99970 GHz over the run's cycles at the integer code against 3.99959 GHz in the probe (tt). A probe with the
 reference running 1 ns ahead of fbclk read 0.03 MHz faster; a 50 ns probe showed no drift beyond ±0.06 MHz; a
-probe with one step-guide burst read 0.23 MHz faster, so the 1.25 ps guide after each reference edge moved the
-closed-loop runs' frequency against the probes' as well, and the runs now step at the probes' 2.5 ps throughout. The
-cycles in which the code stepped to the upper code read the fine step 0.1 to 0.8 MHz above the probes' static step,
-since the fine DAC settles into the cycle after. The transistor runs now start once 4 ps late and once 4 ps early,
-and the kick and the residual are fitted together on the cycles at the integer code that follow one at the same code
-and start at least 2 ps from zero. A short placing pair moves the preset fraction by the residual it reads before the
-pair that is judged.
+probe with one step-guide burst read 0.23 MHz faster, so the 1.25 ps guide after each reference edge moves the
+closed-loop runs' frequency against the probes' as well; without it a run stopped with a time step too small at its
+first reference edge (tt, new ring). The cycles in which the code stepped to the upper code read the fine step 0.1
+to 0.8 MHz above the probes' static step, since the fine DAC settles into the cycle after. The transistor runs now
+start once 4 ps late and once 4 ps early, and the kick and the residual are fitted together on the cycles at the
+integer code that follow one at the same code and start at least 2 ps from zero. A short placing pair, stepped as
+the judged pair is, moves the preset fraction by the residual it reads before the pair that is judged.
 
 ## The settling run's hold took in the gear change's tail
 
