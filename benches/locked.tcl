@@ -17,7 +17,18 @@ set offset 4e-12
 set gains [loop::gains $fout]
 dict with gains {}
 
-set result [loop::locked $codes $shift_trk $kprop $placing $cycles $offset]
+foreach step $loop::locked_steps {
+    if {![catch {loop::locked $codes $shift_trk $kprop $placing $cycles $offset $step} result options]} {
+        break
+    }
+    if {![string match "*Timestep too small*" $result] || $step == [lindex $loop::locked_steps end]} {
+        return -options $options $result
+    }
+    puts stderr "transistor runs at [format %.3g $step] s stopped with a time step too small, run again at the next step: $result"
+    foreach log [glob -nocomplain -directory [bench::dir] *.log] {
+        file rename -force $log $log.failed_[format %.1f [expr {$step * 1e12}]]ps
+    }
+}
 dict for {name value} $result {
     bench::figure transistor_$name $value
 }

@@ -8,11 +8,12 @@ package require schooner::blocks
 namespace eval ::loop {
     variable tref 4e-9
     variable step 1.25e-12
-    # Locked run and its probes: the ring of kit cells needs steps of 2.5 ps at most, and the
-    # step guide holds 1.25 ps steps for 150 ps from each reference edge, where the receiver,
-    # the detector and the logic switch. The probes and the run must share the step: at 2.5 ps
-    # the ring reads about 1.3 MHz slower than at 1.25 ps, half a fine code.
-    variable locked_step 2.5e-12
+    # Transistor runs and their probes: the ring of kit cells needs steps of 2.5 ps at most, and
+    # the step guide holds 1.25 ps steps for 150 ps from each reference edge, where the
+    # receiver, the detector and the logic switch. The probes and the runs must share the step:
+    # at 2.5 ps the ring reads about 1.3 MHz slower than at 1.25 ps, half a fine code. A step
+    # that stops with a time step too small is given up for the next, probes included.
+    variable locked_steps {2.5e-12 2e-12}
     variable guide_spacing 1.25e-12
     variable guide_after 150e-12
     variable blocks {refrx bias band fine kick ring lvlup div bbpd obuf}
@@ -539,15 +540,14 @@ proc ::loop::pair_fit {results code mean kfine} {
 # pair of PLACING cycles measures the frequency that the loop deck leaves at that preset, and the
 # fraction is moved by it; then a pair of CYCLES must start within the residual guard, and move
 # each error back towards zero. The kick's step and the residual are fitted on both runs'
-# clean cycles, and the kick judged against KPROP, the kick bench's.
-proc ::loop::locked {codes shift_trk kprop placing cycles offset} {
+# clean cycles, and the kick judged against KPROP, the kick bench's. Probes and runs step at STEP.
+proc ::loop::locked {codes shift_trk kprop placing cycles offset step} {
     variable tref
-    variable locked_step
     variable first_limit
     variable residual_limit
     set fout [expr {16.0 / $tref}]
     set settings [dict merge $codes [dict create k 0 shift_acq $shift_trk shift_trk $shift_trk preset_fraction 0 \
-        step $locked_step]]
+        step $step]]
 
     # probes, one ngspice process at a time; a pair moved by one code shares a probe with the last
     set code [dict get $codes fine]
@@ -619,9 +619,15 @@ proc ::loop::locked {codes shift_trk kprop placing cycles offset} {
             error [format "loop: not started in lock: %s's first error is %.2f ps against the planned %.2f ps (at most %.1f ps off)" \
                 $run [expr {$first_error * 1e12}] [expr {$planned * 1e12}] [expr {$first_limit * 1e12}]]
         }
-        if {abs([lindex $errors end]) >= abs($first_error)} {
-            error [format "loop: %s did not correct: its error went from %.2f ps to %.2f ps" \
-                $run [expr {$first_error * 1e12}] [expr {[lindex $errors end] * 1e12}]]
+        # the last error without the modulator's pattern, which moves it by up to a fine LSB a cycle
+        set pattern 0.0
+        foreach fine [dict get $result codes] {
+            set pattern [expr {$pattern - $kfine * ($fine - $mean) * $tref / $fout}]
+        }
+        set returned [expr {[lindex $errors end] - $pattern}]
+        if {abs($returned) >= abs($first_error)} {
+            error [format "loop: %s did not correct: its error went from %.2f ps to %.2f ps, %.2f ps without the modulator's pattern" \
+                $run [expr {$first_error * 1e12}] [expr {[lindex $errors end] * 1e12}] [expr {$returned * 1e12}]]
         }
         dict set figures lock [expr {max([dict get $figures lock], abs([measure::worst_abs $errors]))}]
         dict set figures tie [expr {max([dict get $figures tie], [dict get $result tie_pp])}]

@@ -26,12 +26,18 @@ namespace eval ::settle {
         {"method=trap itl1=1000" 1e-12}
     }
 
-    # Settling run: the longest time step, away from the edges that force shorter ones, and the
-    # step guide's corners around each reference edge. At ss the open-loop probe stopped with a
-    # time step too small on fbclk's rising edges into the detector with refclk low, at some
-    # step limits and not others (200 and 20 ps, not 50 ps), so a run that stops so is run
-    # again at the next limit.
-    variable max_steps {200e-12 50e-12 20e-12}
+    # Settling run: its solver and longest time step, away from the edges that force shorter
+    # ones, and the step guide's corners around each reference edge. At ss the open-loop probe
+    # stopped with a time step too small on fbclk's edges into the detector with refclk low, at
+    # some step limits and not others (200 and 20 ps, not 50 ps), and at ff KLU then missed the
+    # operating point, so a run that stops so is run again with the next setting.
+    variable attempts {
+        {"method=trap klu noopiter" 200e-12}
+        {"method=trap klu noopiter" 50e-12}
+        {"method=trap klu noopiter" 20e-12}
+        {"method=trap itl1=1000" 50e-12}
+        {"method=trap itl1=1000" 20e-12}
+    }
     # the settling run's pause between checks of its stop rule, in reference cycles
     variable chunk 8
     variable guide_spacing 5e-12
@@ -382,16 +388,18 @@ proc ::settle::run {name settings model reference_delay track_start rst_end stop
     set path [file join [bench::dir] $name.txt]
     set vectors [lmap wave [waves_names] {string cat v( $wave )}]
     set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop]
-    variable max_steps
+    variable attempts
     set cpu 0.0
-    foreach max_step $max_steps {
+    foreach attempt $attempts {
+        lassign $attempt solver max_step
+        regsub {^\.option [^\n]*} $circuit ".option $solver" circuit
         set lines [list $circuit ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
             "tran 1p $stop 0 $max_step" "rusage everything" "wrdata $path [join $vectors]" ".endc"]
         if {![catch {bench::run $name [join $lines \n]} log]} {
             break
         }
-        set cpu [expr {$cpu + [retry_cost $name $log "a step limit of [format %.3g $max_step] s" \
-            [expr {$max_step == [lindex $max_steps end]}]]}]
+        set cpu [expr {$cpu + [retry_cost $name $log "$solver at a step limit of [format %.3g $max_step] s" \
+            [expr {$attempt eq [lindex $attempts end]}]]}]
     }
     return [list $log [measure::read_wrdata $path [waves_names]] [expr {$cpu + [blocks::cpu_seconds $log]}]]
 }
@@ -599,7 +607,7 @@ proc ::settle::steer {circuit reference_delay stop max_step fnominal lock_cycles
 proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps} {
     variable tref
     variable ratio
-    variable max_steps
+    variable attempts
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
     set fnominal [model_value $model fnominal]
@@ -613,12 +621,14 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
 
     set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop]
     set retry_cpu 0.0
-    foreach max_step $max_steps {
+    foreach attempt $attempts {
+        lassign $attempt solver max_step
+        regsub {^\.option [^\n]*} $circuit ".option $solver" circuit
         if {![catch {steer $circuit $reference_delay $stop $max_step $fnominal $lock_cycles $hold_cycles $limit_ps} result]} {
             break
         }
-        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result "a step limit of [format %.3g $max_step] s" \
-            [expr {$max_step == [lindex $max_steps end]}]]}]
+        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result "$solver at a step limit of [format %.3g $max_step] s" \
+            [expr {$attempt eq [lindex $attempts end]}]]}]
     }
     lassign $result session last
     set path [file join [bench::dir] settle_main.txt]
