@@ -409,9 +409,11 @@ proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1} {guess {}}
     lappend lines "cwire_early early 0 {cwire}" "cwire_kickout kickout 0 {cwire}"
 
     # At ff a step of 3 ps aborts some seeds (timestep too small at the bias's range inverter),
-    # as it does the dividers there, so ff takes 2.5 ps. At 4 ps the beat of the time grid with
-    # the ring's period set the two low windows 0.01 MHz further apart than at 2 or 3 ps.
-    set step [expr {[bench::corner] eq "ff" ? "2.5p" : "3p"}]
+    # as it does the dividers there. At 4 ps the beat of the time grid with the ring's period set
+    # the two low windows 0.01 MHz further apart than at 2 or 3 ps. At ff the same beat moved
+    # single seeds by up to 0.1 MHz at 2.5 ps and 0.03 MHz at 2 ps; 1.5 ps reads them within
+    # 0.001 MHz of 1 ps, so ff takes 1.5 ps.
+    set step [expr {[bench::corner] eq "ff" ? "1.5p" : "3p"}]
     lappend lines ".tran 1p $stop 0 $step"
     lappend lines ".control"
     set guess_path [file join [bench::dir] $name.op]
