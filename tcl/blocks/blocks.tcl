@@ -309,8 +309,9 @@ proc ::blocks::tune {target} {
 
 # Trim code of the kick for a range code: the range code itself. The kick's current follows the
 # bias unit, which the range code scales with the DAC banks, and each trim step adds a quarter of
-# the base leg. The ring's gain near 4 GHz was about 8.6 MHz/uA at ff (range 1) but 6.5 at tt and
-# 3.5 at ss, which share range 2, so the higher code takes the higher trim.
+# the base leg. The ring's gain near 4 GHz is about 0.63 MHz/uA at tt, 0.45 at ss and 0.67 at ff,
+# all on range 1, where trim 1 gives a step of 0.20 to 0.25 MHz; a corner that needs a higher
+# range has the weaker bias, and the higher trim makes up for it.
 proc ::blocks::kick_trim {range} {
     if {$range ni {0 1 2 3}} {
         error "kick_trim: no range code $range"

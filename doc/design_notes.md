@@ -319,3 +319,75 @@ Between sweeps whose dwells differ by less than 0.05%, single band readings move
 by up to 6 points at tt and 13 at ss: each band is read over one window of a few ring periods, and the ring's phase
 at the code switch moves the reading. The least overlap moved by 1.8 points at ss and 1.7 at ff when the range search
 and the ff step changed, against a bound of 20%. Longer windows would steady it at a higher cost.
+
+## The ring's load capacitors hid no matching
+
+The clocks bench missed the 0°-to-90° spacing at 2.5 GHz (4.08, 4.60 and 5.22 ps at tt, ss and ff) and the duty
+cycle at ff (2.69%). With mismatch in the ring alone, the ph2/ph6 pair of seed 6 ran at a duty cycle 1.242% short of
+half at tt. We replaced the 13.6 fF load capacitors by devices at the same 40 nm length, with the main and hold fins
+doubled, and the same pair read 1.245%. The wider ring drew half the current at the same frequency, vring fell from
+0.32 V to 0.24 V at 2.5 GHz, and the threshold offsets weighed more against the smaller overdrive.
+
+Runs of the ring alone, fed by an ideal current with its four lvlup loads (20 seeds at 2.5 GHz, ff), show why. The
+rms of the ring's spacing error times the square root of its current came to 19.5 to 20.3 ps·µA^½ for main devices
+of 40, 80 and 120 nm and for slvt and lvt alike, so only current buys matching. The ring now carries its whole phase
+load on 640-fin main and 240-fin hold devices at 80 nm and draws eight times the old ring's current at the same vring:
+3.2 mA (2.25 mW) at 4 GHz at tt, 3.7 mA at ss and 3.2 mA at ff. The 80 nm keeps vring at 0.29 V at 2.5 GHz, which
+the lvlup needs for its slope; at 120 nm the ring reached only 3.3 GHz at ss with vring at 0.60 V. The band and fine
+DACs, the kick's sink and the bias's pbias branch are scaled to the new current, with the band steps made 1.2 times
+larger than plain scaling gives, since the ring's frequency now grows as about the 0.55th power of its current.
+
+## The level restorer's duty cycle followed the corner
+
+The restorer switches where a rising preamp output crosses its own threshold, and the single preamp passed the ring's
+slow edges on with little gain, so every difference of threshold or swing became time. The lvlup's outputs ran at a
+duty cycle 1.7% short of half at tt and 4.3% short at ff, and obuf's half-strength ties turned that into +0.91% at
+ff. Each change to one stage traded one corner for another, all at 2.5 GHz on the scaled ring:
+
+| Change | Result |
+|---|---|
+| input pair 256 fins on the same tail | slower preamp: outputs 7.8% short at ff, clock duty +4.5% nominal |
+| pull-up devices 36 fins | ff clock duty +0.03%, but the lvlup alone 0.97 ps rms of spacing at tt against 0.77 |
+| a plain inverter on each preamp output | outputs 2.4% short at ff and 3.7% long at ss; clock duty 2.07% at ss |
+| obuf's first ties at 3/4 and full strength | ff spacing 3.45 and 3.92 ps; the tied pair resolves like a latch |
+| the whole lvlup 2 and 4 times wider, one stage | ff clock duty 2.2% and 2.4% worst |
+| tails of 48 fins at 160 nm | 37% more current at ff than at 20 nm, the first stage saturates the second: ff spacing 5.7 ps and seeds stopped with a time step too small |
+
+A second preamp stage sharpens the edges that reach the restorer. With it the clocks' nominal duty error stays under
+0.07% at every corner and both frequencies, while the outputs' own duty cycle still moves between 1.3% and 3.1% short.
+
+## The lvlup's mismatch is skew as much as duty
+
+With mismatch in one device group of a 1× two-stage lvlup at a time (ss, 20 seeds, 2.5 GHz), the spacing at the clocks
+read 0.80 ps rms from the first pair, 0.54 ps from the second tail, 0.62 ps from the restorer's NMOS, 0.44 ps from the
+second pair, 0.26 and 0.25 ps from the gating and cross-coupled PMOS and 0.16 ps from the first tail. The first pair
+moves the rising and falling crossings apart, a pure duty error. The tails set the preamp swing, which moves the
+restorer's switching point on both edges alike, a pure skew between clk0 and clk90. A duty-cycle corrector on each
+clock would therefore take out only about half of the lvlup's share, as it would of the ring's (at ff, a ring of four
+times the old current alone: 0.47 ps rms of skew against 0.59 ps of duty). Every device of the lvlup is now doubled and its loads halved; the four
+lvlups draw 2.9 mW at tt, 2.0 mW at ss and 4.0 mW at ff.
+
+## The held operating point at the top bands
+
+With the ring scaled four times, the clocks bench's held operating point at range 1 band 31 (tt) failed every solver
+setting with 128-fin stop devices. 256 fins, now 512 against the 640-fin main devices at 80 nm, hold ph0 within
+0.04 V of ground and ph4 at least 0.07 V above vring at every corner and seed of the start-up bench, and the clocks bench
+gives the lvlups' outputs the nodesets that the tuning runs use. A pair of inverters of our own that drove the stops
+from the kit inverters made the ff held point fail at range 1 band 5 with every setting; the kit inverters drive the
+stops directly again.
+
+## The kick drifted on its own gate
+
+The first scaled kick widened its source legs 15 times on the same 0.6 µA diode. Each switch of early then pulled the
+source gate by 5 to 9 mV through the legs' gate capacitance, the gate took nanoseconds to return, and the nominal's
+repeat of the low state read 0.064 MHz against a step of 0.26 MHz, where the bench allows a fifth. The sink now carries
+15 times its old current into the same diode, with the legs and their drops unchanged, and the repeat reads 0.017 MHz
+at tt. The dump's tail went from 1 to 16 µA, as the dump rose 11 mV above vring when it took the larger kick.
+
+## The kick bench's time grid at ff
+
+At ff and 2.5 ps the seeds' kick step spread from 0.167 to 0.355 MHz, while their kick currents spread only from 700
+to 860 nA. Per-cycle frequencies of a seed drifted by 0.5 MHz within a window: a seed's ring runs off the 100-step
+period of the nominal's 4 GHz, so the time grid's phase on its edges walks, and the truncation error with it. Seeds
+16 and 17 read 0.355 and 0.167 MHz at 2.5 ps, 0.312 and 0.247 at 2 ps, and within 0.001 MHz of their 1 ps values at
+1.5 ps. The kick bench steps at 1.5 ps at ff, which costs 1.6 times the CPU of 2.5 ps.
