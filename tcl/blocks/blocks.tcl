@@ -309,8 +309,9 @@ proc ::blocks::tune {target} {
 
 # Trim code of the kick for a range code: the range code itself. The kick's current follows the
 # bias unit, which the range code scales with the DAC banks, and each trim step adds a quarter of
-# the base leg. The ring's gain near 4 GHz was about 8.6 MHz/uA at ff (range 1) but 6.5 at tt and
-# 3.5 at ss, which share range 2, so the higher code takes the higher trim.
+# the base leg. The ring's gain near 4 GHz is about 0.63 MHz/uA at tt, 0.45 at ss and 0.67 at ff,
+# all on range 1, where trim 1 gives a step of 0.20 to 0.25 MHz; a corner that needs a higher
+# range has the weaker bias, and the higher trim makes up for it.
 proc ::blocks::kick_trim {range} {
     if {$range ni {0 1 2 3}} {
         error "kick_trim: no range code $range"
@@ -409,9 +410,11 @@ proc ::blocks::kick_deck {codes {seed 0} {name kick_steps} {repeat 1} {guess {}}
     lappend lines "cwire_early early 0 {cwire}" "cwire_kickout kickout 0 {cwire}"
 
     # At ff a step of 3 ps aborts some seeds (timestep too small at the bias's range inverter),
-    # as it does the dividers there, so ff takes 2.5 ps. At 4 ps the beat of the time grid with
-    # the ring's period set the two low windows 0.01 MHz further apart than at 2 or 3 ps.
-    set step [expr {[bench::corner] eq "ff" ? "2.5p" : "3p"}]
+    # as it does the dividers there. At 4 ps the beat of the time grid with the ring's period set
+    # the two low windows 0.01 MHz further apart than at 2 or 3 ps. At ff the same beat moved
+    # single seeds by up to 0.1 MHz at 2.5 ps and 0.03 MHz at 2 ps; 1.5 ps reads them within
+    # 0.001 MHz of 1 ps, so ff takes 1.5 ps.
+    set step [expr {[bench::corner] eq "ff" ? "1.5p" : "3p"}]
     lappend lines ".tran 1p $stop 0 $step"
     lappend lines ".control"
     set guess_path [file join [bench::dir] $name.op]
