@@ -11,6 +11,7 @@ Ndummy_n dummy fb_p vss vss nmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*a
 Cfb_n fb_n vss {cwire}
 Cfb_p fb_p vss {cwire}
 Cdummy dummy vss {cwire}
+Cdummy_load dummy vss {2f*cscale} $ an end node with only its wire load rang under trap on fbclk's rising edges at ss
 
 * sense stage
 Ntail tail refclk vss vss nmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ integration speed, about 30 ps to early

@@ -539,3 +539,14 @@ to 860 nA. Per-cycle frequencies of a seed drifted by 0.5 MHz within a window: a
 period of the nominal's 4 GHz, so the time grid's phase on its edges walks, and the truncation error with it. Seeds
 16 and 17 read 0.355 and 0.167 MHz at 2.5 ps, 0.312 and 0.247 at 2 ps, and within 0.001 MHz of their 1 ps values at
 1.5 ps. The kick bench steps at 1.5 ps at ff, which costs 1.6 times the CPU of 2.5 ps.
+
+## The detector's dummy stage stopped the loop decks on fbclk's rising edges
+
+With the new ring, every settling deck at ss and the transistor decks at ff stopped with a time step too small on a
+rising edge of fbclk while refclk was low: the settling probe at 4.05 ns through all five solver and step settings,
+the fit run at ff at 2 and 2.5 ps, and the transistor runs at ff at 0.84 ns, on the first fbclk rise after the ring's
+release. Without bbpd each of those decks ran. The detector's dummy inverter, which loads fb_p as fb_p's own stage
+loads fb_n, drove an output node with only its 0.17 fF wire load, and on fbclk's rising edge it swung from −0.04 V
+to 0.714 V on a 0.665 V supply; the precharged tail and drains rose 20 to 35 mV above the supply with it. A 2 fF
+load on that node (scaled by cscale) lets the same decks run at 200, 50 and 20 ps step limits at ss and at 2 and 2.5
+ps at ff.
