@@ -522,15 +522,25 @@ proc ::loop::pair {name settings placed offset cycles} {
     return [list $results $cpu $points]
 }
 
-# The kick and the frequency residual at MEAN from the clean cycles of RESULTS (loop::pair)
-proc ::loop::pair_fit {results code mean kfine} {
+# The kick and the frequency residual at MEAN from the clean cycles of RESULTS (loop::pair). Where
+# KPROP is given and every clean cycle has one sign, as when the residual outweighs the kick, the
+# residual is read with the kick taken as KPROP.
+proc ::loop::pair_fit {results code mean kfine {kprop {}}} {
     variable tref
     variable first_limit
     set cycles {}
     dict for {run result} $results {
         lappend cycles {*}[clean_cycles $result $code $first_limit]
     }
-    return [measure::kick_fit $cycles $kfine $mean [expr {16.0 / $tref}] $tref]
+    set fout [expr {16.0 / $tref}]
+    set late [lsort -unique [lmap cycle $cycles {lindex $cycle 1}]]
+    if {$kprop eq "" || [llength $late] != 1 || [llength $cycles] == 0} {
+        return [measure::kick_fit $cycles $kfine $mean $fout $tref]
+    }
+    set sign [expr {$late ? 1.0 : -1.0}]
+    set offsets [lmap cycle $cycles {expr {-[lindex $cycle 0] * $fout / $tref - $kfine * ([lindex $cycle 2] - $mean)}}]
+    puts stderr "every clean cycle of the pair is [expr {$late ? "late" : "early"}]; the residual is read with the kick bench's step"
+    return [list $kprop [expr {[::tcl::mathop::+ {*}$offsets] / [llength $offsets] - $sign * $kprop}]]
 }
 
 # The whole transistor loop started near lock from transistor data, OFFSET seconds late and
@@ -596,7 +606,7 @@ proc ::loop::locked {codes shift_trk kprop placing cycles offset step} {
     dict set settings preset_fraction $fraction
     lassign [pair placing $settings $placed $offset $placing] results cpu points
     set placing_cpu $cpu
-    lassign [pair_fit $results $code [expr {$code + $fraction / 1024.0}] $kfine] placing_kick placing_residual
+    lassign [pair_fit $results $code [expr {$code + $fraction / 1024.0}] $kfine $kprop] placing_kick placing_residual
     set fraction [expr {int(round($fraction - $placing_residual / $kfine * 1024))}]
     puts stderr [format "placing pair: kick %.4f MHz, residual %.4f MHz; fraction moved to %d" \
         [expr {$placing_kick * 1e-6}] [expr {$placing_residual * 1e-6}] $fraction]

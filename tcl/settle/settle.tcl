@@ -38,9 +38,18 @@ namespace eval ::settle {
         {"method=trap itl1=1000" 50e-12}
         {"method=trap itl1=1000" 20e-12}
     }
+    # The settling run's settings add the step guide's spacing. At ff it stopped at the
+    # detector's decision on an edge where fbclk met refclk within about a picosecond, with
+    # 5 ps guide corners, at every step limit and solver.
+    variable main_attempts {
+        {"method=trap klu noopiter" 200e-12 5e-12}
+        {"method=trap klu noopiter" 50e-12 5e-12}
+        {"method=trap klu noopiter" 200e-12 2e-12}
+        {"method=trap klu noopiter" 50e-12 2e-12}
+        {"method=trap itl1=1000" 50e-12 2e-12}
+    }
     # the settling run's pause between checks of its stop rule, in reference cycles
     variable chunk 8
-    variable guide_spacing 5e-12
     variable guide_before 5e-12
     variable guide_after 150e-12
     # the codes reach the DACs through the logic's bridges; the reference starts after this
@@ -320,7 +329,7 @@ proc ::settle::waves_names {} {
 # ring model in place of ring, lvlup, div2, div58 and obuf. SETTINGS holds the codes and the gear
 # fields; MODEL the ring_model parameters. The reference starts at REFERENCE_DELAY; with it at 1 s
 # and RST_END at 1 s the deck is the open-loop probe with the logic held in reset.
-proc ::settle::deck {settings model reference_delay track_start rst_end stop} {
+proc ::settle::deck {settings model reference_delay track_start rst_end stop {spacing 5e-12}} {
     variable tref
     set vdd [bench::param vdd]
     set driven $loop::driven
@@ -334,7 +343,7 @@ proc ::settle::deck {settings model reference_delay track_start rst_end stop} {
     lappend lines "vref ref_source 0 pulse(0 {vdd} $reference_delay 50p 50p $width $tref)"
     lappend lines "rref ref_source ref_pad 50" "cpad ref_pad 0 20f"
     if {$reference_delay < $stop} {
-        lappend lines {*}[step_guide $reference_delay $stop]
+        lappend lines {*}[step_guide $reference_delay $stop $spacing]
     }
 
     # transistor blocks
@@ -372,16 +381,15 @@ proc ::settle::deck {settings model reference_delay track_start rst_end stop} {
     return $text
 }
 
-# A source on no block's net whose corners, every guide_spacing from just before each edge of the
+# A source on no block's net whose corners, every SPACING from just before each edge of the
 # reference source to guide_after past it, hold the time step short while the receiver, detector,
 # logic and DACs switch. With 50 ps steps into those edges, or 10 ps corners, ngspice stopped on a
-# time step too small; between edges the step grows to max_step.
-proc ::settle::step_guide {reference_delay stop} {
+# time step too small; between edges the step grows to the run's step limit.
+proc ::settle::step_guide {reference_delay stop spacing} {
     variable tref
-    variable guide_spacing
     variable guide_before
     variable guide_after
-    return [loop::step_guide $reference_delay $stop $guide_spacing $guide_before $guide_after [expr {$tref / 2}]]
+    return [loop::step_guide $reference_delay $stop $spacing $guide_before $guide_after [expr {$tref / 2}]]
 }
 
 proc ::settle::run {name settings model reference_delay track_start rst_end stop} {
@@ -607,7 +615,7 @@ proc ::settle::steer {circuit reference_delay stop max_step fnominal lock_cycles
 proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps} {
     variable tref
     variable ratio
-    variable attempts
+    variable main_attempts
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
     set fnominal [model_value $model fnominal]
@@ -619,16 +627,17 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
     set rst_end [expr {$reference_delay + 0.5 * $tref}]
     set stop [expr {$reference_delay + ($cap + 0.5) * $tref}]
 
-    set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop]
     set retry_cpu 0.0
-    foreach attempt $attempts {
-        lassign $attempt solver max_step
+    foreach attempt $main_attempts {
+        lassign $attempt solver max_step spacing
+        set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop $spacing]
         regsub {^\.option [^\n]*} $circuit ".option $solver" circuit
         if {![catch {steer $circuit $reference_delay $stop $max_step $fnominal $lock_cycles $hold_cycles $limit_ps} result]} {
             break
         }
-        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result "$solver at a step limit of [format %.3g $max_step] s" \
-            [expr {$attempt eq [lindex $attempts end]}]]}]
+        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result \
+            "$solver at a step limit of [format %.3g $max_step] s and guide corners [format %.3g $spacing] s apart" \
+            [expr {$attempt eq [lindex $main_attempts end]}]]}]
     }
     lassign $result session last
     set path [file join [bench::dir] settle_main.txt]
