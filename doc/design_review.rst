@@ -66,7 +66,8 @@ covers the finding in this project, or says that the part is not built yet.
      - medium
      - The lock run stays on transistors. The steps use the two-run form, and the transistor run measures the kick's
        step against the model's.
-     - The cost per point is recorded in the README. kick_step_error_pct needs the two-run form (R14), not built yet.
+     - The cost of each loop run is recorded in the README. The loop bench prints kick_step_error_pct at tt, ss and ff
+       from the transistor runs (row kick_model).
 
 Second review
 -------------
@@ -155,23 +156,26 @@ plan against a cycle model of the loop arithmetic.
      - high
      - A staged change by a fixed rule in the RTL: the integral shift drops by one every 4 reference cycles, then the
        digital proportional step ends. The loop is judged at that rule.
-     - gear module in the RTL; loop bench runs the rule in the behavioural loop from ±50 ps and ±one count at eight request phases (model figures). The settling run of the two-run form is not built yet.
+     - gear module in the RTL; loop bench runs the rule in the behavioural loop from ±50 ps and ±one count at eight
+       request phases (model figures), and the settling run at tt, ss and ff runs it with the transistor detector
+       and DACs. Stages are 8 cycles since R23.
    * - R13
      - TIE against the clock's own best-fit period hid a 0.4% frequency error. The run started at 20 ps, its own lock
        limit. The detector window was the sweep step by construction.
      - medium
      - TIE against Tref/N with only the mean removed, a 50 ps start, settling within 5 ps, and a window found by
        bisection.
-     - tcltest cases of TIE (0.4% frequency error, ramp), held cycles and the window search; detector bench (row detector_window by bisection). The loop bench prints no lock or TIE figure until the two-run form is built.
+     - tcltest cases of TIE (0.4% frequency error, ramp), held cycles and the window search; detector bench (row
+       detector_window by bisection); the loop bench's settling run starts 50 ps off and stops by a count of held
+       cycles (rows lock, lock_hold, tie at tt, ss and ff).
    * - R14
      - The kit cells carry their layout parasitics, so the whole loop costs 21 ms a time point and one settled run
        takes about an hour a corner.
      - high
      - The two-run form in CI at every corner; the whole transistor run as a recorded make target.
-     - make loop-full for the whole transistor run: started once at tt with the repaired blocks, its open-loop probe
-       ran 58 CPU-minutes without finishing (design notes, the whole loop crawled from its start). make loop-settle
-       for the settling run and make loop-locked for the ten-cycle transistor run, both run at tt outside CI (19
-       and 70 CPU-minutes, far more than the plan's cost). The rows stay pending.
+     - The loop bench runs both runs of the two-run form at tt, ss and ff in CI, side by side with the model runs;
+       the README records each corner's time. make loop-full runs the whole transistor loop outside CI; its last
+       run is recorded in the README.
    * - R15
      - The kick was measured at codes the loop never runs, with a small load standing in for lvlup's input, so its step
        in the loop at ff is about 1.6 times the measured one.
@@ -186,9 +190,9 @@ plan against a cycle model of the loop arithmetic.
        least 128 cycles with a windowed FFT.
      - tcltest cases of a 1 MHz offset over ten cycles (about 10 ps of TIE) and of fref/8 and fref/32 tones within 0.2 dB.
        The RTL loads a preset fraction at reset for the start in lock. make loop-locked probes the whole deck at the
-       integer code and one above, places the reference and runs ten cycles: at tt it started 1.17 ps and 0.19 MHz
-       off and held 3.28 ps, outside CI. The settling run's 128-cycle hold gives TIE and spur at tt outside CI (make
-       loop-settle). Neither is in CI yet (about 100 CPU-minutes a corner together).
+       integer code and one above, places the preset fraction by a five-cycle pair and judges a ten-cycle pair
+       (R21); the settling run's hold of 64 cycles gives TIE and spur by a windowed FFT. Both in the loop bench at
+       tt, ss and ff.
    * - R17
      - A drift hop in acquisition gear while locked gives a 20 to 24 ps limit cycle and a −19 dBc tone at fref/8.
      - high

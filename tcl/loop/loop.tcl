@@ -25,19 +25,22 @@ namespace eval ::loop {
 
     # the logic's ring enable rises here, once the codes have reached the DACs
     variable enable_at 0.5e-9
-    # first feedback edge counted after this
-    variable settle 6e-9
-    # Locked run: the reference meets the first feedback edge after lock_start, and the probes
-    # read the frequency from settle to probe_stop. The ring's frequency settles by about a
-    # decade a nanosecond after its enable: 0.25 MHz off at 5 ns, 0.02 MHz at 6 ns, so the phase
-    # it still gains after 5 ns is below 0.02 ps.
+    # Transistor runs: the reference meets the first feedback edge after lock_start. The ring's
+    # frequency settles by about a decade a nanosecond after its enable: 0.25 MHz off at 5 ns,
+    # 0.02 MHz at 6 ns, so the phase it still gains after 5 ns is below 0.02 ps. The probes step
+    # as the runs do, with the step guide's finer steps after a reference edge every period
+    # from lock_start, and read the frequency over two whole periods from just after one such
+    # stretch to just after the next but one; probe_stop holds them and the slowest clk0 edge after.
     variable lock_start 5e-9
-    variable probe_stop 10e-9
+    variable probe_stop 13.7e-9
 
     # Not started in lock: a first error more than this off the planned start, or a frequency
     # left at the preset beyond what the kick takes up in ten cycles
     variable first_limit 2e-12
     variable residual_limit 0.05e6
+    # The kick is read on cycles that start at least this far from zero: in the loop the detector's
+    # decision turned at about +0.7 to +1 ps of error at the pins (tt)
+    variable clean_limit 1e-12
 
     # Solvers of the whole deck's operating point, tried in turn. Its gmin and source stepping
     # missed the point erratically, with small changes of any cell: KLU found it at tt and ss
@@ -98,8 +101,7 @@ proc ::loop::logic_lines {settings rst_end track_start ramp} {
 }
 
 # The deck of the whole loop. SETTINGS holds the codes (range band fine trim mod) and the gear
-# fields (k shift_acq shift_trk); with probe, sources stand in for the logic, and the reference is
-# held low. The operating point has the ring held and the counter in reset. With an empty GUESS
+# fields (k shift_acq shift_trk); with probe, the reference is held low and the logic in reset. The operating point has the ring held and the counter in reset. With an empty GUESS
 # the deck only finds that point and prints it to WAVES; otherwise it runs the transient and
 # writes WAVES, from the operating point found again with GUESS as nodesets.
 proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop waves guess} {
@@ -139,6 +141,8 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
     lappend lines "rref ref_source ref_pad 50" "cpad ref_pad 0 20f"
     if {[dict exists $settings guide] && $reference_delay < $stop} {
         lappend lines {*}[step_guide $reference_delay $stop $guide_spacing 0 $guide_after $tref]
+    } elseif {[dict exists $settings probe]} {
+        lappend lines {*}[step_guide $::loop::lock_start $stop $guide_spacing 0 $guide_after $tref]
     }
 
     # analog blocks
@@ -181,14 +185,12 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         lappend lines "xlogic_$net 0 vdd_logic ${net}_b $net INVx2_ASAP7_75t_R"
     }
 
-    # Open-loop probe: the logic's outputs from sources at its code levels, timed as the
-    # bridges drive them, with the reference held low
+    # The open-loop probe keeps the logic, held in reset with the reference low: sources in its
+    # place made trap take other steps, and the ring ran 1.1 MHz apart at ff
+    lappend lines {*}[logic_lines $settings $rst_end $track_start 20e-12]
+    set names [waves_names]
     if {[dict exists $settings probe]} {
-        lappend lines {*}[probe_sources $settings]
         set names {refclk fbclk clk0 early}
-    } else {
-        lappend lines {*}[logic_lines $settings $rst_end $track_start 20e-12]
-        set names [waves_names]
     }
     set vectors [lmap name $names {expr {$name in $blocks ? "i(vmeter_$name)" : "v($name)"}}]
     if {$guess eq ""} {
@@ -203,9 +205,7 @@ proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop 
         lappend lines ".endc"
     }
     set text [join $lines \n]
-    if {![dict exists $settings probe]} {
-        loopmodel::check_drivers loop $text
-    }
+    loopmodel::check_drivers loop $text
     return $text
 }
 
@@ -273,45 +273,19 @@ proc ::loop::run {name settings reference_delay track_start rst_end stop} {
     return [list $log $cpu [measure::read_wrdata $path [waves_names]]]
 }
 
-# Sources in place of the logic for the open-loop probe: each output's inverted net low before
-# the logic's first event, as the bridges drive it, then the code from 2 ps with a 20 ps edge,
-# and enable_b falling as the request passes the input bridge, the core, the output inverter
-# and the output bridge.
-proc ::loop::probe_sources {settings} {
-    variable driven
-    variable enable_at
-    set vdd [bench::param vdd]
-    set codes [dict create]
-    foreach {field width} {trim 2 mod 2 range 2 band 5 fine 6} {
-        set value [dict get $settings $field]
-        for {set bit 0} {$bit < $width} {incr bit} {
-            dict set codes $field$bit [expr {($value >> $bit) & 1}]
-        }
-    }
-    set lines {}
-    foreach net $driven {
-        if {$net eq "enable"} {
-            set fall [expr {$enable_at + 13e-12}]
-            lappend lines "vprobe_enable enable_b 0 pwl(0 {vdd} [format %.6g $fall] {vdd} [format %.6g [expr {$fall + 20e-12}]] 0)"
-            continue
-        }
-        set level [expr {[dict get $codes $net] ? 0 : $vdd}]
-        lappend lines "vprobe_$net ${net}_b 0 pwl(0 {vdd} 2p {vdd} 22p $level)"
-    }
-    return $lines
-}
-
 # Open-loop probe of the whole deck at the codes in SETTINGS, the reference held low: the first
-# feedback edge after lock_start, the frequency of clk0 from settle to probe_stop with the
+# feedback edge after lock_start, the frequency of clk0 over two reference periods with the
 # loop's loads, and the detector's idle decision (1 for early), on which the kick rests.
 proc ::loop::probe {name settings} {
-    variable settle
     variable lock_start
     variable probe_stop
     variable tref
+    variable guide_after
     set half [expr {[bench::param vdd] / 2}]
-    # every clk0 cycle of the window but two, so a missing edge fails
-    set least_edges [expr {int(($probe_stop - $settle) * 16 / $tref) - 2}]
+    set from [expr {$lock_start + $guide_after + 10e-12}]
+    set to [expr {$from + 2 * $tref}]
+    # every clk0 cycle of the window but one, so a missing edge fails
+    set least_edges [expr {int(2 * 16) - 1}]
     set path [file join [bench::dir] $name.txt]
     lassign [solve $name [dict merge $settings [dict create probe 1]] 1 1 1 $probe_stop $path] log cpu
     set waves [measure::read_wrdata $path {refclk fbclk clk0 early}]
@@ -320,13 +294,18 @@ proc ::loop::probe {name settings} {
     if {$first eq ""} {
         error "loop: no feedback edge after [expr {$lock_start * 1e9}] ns in $name; the ring or dividers did not start"
     }
+    # the first clk0 edge after each stretch's end, and the whole cycles between them
     lassign [dict get $waves clk0] times values
-    set edges [lmap edge [measure::crossings $times $values $half rise] {expr {$edge > $settle ? $edge : [continue]}}]
-    if {[llength $edges] < $least_edges} {
-        error "loop: only [llength $edges] clk0 edges after the settle in $name"
+    set edges [measure::crossings $times $values $half rise]
+    set start [lsearch -sorted -real -bisect $edges $from]
+    set end [lsearch -sorted -real -bisect $edges $to]
+    if {$start < 0 || $end + 1 >= [llength $edges] || $end - $start < $least_edges} {
+        error "loop: $name holds too few clk0 edges between [format %.3g $from] and [format %.3g $to] s"
     }
+    set first_edge [lindex $edges [expr {$start + 1}]]
+    set last_edge [lindex $edges [expr {$end + 1}]]
     lassign [dict get $waves early] times values
-    return [dict create frequency [measure::frequency $edges] first $first \
+    return [dict create frequency [expr {($end - $start) / ($last_edge - $first_edge)}] first $first \
         early [expr {[lindex $values end] > $half ? 1 : 0}] cpu $cpu points [blocks::time_points $log]]
 }
 
@@ -472,16 +451,16 @@ proc ::loop::short_run {name waves rst_end cycles} {
     return [dict create errors $errors late $late codes $fines tie_pp $tie_pp spur $spur power [expr {$current * $vdd}]]
 }
 
-# Cycles of a run that show the kick alone: the fine code at the preset's integer CODE, as in the
-# cycle before (a code step leaves the fine DAC settling into the next cycle), and an error at
-# the cycle's start at least LIMIT from zero, where the detector's decision is clear and agrees
-# with the error's sign. Returns them as {step late code} for measure::kick_fit.
+# Cycles of a run that show the kick alone: the fine code as in the cycle before (a code step
+# leaves the fine DAC settling into the next cycle; the preset's integer CODE runs before the
+# first), and an error at the cycle's start at least LIMIT from zero, where the detector's
+# decision agrees with the error's sign. Returns them as {step late code} for measure::kick_fit.
 proc ::loop::clean_cycles {run code limit} {
     set cycles {}
     set previous $code
     foreach error [lrange [dict get $run errors] 0 end-1] next [lrange [dict get $run errors] 1 end] \
             lagged [dict get $run late] fine [dict get $run codes] {
-        if {$fine == $code && $previous == $code && abs($error) >= $limit && $lagged == ($error > 0)} {
+        if {$fine == $previous && abs($error) >= $limit && $lagged == ($error > 0)} {
             lappend cycles [list [expr {$next - $error}] $lagged $fine]
         }
         set previous $fine
@@ -527,10 +506,10 @@ proc ::loop::pair {name settings placed offset cycles} {
 # residual is read with the kick taken as KPROP.
 proc ::loop::pair_fit {results code mean kfine {kprop {}}} {
     variable tref
-    variable first_limit
+    variable clean_limit
     set cycles {}
     dict for {run result} $results {
-        lappend cycles {*}[clean_cycles $result $code $first_limit]
+        lappend cycles {*}[clean_cycles $result $code $clean_limit]
     }
     set fout [expr {16.0 / $tref}]
     set late [lsort -unique [lmap cycle $cycles {lindex $cycle 1}]]

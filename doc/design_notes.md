@@ -375,6 +375,7 @@ At tt (earlier detector, 4-cycle gear stages) it stopped at cycle 123 with the w
 was still 6.6 ps: TIE read 9.80 ps and the largest tone −36.3 dBc at −9.9 MHz, both from the settling tail. The run
 now stops when it has held 64 cycles within ±5 ps in tracking gear, which also gives the 32 cycles of the lock window,
 and the window is those 64 cycles.
+
 ## The detector's tail is now reset while refclk is low
 
 With refclk low, bbpd's tail was held only by the input device whose gate was high, in weak inversion, and by its
@@ -550,3 +551,14 @@ loads fb_n, drove an output node with only its 0.17 fF wire load, and on fbclk's
 to 0.714 V on a 0.665 V supply; the precharged tail and drains rose 20 to 35 mV above the supply with it. A 2 fF
 load on that node (scaled by cscale) lets the same decks run at 200, 50 and 20 ps step limits at ss and at 2 and 2.5
 ps at ff.
+
+## Sources in the logic's place stepped the probe differently
+
+At ff the placing pair read the closed loop 1.10 MHz faster than the open-loop probes, whose preset it would have
+moved below its fine code. The two decks' clk0 edges drifted apart at 0.26 ps a nanosecond from the ring's release,
+long before the first reference edge. The probe, with sources in the logic's place, stepped at the bound throughout
+(1,600 points from 1 to 5 ns); the run's deck, with the logic through its bridges, took 1,786, 820 of them cut
+short at the ring's edges. Trap's phase error at 100 points a cycle is a few parts in 10,000, about 1 MHz at 4 GHz,
+so the frequency followed the step sequence. The run's own deck with the reference held off, run for 3 ns, gave its
+edges to 0.001 ps. The probes now run that deck, the logic held in reset and the reference held low, with the
+step guide's bursts every period from 5 ns as the runs have them after their first reference edge.
