@@ -13,7 +13,7 @@ deps:
 	scripts/setup
 
 # the main job: the loop bench at 4.0 GHz, typical corner (block measurements, the behavioural
-# loop, the settling run and the transistor run)
+# loop, the settling run and the transistor runs)
 loop: deps build
 	signoff sim $(CONFIG) loop --corner tt
 
@@ -34,7 +34,7 @@ loop-settle: build
 	$(call loop_config,settle,settle.tcl,90,1)
 	signoff sim $(BUILD)/loop_settle.toml settle --corner $(CORNER)
 
-# make loop-locked CORNER=ss (probes of the whole deck, then ten reference cycles on transistors)
+# make loop-locked CORNER=ss (probes of the whole deck, then the placing and judged pairs)
 loop-locked: build
 	$(call loop_config,locked,locked.tcl,90,1)
 	signoff sim $(BUILD)/loop_locked.toml locked --corner $(CORNER)

@@ -67,65 +67,37 @@ notes). These are model figures, the worst of the 32 runs.
 | cycles held within ±5 ps | 86 | 47 | 78 |
 | peak phase error | 60.5 ps | 62.0 ps | 62.2 ps |
 
-### Settling run (outside CI)
+### The loop bench
 
-`make loop-settle CORNER=tt` runs the first half of the two-run form: refrx, bias, the DACs, kick and bbpd on
-transistors, the RTL through d_cosim, and a Verilog-A ring (`model/ring.va`, continuous time, phase by `idt`) fitted at
+The loop bench runs at every corner. After the block measurements (the tuning runs and the kick bench's nominal run
+at the loop's codes) it runs three things side by side, each one ngspice process at a time: the 32 model runs, the
+settling run and the transistor runs, each of the last two in a folder of its own (`settle/`, `transistor/`) with its
+stderr there, so a long run can be watched. Every figure names its run below.
+
+The settling run keeps refrx, bias, the DACs, kick and bbpd on transistors and the RTL through d_cosim, and replaces
+the ring, lvlup, dividers and obuf by a Verilog-A ring (`model/ring.va`, continuous time, phase by `idt`) fitted at
 the corner to the transistor ring with all its loop loads, fed by the transistor DACs at eight settings around the
-preset (the current it draws and its frequency, both cubic in vring, plus 36 fF measured at tt). It starts at the
-preset less one count (3 LSB) with a 50 ps phase error, requests tracking at cycle 32, and runs 272 reference cycles.
-Figures from one run at tt on commit 24fe17e (model on transistor blocks, schematic), 32 minutes of wall time:
+preset (the current it draws and its frequency, both cubic in vring). It starts at the preset less one count with a
+50 ps phase error, requests tracking at cycle 32, and runs as a session that pauses every 8 reference cycles: it stops
+once it has held 64 cycles within ±5 ps in tracking gear, at most at cycle 320. The last 32 cycles give its lock error
+and the 64 its TIE and spurs of clk0 (from the model's phase): the reference spur, the larger line at fref and 2 fref
+either side, and the largest tone of the windowed spectrum from three bins to 2 fref either side, wherever it lies.
 
-| Figure | tt |
-|---|---|
-| fit error, current and frequency, worst of 8 settings | 0.023 µA, 0.26 MHz (0.09 LSB) |
-| model on the transistor DACs against the transistor ring, same codes | within 0.68 MHz |
-| model at the preset against the tuning runs | +0.62 MHz (0.22 LSB) |
-| first phase error, peak | 49.9 ps, 63.0 ps |
-| tracking gear from cycle; within ±5 ps from cycle | 59; 60 |
-| lock error, last 32 cycles | 0.90 ps |
-| cycles held within ±5 ps | 213 |
-| TIE of clk0 from the model's phase, 128-cycle hold | 5.76 ps peak to peak |
-| largest spur at multiples of fref/32, same hold | −43.2 dBc |
-| settling run's CPU | 1,128 s (102,650 points) |
+The transistor runs use the whole transistor deck (every block, the PHY load, the RTL through d_cosim). Two
+open-loop probes of that deck at the integer fine code and one above give the fine step and place the reference on
+the first feedback edge after 5 ns; the preset fraction puts the mean on 4.0 GHz. A placing pair of five cycles, one
+run started 4 ps late and one 4 ps early, reads the frequency that the closed loop leaves at that preset and moves
+the fraction by it; then the judged pair of ten cycles runs from the same starts. Each run must move its error back
+towards zero (with the modulator's pattern taken out), and the kick's step and the residual are fitted on the cycles
+that start at least 1 ps from zero with the fine code unchanged; the residual must stay within 0.05 MHz and the first
+error within 2 ps of its plan, or the bench stops as not started in lock. The probes and runs step at 2.5 ps (2 ps if
+that stops), with 1.25 ps steps for 150 ps after each reference edge.
 
-At ss the settling run's open-loop probe stops with a time step too small at 10.16 ns; hand runs traced it to bbpd's
-floating tail node and found that reltol 1e-4 passes, but with it the tt run settled at cycle 121 and held 152 of the
-160 cycles the bench needs, so the bench does not take it yet (design notes). ff was not run. At 26 minutes of CPU a
-corner with its fit, the run stays outside CI, and the lock, TIE and spur rows stay pending.
-
-### Transistor run (outside CI)
-
-`make loop-locked CORNER=tt` runs the second half: the whole transistor deck (every block, the PHY load, the RTL
-through d_cosim) for ten reference cycles, started in lock from transistor data. Open-loop probes of the whole deck,
-two at a time, measure the frequency at the integer fine code and one above with the kick idle, and the first feedback
-edge after the ring's enable; the run loads the preset fraction that puts the mean on 4.0 GHz and places the reference
-on the first feedback edge after 5 ns, and stops as not started in lock when the first error exceeds 2 ps or the
-fitted frequency residual 0.2 MHz. Probes and run step at 2.5 ps, with 1.25 ps steps for 150 ps after each reference
-edge; each clock's eight PHY inverters are one kit INVx4 and a source that draws seven more times its input current.
-Figures from one run of `make loop-locked CORNER=tt` on the bench's own tuning step (schematic):
-
-| Figure | tt |
-|---|---|
-| codes and gains from the block runs | range 2, band 15, fine 45; Kfine 2.845 MHz, kick 0.276 MHz |
-| probes: fine 45 and 46, preset fraction | 3.99958 GHz at fine 45; 250/1024 |
-| first phase error, frequency residual | −0.67 ps, −0.013 MHz |
-| lock error, ten cycles | 2.04 ps |
-| ring cycles per reference cycle | 16 in each of the ten |
-| kick step fitted on the run, against the kick bench | 0.270 MHz against 0.276 MHz (2.2%) |
-| TIE of clk0, ten cycles | 2.95 ps peak to peak |
-| largest spur at multiples of fref/2 | −41.7 dBc |
-| power of the analog blocks | 1.61 mW |
-| CPU: two probes, the ten cycles | 189 + 199 s, 1,155 s (25,273 points) |
-
-An earlier run at 1.25 ps steps with eight simulated PHY inverters and the codes given by hand locked at fine 44 and
-fraction 790, and gave 3.28 ps, a kick of 0.235 MHz, TIE 4.27 ps, −40.4 dBc and 1.61 mW for 4,215 s of CPU. The
-2.5 ps step reads the ring 1.34 MHz slower, so the two runs lock at different points; probes and run share one step.
-
-With the settling run's 0.90 ps, the two-run form gives a lock error of 2.04 ps at tt, TIE 5.76 ps and a spur of
-−41.7 dBc (both the worse of the two runs), but outside CI. Together the two runs take about 45 minutes of CPU at tt,
-more than CI can hold beside the benches, and ss and ff were not run (at ff the whole deck has no start, see the
-design notes), so the lock, TIE, spur, power and kick_model rows stay pending.
+The bench prints, as the rows read them: lock_error_ps, the worse of the settling run's last 32 cycles and the
+transistor runs' ten; held_cycles from the settling run; tie_pp_ps and spur_dbc, the worse of the settling run's hold
+and the transistor runs; power_mw and kick_step_error_pct from the transistor runs; model_gear_peak_ps from the
+model runs; and preset_error_lsb, the whole deck's open-loop frequency at the preset codes against the fitted ring
+model's, both with the kick at its mean.
 
 ## Running it
 
@@ -135,12 +107,12 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: builds the logic and the model, then runs the loop bench at the typical corner (block measurements and the behavioural loop) |
+| `make loop` | the main job: builds the logic and the model, then runs the loop bench at the typical corner (block measurements, the behavioural loop, the settling run and the transistor runs) |
 | `make test` | the tests: the measurement package's tcltest cases, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=kick CORNER=ss` | one bench at one corner while designing |
-| `make loop-settle CORNER=tt` | the settling run of the two-run form (ring model fitted to the transistor ring, every other block on transistors), outside CI |
-| `make loop-locked CORNER=tt` | the transistor run of the two-run form (ten cycles of the whole transistor loop started in lock), outside CI |
-| `make loop-full CORNER=tt` | the loop bench followed by the whole transistor loop (figures named `full_*`), outside CI |
+| `make loop-settle CORNER=tt` | the settling run alone, after the block measurements |
+| `make loop-locked CORNER=tt` | the transistor runs alone, after the block measurements |
+| `make loop-full CORNER=tt` | the whole transistor loop from a 50 ps start, settled and held (figures named `full_*`), outside CI |
 
 CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
 on a clean clone of commit 3717aa5, alone on an 8-core machine, took 1,670 s (28 minutes) and was green (SIGNOFF
@@ -176,9 +148,9 @@ devices. Digital inputs from the logic enter each block through a kit inverter i
 | fine_dac | fine5…fine0 pbias vring vdd vss | segmented current DAC, three thermometer and three binary bits, degenerated mirrors |
 | kick | early trim1 trim0 pbias nbias vring vdd vss | one degenerated source steered into vring while early is low, else into a dump at vring |
 | lvlup | inp inn outp outn vdd vss | differential restorer from 0-to-vring to full swing, one on each phase pair |
-| div2 | clk d2 vdd vss | TSPC divide-by-2 |
-| div58 | clk mod1 mod0 fbclk vdd vss | /5 to /8 counter of kit cells, modulus read at its terminal count |
-| bbpd | refclk fbclk early vdd vss | sense-amplifier flip-flop and NAND latch; early = 1 when fbclk leads |
+| div2 | clk d2 vdd vss | TSPC divide-by-2, a leakage keeper on its dynamic node so it has one state while the ring is held |
+| div58 | clk mod1 mod0 enable fbclk vdd vss | hand-written /5 to /8 counter of static flip-flops, modulus read at its terminal count, held in reset while enable is low |
+| bbpd | refclk fbclk early vdd vss | sense-amplifier flip-flop and NAND latch, every sense node and the tail reset while refclk is low; early = 1 when fbclk leads |
 | obuf | inp inn clk vdd vss | cross-coupled inverter chains driving eight kit INVx4 inputs and 10 fF |
 
 The ring's supply is the current that band_dac, fine_dac and kick push into vring, so the frequency follows that
@@ -187,8 +159,10 @@ feed div2, and ph3/ph7 feed a dummy.
 
 The ring's main inverters form one loop of eight inversions, which has a latched DC state. While enable is low the
 ring is held with ph0 low and ph4 high, so every phase pair is complementary, and a switched diode on vring takes the
-DAC current. Released, the ring starts in its differential mode. Every bench computes its operating point (or ramps
-its supply) with the ring held and then releases it; no deck puts a source on a phase.
+DAC current. The same enable holds div58 in reset, so its first fbclk rise comes on the first d2 rise after the
+release. Released, the ring starts in its differential mode. Every bench computes its operating point (or ramps its
+supply) with the ring held and the counter in reset and then releases both; no deck puts a source on a phase or on
+any other block's net.
 
 The kick's trim follows a rule the logic can run: its default trim equals the range code, so each range step adds a
 quarter of the base current on top of the scaling that the range code gives it through the bias.
@@ -204,7 +178,7 @@ has a 32-bit input vector and a 10-bit preset fraction, and the decks take the o
 |---|---|
 | loop_filter | accumulator of 6 integer and 10 fraction bits, gain by shift, integer clamped to k…62−k |
 | dsm | first-order delta-sigma from the fraction to fine[5:0], plus +k when late and −k when early |
-| gear | staged gear change: from the request, the shift drops by one every 4 cycles to the tracking shift, then k goes to 0 |
+| gear | staged gear change: from the request, each 8-cycle stage moves the integral shift one step to the tracking shift, then lowers k by one LSB, and tracking is set as k reaches 0 |
 | loop_core | d_cosim top: vectors in and out, early captured on refclk's falling edge |
 
 | loop_core input bits | Field | loop_core output bits | Field |
@@ -240,14 +214,16 @@ stops with an error when ngspice reports an error, aborts, or prints a failed me
 | startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds; a seeded run ends at its fifth rise | failures |
 | clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds (each clock's eight PHY inverters as one kit INVx4 and a source that draws seven more times its input current) | duty_error_pct, quadrature_error_ps |
 | dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change | count_errors |
-| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each, from the nominal's operating point as a guess; 3 ps steps, 2.5 ps at ff, edge times from cubics) | step_track_mhz (every run) |
+| kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each, from the nominal's operating point as a guess; 3 ps steps, 1.5 ps at ff, edge times from cubics) | step_track_mhz (every run) |
 | detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session | offset_ps, window_ps, clk_to_early_ps |
-| loop | the loop's block measurements at 4.0 GHz, then the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles | model_lock_error_ps, model_held_cycles, model_settle_cycle |
+| loop | the loop's block measurements at 4.0 GHz, then side by side the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles, the settling run and the transistor runs (see The loop bench) | lock_error_ps, held_cycles, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct, model_gear_peak_ps, preset_error_lsb; model_*, settle_*, transistor_* |
 
 The measurements follow the architecture's definitions. TIE is each edge's error against an ideal clock of period
 Tref/N with only the mean removed. A run counts as settled once the phase error stays within 5 ps, and held cycles
-count from the last time it left ±5 ps. The spur is read from a Hann-windowed FFT of a record of at least 128
-reference cycles, cut to a whole number of carrier periods, at every multiple of fref/32. The detector's window is the
+count from the last time it left ±5 ps. Spurs are read from a Hann-windowed FFT of clk0 over a whole number of
+carrier periods: the reference spur is the larger line at fref and 2 fref either side of the carrier, and the
+largest tone is the largest line from three bins off the carrier to 2 fref either side; the spur figure is the larger
+of the two. The settling run's hold of 64 reference cycles resolves tones down to fref/32. The detector's window is the
 skew range over which early is not within 10% of a rail at refclk's falling edge, where the logic captures it.
 
 Every loop deck gives each digital net one driver and checks, after the run, that every net the logic drives sits
