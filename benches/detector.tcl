@@ -362,15 +362,38 @@ proc session_simulate {key run delay} {
     set grid [expr {$longest_step * ceil($edge / $longest_step - 1e-9) - $longest_step}]
     set index [lsearch -sorted -real -bisect $times [expr {$edge - 1e-18}]]
     if {$index < 1 || abs([lindex $times $index] - $grid) > 1e-18 || abs([lindex $times $index+1] - $edge) > 1e-18} {
-        error "$run: the probe met the edge at [format %.6g $edge] s from [lindex $times $index] s, not from the prefix's grid point [format %.6g $grid] s"
+        return -code error -errorcode {DETECTOR OFF_GRID} \
+            "$run: the probe met the edge at [format %.6g $edge] s from [lindex $times $index] s, not from the prefix's grid point [format %.6g $grid] s"
+    }
+    return $waves
+}
+
+# The probe as both cycles in one run, from the prefix's start, with the prefix's and the
+# probe's longest step; its waves from the session's origin on, timed from it
+proc whole_simulate {key mismatch before run delay} {
+    set session [dict get $::sessions $key]
+    set origin [dict get $session origin]
+    set path [file join [bench::dir] $run.whole.data]
+    set body [circuit $mismatch $::first_edge [feedback_points [list [dict get $session previous] $delay]] \
+        [latch_state [expr {!$before}]]]
+    append body ".control\n[transient [expr {[dict get $session stop] + $origin}] $::longest_step]\n"
+    append body "set wr_singlescale\nwrdata $path v(refclk) v(fbclk) v(early) v(fb_source)\nrusage everything\n.endc\n"
+    analysis_time $run.whole [bench::run $run.whole $body]
+    set waves [measure::read_wrdata $path {refclk fbclk early fb_source}]
+    dict for {node wave} $waves {
+        lassign $wave times values
+        set index [expr {max(0, [lsearch -sorted -real -bisect $times $origin])}]
+        dict set waves $node [list [lmap time [lrange $times $index end] {expr {$time - $origin}}] [lrange $values $index end]]
     }
     return $waves
 }
 
 # Source DELAY after a clear decision BEFORE; returns {pin decision}, pin being fbclk against
-# refclk at the detector's pins
+# refclk at the detector's pins. A probe whose restart left the prefix's grid runs again as
+# both cycles in one run.
 set probes [dict create]
 set runs 0
+set whole_runs 0
 
 proc probe {name mismatch before delay} {
     global probes runs half
@@ -383,7 +406,14 @@ proc probe {name mismatch before delay} {
     if {![dict exists $::sessions $session]} {
         session_open $session $mismatch $before
     }
-    set waves [session_simulate $session $run $delay]
+    if {[catch {session_simulate $session $run $delay} waves options]} {
+        if {[dict get $options -errorcode] ne {DETECTOR OFF_GRID}} {
+            return -options $options $waves
+        }
+        puts stderr "$waves; run again as both cycles in one run"
+        incr ::whole_runs
+        set waves [whole_simulate $session $mismatch $before $run $delay]
+    }
     set reference [rises $run $waves refclk 1]
     set feedback [rises $run $waves fbclk 1]
 
@@ -661,7 +691,7 @@ foreach value $offsets {
 }
 set sigma [expr {sqrt($squares / ($seeds - 1))}]
 puts stderr "seed offsets (ps): [lmap value $offsets {format %.2f [expr {$value * 1e12}]}]"
-puts stderr "$runs probes, [format %.1f $analysis_seconds] s of ngspice analysis in all runs"
+puts stderr "$runs probes ($whole_runs run again in one run), [format %.1f $analysis_seconds] s of ngspice analysis in all runs"
 
 bench::figure offset_ps [expr {$offset * 1e12}]
 bench::figure offset_abs_ps [expr {abs($offset) * 1e12}]
@@ -670,3 +700,4 @@ bench::figure clk_to_early_ps [expr {$clock_to_early * 1e12}]
 bench::figure refrx_power_mw [expr {$refrx_power * 1e3}]
 bench::figure bbpd_power_mw [expr {$bbpd_power * 1e3}]
 bench::figure offset_sigma_ps [expr {$sigma * 1e12}]
+bench::figure whole_probe_runs $whole_runs

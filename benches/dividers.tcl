@@ -102,6 +102,14 @@ proc chain_lines {range band fine} {
     foreach net {clk0 clk0_n clk90 clk90_n spare spare_n divclk_n} {
         lappend lines "cload_$net $net 0 {0.5f*cscale}"
     }
+
+    # The lvlups are latches: with no hint the held point at range 0 band 31 fine 63 failed at ff.
+    # Every held point found has their n outputs high, as the tuning runs give it.
+    set nodesets {}
+    foreach output {clk0 clk90 divclk spare} {
+        lappend nodesets "v(${output}_n)={vdd}" "v($output)=0"
+    }
+    lappend lines ".nodeset [join $nodesets]"
     return $lines
 }
 

@@ -26,46 +26,64 @@ never changes gear.
 ## Results
 
 Every figure below comes from the schematic netlists (nothing is drawn on ASAP7), printed by the named bench in one
-run of `.ci/run` on a clean clone (see Running it), through `signoff run` at each corner. The kick, clocks and
-start-up benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run.
+run of `.ci/run` on a clean clone (see Running it), through `signoff run` at each corner. The kick, clocks,
+start-up and detector benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run (the
+detector its spread).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.233 | 2.176 | 1.729 | bands, schematic |
-| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.285 | 4.304 | 4.684 | bands, schematic |
-| least band overlap | ≥ 20 % | 88.2 | 97.9 | 91.3 | bands, schematic |
-| range code picked | | ×1.35 | ×1.35 | ×1.0 | bands, schematic |
-| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.715 | 0.786 | 0.568 | bands, schematic |
-| largest fine step, 20 seeds | ≤ 2 LSB | 1.223 | 1.187 | 1.371 | bands, schematic |
+| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.078 | 2.238 | 1.901 | bands, schematic |
+| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.060 | 4.695 | 5.042 | bands, schematic |
+| least band overlap | ≥ 20 % | 91.9 | 93.5 | 92.1 | bands, schematic |
+| range code picked | | 1 | 1 | 1 | bands, schematic |
+| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.675 | 0.730 | 0.595 | bands, schematic |
+| largest fine step, 20 seeds | ≤ 2 LSB | 1.279 | 1.230 | 1.348 | bands, schematic |
 | runs that fail to start, 42 | 0 | 0 | 0 | 0 | startup, schematic |
-| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.249 to 0.318 | 0.166 to 0.202 | 0.180 to 0.261 | kick, schematic |
-| ring gain near 4 GHz | | 6.29 MHz/µA | 3.35 MHz/µA | 8.15 MHz/µA | kick, schematic |
-| duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 1.20 | 1.07 | 2.69 (missed) | clocks, schematic |
-| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 4.08 (missed) | 4.60 (missed) | 5.22 (missed) | clocks, schematic |
+| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.238 to 0.283 | 0.198 to 0.227 | 0.243 to 0.294 | kick, schematic |
+| ring gain near 4 GHz | | 0.635 MHz/µA | 0.448 MHz/µA | 0.672 MHz/µA | kick, schematic |
+| duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 0.599 | 0.723 | 0.602 | clocks, schematic |
+| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 1.857 | 2.333 | 2.487 | clocks, schematic |
 | feedback count errors | 0 | 0 | 0 | 0 | dividers, schematic |
-| detector offset | ≤ 1 ps | 0.049 | −0.017 | −0.092 | detector, schematic |
-| detector window | ≤ 1 ps | 0.0063 | 0.0060 | 0.0071 | detector, schematic |
-| detector offset sigma, 20 seeds | | 0.49 ps | 0.69 ps | 0.35 ps | detector, schematic |
-| lock error, TIE, spur, power, kick against model | | open | open | open | the two-run form is not in CI (signoff/pending); tt outside CI below |
+| detector offset | ≤ 1 ps | 0.387 | 0.386 | 0.227 | detector, schematic |
+| detector window | ≤ 1 ps | 0.0068 | 0.0090 | 0.0079 | detector, schematic |
+| detector offset sigma, 20 seeds | | 0.48 ps | 0.68 ps | 0.34 ps | detector, schematic |
+| lock error (lock_typical at tt, lock) | ≤ 20 ps | 4.36 | 6.67 | 6.72 | worse of settling run (last 32 cycles) and transistor runs (ten cycles) |
+| settling run, last 32 cycles | | 3.65 | 3.57 | 1.01 | settling run, ring model on transistor blocks |
+| transistor runs, largest error of ten cycles | | 4.36 | 6.67 | 6.72 | transistor runs, schematic |
+| cycles held within ±5 ps (lock_hold) | ≥ 32 | 65 | 66 | 65 | settling run |
+| TIE of clk0, peak to peak | ≤ 10 ps | 5.70 | 5.56 | 7.18 | worse of settling run's hold (4.09, 4.43, 4.31) and transistor runs |
+| spur (at ss; stretch −35 dBc) | ≤ −30 dBc | −39.6 | −44.3 | −41.2 | worse of settling run's hold and transistor runs, below |
+| power of the analog blocks | ≤ 12 mW at tt | 5.75 mW | 5.14 mW | 7.04 mW | transistor runs, schematic |
+| kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 1.4 | 5.6 | 17.5 | transistor runs, schematic |
+| largest phase error after tracking is set (gear_peak_ps) | ≤ 10 ps | 7.31 | 6.54 | 6.68 | model, worst of 32 runs |
+| whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.55 | 0.66 | 0.16 | transistor probes against the settling run's fit |
 
-The duty and spacing misses stand in signoff/pending with their measured causes, and doc/design_notes.md has both.
-Both spacing misses and the ff duty miss are at 2.5 GHz; at 4.0 GHz the worst spacing error is 2.53, 2.88 and 2.21 ps.
+The spur row is the larger of two runs and two lines each. The settling run's hold (64 cycles) gives the reference
+spur (the larger line at fref and 2 fref either side) and the largest tone anywhere in the spectrum: at tt the
+largest tone, −39.6 dBc at +13.9 MHz from the carrier, sets the row (reference spur −98.1 dBc); at ss the
+transistor runs' largest line at multiples of fref/2, −44.3 dBc, sets it (the settling run's largest tone −46.0 dBc
+at −103.4 MHz, reference spur −88.5 dBc); at ff the transistor runs' −41.2 dBc (settling run: tone −56.8 dBc at
++36.7 MHz, reference spur −95.3 dBc). The transistor runs' ten cycles resolve only multiples of fref/2.
+
+The kick_model figure at ff, 17.5%, is the transistor runs' 0.209 MHz against the kick bench's 0.253 MHz at the same
+codes; at tt and ss the two agree within 1.4% and 5.6%. The design notes keep the earlier finding that the step in the
+whole loop reads lower than the kick bench's.
 
 The loop bench runs the behavioural loop (the Verilog-A oscillator on the corner's measured Kfine and kick, the RTL
-through d_cosim) 32 times a corner: from a 50 ps late or early start, one count (7.8 MHz) fast or slow, with the gear
-request at each of cycles 32 to 39, at a 40 ps maximum step (the former 10 ps step was not converged; see the design
-notes). These are model figures, the worst of the 32 runs.
+through d_cosim) 32 times a corner: from a 50 ps late or early start, one count fast or slow, with the gear request
+at each of cycles 32 to 39, at a 40 ps maximum step. These are model figures, the worst of the 32 runs.
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
-| Kfine, measured | 2.84 MHz | 1.58 MHz | 2.54 MHz |
-| kick step, measured | 0.276 MHz | 0.169 MHz | 0.206 MHz |
-| k, acquisition shift, tracking shift | 2, 8, 2 | 3, 9, 2 | 2, 8, 2 |
-| gear change, request to tracking | 27 cycles | 31 cycles | 27 cycles |
-| lock error, last 32 of 192 cycles | 2.10 ps | 2.09 ps | 2.53 ps |
-| last cycle beyond ±5 ps | 106 | 145 | 114 |
-| cycles held within ±5 ps | 86 | 47 | 78 |
-| peak phase error | 60.5 ps | 62.0 ps | 62.2 ps |
+| Kfine, measured | 2.65 MHz | 2.12 MHz | 2.76 MHz |
+| kick step, measured | 0.253 MHz | 0.200 MHz | 0.253 MHz |
+| k, acquisition shift, tracking shift | 2, 8, 2 | 3, 8, 2 | 2, 8, 2 |
+| gear change, request to tracking | 63 cycles | 71 cycles | 63 cycles |
+| lock error, last 32 cycles of the run | 2.74 ps (166 cycles) | 4.38 ps (174) | 4.74 ps (166) |
+| last cycle beyond ±5 ps | 114 | 137 | 129 |
+| cycles held within ±5 ps | 52 | 37 | 37 |
+| peak phase error | 61.5 ps | 59.7 ps | 60.9 ps |
+| largest phase error after tracking is set | 7.31 ps | 6.54 ps | 6.68 ps |
 
 ### The loop bench
 
@@ -84,20 +102,27 @@ and the 64 its TIE and spurs of clk0 (from the model's phase): the reference spu
 either side, and the largest tone of the windowed spectrum from three bins to 2 fref either side, wherever it lies.
 
 The transistor runs use the whole transistor deck (every block, the PHY load, the RTL through d_cosim). Two
-open-loop probes of that deck at the integer fine code and one above give the fine step and place the reference on
-the first feedback edge after 5 ns; the preset fraction puts the mean on 4.0 GHz. A placing pair of five cycles, one
+open-loop probes of that same deck, the logic held in reset and the reference held low, at the integer fine code and
+one above give the fine step and place the reference on the first feedback edge after 5 ns; the preset fraction puts the mean on 4.0 GHz. A placing pair of five cycles, one
 run started 4 ps late and one 4 ps early, reads the frequency that the closed loop leaves at that preset and moves
 the fraction by it; then the judged pair of ten cycles runs from the same starts. Each run must move its error back
 towards zero (with the modulator's pattern taken out), and the kick's step and the residual are fitted on the cycles
 that start at least 1 ps from zero with the fine code unchanged; the residual must stay within 0.05 MHz and the first
 error within 2 ps of its plan, or the bench stops as not started in lock. The probes and runs step at 2.5 ps (2 ps if
-that stops), with 1.25 ps steps for 150 ps after each reference edge.
+that stops), with 1.25 ps steps for 150 ps after each reference edge (in the probes, after each period from 5 ns),
+since trap's frequency error at these steps is of the order of the residual (design notes).
 
 The bench prints, as the rows read them: lock_error_ps, the worse of the settling run's last 32 cycles and the
 transistor runs' ten; held_cycles from the settling run; tie_pp_ps and spur_dbc, the worse of the settling run's hold
 and the transistor runs; power_mw and kick_step_error_pct from the transistor runs; model_gear_peak_ps from the
 model runs; and preset_error_lsb, the whole deck's open-loop frequency at the preset codes against the fitted ring
 model's, both with the kick at its mean.
+
+The sign-off's kick fault (the steering switches on the wrong phase of early) is aimed at the kick bench. The same
+patch was also applied by hand to a copy of commit 7b72f59 and the transistor runs alone (`make loop-locked`'s bench)
+were run at tt on the unpatched block measurements: the placing pair read a kick of −0.243 MHz, and the judged pair
+stopped the bench with "transistor_late did not correct: its error went from 3.51 ps to 6.41 ps, 5.72 ps without
+the modulator's pattern" (kick fitted at −0.221 MHz). The settling run was not run with the patch.
 
 ## Running it
 
@@ -115,24 +140,17 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 | `make loop-full CORNER=tt` | the whole transistor loop from a 50 ps start, settled and held (figures named `full_*`), outside CI |
 
 CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
-on a clean clone of commit 3717aa5, alone on an 8-core machine, took 1,670 s (28 minutes) and was green (SIGNOFF
-OPEN); the figures above come from that run. The sign-off reported 1,471 s for its benches and 175 s for the kick
-fault, which runs after them. The benches keep all eight cores busy, so CI is bound by their CPU: a run of the
-revision before, with two runs outside CI sharing the machine, took 2,167 s. The longest jobs were the bands bench at
-ff (22 minutes: its band sweep steps at 2.5 ps, where a lvlup's flip stops trap at 4 ps), the dividers bench at ff
-(15 minutes, 2.5 ps for the same reason) and the kick bench (11 minutes a corner: tuning, the nominal run, then the
-20 seeds four at a time). The sign-off starts the benches in the order of their first row, and the project's own rows
-are ordered so that its eight slots stay full.
+on a clean clone of commit @COMMIT@ took @CITIME@ and was green (SIGNOFF OPEN); the figures above come from that run.
+The specification aims CI at 30 minutes, and CI misses that aim: the loop bench at three corners is the longest job,
+and the loop bench at ff, which starts when a slot frees, sets the end. @LOOPTIMES@ In each loop bench the settling
+run (8.5 to 11 CPU-minutes with its fit) runs beside the transistor runs (two probes, then the placing pair and
+the judged pair, each pair two ngspice processes at once; 33 to 35 CPU-minutes, counted on a loaded machine), so the
+transistor runs set each corner's time. The sign-off starts the benches in the order of their first row, and the
+locked limits file's rows come first, so bands and clocks start before the loop; the loop's own rows come first
+among the project's own. With the kick bench's seeds four at a time and each loop bench's four processes, more than
+eight ngspice processes run at once for most of the run (a load of about 17 on 8 cores was read at 10 minutes).
 
-The whole transistor loop (`make loop-full`) has not given a figure with the repaired blocks. Its first run at tt
-crawled in the open-loop probe (58 CPU-minutes for 10.8 ns, unfinished), which the design notes trace to the KLU
-solver on the deck that holds both the counter and the detector; the loop decks now use the sparse solver for the
-transient, at about 55 ms a time point on a loaded machine, so a settled run would take several hours a corner. At ff
-the counter's own operating point fails, so the whole deck has no start there. Both runs of the
-specification's two-run form work at tt outside CI (`make loop-settle`, `make loop-locked`, see Results), but they
-cost about 100 CPU-minutes a corner together. The loop bench in CI therefore prints block measurements and model
-figures only, and the rows of the transistor loop (lock, TIE, spur, power, the kick's step against the model's) stand
-in signoff/pending.
+@FULLRUN@
 
 ## Blocks
 

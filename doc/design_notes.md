@@ -562,3 +562,18 @@ short at the ring's edges. Trap's phase error at 100 points a cycle is a few par
 so the frequency followed the step sequence. The run's own deck with the reference held off, run for 3 ns, gave its
 edges to 0.001 ps. The probes now run that deck, the logic held in reset and the reference held low, with the
 step guide's bursts every period from 5 ns as the runs have them after their first reference edge.
+
+## The dividers bench's held point at ff on the new ring
+
+The first CI run with the scaled ring, the hand-written counter and the detector's dummy load stopped the dividers
+bench at ff: the operating point of its first range run (range 0, band 31, fine 63, ring held) failed with a time
+step too small. The dividers bench had not been run at ff since the ring was scaled. Its decks now give the lvlups'
+n outputs high as nodesets, as the tuning runs and the clocks bench do.
+
+## A detector probe left the prefix's grid at ff
+
+The same CI run stopped the detector bench at ff in its seeds: seed 16's 78th probe met the edge from 450.02 ps, not
+from the prefix's 50 ps grid point at 450 ps, so its steps through the edge were not those of one continuous run.
+The detector bench had not been run at ff since the dummy stage's 2 fF load. A probe whose restart leaves the grid
+now runs again as both cycles in one run, at the prefix's steps, and the bench prints how many did
+(whole_probe_runs).
