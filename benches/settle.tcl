@@ -28,6 +28,8 @@ dict with gains {}
 # The charge the ring takes up beyond its mean current when vring steps, held by a source: 35.2
 # to 36.5 fF over eight 1.5 mV steps from 0.383 to 0.395 V at tt. With the ring's 3.4 mS it is
 # an 11 ps time constant against 4 ns reference cycles, so it is not refitted at each corner.
+# Measured on the ring before it drew eight times the current; not measured again. The wider
+# ring's conductance and charge grow together, so its time constant should stay far below a cycle.
 set capacitance 36e-15
 
 # Fit: the transistor ring with its loads on the transistor DACs at the tuned band from fine 0 to

@@ -221,7 +221,7 @@ plan against a cycle model of the loop arithmetic.
      - A leakage keeper on div2's dynamic node and a hand-written static counter held in reset while the ring's
        enable is low. Every loop deck finds its own operating point with no source on a block's net.
      - dividers bench at tt, ss and ff (count row, first edge after release); every deck of the loop bench at tt, ss
-       and ff, whose operating point comes from the deck itself (KLU, or the sparse solver at ff).
+       and ff, whose operating point comes from the deck itself (KLU, or the sparse solver where KLU misses it, as at ss).
    * - R21
      - The ten-cycle transistor run could not fail: started within 2 ps and 0.2 MHz, ten cycles stay within about
        10 ps with the kick reversed, and the spur was read only at multiples of fref/2.

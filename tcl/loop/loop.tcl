@@ -43,9 +43,10 @@ namespace eval ::loop {
     variable clean_limit 1e-12
 
     # Solvers of the whole deck's operating point, tried in turn. Its gmin and source stepping
-    # missed the point erratically, with small changes of any cell: KLU found it at tt and ss
-    # and the sparse solver at ff, each where the other failed, and 1000 direct Newton
-    # iterations found it where 100 had sent KLU to stepping that failed.
+    # missed the point erratically, with small changes of any cell; KLU and the sparse solver
+    # each found it where the other failed (KLU at tt and ff, the sparse solver at ss, on the
+    # present cells), and 1000 direct Newton iterations found it where 100 had sent KLU to
+    # stepping that failed.
     variable op_solvers {"method=trap klu itl1=1000" "method=trap itl1=1000"}
 }
 

@@ -100,6 +100,10 @@ preset (the current it draws and its frequency, both cubic in vring). It starts 
 once it has held 64 cycles within ±5 ps in tracking gear, at most at cycle 320. The last 32 cycles give its lock error
 and the 64 its TIE and spurs of clk0 (from the model's phase): the reference spur, the larger line at fref and 2 fref
 either side, and the largest tone of the windowed spectrum from three bins to 2 fref either side, wherever it lies.
+The ring fit and the settling run each try a list of solver and step settings in turn when one stops with a time step
+too small (`tcl/settle/settle.tcl`); in CI at tt and ss the first setting runs, and at ff the fit runs at its second
+(the sparse solver) and the settling run at its third (guide corners 2 ps apart in place of 5 ps), with the failed
+attempts' CPU counted.
 
 The transistor runs use the whole transistor deck (every block, the PHY load, the RTL through d_cosim). Two
 open-loop probes of that same deck, the logic held in reset and the reference held low, at the integer fine code and
@@ -140,15 +144,18 @@ signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the
 | `make loop-full CORNER=tt` | the whole transistor loop from a 50 ps start, settled and held (figures named `full_*`), outside CI |
 
 CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
-on a clean clone of commit @COMMIT@ took @CITIME@ and was green (SIGNOFF OPEN); the figures above come from that run.
-The specification aims CI at 30 minutes, and CI misses that aim: the loop bench at three corners is the longest job,
-and the loop bench at ff, which starts when a slot frees, sets the end. @LOOPTIMES@ In each loop bench the settling
-run (8.5 to 11 CPU-minutes with its fit) runs beside the transistor runs (two probes, then the placing pair and
-the judged pair, each pair two ngspice processes at once; 33 to 35 CPU-minutes, counted on a loaded machine), so the
-transistor runs set each corner's time. The sign-off starts the benches in the order of their first row, and the
-locked limits file's rows come first, so bands and clocks start before the loop; the loop's own rows come first
-among the project's own. With the kick bench's seeds four at a time and each loop bench's four processes, more than
-eight ngspice processes run at once for most of the run (a load of about 17 on 8 cores was read at 10 minutes).
+on a clean clone of commit 4efe2c7 took 1,847 s (31 minutes) and was green (SIGNOFF OPEN, 21 of 33 rows met, the
+rest in signoff/pending); the figures above come from that run. It shared the 8-core machine with one other
+ngspice process (the `make loop-full` run below). The sign-off reported 1,760 s for its benches and 76 s for the
+kick fault, which runs after them. The specification aims CI at 30 minutes, and CI misses that aim by the loop bench:
+it took 22 minutes at tt and at ss, both started with the sign-off, and 25 minutes at ff, which started 3.7 minutes
+in, when a slot freed, and set the end. In each loop bench the settling run (8.5 to 11 CPU-minutes with its fit) runs
+beside the transistor runs (two probes, then the placing pair and the judged pair, each pair two ngspice processes
+at once; 33 to 35 CPU-minutes), so the transistor runs set each corner's time. The sign-off starts the benches in the
+order of their first row, and the locked limits file's rows come first, so bands and clocks start before the loop;
+the loop's own rows come first among the project's own. With the kick bench's seeds four at a time and each loop
+bench's four processes, more than eight ngspice processes run at once for most of the run (a load of about 17 on 8
+cores was read 10 minutes in), and the CPU figures above are read on a machine that runs them all.
 
 @FULLRUN@
 
@@ -233,7 +240,7 @@ stops with an error when ngspice reports an error, aborts, or prints a failed me
 | clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds (each clock's eight PHY inverters as one kit INVx4 and a source that draws seven more times its input current) | duty_error_pct, quadrature_error_ps |
 | dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change | count_errors |
 | kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each, from the nominal's operating point as a guess; 3 ps steps, 1.5 ps at ff, edge times from cubics) | step_track_mhz (every run) |
-| detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session | offset_ps, window_ps, clk_to_early_ps |
+| detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session, or runs both cycles in one run where the restart leaves the first cycle's time grid | offset_ps, window_ps, clk_to_early_ps, whole_probe_runs |
 | loop | the loop's block measurements at 4.0 GHz, then side by side the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles, the settling run and the transistor runs (see The loop bench) | lock_error_ps, held_cycles, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct, model_gear_peak_ps, preset_error_lsb; model_*, settle_*, transistor_* |
 
 The measurements follow the architecture's definitions. TIE is each edge's error against an ideal clock of period
