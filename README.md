@@ -105,16 +105,17 @@ too small (`tcl/settle/settle.tcl`); in CI at tt and ss the first setting runs, 
 (the sparse solver) and the settling run at its third (guide corners 2 ps apart in place of 5 ps), with the failed
 attempts' CPU counted.
 
-The transistor runs use the whole transistor deck (every block, the PHY load, the RTL through d_cosim). Two
-open-loop probes of that same deck, the logic held in reset and the reference held low, at the integer fine code and
-one above give the fine step and place the reference on the first feedback edge after 5 ns; the preset fraction puts the mean on 4.0 GHz. A placing pair of five cycles, one
-run started 4 ps late and one 4 ps early, reads the frequency that the closed loop leaves at that preset and moves
-the fraction by it; then the judged pair of ten cycles runs from the same starts. Each run must move its error back
-towards zero (with the modulator's pattern taken out), and the kick's step and the residual are fitted on the cycles
-that start at least 1 ps from zero with the fine code unchanged; the residual must stay within 0.05 MHz and the first
-error within 2 ps of its plan, or the bench stops as not started in lock. The probes and runs step at 2.5 ps (2 ps if
-that stops), with 1.25 ps steps for 150 ps after each reference edge (in the probes, after each period from 5 ns),
-since trap's frequency error at these steps is of the order of the residual (design notes).
+The transistor runs use the whole transistor deck (every block, the PHY load, the RTL through d_cosim). Two open-loop
+probes of that same deck, the logic held in reset and the reference held low, at the integer fine code and one above
+give the fine step and place the reference on the first feedback edge after 5 ns; the preset fraction puts the mean
+on 4.0 GHz. A placing pair of five cycles, one run started 4 ps late and one 4 ps early, reads the frequency that the
+closed loop leaves at that preset and moves the fraction by it; then the judged pair of ten cycles runs from the same
+starts. Each run must move its error back towards zero (with the modulator's pattern taken out), and the kick's step
+and the residual are fitted on the cycles that start at least 1 ps from zero with the fine code unchanged; the
+residual must stay within 0.05 MHz and the first error within 2 ps of its plan, or the bench stops as not started in
+lock. The probes and runs step at 2.5 ps (2 ps if that stops), with 1.25 ps steps for 150 ps after each reference
+edge (in the probes, after each period from 5 ns), since trap's frequency error at these steps is of the order of the
+residual (design notes).
 
 The bench prints, as the rows read them: lock_error_ps, the worse of the settling run's last 32 cycles and the
 transistor runs' ten; held_cycles from the settling run; tie_pp_ps and spur_dbc, the worse of the settling run's hold
@@ -157,7 +158,13 @@ the loop's own rows come first among the project's own. With the kick bench's se
 bench's four processes, more than eight ngspice processes run at once for most of the run (a load of about 17 on 8
 cores was read 10 minutes in), and the CPU figures above are read on a machine that runs them all.
 
-@FULLRUN@
+The whole transistor loop (`make loop-full CORNER=tt`) ran once on the resized ring, on commit 7b72f59, sharing the
+machine with two CI runs for about an hour of its 114 minutes: every block on transistors and the RTL through
+d_cosim, from the preset with a 50 ps start, the gear request at cycle 16, and 176 reference edges (the probes with
+the step guide, the run without). It settled within ±5 ps from cycle 78 and held the remaining 98 cycles, with a lock
+error of 2.70 ps over the last 32, TIE 2.91 ps peak to peak and a largest line of −40.2 dBc at multiples of fref/8
+over those 32 cycles, and 5.75 mW. It took 6,439 CPU seconds at 11.3 ms a time point (schematic). ss and ff were not
+run.
 
 ## Blocks
 
