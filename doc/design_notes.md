@@ -364,9 +364,11 @@ probe with one step-guide burst read 0.23 MHz faster, so the 1.25 ps guide after
 closed-loop runs' frequency against the probes' as well; without it a run stopped with a time step too small at its
 first reference edge (tt, new ring). The cycles in which the code stepped to the upper code read the fine step 0.1
 to 0.8 MHz above the probes' static step, since the fine DAC settles into the cycle after. The transistor runs now
-start once 4 ps late and once 4 ps early, and the kick and the residual are fitted together on the cycles at the
-integer code that follow one at the same code and start at least 2 ps from zero. A short placing pair, stepped as
-the judged pair is, moves the preset fraction by the residual it reads before the pair that is judged.
+start once 4 ps late and once 4 ps early, and the kick and the residual are fitted together on the cycles whose fine
+code is that of the cycle before and that start at least 1 ps from zero. The first rule kept only cycles at the
+integer code at least 2 ps from zero, and read the kick 29.5% off at ss; refitted by the present rule, the same runs
+read 13.9%, and the CI run's (with the probes of the next note) 5.6%. A short placing pair, stepped as the judged
+pair is, moves the preset fraction by the residual it reads before the pair that is judged.
 
 ## The settling run's hold took in the gear change's tail
 
