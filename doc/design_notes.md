@@ -367,7 +367,7 @@ to 0.8 MHz above the probes' static step, since the fine DAC settles into the cy
 start once 4 ps late and once 4 ps early, and the kick and the residual are fitted together on the cycles whose fine
 code is that of the cycle before and that start at least 1 ps from zero. The first rule kept only cycles at the
 integer code at least 2 ps from zero, and read the kick 29.5% off at ss; refitted by the present rule, the same runs
-read 13.9%, and the CI run's (with the probes of the next note) 5.6%. A short placing pair, stepped as the judged
+read 13.9%, and the CI run's (its probes on the runs' own deck) 5.6%. A short placing pair, stepped as the judged
 pair is, moves the preset fraction by the residual it reads before the pair that is judged.
 
 ## The settling run's hold took in the gear change's tail
