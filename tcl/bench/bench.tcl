@@ -142,6 +142,33 @@ proc ::bench::finish {name status message allowed_failures} {
     return $text
 }
 
+# After run NAME stopped with MESSAGE at SETTING (its solver or step limit): its CPU seconds,
+# with its log kept as NAME.failedN.log, where its log matches one of PATTERNS and another
+# setting is left (LAST false); every other failure stops the bench
+proc ::bench::retry_cost {name message setting last patterns} {
+    variable failed
+    set log [file join [dir] $name.log]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set retried 0
+    foreach pattern $patterns {
+        if {[string match $pattern $text]} {
+            set retried 1
+        }
+    }
+    if {$last || !$retried} {
+        error $message
+    }
+    if {![info exists failed($name)]} {
+        set failed($name) 0
+    }
+    set kept [file join [dir] $name.failed[incr failed($name)].log]
+    file rename -force $log $kept
+    puts stderr "$name: stopped with $setting, run again with the next setting ($kept)"
+    return [expr {[regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds] ? $seconds : 0.0}]
+}
+
 # Several runs at once, one ngspice process each, as RUNS {name body ...}; returns the logs by
 # name. Each is checked as bench::run checks one, after all have ended.
 proc ::bench::run_all {runs} {

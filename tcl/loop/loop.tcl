@@ -102,9 +102,10 @@ proc ::loop::logic_lines {settings rst_end track_start ramp} {
 }
 
 # The deck of the whole loop. SETTINGS holds the codes (range band fine trim mod) and the gear
-# fields (k shift_acq shift_trk); with probe, the reference is held low and the logic in reset. The operating point has the ring held and the counter in reset. With an empty GUESS
-# the deck only finds that point and prints it to WAVES; otherwise it runs the transient and
-# writes WAVES, from the operating point found again with GUESS as nodesets.
+# fields (k shift_acq shift_trk); with probe, the reference is held low and the logic in reset.
+# The operating point has the ring held and the counter in reset. With an empty GUESS the deck
+# only finds that point and prints it to WAVES; otherwise it runs the transient and writes WAVES,
+# from the operating point found again with GUESS as nodesets.
 proc ::loop::transistor_deck {settings reference_delay track_start rst_end stop waves guess} {
     variable tref
     variable guide_spacing
@@ -221,20 +222,9 @@ proc ::loop::operating_point {name text path} {
         if {![catch {bench::run $name $text} log]} {
             return [list [bench::op_values $path] [expr {$cpu + [blocks::cpu_seconds $log]}]]
         }
-        set message $log
-        set handle [open [file join [bench::dir] $name.log]]
-        set log [read $handle]
-        close $handle
-        if {![string match "*operating point could not be simulated*" $log]} {
-            error $message
-        }
-        regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $log -> seconds
-        set cpu [expr {$cpu + ([info exists seconds] ? $seconds : 0.0)}]
-        set kept [file join [bench::dir] $name.failed[lsearch -exact $op_solvers $solver].log]
-        file rename -force [file join [bench::dir] $name.log] $kept
-        puts stderr "$name: no operating point with $solver, run again with the next solver ($kept)"
+        set cpu [expr {$cpu + [bench::retry_cost $name $log $solver [expr {$solver eq [lindex $op_solvers end]}] \
+            {"*operating point could not be simulated*"}]}]
     }
-    error "$name: no solver of [join $op_solvers {, }] found the operating point"
 }
 
 # Run the deck NAME: its operating point first, then the transient from it. Returns the
@@ -285,8 +275,8 @@ proc ::loop::probe {name settings} {
     set half [expr {[bench::param vdd] / 2}]
     set from [expr {$lock_start + $guide_after + 10e-12}]
     set to [expr {$from + 2 * $tref}]
-    # every clk0 cycle of the window but one, so a missing edge fails
-    set least_edges [expr {int(2 * 16) - 1}]
+    # every clk0 cycle of the two periods but one, so a missing edge fails
+    set least_edges [expr {2 * 16 - 1}]
     set path [file join [bench::dir] $name.txt]
     lassign [solve $name [dict merge $settings [dict create probe 1]] 1 1 1 $probe_stop $path] log cpu
     set waves [measure::read_wrdata $path {refclk fbclk clk0 early}]
@@ -580,8 +570,8 @@ proc ::loop::locked {codes shift_trk kprop placing cycles offset step} {
 
     # The placing pair, then the fraction moved by the residual it leaves. The runs step at
     # 1.25 ps for 150 ps after each reference edge, where the receiver, the detector and the
-    # logic switch (at 2.5 ps throughout a run stopped there at tt); the probes have no edge
-    # there, and the placing pair takes up what the finer steps move.
+    # logic switch (at 2.5 ps throughout a run stopped there at tt); the probes take the same
+    # finer steps every period, and the placing pair takes up what the closed loop moves.
     dict set settings guide 1
     dict set settings preset_fraction $fraction
     lassign [pair placing $settings $placed $offset $placing] results cpu points

@@ -412,25 +412,10 @@ proc ::settle::run {name settings model reference_delay track_start rst_end stop
     return [list $log [measure::read_wrdata $path [waves_names]] [expr {$cpu + [blocks::cpu_seconds $log]}]]
 }
 
-# After run NAME stopped with MESSAGE at SETTING (its solver or step limit): its CPU seconds, with
-# its log kept as NAME.failedN.log, where it stopped with a time step too small or found no
-# operating point and another setting is left (LAST false); every other failure stops the bench
+# After run NAME stopped with MESSAGE at SETTING: its CPU seconds where it stopped with a time
+# step too small or found no operating point and another setting is left (bench::retry_cost)
 proc ::settle::retry_cost {name message setting last} {
-    variable failed
-    set log [file join [bench::dir] $name.log]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {$last || !([string match "*Timestep too small*" $text] || [string match "*operating point could not be simulated*" $text])} {
-        error $message
-    }
-    if {![info exists failed($name)]} {
-        set failed($name) 0
-    }
-    set kept [file join [bench::dir] $name.failed[incr failed($name)].log]
-    file rename -force $log $kept
-    puts stderr "$name: stopped with $setting, run again with the next setting ($kept)"
-    return [expr {[regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds] ? $seconds : 0.0}]
+    return [bench::retry_cost $name $message $setting $last {"*Timestep too small*" "*operating point could not be simulated*"}]
 }
 
 # Times at which (FNOMINAL t + drift) / DIVIDE - OFFSET rises through a whole number
