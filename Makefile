@@ -1,13 +1,16 @@
 # schooner-clock build
 
-BUILD    := build
-LOOP_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
+BUILD     := build
+LOOP_RTL  := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
+LOGIC_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/regs.sv rtl/sequencer.sv rtl/freq_search.sv \
+             rtl/lock_detect.sv rtl/drift_track.sv rtl/pll_logic.sv
 
-CONFIG   := signoff/schooner.toml
+CONFIG    := signoff/schooner.toml
 
-.PHONY: deps build lint synth-check cosim osdi test unit signoff loop loop-full loop-settle loop-locked bench clean
+.PHONY: deps build lint synth-check cosim bringup driver-test osdi test unit signoff loop loop-full loop-settle \
+        loop-locked bench clean
 
-build: lint synth-check cosim osdi
+build: lint synth-check cosim osdi bringup
 
 deps:
 	scripts/setup
@@ -45,7 +48,7 @@ CORNER ?= tt
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-unit:
+unit: driver-test
 	tclsh tests/all.tcl
 
 signoff: build
@@ -59,6 +62,7 @@ test: deps build
 
 lint:
 	verilator --lint-only -Wall --top-module loop_core $(LOOP_RTL)
+	verilator --lint-only -Wall --top-module pll_logic $(LOGIC_RTL)
 
 # Yosys's abc can hang with a long TMPDIR, so it gets /tmp.
 synth-check:
@@ -69,6 +73,12 @@ synth-check:
 	    -p 'check -assert' \
 	    -p 'select -assert-none t:$$*latch* t:$$_DLATCH* t:$$_SR*' \
 	    -p 'tee -q -o $(BUILD)/synth/loop_core.stat stat'
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/pll_logic.log \
+	    -p 'read_slang $(LOGIC_RTL) --top pll_logic' \
+	    -p 'synth -top pll_logic' \
+	    -p 'check -assert' \
+	    -p 'select -assert-none t:$$*latch* t:$$_DLATCH* t:$$_SR*' \
+	    -p 'tee -q -o $(BUILD)/synth/pll_logic.stat stat'
 
 cosim: $(BUILD)/cosim/loop_core.so
 
@@ -80,13 +90,47 @@ $(BUILD)/cosim/loop_core.so: $(LOOP_RTL)
 	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
-osdi: $(BUILD)/osdi/vco.osdi $(BUILD)/osdi/ring.osdi
+BRINGUP_RTL   := driver/bringup.sv $(LOGIC_RTL)
+BRINGUP_C     := driver/pll_driver.c driver/bringup_dpi.c
+DRIVER_CFLAGS := -std=c99 -pedantic -O2 -Wall -Wextra -Werror
+
+# The bring-up top (simulation only): the logic with the C driver behind a DPI bus master
+bringup: $(BUILD)/bringup/bringup.so
+
+# vlnggen compiles the C files only for Verilator's own executable; its library link takes the shim,
+# verilated.o, verilated_threads.o and Vlng__ALL.a alone. So the library is linked again here with the
+# driver's objects and Verilator's DPI support, and --no-undefined makes a missing DPI function fail now
+# rather than when ngspice loads the library.
+$(BUILD)/bringup/bringup.so: $(BRINGUP_RTL) $(BRINGUP_C) driver/pll_driver.h
+	rm -rf $(BUILD)/bringup
+	mkdir -p $(BUILD)/bringup
+	cd $(BUILD)/bringup && ngspice vlnggen -- --top-module bringup $(abspath $(BRINGUP_RTL) $(BRINGUP_C)) > vlnggen.log 2>&1
+	test -f $(BUILD)/bringup/.so || { cat $(BUILD)/bringup/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	rm $(BUILD)/bringup/.so
+	gcc $(DRIVER_CFLAGS) -fpic -c driver/pll_driver.c -o $(BUILD)/bringup/pll_driver.o
+	gcc $(DRIVER_CFLAGS) -fpic -c driver/bringup_dpi.c -o $(BUILD)/bringup/bringup_dpi.o
+	cd $(BUILD)/bringup && g++ -shared -Wl,--no-undefined _obj_dir/verilator_shim.o _obj_dir/verilated.o \
+	    _obj_dir/verilated_threads.o _obj_dir/verilated_dpi.o pll_driver.o bringup_dpi.o _obj_dir/Vlng__ALL.a \
+	    -pthread -o bringup.so
+
+# the driver's own logic against a register model in C
+driver-test:
+	mkdir -p $(BUILD)/driver-test
+	gcc $(DRIVER_CFLAGS) -o $(BUILD)/driver-test/test_driver driver/pll_driver.c driver/tests/mock_bus.c \
+	    driver/tests/test_driver.c
+	$(BUILD)/driver-test/test_driver
+
+osdi: $(BUILD)/osdi/vco.osdi $(BUILD)/osdi/ring.osdi $(BUILD)/osdi/osc.osdi
 
 $(BUILD)/osdi/vco.osdi: model/vco.va
 	mkdir -p $(BUILD)/osdi
 	openvaf $< -o $@
 
 $(BUILD)/osdi/ring.osdi: model/ring.va
+	mkdir -p $(BUILD)/osdi
+	openvaf $< -o $@
+
+$(BUILD)/osdi/osc.osdi: model/osc.va
 	mkdir -p $(BUILD)/osdi
 	openvaf $< -o $@
 

@@ -26,7 +26,8 @@ covers the finding in this project, or says that the part is not built yet.
      - high
      - Band search with fine held, W = 256, nearest count kept, fine range 1.8 band steps, a rail retry, and an
        acquisition gear on the integral path.
-     - Not built yet (frequency search, logic bench, model cold starts).
+     - logic bench (cold starts at N = 10, 12, 14 and 16 with the target at a band's low and high edge); model bench
+       cold starts at N = 16 and 10 at tt, ss and ff (lock_time).
    * - R3
      - The ring swings 0 to vring (about 0.4 V at 2.5 GHz), but div2 and the buffers run from vdd. Their PMOS see
        little gate drive, so the TSPC loses its dynamic node and the buffer draws crowbar current.
@@ -44,7 +45,8 @@ covers the finding in this project, or says that the part is not built yet.
        away and loss-of-lock fires at every hop.
      - high
      - Hop size learned from the accumulator across the previous hop, each hop in acquisition gear with the flags held.
-     - Not built yet (drift tracking, model long run).
+     - Replaced by R17's fix. logic bench (drift_first_crossing, drift_known_boundary). The model's long run with a
+       temperature ramp is not built yet.
    * - R6
      - A steered kick scaled ×10 drops its mean current by 9 Ip at the gear change, 3.6 MHz beyond what tracking holds.
      - medium
@@ -54,13 +56,15 @@ covers the finding in this project, or says that the part is not built yet.
      - The modulator's carry wraps: a 6.10 accumulator gives 0 to 64, and 64 on six bits reads 0.
      - medium
      - The integer part is clamped to k…62−k, so that neither the carry nor the ±k acquisition step wraps.
-     - RTL clamp in loop_filter. The logic bench at both rails is not built yet.
+     - RTL clamp in loop_filter; logic bench with each rail held for 4,000 cycles in both gears (rail_high_tracking,
+       rail_low_tracking, rail_high_acquisition, rail_low_acquisition).
    * - R8
      - The detector's output changes 30 to 60 ps after the refclk edge on which the logic would capture it, so decisions
        are lost or doubled.
      - medium
      - early is captured on the falling edge of refclk.
-     - RTL capture in loop_core, used in the transistor loop run. The flow's constraints are not built yet.
+     - RTL capture in loop_core and pll_logic; logic bench (capture_falling_edge: early changing 10 ps before and after
+       the falling edge). The flow's constraints are not built yet.
    * - R9
      - At about 3.6 ms a point the lock run takes 19 minutes and the step runs 25 and 52 minutes a corner.
      - medium
@@ -118,7 +122,9 @@ A second reading of the plan and the specification raised five more cases. None 
      - medium
      - Hold the fine code at 32 in the band search, and on a retry shift the fine code by the measured band step before
        repeating the last steps.
-     - Not built yet (frequency search, logic bench). Listed as pending.
+     - Built: the band search holds fine at 32, and a retry shifts the fine code by the counted band step before it
+       repeats the last two fine steps, with the whole fine search at the new band where those do not bracket the
+       target. logic bench (fine_result_low_rail, no_reach_bottom).
 
 Review of the first closed loop
 -------------------------------
@@ -198,13 +204,16 @@ plan against a cycle model of the loop arithmetic.
      - high
      - A known boundary hops in tracking gear with its own hop size from a table; a first crossing uses acquisition
        gear with lock lowered.
-     - Not built yet (drift tracking, logic bench, model long run). Listed as pending.
+     - logic bench (drift_known_boundary, and drift_first_crossing with a two-count error in the counted hop). The
+       model's long run across two hops is not built yet. Listed as pending.
    * - R18
      - The search accepts a fine result of 4 whose lock point is 1.2, inside the clamp, so the mean code sticks at 2
        once k goes to 0 and lock never asserts.
      - medium
      - Accept a fine result only k + c + 1 LSB inside the DAC's ends, and measure "near a rail" from the clamp.
-     - Not built yet (frequency search, logic bench). Listed as pending.
+     - logic bench (fine_result_low_rail: lock point 1.2, the retry locks in the next band; fine_result_high_rail:
+       lock point 62.1 in band 31, calibration-fail). The search probes even codes only, so results of exactly 4 and 59
+       do not arise.
    * - R19
      - The detector's tail node floated while refclk was low, so fbclk's edges rang it above the supply, the
        settling run's probe stopped at ss, and the first decision after the operating point differed from later ones.

@@ -80,6 +80,8 @@ module loop_core (
         .k               (k_acq),
         .preset          (preset),
         .preset_fraction (preset_fraction),
+        .load            (1'b0),
+        .load_value      (16'd0),
         .next_whole      (next_whole),
         .next_fraction   (next_fraction)
     );

@@ -4,7 +4,7 @@
 // code. Once per reference cycle it moves by 1 << shift fraction LSBs against the detector's
 // decision (down when the feedback clock was early). The integer part stays within k to 62 - k,
 // so that neither the modulator's carry nor the acquisition step of k LSB takes the fine code
-// past 0 or 63.
+// past 0 or 63. A load sets the accumulator, within the clamp, to the search's result or a drift hop.
 module loop_filter (
     input  logic        clk,
     input  logic        rst,
@@ -13,6 +13,8 @@ module loop_filter (
     input  logic [1:0]  k,
     input  logic [5:0]  preset,
     input  logic [9:0]  preset_fraction,
+    input  logic        load,
+    input  logic [15:0] load_value,
     output logic [5:0]  next_whole,
     output logic [9:0]  next_fraction
 );
@@ -28,6 +30,7 @@ module loop_filter (
     logic [16:0] lowered;
     logic [16:0] raised;
     logic [5:0]  start;
+    logic [15:0] loaded;
     logic [15:0] next;
 
     // clamp from k
@@ -43,10 +46,16 @@ module loop_filter (
     // step by gear
     assign step = 16'd1 << shift;
 
+    // a load within the clamp
+    assign loaded = (load_value < floor) ? floor
+                  : (load_value > ceiling) ? ceiling
+                  : load_value;
+
     // clamped update
     assign lowered = {1'b0, level} - {1'b0, step};
     assign raised  = {1'b0, level} + {1'b0, step};
     assign next    = rst   ? {start, preset_fraction}
+                   : load  ? loaded
                    : early ? ((lowered[16] || lowered[15:0] < floor) ? floor : lowered[15:0])
                    : ((raised > {1'b0, ceiling}) ? ceiling : raised[15:0]);
 

@@ -220,28 +220,24 @@ proc ::settle::fit_read {name count} {
     return [dict create levels $results fbclk_rise $rise rise_count [llength $rise_times]]
 }
 
-# Least-squares polynomial of DEGREE through the points {x y}: coefficients from the constant up
-proc ::settle::polyfit {points degree} {
-    set size [expr {$degree + 1}]
-    if {[llength $points] < $size} {
-        error "polyfit: [llength $points] points for degree $degree"
+# Linear least squares: coefficients for the basis values ROWS against VALUES, by the normal
+# equations with Gaussian elimination and partial pivoting
+proc ::settle::least_squares {rows values} {
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] < $size} {
+        error "least_squares: [llength $rows] points for $size coefficients"
     }
-    # normal equations, solved by Gaussian elimination with partial pivoting
     set matrix {}
     for {set row 0} {$row < $size} {incr row} {
-        set line {}
-        for {set column 0} {$column <= $size} {incr column} {
-            lappend line 0.0
-        }
-        lappend matrix $line
+        lappend matrix [lrepeat [expr {$size + 1}] 0.0]
     }
-    foreach point $points {
-        lassign $point x y
+    foreach basis $rows value $values {
         for {set row 0} {$row < $size} {incr row} {
+            set left [lindex $basis $row]
             for {set column 0} {$column < $size} {incr column} {
-                lset matrix $row $column [expr {[lindex $matrix $row $column] + pow($x, $row + $column)}]
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $left * [lindex $basis $column]}]
             }
-            lset matrix $row $size [expr {[lindex $matrix $row $size] + $y * pow($x, $row)}]
+            lset matrix $row $size [expr {[lindex $matrix $row $size] + $left * $value}]
         }
     }
     for {set pivot 0} {$pivot < $size} {incr pivot} {
@@ -252,7 +248,7 @@ proc ::settle::polyfit {points degree} {
             }
         }
         if {abs([lindex $matrix $best $pivot]) < 1e-300} {
-            error "polyfit: singular normal equations"
+            error "least_squares: singular normal equations"
         }
         set swap [lindex $matrix $pivot]
         lset matrix $pivot [lindex $matrix $best]
@@ -272,6 +268,26 @@ proc ::settle::polyfit {points degree} {
         lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
     }
     return $result
+}
+
+# Least-squares polynomial of DEGREE through the points {x y}: coefficients from the constant up
+proc ::settle::polyfit {points degree} {
+    set size [expr {$degree + 1}]
+    if {[llength $points] < $size} {
+        error "polyfit: [llength $points] points for degree $degree"
+    }
+    set rows {}
+    set values {}
+    foreach point $points {
+        lassign $point x y
+        set row {}
+        for {set power 0} {$power < $size} {incr power} {
+            lappend row [expr {pow($x, $power)}]
+        }
+        lappend rows $row
+        lappend values $y
+    }
+    return [least_squares $rows $values]
 }
 
 proc ::settle::polyval {coefficients x} {

@@ -133,13 +133,16 @@ the modulator's pattern" (kick fitted at −0.221 MHz). The settling run was not
 
 The project needs `signoff`, the sign-off command installed on this machine, and only its verdict counts: a run is
 signed off when its last line is SIGNOFF PASS. It also needs ngspice 45 with the ASAP7 BSIM-CMG model under
-`$PDK_ROOT`, Verilator, OpenVAF, Yosys and Debian's tcl and tcllib, which `make deps` installs or checks.
+`$PDK_ROOT`, Verilator, Icarus Verilog, OpenVAF, Yosys, gcc and Debian's tcl and tcllib, which `make deps` installs or
+checks.
 
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: builds the logic and the model, then runs the loop bench at the typical corner (block measurements, the behavioural loop, the settling run and the transistor runs) |
-| `make test` | the tests: the measurement package's tcltest cases, then `signoff run` on every configuration in signoff/ |
+| `make test` | the tests: the measurement package's tcltest cases and the driver's tests, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=kick CORNER=ss` | one bench at one corner while designing |
+| `make driver-test` | the bring-up driver's own tests (part of `make test`) |
+| `make bringup` | the bring-up library for d_cosim: the logic, the bus master and the driver |
 | `make loop-settle CORNER=tt` | the settling run alone, after the block measurements |
 | `make loop-locked CORNER=tt` | the transistor runs alone, after the block measurements |
 | `make loop-full CORNER=tt` | the whole transistor loop from a 50 ps start, settled and held (figures named `full_*`), outside CI |
@@ -201,17 +204,85 @@ quarter of the base current on top of the scaling that the range code gives it t
 
 ## Logic
 
-The integral path is synthesisable SystemVerilog in `rtl/`. It runs on refclk inside ngspice through d_cosim and
-Verilator. early is captured on the falling edge of refclk, because the detector resolves 23 to 48 ps after the
-rising edge. ngspice's bridge generator reads no port wider than 32 bits and orders ports its own way, so loop_core
-has a 32-bit input vector and a 10-bit preset fraction, and the decks take the order from the generated `inputs.h`.
+The logic is synthesisable SystemVerilog in `rtl/`, clocked by refclk (250 MHz). Only the feedback counter runs on
+fbclk, as a Gray code. early and the Gray count are captured on the falling edge of refclk, because the detector
+resolves 23 to 48 ps after the rising edge and the count changes on fbclk's edges, which sit on refclk's rising edge
+in lock. The top, `pll_logic`, holds the modules below.
 
 | Module | Function |
 |---|---|
-| loop_filter | accumulator of 6 integer and 10 fraction bits, gain by shift, integer clamped to k…62−k |
+| regs | register block on a simple bus; refuses illegal writes with the bus error and changes nothing |
+| sequencer | reset, bias settle (1 µs), ring enable, range, band and fine search, acquisition, the staged gear change, lock detection, tracking; calibration-fail when no band reaches the target |
+| freq_search | counts fbclk over W reference cycles: range from the bank's two ends, band by a binary search with fine at 32 keeping the nearest count, fine by binary steps on the first and then the last window; a result is accepted only outside the margin of each rail and with the target bracketed by its probes (one slow and one fast, or one within an edge); otherwise the band steps, the fine code shifts by the counted band step and the last two fine steps repeat, with the whole fine search at that band where they do not bracket the target |
+| lock_detect | lock on a window that counts W within one edge with no run of one early sign over 64; loss-of-lock on a window off by more, or a longer run |
+| drift_track | in tracking, a fine code held within 2 LSB of the clamp for 64 cycles steps the band by one; the accumulator moves by that boundary's hop size from a 31-entry table learned at its last crossing (tracking gear, integral step raised up to 16 times and staged back, lock kept), or by the counted band step on a first crossing (acquisition gear, lock lowered, loss-of-lock held low until the staged change ends) |
+| loop_filter | accumulator of 6 integer and 10 fraction bits, gain by shift, integer clamped to k…62−k, loaded by the search and the hops |
 | dsm | first-order delta-sigma from the fraction to fine[5:0], plus +k when late and −k when early |
 | gear | staged gear change: from the request, each 8-cycle stage moves the integral shift one step to the tracking shift, then lowers k by one LSB, and tracking is set as k reaches 0 |
-| loop_core | d_cosim top: vectors in and out, early captured on refclk's falling edge |
+
+The search's range rule keeps the range code when the target count W lies between a quarter and three quarters of the
+way from the bank's bottom count (band 0, fine 0) to its top (band 31, fine 63), and otherwise moves it one step, at
+most three times in one direction. The band search holds the fine code at 32 rather than at 16, so that the nearest
+band leaves the lock point within about half a band step of mid-code either way (design review, S5).
+
+### Registers
+
+The bus has a 4-bit word address, 16-bit data, one-cycle write and read strobes, and a response the next cycle with
+`pready`, and `perr` when the access is refused. Reserved bits of a write are ignored.
+
+| Address | Register | Access | Fields (reset value) | Refused writes |
+|---|---|---|---|---|
+| 0x0 | CTRL | RW | [0] start calibration from the beginning (reads 0); [1] stop: back to reset, ring off, flags low (reads 0); [2] manual: run the loop from MANUAL's codes with no search (0); [3] range_fixed: take MANUAL's range and skip the range search (0); [4] drift tracking on (1) | start and stop together |
+| 0x1 | DIVIDE | RW | [4:0] N (16); a write from the range step on restarts the search with the new N | odd, below 10 or above 16 |
+| 0x2 | WIN_RANGE | RW | [9:0] range window in reference cycles (128) | 0 |
+| 0x3 | WIN_BAND | RW | [9:0] band and lock window (256) | 0 |
+| 0x4 | WIN_FINE | RW | [9:0] first fine window (256) | 0 |
+| 0x5 | WIN_FINE_LAST | RW | [9:0] last fine window (512) | 0 |
+| 0x6 | GAIN | RW | [1:0] k (2); [5:2] acquisition shift (8); [9:6] tracking shift (2); [11:10] kick trim (1) | k = 0, or acquisition shift not above tracking shift |
+| 0x7 | MARGIN | RW | [5:0] fine accept margin m, a result is accepted within m…63−m (7) | 0, or above 24 |
+| 0x8 | MANUAL | RW | [1:0] range (1); [6:2] band (16); [12:7] fine (32) | none |
+| 0x9 | STATUS | RO | [0] lock; [1] loss-of-lock; [2] calibration-fail; [3] busy; [4] tracking; [8:5] state (0 reset, 1 bias, 2 enable, 3 range, 4 band, 5 fine, 6 acquire, 7 gear, 8 lock detection, 9 tracking, 10 calibration-fail) | every write |
+| 0xA | CODES | RO | [1:0] range; [6:2] band; [12:7] fine | every write |
+| 0xF | ID | RO | 0x5C10 | every write |
+
+### Bring-up driver
+
+`driver/pll_driver.c` is the C bring-up code. It talks to the register block through three callbacks (read, write,
+wait a number of reference cycles) and a context pointer, so the same code runs on a CPU's bus or in simulation.
+`pll_bringup` checks the configuration before it touches the bus, reads the ID, writes DIVIDE, the windows, GAIN,
+MARGIN and MANUAL and reads each back, starts calibration, polls STATUS until lock or calibration-fail or a time-out
+counted in reference cycles, and reads CODES. Every refused access, time-out and bad state returns its own error code
+(`pll_error_name` gives its name).
+
+In simulation, `driver/bringup.sv` wraps `pll_logic` with a bus master that calls the C side once every refclk edge
+through DPI. The C side runs `pll_bringup` as a coroutine (ucontext), so each bus access yields to the simulator
+until the access completes. `make bringup` builds the pair into `build/bringup/bringup.so` with ngspice's vlnggen,
+which the model bench loads through d_cosim. The library's one input and one output vector carry:
+
+| Input bits | Field | Output bits | Field |
+|---|---|---|---|
+| 0 | refclk, inverted | 1:0 | range |
+| 1 | early, inverted | 6:2 | band |
+| 2 | fbclk, inverted | 12:7 | fine |
+| 3 | power-on reset | 13 | ring enable |
+| 5:4 | N = 10 + 2 × code | 15:14 | modulus |
+| 6 | start with a fixed range (for a target no band reaches) | 17:16 | kick trim |
+| 8:7 | that range | 18 | lock |
+| 10:9 | k | 19 | loss-of-lock |
+| 14:11 | acquisition shift | 20 | calibration-fail |
+| 18:15 | tracking shift | 21 | tracking |
+| 20:19 | kick trim | 22 | driver done |
+| | | 24:23 | driver result: 0 running, 1 locked, 2 calibration failed, 3 time-out or bus error |
+
+`make driver-test` runs the driver's own tests against a register model in C that refuses illegal writes and can be
+told to time out, never lock, fail calibration or return a wrong ID; `make test` includes them.
+
+### Integral path of the loop decks
+
+The loop bench's transistor and settling decks start from preset codes, so they run the integral path alone,
+`loop_core`, through d_cosim. ngspice's bridge generator reads no port wider than 32 bits and orders ports its own
+way, so loop_core has a 32-bit input vector and a 10-bit preset fraction, and the decks take the order from the
+generated `inputs.h`.
 
 | loop_core input bits | Field | loop_core output bits | Field |
 |---|---|---|---|
@@ -232,7 +303,7 @@ has a 32-bit input vector and a 10-bit preset fraction, and the decks take the o
 
 The loop bench sets k from the measured fine LSB for the planned ±5 MHz of acquisition step (k = ⌈5 MHz / Kfine⌉, at
 most 3), the tracking shift for an integral step of a twentieth of the kick's step, and the acquisition shift for
-about 0.6 MHz a cycle. The register block will hold these.
+about 0.6 MHz a cycle. GAIN holds the same fields, and the model bench's driver writes them from the same rule.
 
 ## Benches
 
@@ -266,10 +337,11 @@ within 10% of a rail at every reference edge after reset; it stops with the net'
 | Folder | Contents |
 |---|---|
 | cells/ | one analog block a file |
-| rtl/ | the integral path and its gear |
+| rtl/ | the logic: register block, sequencer, search, lock detection, drift tracking and the integral path |
+| driver/ | the C bring-up driver, its tests against a register model, and the bring-up top with its DPI bus master |
 | model/ | the Verilog-A oscillator of the behavioural loop and the fitted ring of the settling run |
 | benches/ | the benches, Tcl scripts that write and run ngspice decks |
 | tcl/ | packages: bench (ngspice runs), measure (waveform measurements), blocks, loop, loopmodel, settle |
-| tests/ | tcltest cases of the measurements; tests/cases holds their inputs, tests/faults the planted bugs |
+| tests/ | tcltest cases of the measurements; tests/logic the logic bench, its loop model and the reset test; tests/cases holds the tcltests' inputs, tests/faults the planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |

@@ -579,3 +579,41 @@ from the prefix's 50 ps grid point at 450 ps, so its steps through the edge were
 The detector bench had not been run at ff since the dummy stage's 2 fF load. A probe whose restart leaves the grid
 now runs again as both cycles in one run, at the prefix's steps, and the bench prints how many did
 (whole_probe_runs).
+
+## Lock detection waited for toggles that tracking does not give
+
+The first lock detector asked for a window with no run of one early sign longer than 8 cycles, the rule that
+detects settling in acquisition gear. In tracking gear the kick alone moves the phase, 0.2 ps a reference cycle at
+4 GHz, so one 2.5 ps step of the modulator takes about 12 cycles to undo, and a locked loop never met the rule: the
+logic bench's cold starts with lock points at 16.0, 24.0 and 39.5 counted exactly W in every window and never raised
+lock. A lock window now allows runs up to 64 cycles, the loss-of-lock limit, and the settling rule of acquisition
+keeps its 8.
+
+## The known hop's raised integral step went the wrong way
+
+The integral step is 1 << shift fraction LSBs, so raising it means a larger shift. The first drift tracker lowered
+the shift for a hop across a known boundary, which made the step smaller, and the hop raised loss-of-lock in the
+first smoke run. The hop now adds up to 4 to the shift (at most 16 times the step, capped at 15) and takes one back
+every 8 cycles.
+
+## The counted band step divided by a difference of zero
+
+The rail retry and the first-crossing hop shift the fine code by the band step, counted in fine LSB as the band
+search's step in counts over the fine search's counts per LSB. Taken from two close fine probes that counted the same,
+the divisor was zero and the step saturated at 63, so the retries in the logic bench failed at three of four starting
+phases. The fine search's count difference now comes from its first probe and the probe farthest from it, 8 to 14
+LSB apart. A dead ring gave the same zero, and with the fine margin at 1 the search then accepted fine 62 and waited
+in acquisition for ever. The search now fails calibration when the second band window counts within one edge of the
+first, eight bands away, which a working ring never does (about 20 counts or more at N = 16, range 0, ss, W = 256),
+and the logic bench holds a dead ring and a ring stuck at several frequencies.
+
+## A retry accepted a fine code that no probe bracketed
+
+The model bench's start with the range fixed at 3 and N = 10, whose 2.5 GHz target lies below band 0 of that range
+(band 0 at fine 0 runs about 2.9 GHz at tt), neither locked nor failed calibration. The band search ended at band 1,
+the fine search counted fast at every probe and ended at 2, inside the margin, so the retry stepped to band 0,
+shifted the fine code up by the counted band step and repeated the last two fine steps, which ended near 40. That
+result lay inside the margin and was accepted, although every probe had counted fast, and the loop waited in lock
+detection. A fine result is now accepted only when its pass brackets the target (one probe slow and one fast, or one
+within an edge of W), and a retry that does not bracket it runs the whole fine search at the new band before
+calibration fails. The logic bench holds the case as no_reach_bottom.
