@@ -8,7 +8,7 @@ LOGIC_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/regs.sv rtl/sequencer
 CONFIG    := signoff/schooner.toml
 
 .PHONY: deps build lint synth-check cosim bringup driver-test osdi test unit signoff loop loop-full loop-settle \
-        loop-locked bench clean
+        loop-locked model-long bench clean
 
 build: lint synth-check cosim osdi bringup
 
@@ -41,6 +41,14 @@ loop-settle: build
 loop-locked: build
 	$(call loop_config,locked,locked.tcl,90,1)
 	signoff sim $(BUILD)/loop_locked.toml locked --corner $(CORNER)
+
+MODEL_CELLS := "refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd"
+
+# The model bench's three long runs from power-up through the driver (a drift ramp through two
+# hops, a new N while locked, a stop in the band search), outside CI: make model-long CORNER=ss
+model-long: osdi bringup
+	printf 'include = "$(CONFIG)"\nname = "model_long"\npatience = 1\n\n[[bench]]\nname = "model_long"\ncommand = "tclsh benches/model_long.tcl"\ncell = [$(MODEL_CELLS)]\nminutes = 60\n' > $(BUILD)/model_long.toml
+	signoff sim $(BUILD)/model_long.toml model_long --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss
 BENCH  ?= bands

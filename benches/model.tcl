@@ -11,38 +11,17 @@ set phases {0.125 0.375 0.625 0.875}
 # A forced range's target must lie this far outside every band it reaches.
 set unreachable_margin 0.05
 
-# transistor runs of the ring with its loads, and the DACs' DC tables
-set decks {}
-foreach {range fine bands} $modelbench::ring_plan {
-    lappend decks [modelbench::ring_deck ring_range$range $range $fine $bands]
-}
-set ring [modelbench::ring_runs $decks]
-set levels [dict get $ring levels]
-set dac [modelbench::dac_currents dac_dc]
-set detector [modelbench::detector_offset detector]
-set fit_cpu [expr {[dict get $ring cpu] + [dict get $dac cpu] + [dict get $detector cpu]}]
-puts stderr [format "fit runs: ring %.1f s (%d points), DACs %.1f s, detector %.1f s of ngspice CPU" \
-    [dict get $ring cpu] [dict get $ring points] [dict get $dac cpu] [dict get $detector cpu]]
-
-# The fit with the kick at the loop's trim for each range, as the ring runs have it, judged
-# against the ring runs and in the oscillator itself
-set ring_fit [modelbench::ring_fit $levels 4]
-set dac_fit [modelbench::dac_fit $dac $ring_fit {0 1 2 3}]
-set dac_error [dict get $dac_fit error_lsb]
-dict unset dac_fit error_lsb
-set model [dict merge $ring_fit $dac_fit]
-set errors [modelbench::fit_errors $model $levels]
-set check [modelbench::osc_check osc_check $model $levels]
+# The fit, judged against the ring runs and in the oscillator itself with the kick at each range's
+# own trim; the cold starts take the kick at the trim of the range the tuning's rule picks, which
+# the driver writes from its strap
+set fit [modelbench::fit]
+dict with fit {}
+set fit_cpu $cpu
+set dac_error $dac_error_lsb
+set offset $offset_ps
+set errors [modelbench::fit_errors $all_trims $levels]
+set check [modelbench::osc_check osc_check $all_trims $levels]
 set fit_cpu [expr {$fit_cpu + [dict get $check cpu]}]
-
-# The cold starts' model: the kick at one trim, the loop's rule for the range the tuning's rule
-# picks, which the driver writes from its strap
-set best [modelbench::best_range $model]
-set trim [blocks::kick_trim $best]
-set dac_fit [modelbench::dac_fit $dac $ring_fit [lrepeat 4 $trim]]
-dict unset dac_fit error_lsb
-set model [dict merge $ring_fit $dac_fit]
-set offset [dict get $detector offset_ps]
 
 # gains for each N from the model's codes at its target
 set gains [dict create]
@@ -54,8 +33,8 @@ foreach n {16 10} {
 
 # The no-reachable-band start: the first forced range and N whose target lies outside every
 # band at fine 0 to 63 by the margin, above the top first. Above it, the band search ends at
-# band 31 and the fine search at the rail; below, the search probes no band under 1 and the
-# retry at band 0 starts from a fine code shifted by a band step.
+# band 31 and the fine search at the rail; below, the search probes no band under 1, and the
+# retry's first probe, band 0 at fine 0, ends it.
 set unreachable {}
 foreach {range n} {0 16 0 14 1 16 3 10 3 12 2 10} {
     set target [expr {$n * $modelbench::fref}]

@@ -134,12 +134,127 @@ static unsigned field(unsigned word, unsigned shift, unsigned width)
     return (word >> shift) & ((1u << width) - 1u);
 }
 
+/* What the driver does after its start, from straps 23:21 */
+enum sequence {
+    SEQUENCE_NONE,
+    SEQUENCE_NEW_N,
+    SEQUENCE_STOP_IN_BAND
+};
+
+/* The new N of SEQUENCE_NEW_N */
+#define NEW_N 12u
+
+/* Reference cycles between the lock flag and the new N */
+#define HOLD_CYCLES 256u
+
+/* Reference cycles from the first STATUS read that shows the band search to the stop, and from
+   the stop to the next start */
+#define BAND_CYCLES 256u
+#define STOPPED_CYCLES 16u
+
+/* STATUS state of the band search */
+#define STATE_BAND 4u
+
+static void report_step(const char *step, unsigned n, unsigned scenario)
+{
+    printf("bringup: N %u scenario %u: %s at cycle %u\n", n, scenario, step, shim.cycle);
+    fflush(stdout);
+}
+
+/* Poll STATUS until the sequencer's state is STATE; a flag or a state past it first is a bad state */
+static int wait_state(const struct pll_bus *bus, unsigned state, unsigned timeout_cycles, struct pll_trace *trace)
+{
+    unsigned elapsed = 0;
+    unsigned now;
+    uint16_t status = 0;
+    int error;
+
+    for (;;) {
+        error = pll_read(bus, PLL_STATUS, &status, trace);
+        elapsed += PLL_ACCESS_CYCLES;
+        trace->status = status;
+        trace->cycles = elapsed;
+        if (error != PLL_OK) {
+            return error;
+        }
+        now = field(status, PLL_STATUS_STATE_SHIFT, 4);
+        if (now == state) {
+            return PLL_OK;
+        }
+        if ((status & (PLL_STATUS_LOCK | PLL_STATUS_CAL_FAIL)) != 0 || now > state) {
+            trace->address = PLL_STATUS;
+            return PLL_ERR_STATE;
+        }
+        if (elapsed + PLL_POLL_CYCLES + PLL_ACCESS_CYCLES > timeout_cycles) {
+            trace->address = PLL_STATUS;
+            return PLL_ERR_LOCK_TIMEOUT;
+        }
+        bus_wait(NULL, PLL_POLL_CYCLES);
+        elapsed += PLL_POLL_CYCLES;
+    }
+}
+
+/* A start stopped within the band search and started again */
+static int stop_in_band(const struct pll_bus *bus, const struct pll_config *config, unsigned scenario,
+                        struct pll_codes *codes, struct pll_trace *trace)
+{
+    int outcome;
+    int error;
+
+    if (pll_check_config(config) != PLL_OK) {
+        return PLL_ERR_ARGUMENT;
+    }
+
+    /* identify, configure, start */
+    error = pll_check_id(bus, trace);
+    if (error == PLL_OK) {
+        error = pll_stop(bus, trace);
+    }
+    if (error == PLL_OK) {
+        error = pll_configure(bus, config, trace);
+    }
+    if (error == PLL_OK) {
+        error = pll_start(bus, config, trace);
+    }
+    if (error != PLL_OK) {
+        return error;
+    }
+
+    /* stop within the band search */
+    error = wait_state(bus, STATE_BAND, TIMEOUT_CYCLES, trace);
+    if (error != PLL_OK) {
+        return error;
+    }
+    bus_wait(NULL, BAND_CYCLES);
+    error = pll_stop(bus, trace);
+    if (error != PLL_OK) {
+        return error;
+    }
+    report_step("stopped in the band search", config->n, scenario);
+
+    /* start again */
+    bus_wait(NULL, STOPPED_CYCLES);
+    error = pll_start(bus, config, trace);
+    if (error != PLL_OK) {
+        return error;
+    }
+    report_step("started again", config->n, scenario);
+    outcome = pll_wait_lock(bus, TIMEOUT_CYCLES, PLL_POLL_CYCLES, trace);
+    if (outcome != PLL_OK && outcome != PLL_ERR_CAL_FAIL && outcome != PLL_ERR_LOCK_TIMEOUT) {
+        return outcome;
+    }
+    error = pll_read_codes(bus, codes, trace);
+    return error != PLL_OK ? error : outcome;
+}
+
 static void driver_main(void)
 {
     struct pll_bus bus;
     struct pll_config config;
     struct pll_codes codes = {0, 0, 0};
     struct pll_trace trace = {0, 0, 0};
+    unsigned sequence;
+    unsigned scenario;
     int error;
 
     bus.context = NULL;
@@ -158,10 +273,28 @@ static void driver_main(void)
         config.manual_range = field(shim.straps, 7, 2);
         config.range_fixed = 1;
     }
+    sequence = field(shim.straps, 21, 3);
+    scenario = field(shim.straps, 6, 1) | sequence << 1;
 
     /* bring-up */
     bus_wait(NULL, RESET_RELEASE_CYCLES);
-    error = pll_bringup(&bus, &config, TIMEOUT_CYCLES, &codes, &trace);
+    if (sequence == SEQUENCE_STOP_IN_BAND) {
+        error = stop_in_band(&bus, &config, scenario, &codes, &trace);
+    } else if (sequence > SEQUENCE_STOP_IN_BAND) {
+        error = PLL_ERR_ARGUMENT;
+    } else {
+        error = pll_bringup(&bus, &config, TIMEOUT_CYCLES, &codes, &trace);
+    }
+
+    /* a new N once locked */
+    if (sequence == SEQUENCE_NEW_N && error == PLL_OK) {
+        report_step("locked", config.n, scenario);
+        bus_wait(NULL, HOLD_CYCLES);
+        report_step("writing DIVIDE", config.n, scenario);
+        config.n = NEW_N;
+        error = pll_change_divide(&bus, config.n, TIMEOUT_CYCLES, &codes, &trace);
+    }
+
     if (error == PLL_OK) {
         shim.result = 1;
     } else if (error == PLL_ERR_CAL_FAIL) {
@@ -173,7 +306,7 @@ static void driver_main(void)
 
     /* outcome */
     printf("bringup: N %u scenario %u: %s at cycle %u, STATUS 0x%04X, codes range %u band %u fine %u",
-           config.n, field(shim.straps, 6, 1), pll_error_name(error), shim.cycle, trace.status, codes.range,
+           config.n, scenario, pll_error_name(error), shim.cycle, trace.status, codes.range,
            codes.band, codes.fine);
     if (error != PLL_OK && error != PLL_ERR_ARGUMENT) {
         printf(", stopped at address 0x%X", trace.address);

@@ -372,6 +372,35 @@ int pll_bringup(const struct pll_bus *bus, const struct pll_config *config, unsi
     return outcome;
 }
 
+/* A new N while running restarts the search from the range step; lock drops with no loss-of-lock */
+int pll_change_divide(const struct pll_bus *bus, unsigned n, unsigned timeout_cycles, struct pll_codes *codes,
+                      struct pll_trace *trace)
+{
+    int outcome;
+    int error;
+
+    if (n % 2 != 0 || n < PLL_N_MIN || n > PLL_N_MAX || !bus_valid(bus) || codes == NULL || timeout_cycles == 0) {
+        return PLL_ERR_ARGUMENT;
+    }
+
+    /* divider */
+    error = write_checked(bus, PLL_DIVIDE, (uint16_t)n, trace);
+    if (error != PLL_OK) {
+        return error;
+    }
+
+    /* lock again */
+    outcome = pll_wait_lock(bus, timeout_cycles, PLL_POLL_CYCLES, trace);
+    if (outcome != PLL_OK && outcome != PLL_ERR_CAL_FAIL && outcome != PLL_ERR_LOCK_TIMEOUT) {
+        return outcome;
+    }
+    error = pll_read_codes(bus, codes, trace);
+    if (error != PLL_OK) {
+        return error;
+    }
+    return outcome;
+}
+
 const char *pll_error_name(int error)
 {
     switch (error) {

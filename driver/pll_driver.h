@@ -155,6 +155,8 @@ int pll_wait_lock(const struct pll_bus *bus, unsigned timeout_cycles, unsigned p
 int pll_read_codes(const struct pll_bus *bus, struct pll_codes *codes, struct pll_trace *trace);
 int pll_bringup(const struct pll_bus *bus, const struct pll_config *config, unsigned timeout_cycles,
                 struct pll_codes *codes, struct pll_trace *trace);
+int pll_change_divide(const struct pll_bus *bus, unsigned n, unsigned timeout_cycles, struct pll_codes *codes,
+                      struct pll_trace *trace);
 
 const char *pll_error_name(int error);
 

@@ -57,6 +57,13 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
     parameter real range3_droop1 = 0, range3_droop2 = 0;
     parameter real range3_kick0 = 0, range3_kick1 = 0;
 
+    // Drift of every DAC current, as a temperature ramp gives it: each scaled by 1 + drift_rate * ramp,
+    // the ramp rising from drift_start to drift_turn, falling to drift_stop and held after it (seconds)
+    parameter real drift_rate = 0;
+    parameter real drift_start = 0 from [0:inf);
+    parameter real drift_turn = 1 from [0:inf);
+    parameter real drift_stop = 1 from [0:inf);
+
     // charge stored against vring, which sets how fast vring follows a code
     parameter real capacitance = 10e-12 from [0:inf);
 
@@ -78,7 +85,7 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
 
     real v, x, span_x, outside, ring_current, frequency, dac, band, code, codefraction;
     real weight0, weight1, weight2, weight3, high1, high0;
-    real divide, phase, behind, on;
+    real divide, phase, behind, on, ramp;
 
     // smooth threshold at vdd/2
     analog function real level;
@@ -147,8 +154,19 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
         codefraction = code / 63;
         on = 1 - level(V(early), vdd);
 
+        // drift ramp
+        if ($abstime < drift_start) begin
+            ramp = 0;
+        end else if ($abstime < drift_turn) begin
+            ramp = $abstime - drift_start;
+        end else if ($abstime < drift_stop) begin
+            ramp = 2 * drift_turn - drift_start - $abstime;
+        end else begin
+            ramp = 2 * drift_turn - drift_start - drift_stop;
+        end
+
         // DAC current into vring at each range code
-        dac = weight0 * (cubic(x, range0_base0, range0_base1, range0_base2, range0_base3)
+        dac = (1 + drift_rate * ramp) * (weight0 * (cubic(x, range0_base0, range0_base1, range0_base2, range0_base3)
                 + band * cubic(x, range0_unit0, range0_unit1, range0_unit2, range0_unit3)
                 + cubic(codefraction, range0_fine0, range0_fine1, range0_fine2, range0_fine3)
                   * (1 + x * (range0_droop1 + x * range0_droop2))
@@ -167,7 +185,7 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
                 + band * cubic(x, range3_unit0, range3_unit1, range3_unit2, range3_unit3)
                 + cubic(codefraction, range3_fine0, range3_fine1, range3_fine2, range3_fine3)
                   * (1 + x * (range3_droop1 + x * range3_droop2))
-                + on * (range3_kick0 + x * range3_kick1));
+                + on * (range3_kick0 + x * range3_kick1)));
 
         // vring settles where the ring draws what the DACs give
         I(vring) <+ ring_current - dac + capacitance * ddt(V(vring));

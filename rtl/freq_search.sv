@@ -8,8 +8,9 @@
 // within the margin and when the probes of its pass bracket the target (some counted slow and some
 // fast, or one within an edge of W). Else the band steps towards the nearer rail and the last two
 // fine steps repeat, or the whole fine search when those do not bracket it either. A step into band
-// 0 or 31 first probes that band's far fine end, and the search fails at once when the target lies
-// beyond even that code.
+// 0 or 31 first probes that band's far fine end, and a step after a pass that counted one way at
+// every probe the new band's near end (after the far end when both apply); the search fails at once
+// when fine 0 counts fast or fine 63 slow, beyond an edge, as no code then reaches the target.
 module freq_search (
     input  logic        clk,
     input  logic        rst,
@@ -142,7 +143,9 @@ module freq_search (
     logic [6:0]  shifted_lowered;
     logic [6:0]  shifted_raised;
     logic [5:0]  shifted;
+    logic        bank_end;
     logic        end_probe;
+    logic        near_pending;
     logic [5:0]  retry_next;
 
     // band step division
@@ -301,6 +304,7 @@ module freq_search (
     assign shifted_raised  = {1'b0, best_fine} + {1'b0, band_step};
     assign shifted         = step_up ? (shifted_lowered[6] ? 6'd0 : shifted_lowered[5:0])
                                      : (shifted_raised > 7'd63 ? 6'd63 : shifted_raised[5:0]);
+    assign bank_end        = step_up ? band == 5'd30 : band == 5'd1;
 
     // Band step in fine LSB: the adjacent bands' count difference against the fine search's count
     // difference between its first probe and the probe farthest from it (8 to 14 LSB), each scaled
@@ -362,6 +366,7 @@ module freq_search (
             divide_bit        <= 3'd0;
             band_step         <= BandStepDefault;
             end_probe         <= 1'b0;
+            near_pending      <= 1'b0;
             retry_next        <= 6'd32;
         end else begin
             done      <= 1'b0;
@@ -378,6 +383,7 @@ module freq_search (
                 fine_retry     <= 1'b0;
                 fine_full      <= 1'b0;
                 end_probe      <= 1'b0;
+                near_pending   <= 1'b0;
                 window_go      <= 1'b1;
                 if (range_fixed) begin
                     step            <= StepBand;
@@ -509,11 +515,16 @@ module freq_search (
                                 far_distance <= probe_distance[3:0];
                             end
                             if (end_probe) begin
-                                // Fast at band 0 fine 0 or slow at band 31 fine 63, beyond an edge:
-                                // no code of the bank reaches the target.
-                                if (count_error > 14'd1 && (band == 5'd0 ? count_fast : !count_fast)) begin
+                                // Fast at fine 0 or slow at fine 63, beyond an edge: the target lies
+                                // beyond the bank, or in the gap from the last pass's band.
+                                if (count_error > 14'd1 && (fine == 6'd0 ? count_fast : !count_fast)) begin
                                     fail <= 1'b1;
                                     step <= StepDone;
+                                end else if (near_pending) begin
+                                    near_pending <= 1'b0;
+                                    fine         <= fine == 6'd0 ? 6'd63 : 6'd0;
+                                    go_length    <= win_fine_last;
+                                    window_go    <= 1'b1;
                                 end else begin
                                     end_probe <= 1'b0;
                                     fine      <= retry_next;
@@ -598,11 +609,15 @@ module freq_search (
                             window_go   <= 1'b1;
                             step        <= StepFine;
 
-                            // into a bank end, its far fine end first
-                            if (step_up ? band == 5'd30 : band == 5'd1) begin
-                                end_probe  <= 1'b1;
-                                retry_next <= probe(shifted, best_fast, 5'd4);
-                                fine       <= step_up ? 6'd63 : 6'd0;
+                            // into a bank end, its far fine end first; after a pass that never
+                            // saw the target, the near end
+                            end_probe    <= bank_end || !bracketed;
+                            near_pending <= bank_end && !bracketed;
+                            retry_next   <= probe(shifted, best_fast, 5'd4);
+                            if (bank_end) begin
+                                fine <= step_up ? 6'd63 : 6'd0;
+                            end else if (!bracketed) begin
+                                fine <= step_up ? 6'd0 : 6'd63;
                             end else begin
                                 fine <= probe(shifted, best_fast, 5'd4);
                             end

@@ -279,6 +279,116 @@ static void test_bad_state(void)
     CHECK(pll_wait_lock(&bus, TIMEOUT, PLL_POLL_CYCLES, NULL) == PLL_ERR_STATE);
 }
 
+/* The block restarts its search on a DIVIDE write while running, as the sequencer does */
+struct restarting_bus {
+    struct mock_bus mock;
+    struct pll_bus inner;
+    unsigned restarts;
+};
+
+static int restarting_read(void *context, unsigned address, uint16_t *data)
+{
+    struct restarting_bus *restarting = (struct restarting_bus *)context;
+
+    return restarting->inner.read(restarting->inner.context, address, data);
+}
+
+static int restarting_write(void *context, unsigned address, uint16_t data)
+{
+    struct restarting_bus *restarting = (struct restarting_bus *)context;
+    struct mock_bus *mock = &restarting->mock;
+    int status;
+
+    status = restarting->inner.write(restarting->inner.context, address, data);
+    if (status == PLL_BUS_OK && address == PLL_DIVIDE && (mock->busy || mock->locked)) {
+        mock->busy = 1;
+        mock->locked = 0;
+        mock->started_at = mock->cycles;
+        restarting->restarts++;
+    }
+    return status;
+}
+
+static int restarting_wait(void *context, unsigned cycles)
+{
+    struct restarting_bus *restarting = (struct restarting_bus *)context;
+
+    return restarting->inner.wait_cycles(restarting->inner.context, cycles);
+}
+
+static struct pll_bus restarting_init(struct restarting_bus *restarting)
+{
+    struct pll_bus bus;
+
+    mock_init(&restarting->mock);
+    restarting->inner = mock_as_bus(&restarting->mock);
+    restarting->restarts = 0;
+    bus.context = restarting;
+    bus.read = restarting_read;
+    bus.write = restarting_write;
+    bus.wait_cycles = restarting_wait;
+    return bus;
+}
+
+static void test_change_divide(void)
+{
+    static const unsigned bad_n[] = {0, 8, 13, 18};
+    struct restarting_bus restarting;
+    struct pll_bus bus;
+    struct pll_config config;
+    struct pll_codes codes = {0, 0, 0};
+    struct pll_trace trace = {0, 0, 0};
+    unsigned accesses;
+    unsigned changed_at;
+    unsigned i;
+
+    /* locked, then N = 12: the search runs again and locks */
+    bus = restarting_init(&restarting);
+    pll_config_defaults(&config);
+    CHECK(pll_bringup(&bus, &config, TIMEOUT, &codes, &trace) == PLL_OK);
+    changed_at = restarting.mock.cycles;
+    restarting.mock.lock_after = 2000;
+    CHECK(pll_change_divide(&bus, 12, TIMEOUT, &codes, &trace) == PLL_OK);
+    CHECK(restarting.mock.regs[PLL_DIVIDE] == 12);
+    CHECK(restarting.restarts == 1);
+    CHECK(restarting.mock.locked);
+    CHECK(restarting.mock.cycles - changed_at >= 2000);
+    CHECK(trace.cycles >= 2000 && trace.cycles < 2000 + PLL_POLL_CYCLES + 2 * PLL_ACCESS_CYCLES);
+    CHECK(codes.range == 1 && codes.band == 17 && codes.fine == 29);
+
+    /* illegal N, refused before any access */
+    accesses = restarting.mock.accesses;
+    for (i = 0; i < sizeof bad_n / sizeof bad_n[0]; i++) {
+        CHECK(pll_change_divide(&bus, bad_n[i], TIMEOUT, &codes, NULL) == PLL_ERR_ARGUMENT);
+    }
+    CHECK(pll_change_divide(&bus, 12, 0, &codes, NULL) == PLL_ERR_ARGUMENT);
+    CHECK(pll_change_divide(&bus, 12, TIMEOUT, NULL, NULL) == PLL_ERR_ARGUMENT);
+    CHECK(restarting.mock.accesses == accesses);
+
+    /* refused write: nothing restarts */
+    bus = restarting_init(&restarting);
+    CHECK(pll_bringup(&bus, &config, TIMEOUT, &codes, NULL) == PLL_OK);
+    restarting.mock.refuse_address = PLL_DIVIDE;
+    CHECK(pll_change_divide(&bus, 12, TIMEOUT, &codes, &trace) == PLL_ERR_WRITE_REFUSED);
+    CHECK(trace.address == PLL_DIVIDE);
+    CHECK(restarting.restarts == 0);
+
+    /* no lock again within the time-out */
+    bus = restarting_init(&restarting);
+    CHECK(pll_bringup(&bus, &config, TIMEOUT, &codes, NULL) == PLL_OK);
+    restarting.mock.lock_after = MOCK_NEVER;
+    CHECK(pll_change_divide(&bus, 14, TIMEOUT, &codes, &trace) == PLL_ERR_LOCK_TIMEOUT);
+    CHECK(trace.address == PLL_STATUS);
+    CHECK(restarting.mock.regs[PLL_DIVIDE] == 14);
+
+    /* loss-of-lock while waiting */
+    bus = restarting_init(&restarting);
+    CHECK(pll_bringup(&bus, &config, TIMEOUT, &codes, NULL) == PLL_OK);
+    restarting.mock.status_forcing = 1;
+    restarting.mock.status_forced = PLL_STATUS_LOSS_OF_LOCK | PLL_STATUS_BUSY;
+    CHECK(pll_change_divide(&bus, 12, TIMEOUT, &codes, NULL) == PLL_ERR_LOSS_OF_LOCK);
+}
+
 static void test_distinct_errors(void)
 {
     static const int errors[] = {
@@ -307,6 +417,7 @@ int main(void)
     test_bus_timeout();
     test_refused();
     test_bad_state();
+    test_change_divide();
     test_distinct_errors();
 
     printf("driver tests: %d checks, %d failed\n", checks, failures);

@@ -268,6 +268,38 @@ proc ::modelbench::ring_levels {deck} {
     return $levels
 }
 
+# The fit at the corner: the ring runs, the DACs' DC tables and the detector's offset, fitted once
+# with the kick at each range's own trim (all_trims, as the ring runs have it) and once at the trim
+# of the range that the tuning's rule picks (model, as the driver writes it). Returns those, the
+# ring runs' levels, best, trim, offset_ps, dac_error_lsb and cpu.
+proc ::modelbench::fit {} {
+    variable ring_plan
+    set decks {}
+    foreach {range fine bands} $ring_plan {
+        lappend decks [ring_deck ring_range$range $range $fine $bands]
+    }
+    set ring [ring_runs $decks]
+    set levels [dict get $ring levels]
+    set dac [dac_currents dac_dc]
+    set detector [detector_offset detector]
+    set cpu [expr {[dict get $ring cpu] + [dict get $dac cpu] + [dict get $detector cpu]}]
+    puts stderr [format "fit runs: ring %.1f s (%d points), DACs %.1f s, detector %.1f s of ngspice CPU" \
+        [dict get $ring cpu] [dict get $ring points] [dict get $dac cpu] [dict get $detector cpu]]
+
+    set ring_fit [ring_fit $levels 4]
+    set dac_fit [dac_fit $dac $ring_fit {0 1 2 3}]
+    set dac_error [dict get $dac_fit error_lsb]
+    dict unset dac_fit error_lsb
+    set all_trims [dict merge $ring_fit $dac_fit]
+
+    set best [best_range $all_trims]
+    set trim [blocks::kick_trim $best]
+    set dac_fit [dac_fit $dac $ring_fit [lrepeat 4 $trim]]
+    dict unset dac_fit error_lsb
+    return [dict create all_trims $all_trims model [dict merge $ring_fit $dac_fit] levels $levels best $best \
+        trim $trim offset_ps [dict get $detector offset_ps] dac_error_lsb $dac_error cpu $cpu]
+}
+
 # 1, X, X^2 ... COUNT terms
 proc ::modelbench::powers {x count} {
     set result {}

@@ -471,7 +471,8 @@ module logic_bench;
               $sformatf("%s; limit %0d from por", last_cal_fail_detail, CalFailLimit));
     endtask
 
-    // a target in the gap above a band that the next band does not reach down to
+    // a target in the gap above a band that the next band does not reach down to, failed within the
+    // specification's time
     task automatic no_reach_gap();
         real target;
         power_up();
@@ -480,7 +481,9 @@ module logic_bench;
         model.no_reach_gap_hz = 40.0e6;
         model.corner = target / (bank_hz(14, 63.0) + 0.5 * model.no_reach_gap_hz);
         start_at(14, CtrlStart);
-        expect_cal_fail("no_reach_gap", $sformatf("band 14's top 40 MHz short of band 15, target in its middle, corner %0.3f; ", model.corner), 0);
+        expect_cal_fail("", $sformatf("band 14's top 40 MHz short of band 15, target in its middle, corner %0.3f; ", model.corner), 0);
+        check("no_reach_gap", last_cal_fail_pass && cal_fail_cycle <= CalFailLimit,
+              $sformatf("%s; limit %0d from por", last_cal_fail_detail, CalFailLimit));
     endtask
 
     // A ring that never starts counts 0 in every window, so every search ties; a start must still

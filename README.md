@@ -57,6 +57,10 @@ detector its spread).
 | kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 1.4 | 5.6 | 17.5 | transistor runs, schematic |
 | largest phase error after tracking is set (gear_peak_ps) | ≤ 10 ps | 7.31 | 6.54 | 6.68 | model, worst of 32 runs |
 | whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.55 | 0.66 | 0.16 | transistor probes against the settling run's fit |
+| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | LT_TT | LT_SS | LT_FF | model bench, worst of 8 starts |
+| start with no reachable band to calibration-fail (cal_fail_time) | ≤ 25 µs | CF_TT | CF_SS | CF_FF | model bench |
+| failed checks of the logic bench (logic_bench) | 0 | LB | | | logic bench, RTL in Icarus |
+| outputs unknown after reset (logic_reset) | 0 | LR | | | logic bench, RTL in Icarus |
 
 The spur row is the larger of two runs and two lines each. The settling run's hold (64 cycles) gives the reference
 spur (the larger line at fref and 2 fref either side) and the largest tone anywhere in the spectrum: at tt the
@@ -84,6 +88,78 @@ at each of cycles 32 to 39, at a 40 ps maximum step. These are model figures, th
 | cycles held within ±5 ps | 52 | 37 | 37 |
 | peak phase error | 61.5 ps | 59.7 ps | 60.9 ps |
 | largest phase error after tracking is set | 7.31 ps | 6.54 ps | 6.68 ps |
+
+### Cold start: the model bench
+
+The model bench fits a Verilog-A oscillator (`model/osc.va`, continuous time, phase by `idt`) to transistor runs at
+the corner and then starts the PLL from power-up through the C driver. The fit takes the ring with its four lvlup
+and the dividers, fed by the transistor bias, DACs and kick, at 13 settings over every range code (the bands from 0
+to 31), and fits the ring's current and frequency against vring with quartics. DC sweeps of bias, band_dac, fine_dac
+and kick into a held vring give each DAC bit's current at each range code. The oscillator solves vring where the
+ring's fitted current meets the DACs', so the range, band and fine codes move it as the transistors do, and it
+divides by N from the modulus code. Three runs of 16 probes measure the detector's offset (refrx and bbpd), which the
+behavioural detector adds. The output buffers and the PHY load are not in the fit runs, since the lvlups keep them
+off the ring.
+
+The logic, the bus master and the driver run through d_cosim as one library (`make bringup`). Each start lasts
+30 µs from the release of power-on reset. Eight starts, N = 16 and N = 10 with the ring's first feedback edge at four
+points of its period, must raise lock and keep it, hold the phase within 20 ps for 32 cycles after the flag, and see
+the driver report lock; lock_time_us is the worst time from the release to the flag. The start with no reachable
+band fixes the range through the driver (range 3 with N = 10, whose 2.5 GHz lies below band 0 at fine 0 of that range
+by the margin printed) and must raise calibration-fail with no lock flag; cal_fail_us is the time to that flag. A
+start that fails a check gives its row the run's 30 µs and says why.
+
+| Model bench figure | tt | ss | ff |
+|---|---|---|---|
+| cold start to lock flag, worst of 8 (lock_time, ≤ 25 µs) | LT_TT | LT_SS | LT_FF |
+| N = 16, four starting phases | N16_TT | N16_SS | N16_FF |
+| N = 10, four starting phases | N10_TT | N10_SS | N10_FF |
+| codes found at N = 16 (range, band, fine) | C16_TT | C16_SS | C16_FF |
+| codes found at N = 10 | C10_TT | C10_SS | C10_FF |
+| largest phase error over 32 cycles after the flag | PE_TT | PE_SS | PE_FF |
+| start with no reachable band to calibration-fail (cal_fail_time, ≤ 25 µs) | CF_TT | CF_SS | CF_FF |
+| whole model against the transistor runs, worst setting | FM_TT | FM_SS | FM_FF |
+| fit's ngspice CPU, cold starts' CPU | CPU_TT | CPU_SS | CPU_FF |
+
+The lock times come mostly from the search's counted windows, which are the same at every corner: the bias settles
+for 1 µs, the range takes two 128-cycle windows, the band five of 256 and the fine code two of 256 and two of 512. The
+largest fit errors lie at range 3, band 31, fine 63, the top of the span; near 4 GHz on range 1 the model is within
+0.4 LSB of the transistor runs.
+
+### Long runs on the model
+
+`make model-long CORNER=tt` runs three long starts from power-up through the driver at N = 16 on the model bench's fit,
+outside CI. The drift run scales every DAC current by a ramp, as temperature does, from 25 µs: up at 0.5 fine LSB a
+microsecond until the fine code reaches the clamp, then down until it reaches the other clamp in the band above, so
+that the second hop crosses back over the boundary the first one crossed for the first time. The other two runs write
+DIVIDE = 12 once locked, and stop the sequencer during the band search and start it again. They ran once at tt on the
+tree of this commit (model figures); ss and ff were not run.
+
+| Long run (tt, model) | Result |
+|---|---|
+| drift, before the first hop (512 cycles on the ramp) | TIE 3.80 ps, largest phase error 2.60 ps, spur −45.1 dBc |
+| drift, first hop, band 16 to 17 at 60.8 µs (a boundary not crossed before) | TIE 654 ps, largest phase error 465 ps over cycles −32 to +224 of the hop; lock low for 508 cycles, loss-of-lock low; lock again after it |
+| drift, second hop, band 17 to 16 at 143.3 µs (the learned boundary) | TIE 4.72 ps, largest phase error 2.56 ps, spur −47.3 dBc; lock held |
+| new N while locked | lock fell 8 ns after the write and rose again 14.35 µs after it at band 6, fine 26; loss-of-lock low |
+| stop during the band search | lock 16.23 µs after the new start |
+
+The first hop fails the TIE row by far. Its accumulator moved by the band step that the search counted, about 10 LSB
+short of the fitted step of 30.5 LSB, and acquisition gear then pulled the phase back over 508 cycles. The learned
+hop back held the row. The open item is in signoff/pending.
+
+### The logic bench
+
+The logic bench (`tests/logic/`, Icarus Verilog) closes the loop of `pll_logic` around a behavioural loop in
+SystemVerilog: the ring's frequency from the range, band and fine codes with the plan's steps and spreads, the kick,
+a drift of every bank current, a divider by N and fbclk's edges placed to the femtosecond, and a bang-bang decision
+that settles 40 ps after refclk. Each named check prints pass or FAIL with its detail, and the bench prints the count
+of failed checks. Its 34 checks cover cold starts at N = 10, 12, 14 and 16 with the target at a band's low and high
+edge; no reachable band above the bank, below it with the range fixed, and in a gap between bands, each failing
+within 6,250 cycles of reset (the specification's 25 µs); a dead ring and a ring stuck at one frequency; lock points at 1.2 and 62.1 behind the search's rail results; a first drift hop with a
+two-count error in its counted size and a hop across a learned boundary; both accumulator rails held for 4,000
+cycles in each gear; reset and stop during calibration; a change of N while locked; refused register writes; and
+early changing 10 ps either side of refclk's falling edge. The reset test runs the logic from power-up with reset
+asserted and released, starts calibration, and counts every output bit that is X or Z at any of 6,000 sampled cycles.
 
 ### The loop bench
 
@@ -251,8 +327,9 @@ The bus has a 4-bit word address, 16-bit data, one-cycle write and read strobes,
 wait a number of reference cycles) and a context pointer, so the same code runs on a CPU's bus or in simulation.
 `pll_bringup` checks the configuration before it touches the bus, reads the ID, writes DIVIDE, the windows, GAIN,
 MARGIN and MANUAL and reads each back, starts calibration, polls STATUS until lock or calibration-fail or a time-out
-counted in reference cycles, and reads CODES. Every refused access, time-out and bad state returns its own error code
-(`pll_error_name` gives its name).
+counted in reference cycles, and reads CODES. `pll_change_divide` writes a new N into a running PLL and waits for it
+to lock again. Every refused access, time-out and bad state returns its own error code (`pll_error_name` gives its
+name).
 
 In simulation, `driver/bringup.sv` wraps `pll_logic` with a bus master that calls the C side once every refclk edge
 through DPI. The C side runs `pll_bringup` as a coroutine (ucontext), so each bus access yields to the simulator
@@ -272,6 +349,7 @@ which the model bench loads through d_cosim. The library's one input and one out
 | 14:11 | acquisition shift | 20 | calibration-fail |
 | 18:15 | tracking shift | 21 | tracking |
 | 20:19 | kick trim | 22 | driver done |
+| 23:21 | sequence after the start: 0 none, 1 write DIVIDE = 12 once locked, 2 stop during the band search and start again | | |
 | | | 24:23 | driver result: 0 running, 1 locked, 2 calibration failed, 3 time-out or bus error |
 
 `make driver-test` runs the driver's own tests against a register model in C that refuses illegal writes and can be
@@ -309,7 +387,9 @@ about 0.6 MHz a cycle. GAIN holds the same fields, and the model bench's driver 
 
 Every bench is a command bench: a Tcl script that writes plain ngspice decks around the corner's header and the
 bench's cells, runs them, reads the waveforms through the measurement package, and prints its figures. A bench
-stops with an error when ngspice reports an error, aborts, or prints a failed measure.
+stops with an error when ngspice reports an error, aborts, or prints a failed measure. The logic bench instead
+compiles and runs its two tests in Icarus, and stops when a tool is missing, a compile fails or a figure line is
+missing or unreadable.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -319,6 +399,8 @@ stops with an error when ngspice reports an error, aborts, or prints a failed me
 | dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change | count_errors |
 | kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each, from the nominal's operating point as a guess; 3 ps steps, 1.5 ps at ff, edge times from cubics) | step_track_mhz (every run) |
 | detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session, or runs both cycles in one run where the restart leaves the first cycle's time grid | offset_ps, window_ps, clk_to_early_ps, whole_probe_runs |
+| model | the oscillator's fit (ring runs at 13 settings over every range code, DC sweeps of the DACs and kick, the detector's offset), then eight cold starts through the driver and the start with no reachable band (see Cold start) | lock_time_us, cal_fail_us; fit and start figures |
+| logic | the logic bench and the reset test in Icarus, with no corners (an RTL simulation) | failures, unknown_outputs |
 | loop | the loop's block measurements at 4.0 GHz, then side by side the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles, the settling run and the transistor runs (see The loop bench) | lock_error_ps, held_cycles, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct, model_gear_peak_ps, preset_error_lsb; model_*, settle_*, transistor_* |
 
 The measurements follow the architecture's definitions. TIE is each edge's error against an ideal clock of period
