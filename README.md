@@ -25,8 +25,9 @@ never changes gear.
 
 ## Results
 
-Every figure below comes from the schematic netlists (nothing is drawn on ASAP7), printed by the named bench in one
-run of `.ci/run` on a clean clone (see Running it), through `signoff run` at each corner. The kick, clocks,
+Every figure below comes from the schematic netlists (nothing is drawn on ASAP7), printed by the named bench in a
+run of `.ci/run` on a clean clone (see Running it), through `signoff run` at each corner: the model and logic benches'
+rows from the run of commit 4ef781e, the others from the run of commit 4efe2c7. The kick, clocks,
 start-up and detector benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run (the
 detector its spread).
 
@@ -57,10 +58,10 @@ detector its spread).
 | kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 1.4 | 5.6 | 17.5 | transistor runs, schematic |
 | largest phase error after tracking is set (gear_peak_ps) | ≤ 10 ps | 7.31 | 6.54 | 6.68 | model, worst of 32 runs |
 | whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.55 | 0.66 | 0.16 | transistor probes against the settling run's fit |
-| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | LT_TT | LT_SS | LT_FF | model bench, worst of 8 starts |
-| start with no reachable band to calibration-fail (cal_fail_time) | ≤ 25 µs | CF_TT | CF_SS | CF_FF | model bench |
-| failed checks of the logic bench (logic_bench) | 0 | LB | | | logic bench, RTL in Icarus |
-| outputs unknown after reset (logic_reset) | 0 | LR | | | logic bench, RTL in Icarus |
+| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | 17.18 µs | 17.18 µs | 17.26 µs | model bench, worst of 8 starts |
+| start with no reachable band to calibration-fail (cal_fail_time) | ≤ 25 µs | 15.00 µs | 15.00 µs | 15.00 µs | model bench |
+| failed checks of the logic bench (logic_bench) | 0 | 0 | | | logic bench, RTL in Icarus |
+| outputs unknown after reset (logic_reset) | 0 | 0 | | | logic bench, RTL in Icarus |
 
 The spur row is the larger of two runs and two lines each. The settling run's hold (64 cycles) gives the reference
 spur (the larger line at fref and 2 fref either side) and the largest tone anywhere in the spectrum: at tt the
@@ -111,15 +112,15 @@ start that fails a check gives its row the run's 30 µs and says why.
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| cold start to lock flag, worst of 8 (lock_time, ≤ 25 µs) | LT_TT | LT_SS | LT_FF |
-| N = 16, four starting phases | N16_TT | N16_SS | N16_FF |
-| N = 10, four starting phases | N10_TT | N10_SS | N10_FF |
-| codes found at N = 16 (range, band, fine) | C16_TT | C16_SS | C16_FF |
-| codes found at N = 10 | C10_TT | C10_SS | C10_FF |
-| largest phase error over 32 cycles after the flag | PE_TT | PE_SS | PE_FF |
-| start with no reachable band to calibration-fail (cal_fail_time, ≤ 25 µs) | CF_TT | CF_SS | CF_FF |
-| whole model against the transistor runs, worst setting | FM_TT | FM_SS | FM_FF |
-| fit's ngspice CPU, cold starts' CPU | CPU_TT | CPU_SS | CPU_FF |
+| cold start to lock flag, worst of 8 (lock_time, ≤ 25 µs) | 17.18 µs | 17.18 µs | 17.26 µs |
+| N = 16, four starting phases | 15.55 to 16.46 µs | 15.96 to 16.66 µs | 15.56 to 16.58 µs |
+| N = 10, four starting phases | 17.03 to 17.18 µs | 16.72 to 17.18 µs | 16.66 to 17.26 µs |
+| codes at the lock flag, N = 16, first starting phase (range, band, fine) | 1, 16, 42 | 1, 18, 34 | 1, 18, 19 |
+| codes at the lock flag, N = 10, first starting phase | 0, 5, 31 | 0, 4, 24 | 0, 7, 21 |
+| largest phase error over 32 cycles after the flag | 2.86 ps | 2.62 ps | 2.80 ps |
+| start with no reachable band to calibration-fail (cal_fail_time, ≤ 25 µs) | 15.00 µs | 15.00 µs | 15.00 µs |
+| whole model against the transistor runs, worst setting | 1.30 LSB | 0.85 LSB | 0.97 LSB |
+| fit's ngspice CPU, cold starts' CPU | 712 s, 351 s | 680 s, 365 s | 852 s, 463 s |
 
 The lock times come mostly from the search's counted windows, which are the same at every corner: the bias settles
 for 1 µs, the range takes two 128-cycle windows, the band five of 256 and the fine code two of 256 and two of 512. The
@@ -236,6 +237,12 @@ order of their first row, and the locked limits file's rows come first, so bands
 the loop's own rows come first among the project's own. With the kick bench's seeds four at a time and each loop
 bench's four processes, more than eight ngspice processes run at once for most of the run (a load of about 17 on 8
 cores was read 10 minutes in), and the CPU figures above are read on a machine that runs them all.
+
+A later run on a clean clone of commit 4ef781e, with the model and logic benches added, took 2,565 s (43 minutes)
+and was green (SIGNOFF OPEN, 25 of 33 rows met, the rest in signoff/pending); the model and logic figures above come
+from it. The sign-off reported 2,412 s for its benches and 114 s for the two faults. The model bench ran beside the
+others at all three corners, so the loop bench at ff ended last, and the model bench's CPU figures in that run (fit
+680 to 852 s) are about twice what the same fit takes on a quiet machine (320 s at tt).
 
 The whole transistor loop (`make loop-full CORNER=tt`) ran once on the resized ring, on commit 7b72f59, sharing the
 machine with two CI runs for about an hour of its 114 minutes: every block on transistors and the RTL through
