@@ -22,8 +22,10 @@ loop: deps build
 
 LOOP_CELLS := "refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup", "div2", "div58", "bbpd", "obuf"
 
-# A configuration with one more loop bench, for runs outside CI: name, script, minutes, patience
-loop_config = printf 'include = "$(CONFIG)"\nname = "loop_$(1)"\npatience = $(4)\n\n[[bench]]\nname = "$(1)"\ncommand = "tclsh benches/$(2)"\ncell = [$(LOOP_CELLS)]\nminutes = $(3)\n' > $(BUILD)/loop_$(1).toml
+# A configuration with one more bench, for runs outside CI: file name, bench name, script,
+# minutes, patience, cells
+bench_config = printf 'include = "$(CONFIG)"\nname = "$(1)"\npatience = $(5)\n\n[[bench]]\nname = "$(2)"\ncommand = "tclsh benches/$(3)"\ncell = [$(6)]\nminutes = $(4)\n' > $(BUILD)/$(1).toml
+loop_config = $(call bench_config,loop_$(1),$(1),$(2),$(3),$(4),$(LOOP_CELLS))
 
 # The whole transistor loop, settled and held, several hours a corner, so outside CI. Its figures
 # are named full_*; record them, failures too: make loop-full CORNER=ss
@@ -47,7 +49,7 @@ MODEL_CELLS := "refrx", "bias", "band_dac", "fine_dac", "kick", "ring", "lvlup",
 # The model bench's three long runs from power-up through the driver (a drift ramp through two
 # hops, a new N while locked, a stop in the band search), outside CI: make model-long CORNER=ss
 model-long: osdi bringup
-	printf 'include = "$(CONFIG)"\nname = "model_long"\npatience = 1\n\n[[bench]]\nname = "model_long"\ncommand = "tclsh benches/model_long.tcl"\ncell = [$(MODEL_CELLS)]\nminutes = 60\n' > $(BUILD)/model_long.toml
+	$(call bench_config,model_long,model_long,model_long.tcl,60,1,$(MODEL_CELLS))
 	signoff sim $(BUILD)/model_long.toml model_long --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=bands CORNER=ss
@@ -130,15 +132,7 @@ driver-test:
 
 osdi: $(BUILD)/osdi/vco.osdi $(BUILD)/osdi/ring.osdi $(BUILD)/osdi/osc.osdi
 
-$(BUILD)/osdi/vco.osdi: model/vco.va
-	mkdir -p $(BUILD)/osdi
-	openvaf $< -o $@
-
-$(BUILD)/osdi/ring.osdi: model/ring.va
-	mkdir -p $(BUILD)/osdi
-	openvaf $< -o $@
-
-$(BUILD)/osdi/osc.osdi: model/osc.va
+$(BUILD)/osdi/%.osdi: model/%.va
 	mkdir -p $(BUILD)/osdi
 	openvaf $< -o $@
 

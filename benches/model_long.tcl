@@ -111,43 +111,6 @@ proc prepare {run} {
     return $prepared
 }
 
-# The levels at the middle of each cycle and the phase error at each edge, from a run's data
-proc read_run {prepared} {
-    dict with prepared {}
-    set vdd [bench::param vdd]
-    set waves [measure::read_wrdata $data $vectors]
-    lassign [dict get $waves lag] times lags
-    if {[llength $times] != 2 * $cycles} {
-        error "$name: [llength $times] samples for $cycles cycles"
-    }
-    set edges [lmap {edge middle} $times {set edge}]
-    set middles [lmap {edge middle} $times {set middle}]
-    loopmodel::check_rails $name $waves $nets $middles $vdd
-    set levels [dict create]
-    foreach net $nets {
-        lassign [dict get $waves $net] net_times values
-        dict set levels $net [lmap value [measure::values_at $net_times $values $middles] {expr {$value > $vdd / 2.0}}]
-    }
-    foreach {field bits} {band {band4 band3 band2 band1 band0} fine {fine5 fine4 fine3 fine2 fine1 fine0} mod {mod1 mod0}} {
-        set words {}
-        for {set index 0} {$index < $cycles} {incr index} {
-            set value 0
-            foreach bit $bits {
-                set value [expr {2 * $value + [lindex [dict get $levels $bit] $index]}]
-            }
-            lappend words $value
-        }
-        dict set levels $field $words
-    }
-    set period_ps [expr {$period * 1e12}]
-    set lag_at_edges [measure::values_at $times $lags $edges]
-    dict set levels error [lmap value $lag_at_edges {loopmodel::wrap $value $period_ps}]
-    dict set levels lag $lag_at_edges
-    dict set levels times $times
-    dict set levels lags $lags
-    return $levels
-}
-
 # time of cycle INDEX from por's release, us
 proc cycle_us {prepared index} {
     return [expr {([dict get $prepared from] + $index * [dict get $prepared period] - $modelbench::por_release) * 1e6}]
@@ -237,7 +200,7 @@ set cpu 0.0
 # 1: the drift ramp
 proc judge_drift {prepared log} {
     global n hop_window spur_window spur_division lock_cycles
-    set levels [read_run $prepared]
+    set levels [modelbench::read_levels $prepared]
     set lock [dict get $levels lock]
     set lock_cycle [first_from $lock 1 0]
     if {$lock_cycle < 0} {
@@ -328,7 +291,7 @@ proc judge_drift {prepared log} {
 # 2: a new N while locked
 proc judge_new_n {prepared log} {
     global new_n lock_cycles
-    set levels [read_run $prepared]
+    set levels [modelbench::read_levels $prepared]
     set lock [dict get $levels lock]
     set lock_cycle [first_from $lock 1 0]
     if {$lock_cycle < 0} {
@@ -374,7 +337,7 @@ proc judge_new_n {prepared log} {
 
 # 3: a stop within the band search, then a start
 proc judge_stop {prepared log} {
-    set levels [read_run $prepared]
+    set levels [modelbench::read_levels $prepared]
     set lock [dict get $levels lock]
     set stopped [driver_step $log "stopped in the band search"]
     set started [driver_step $log "started again"]

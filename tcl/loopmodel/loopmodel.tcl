@@ -113,9 +113,14 @@ proc ::loopmodel::core {settings inputs outputs} {
 
 # The core's input ports as {name width}, in the order of the bridge that vlnggen generated
 proc ::loopmodel::input_ports {} {
-    set path [file join [file dirname [library]] _obj_dir inputs.h]
+    return [generated_ports [file join [file dirname [library]] _obj_dir inputs.h] cosim]
+}
+
+# The ports that a header of vlnggen's (inputs.h, outputs.h) lists, as {name width} in its order;
+# TARGET is the make target that builds it
+proc ::loopmodel::generated_ports {path target} {
     if {![file readable $path]} {
-        error "loopmodel: $path is missing; run make cosim"
+        error "$path is missing; run make $target"
     }
     set handle [open $path]
     set text [read $handle]
@@ -125,7 +130,7 @@ proc ::loopmodel::input_ports {} {
         lappend ports [list $name [expr {$msb - $lsb + 1}]]
     }
     if {[llength $ports] == 0} {
-        error "loopmodel: $path lists no ports"
+        error "$path lists no ports"
     }
     return $ports
 }

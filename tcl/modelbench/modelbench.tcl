@@ -782,21 +782,7 @@ proc ::modelbench::library {} {
 }
 
 proc ::modelbench::ports {kind} {
-    set path [file join [file dirname [library]] _obj_dir $kind.h]
-    if {![file readable $path]} {
-        error "modelbench: $path is missing; run make bringup"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set ports {}
-    foreach {all name msb lsb} [regexp -all -inline {VL_DATA\(\s*\d*\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)} $text] {
-        lappend ports [list $name [expr {$msb - $lsb + 1}]]
-    }
-    if {[llength $ports] == 0} {
-        error "modelbench: $path lists no ports"
-    }
-    return $ports
+    return [loopmodel::generated_ports [file join [file dirname [library]] _obj_dir $kind.h] bringup]
 }
 
 # The bring-up top's output fields, most significant bit first: the logic's nets of the deck
@@ -922,13 +908,10 @@ rusage everything
         period $period tref $tref run $run]
 }
 
-# What a cold start showed, from its prepared dict and ngspice's LOG: the first cycle each flag
-# (lock, cal_fail, driver_done) reads high, -1 if never, with its time from por's release in
-# microseconds; lock_dropped where lock fell again; the driver's result at the run's end and
-# its report line; the codes at the flag; the phase errors at the 32 edges after the lock flag;
-# CPU seconds
-proc ::modelbench::start_result {prepared log} {
-    variable por_release
+# The levels of a cold start's logic nets at the middle of each cycle (0 or 1), the range, band,
+# fine and modulus codes they give, and the feedback delay at each reference edge, unwrapped (lag,
+# ps) and wrapped to the nearest edge (error), from its prepared dict; with the samples' times
+proc ::modelbench::read_levels {prepared} {
     dict with prepared {}
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2.0}]
@@ -952,6 +935,37 @@ proc ::modelbench::start_result {prepared log} {
         lassign [dict get $waves $net] net_times values
         dict set levels $net [lmap value [measure::values_at $net_times $values $middles] {expr {$value > $half}}]
     }
+    foreach {field bits} {range {range1 range0} band {band4 band3 band2 band1 band0}
+            fine {fine5 fine4 fine3 fine2 fine1 fine0} mod {mod1 mod0}} {
+        set words {}
+        for {set index 0} {$index < $cycles} {incr index} {
+            set value 0
+            foreach bit $bits {
+                set value [expr {2 * $value + [lindex [dict get $levels $bit] $index]}]
+            }
+            lappend words $value
+        }
+        dict set levels $field $words
+    }
+    set period_ps [expr {$period * 1e12}]
+    set lag_at_edges [measure::values_at $times $lags $edges]
+    dict set levels lag $lag_at_edges
+    dict set levels error [lmap value $lag_at_edges {loopmodel::wrap $value $period_ps}]
+    dict set levels times $times
+    dict set levels lags $lags
+    return $levels
+}
+
+# What a cold start showed, from its prepared dict and ngspice's LOG: the first cycle each flag
+# (lock, cal_fail, driver_done) reads high, -1 if never, with its time from por's release in
+# microseconds; lock_dropped where lock fell again; the driver's result at the run's end and
+# its report line; the codes at the flag; the phase errors at the 32 edges after the lock flag;
+# CPU seconds
+proc ::modelbench::start_result {prepared log} {
+    variable por_release
+    dict with prepared {}
+    set levels [read_levels $prepared]
+
     set result [dict create name $name cpu_seconds [blocks::cpu_seconds $log] points [blocks::time_points $log]]
     foreach flag {lock cal_fail done} {
         set cycle [lsearch -exact [dict get $levels $flag] 1]
@@ -967,21 +981,15 @@ proc ::modelbench::start_result {prepared log} {
     # codes at the flag, lock's or cal_fail's
     set flag_cycle [expr {$lock_cycle >= 0 ? $lock_cycle : [dict get $result cal_fail_cycle]}]
     if {$flag_cycle >= 0} {
-        foreach {field bits} {range {range1 range0} band {band4 band3 band2 band1 band0} fine {fine5 fine4 fine3 fine2 fine1 fine0}} {
-            set value 0
-            foreach bit $bits {
-                set value [expr {2 * $value + [lindex [dict get $levels $bit] $flag_cycle]}]
-            }
-            dict set result $field $value
+        foreach field {range band fine} {
+            dict set result $field [lindex [dict get $levels $field] $flag_cycle]
         }
     }
 
     # phase errors after the lock flag, wrapped to the nearest reference edge
-    set period_ps [expr {$period * 1e12}]
-    set errors [lmap value [measure::values_at $times $lags $edges] {loopmodel::wrap $value $period_ps}]
     dict set result errors_after {}
     if {$lock_cycle >= 0} {
-        dict set result errors_after [lrange $errors [expr {$lock_cycle + 1}] [expr {$lock_cycle + 32}]]
+        dict set result errors_after [lrange [dict get $levels error] [expr {$lock_cycle + 1}] [expr {$lock_cycle + 32}]]
     }
     return $result
 }

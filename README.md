@@ -134,7 +134,7 @@ outside CI. The drift run scales every DAC current by a ramp, as temperature doe
 microsecond until the fine code reaches the clamp, then down until it reaches the other clamp in the band above, so
 that the second hop crosses back over the boundary the first one crossed for the first time. The other two runs write
 DIVIDE = 12 once locked, and stop the sequencer during the band search and start it again. They ran once at tt on the
-tree of this commit (model figures); ss and ff were not run.
+tree of commit 4ef781e (model figures); ss and ff were not run.
 
 | Long run (tt, model) | Result |
 |---|---|

@@ -620,10 +620,11 @@ calibration fails. The logic bench holds the case as no_reach_bottom.
 
 ## Calibration-fail came late where no band reaches
 
-The start with the range fixed at 3 and N = 10 raised calibration-fail 24.4 µs after reset at every corner, 0.6 µs
-inside the 25 µs the specification allows, and a target in a gap between two bands took 7,377 reference cycles
-(29.5 µs) in the logic bench: each retry ran a shifted pass and then the whole fine search before failing. A retry
+The model bench's start with the range fixed at 3 and N = 10 raised calibration-fail 24.4 µs after reset at every
+corner (model runs by hand), 0.6 µs inside the 25 µs the specification allows, and a target in a gap between two
+bands took 7,377 reference cycles (29.5 µs) in the logic bench: each retry ran a shifted pass and then the whole fine search before failing. A retry
 after a pass that counted on one side at every probe now first probes the new band's near end (fine 0 stepping up,
 fine 63 stepping down), and a step into band 0 or 31 first probes its far end; a probe still on the failed side ends
-the search at once. The model bench's start now fails at 15.0 µs at tt, and the logic bench's three no-reach starts
-at 3,193, 3,713 and 3,982 cycles, each checked against 6,250.
+the search at once. The model bench's start now fails at 15.0 µs at tt, ss and ff (clean-clone CI run of commit
+4ef781e, model), and the logic bench's three no-reach starts at 3,193, 3,713 and 3,982 cycles, each checked against
+6,250.
