@@ -19,7 +19,7 @@ covers the finding in this project, or says that the part is not built yet.
        from about 0.5× to 2×. A fixed 2.0 to 5.2 GHz band range then reaches 4.02 GHz at ss and starts at 2.50 GHz at ff.
      - high
      - A 2-bit range code on the bias scales every DAC reference (×0.75 to ×1.8) and is chosen first.
-     - bands bench at tt, ss and ff in CI (range_low, range_high, band_overlap). The crossings are not run yet.
+     - bands bench at tt, ss and ff in CI (range_low, range_high, band_overlap). The crossings are not run by the project's benches yet.
    * - R2
      - A binary band search with the fine code at mid-scale can leave the target up to a band step plus a count away,
        beyond the fine reach, in about one start in five. The fine code then sits on a rail with no flag.

@@ -282,8 +282,9 @@ release. Released, the ring starts in its differential mode. Every bench compute
 supply) with the ring held and the counter in reset and then releases both; no deck puts a source on a phase or on
 any other block's net.
 
-The kick's trim follows a rule the logic can run: its default trim equals the range code, so each range step adds a
-quarter of the base current on top of the scaling that the range code gives it through the bias.
+The kick's trim is GAIN's field (reset 1), which neither the logic nor the driver changes with the range the search
+picks. The rule trim = range, a quarter of the base current a range step on top of the scaling that the range code
+gives it through the bias, is for the user to write after calibration.
 
 ## Logic
 
