@@ -1,14 +1,14 @@
 # schooner-clock build
 
 BUILD     := build
-LOOP_RTL  := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/loop_core.sv
+LOOP_RTL  := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/lock_detect.sv rtl/loop_core.sv
 LOGIC_RTL := rtl/gear.sv rtl/loop_filter.sv rtl/dsm.sv rtl/regs.sv rtl/sequencer.sv rtl/freq_search.sv \
              rtl/lock_detect.sv rtl/drift_track.sv rtl/pll_logic.sv
 
 CONFIG    := signoff/schooner.toml
 
 .PHONY: deps build lint synth-check cosim bringup driver-test osdi test unit signoff loop loop-full loop-settle \
-        loop-locked model-long bench clean
+        loop-locked loop-boundary model-long bench clean
 
 build: lint synth-check cosim osdi bringup
 
@@ -32,6 +32,13 @@ loop_config = $(call bench_config,loop_$(1),$(1),$(2),$(3),$(4),$(LOOP_CELLS))
 loop-full: build
 	$(call loop_config,full,full.tcl,120,4)
 	signoff sim $(BUILD)/loop_full.toml full --corner $(CORNER)
+
+# The whole transistor loop with its lock point halfway between fine BOUNDARY and the code above,
+# the gear request on lock detection's settled flag, outside CI: make loop-boundary BOUNDARY=47
+BOUNDARY ?= 47
+loop-boundary: build
+	$(call loop_config,boundary,boundary.tcl,120,4)
+	SCHOONER_BOUNDARY=$(BOUNDARY) signoff sim $(BUILD)/loop_boundary.toml boundary --corner $(CORNER) --out $(BUILD)/loop_boundary_$(BOUNDARY)_$(CORNER)
 
 # Either run of the loop bench's two-run form on its own, with the block measurements before it:
 # make loop-settle CORNER=ss (fitted ring, every other block on transistors)

@@ -103,3 +103,7 @@ bench::figure power_mw $transistor_power_mw
 bench::figure kick_step_error_pct $transistor_kick_step_error_pct
 # the whole deck's open-loop frequency at the preset codes against the fitted ring model's, in fine LSB
 bench::figure preset_error_lsb [expr {abs($transistor_preset_ghz - $settle_model_preset_ghz) * 1e9 / $kfine}]
+# the settling-run form with its lock point on the fine DAC's thermometer boundaries, the worse run
+bench::figure boundary_lock_error_ps $settle_boundary_lock_error_ps
+bench::figure boundary_held_cycles $settle_boundary_held_cycles
+bench::figure boundary_tie_pp_ps $settle_boundary_tie_pp_ps

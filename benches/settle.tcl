@@ -25,65 +25,14 @@ set track_cycle 32
 set gains [loop::gains $fout]
 dict with gains {}
 
-# The charge the ring takes up beyond its mean current when vring steps, held by a source: 35.2
-# to 36.5 fF over eight 1.5 mV steps from 0.383 to 0.395 V at tt. With the ring's 3.4 mS it is
-# an 11 ps time constant against 4 ns reference cycles, so it is not refitted at each corner.
-# Measured on the ring before it drew eight times the current; not measured again. The wider
-# ring's conductance and charge grow together, so its time constant should stay far below a cycle.
-set capacitance 36e-15
-
-# Fit: the transistor ring with its loads on the transistor DACs at the tuned band from fine 0 to
-# 63, with a setting in each neighbouring band for margin beyond the fine codes' reach. A ring fed
-# by the DACs runs 6.6 MHz (2.3 LSB) slower than one held by a source at the same mean vring
-# (tt), since the supply ripple slows it, so the fit takes the DACs' feed.
+# The ring model fitted at this corner
+set fitted [settle::ring_model $codes $kfine $fout]
+set model [dict get $fitted model]
+set fit_settings [dict get $fitted settings]
+set fit_run [dict get $fitted run]
 set range [dict get $codes range]
 set band [dict get $codes band]
 set preset [dict get $codes fine]
-if {$band < 1 || $band > 30} {
-    error "settle: band $band leaves no neighbouring band for the fit's margin"
-}
-set fit_settings [list [list $range [expr {$band - 1}] 16]]
-foreach fine {0 16 32 48 63} {
-    lappend fit_settings [list $range $band $fine]
-}
-lappend fit_settings [list $range [expr {$band + 1}] 48] [list $range $band $preset]
-set fit_run [settle::fit_run ring_fit $codes $fit_settings]
-set fit [settle::fit [dict get $fit_run levels]]
-set center [dict get $fit vcenter]
-set worst_current 0.0
-set worst_frequency 0.0
-foreach setting $fit_settings level [dict get $fit_run levels] {
-    set offset [expr {[dict get $level vring] - $center}]
-    set current_error [expr {[settle::polyval [dict get $fit current] $offset] - [dict get $level current]}]
-    set frequency_error [expr {[settle::polyval [dict get $fit frequency] $offset] - [dict get $level frequency]}]
-    puts stderr [format "fit at {%s}: vring %.5f V, %.4f mA (fit error %+.3f uA), %.5f GHz (fit error %+.4f MHz, %+.3f LSB), %d cycles" \
-        $setting [dict get $level vring] [expr {[dict get $level current] * 1e3}] [expr {$current_error * 1e6}] \
-        [expr {[dict get $level frequency] * 1e-9}] [expr {$frequency_error * 1e-6}] [expr {$frequency_error / $kfine}] \
-        [dict get $level cycles]]
-    set worst_current [expr {max($worst_current, abs($current_error))}]
-    set worst_frequency [expr {max($worst_frequency, abs($frequency_error))}]
-}
-puts stderr "fit $fit"
-# the model extends each fit straight beyond its span, so both must rise at both ends
-foreach quantity {current frequency} {
-    lassign [dict get $fit $quantity] - first second third
-    foreach end {vlow vhigh} {
-        set offset [expr {[dict get $fit $end] - $center}]
-        if {$first + 2 * $second * $offset + 3 * $third * $offset * $offset <= 0} {
-            error "settle: the fitted $quantity does not rise with vring at $end"
-        }
-    }
-}
-bench::figure fit_settings [llength $fit_settings]
-bench::figure fit_current_error_ua [expr {$worst_current * 1e6}]
-bench::figure fit_frequency_error_mhz [expr {$worst_frequency * 1e-6}]
-bench::figure fit_cpu_s [dict get $fit_run cpu]
-
-# fbclk's edges as div58 drives the detector: tanh edges of time constant tedge rise 10 to 90%
-# in 2.2 tedge
-set tedge [expr {[dict get $fit_run fbclk_rise] / 2.2}]
-bench::figure fbclk_rise_ps [expr {[dict get $fit_run fbclk_rise] * 1e12}]
-set model "[settle::model_parameters $fit] capacitance=$capacitance n=$ratio fnominal=$fout vdd=[bench::param vdd] tedge=$tedge"
 
 # The model on the transistor DACs: against the fit run's transistor ring at the same codes and
 # schedule, and against the tuning run's ring (lvlup loads only) at its codes and schedule
@@ -135,4 +84,36 @@ foreach name {lock_error_ps held_cycles settle_cycle cycles peak_error_ps gear_p
               edge_mismatch_ps probe_drift_mhz cpu_s probe_cpu_s points tie_pp_ps reference_spur_dbc tone_dbc
               tone_offset_mhz spur_dbc hold_start_cycle hold_edges} {
     bench::figure settle_$name [dict get $result $name]
+}
+
+# Lock points on the boundaries of the fine DAC's thermometer units, where a search at another
+# temperature or supply can leave them: the reference period is moved so that the lock point lies
+# halfway between the two codes. Each run starts one count slow and 50 ps late, as the run above,
+# and is judged as it is, but its gear request waits for lock detection's settled flag, as the
+# sequencer's does, so a limit cycle that never settles holds no cycle.
+set boundaries {15 47}
+set worst [dict create lock_error_ps 0.0 held_cycles $cap tie_pp_ps 0.0]
+foreach code $boundaries {
+    set name boundary$code
+    set placed [settle::boundary_period ${name}_codes $codes $model $code $kprop]
+    puts stderr [format "%s: fine %d and %d at %.5f and %.5f GHz on the DACs, reference period %.5f ns" $name $code \
+        [expr {$code + 1}] [expr {[dict get $placed low] * 1e-9}] [expr {[dict get $placed high] * 1e-9}] \
+        [expr {[dict get $placed period] * 1e9}]]
+    set settle::tref [dict get $placed period]
+    set settings [dict merge $codes [dict create k $k shift_acq $shift_acq shift_trk $shift_trk \
+        fine [expr {$code - $residual_lsb}]]]
+    set result [settle::settling $settings $model $start_error_ps -1 $gear_cycles $cap \
+        $lock_cycles $hold_cycles $settle_limit_ps $name]
+    set settle::tref $tref
+    puts stderr "$name: phase errors, ps: [lmap error [dict get $result errors_ps] {format %.2f $error}]"
+    bench::figure ${name}_period_ns [expr {[dict get $placed period] * 1e9}]
+    foreach figure {tracking_cycle lock_error_ps held_cycles settle_cycle peak_error_ps tie_pp_ps spur_dbc cpu_s} {
+        bench::figure ${name}_$figure [dict get $result $figure]
+    }
+    dict set worst lock_error_ps [expr {max([dict get $worst lock_error_ps], [dict get $result lock_error_ps])}]
+    dict set worst held_cycles [expr {min([dict get $worst held_cycles], [dict get $result held_cycles])}]
+    dict set worst tie_pp_ps [expr {max([dict get $worst tie_pp_ps], [dict get $result tie_pp_ps])}]
+}
+dict for {figure value} $worst {
+    bench::figure boundary_$figure $value
 }

@@ -8,15 +8,22 @@
 // trim outputs follow their inputs until the register block drives them, and fine shows the
 // preset while rst is high, so the ring runs at its preset codes before the reference's first
 // edge. The accumulator loads the preset and its fraction at reset, so a run can start in lock.
+// With gear_on_settled the gear request follows lock detection's settled flag, as the sequencer's
+// does, and the request input is not used.
 module loop_core (
     input  logic [31:0] inputs,
     input  logic [9:0]  preset_fraction,
+    input  logic        gear_on_settled,
     output logic [18:0] outputs
 );
 
     logic       refclk;
     logic       early;
+    // The decks release rst between refclk's edges, so the gear's synchronous reset and lock
+    // detection's asynchronous one end on the same cycle.
+    /* verilator lint_off SYNCASYNCNET */
     logic       rst;
+    /* verilator lint_on SYNCASYNCNET */
     logic       track_request;
     logic       enable_in;
     logic [5:0] preset;
@@ -29,6 +36,14 @@ module loop_core (
     logic [1:0] k_acq;
 
     logic       early_captured;
+    logic       settled;
+    logic       settled_request;
+    // window and run flags the sequencer reads after settling
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic       window_good;
+    logic       window_bad;
+    logic       long_run;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [3:0] shift;
     logic [1:0] k;
     logic       tracking;
@@ -59,10 +74,34 @@ module loop_core (
         early_captured <= early;
     end
 
+    // acquisition settling, as the sequencer waits for it
+    lock_detect detector (
+        .clk           (refclk),
+        .rst           (rst),
+        .early         (early_captured),
+        .restart       (1'b0),
+        .window_open   (1'b0),
+        .window_done   (1'b0),
+        .window_count  (14'd0),
+        .window_target (10'd0),
+        .settled       (settled),
+        .window_good   (window_good),
+        .window_bad    (window_bad),
+        .long_run      (long_run)
+    );
+
+    always_ff @(posedge refclk or posedge rst) begin
+        if (rst) begin
+            settled_request <= 1'b0;
+        end else if (settled) begin
+            settled_request <= 1'b1;
+        end
+    end
+
     gear shifter (
         .clk       (refclk),
         .rst       (rst),
-        .request   (track_request),
+        .request   (gear_on_settled ? settled_request : track_request),
         .shift_acq (shift_acq),
         .shift_trk (shift_trk),
         .k_acq     (k_acq),

@@ -84,8 +84,10 @@ proc ::loop::logic_lines {settings rst_end track_start ramp} {
         dict set core_settings $key [dict get $settings $key]
     }
     dict set core_settings preset [dict get $settings fine]
-    if {[dict exists $settings preset_fraction]} {
-        dict set core_settings preset_fraction [dict get $settings preset_fraction]
+    foreach key {preset_fraction gear_on_settled} {
+        if {[dict exists $settings $key]} {
+            dict set core_settings $key [dict get $settings $key]
+        }
     }
     set outputs [concat tracking $driven]
     lappend lines [loopmodel::core $core_settings {denable_request dtrack drst dearly_b dref_b} \
@@ -309,13 +311,14 @@ proc ::loop::mean_frequency {probe kprop} {
 # The whole loop on transistors from the codes of the block runs: an open-loop probe places the
 # fine preset and a second the first reference edge, then the loop runs from START_ERROR_PS with
 # the fine code one count (3 LSB) below the probe's lock point, the gear request at TRACK_CYCLE
-# and the RTL's gear change. Returns its figures.
+# (below 0: on lock detection's settled flag, as the sequencer's) and the RTL's gear change.
+# Returns its figures, tracking_cycle the first cycle in tracking gear (-1 for none).
 proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold_cycles limit_ps} {
     variable tref
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2}]
     set fout [expr {16.0 / $tref}]
-    set settings [dict merge $codes $gear]
+    set settings [dict merge $codes $gear [dict create gear_on_settled [expr {$track_cycle < 0}]]]
 
     set tune [probe loop_probe_tune $settings]
     set offset [expr {round(16.0 / $tref / 512.0 / $kfine)}]
@@ -329,8 +332,8 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
     # The error is set at the detector's pins: the source's 50% point leads refclk by the receiver's delay.
     set rx_delay [blocks::refrx_delay]
     set reference_delay [expr {[dict get $placed first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
-    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
     set stop [expr {$reference_delay + ($cycles + 0.5) * $tref}]
+    set track_start [expr {$track_cycle < 0 ? 2 * $stop : $reference_delay + ($track_cycle - 0.5) * $tref}]
     set rst_end [expr {$reference_delay + 0.5 * $tref}]
     lassign [run loop_main $settings $reference_delay $track_start $rst_end $stop] log cpu waves
 
@@ -346,7 +349,19 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
         error "loop: only [llength $errors] reference cycles were measured"
     }
     set errors_ps [lmap error $errors {expr {$error * 1e12}}]
+    puts stderr "loop_main: phase errors, ps: [lmap error $errors_ps {format %.2f $error}]"
     set held [measure::held_cycles $errors_ps $limit_ps]
+    lassign [dict get $waves tracking] times values
+    set tracking_cycle -1
+    set cycle 0
+    set middles [lmap edge $ref_edges {expr {$edge + $tref / 2 <= [lindex $times end] ? $edge + $tref / 2 : [continue]}}]
+    foreach value [measure::values_at $times $values $middles] {
+        if {$value > $half} {
+            set tracking_cycle $cycle
+            break
+        }
+        incr cycle
+    }
     set window_start [lindex $ref_edges end-$hold_cycles]
     set window_end [expr {$window_start + $hold_cycles * $tref}]
 
@@ -374,7 +389,7 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
     }
 
     set points [blocks::time_points $log]
-    return [dict merge [dict create lock_error_ps $lock_error_ps \
+    return [dict merge [dict create lock_error_ps $lock_error_ps tracking_cycle $tracking_cycle \
         held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] \
         power_mw [expr {$current * $vdd * 1e3}] fine_preset $fine \
         cpu_s $cpu cost_ms_per_point [expr {1e3 * $cpu / $points}]] $in_lock]

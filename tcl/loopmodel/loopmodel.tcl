@@ -94,7 +94,11 @@ proc ::loopmodel::core {settings inputs outputs} {
     if {![string is integer -strict $fraction] || $fraction < 0 || $fraction >= 1024} {
         error "loopmodel: preset_fraction $fraction does not fit 10 bits"
     }
-    set ports [dict create inputs $vector preset_fraction [bits $fraction 10]]
+    set on_settled [expr {[dict exists $settings gear_on_settled] ? [dict get $settings gear_on_settled] : 0}]
+    if {$on_settled ni {0 1}} {
+        error "loopmodel: gear_on_settled $on_settled is not 0 or 1"
+    }
+    set ports [dict create inputs $vector preset_fraction [bits $fraction 10] gear_on_settled [bits $on_settled 1]]
     set ordered {}
     foreach port [input_ports] {
         lassign $port name width

@@ -321,6 +321,74 @@ proc ::settle::fit {levels} {
     return $result
 }
 
+# The ring model of the settling run at CODES, fitted to the transistor ring with its loop loads
+# on the transistor DACs, as ring_model parameters for a loop at FOUT; KFINE (the tuning's fine
+# LSB) scales the fit's errors. Prints the fit's figures. Returns model, the fit's settings and
+# its run (fit_run).
+proc ::settle::ring_model {codes kfine fout} {
+    variable ratio
+    # The charge the ring takes up beyond its mean current when vring steps, held by a source: 35.2
+    # to 36.5 fF over eight 1.5 mV steps from 0.383 to 0.395 V at tt. With the ring's 3.4 mS it is
+    # an 11 ps time constant against 4 ns reference cycles, so it is not refitted at each corner.
+    # Measured on the ring before it drew eight times the current; not measured again. The wider
+    # ring's conductance and charge grow together, so its time constant should stay far below a cycle.
+    set capacitance 36e-15
+
+    # Fit: the transistor ring with its loads on the transistor DACs at the tuned band from fine 0 to
+    # 63, with a setting in each neighbouring band for margin beyond the fine codes' reach. A ring fed
+    # by the DACs runs 6.6 MHz (2.3 LSB) slower than one held by a source at the same mean vring
+    # (tt), since the supply ripple slows it, so the fit takes the DACs' feed.
+    set range [dict get $codes range]
+    set band [dict get $codes band]
+    set preset [dict get $codes fine]
+    if {$band < 1 || $band > 30} {
+        error "settle: band $band leaves no neighbouring band for the fit's margin"
+    }
+    set fit_settings [list [list $range [expr {$band - 1}] 16]]
+    foreach fine {0 16 32 48 63} {
+        lappend fit_settings [list $range $band $fine]
+    }
+    lappend fit_settings [list $range [expr {$band + 1}] 48] [list $range $band $preset]
+    set fit_run [fit_run ring_fit $codes $fit_settings]
+    set fit [fit [dict get $fit_run levels]]
+    set center [dict get $fit vcenter]
+    set worst_current 0.0
+    set worst_frequency 0.0
+    foreach setting $fit_settings level [dict get $fit_run levels] {
+        set offset [expr {[dict get $level vring] - $center}]
+        set current_error [expr {[polyval [dict get $fit current] $offset] - [dict get $level current]}]
+        set frequency_error [expr {[polyval [dict get $fit frequency] $offset] - [dict get $level frequency]}]
+        puts stderr [format "fit at {%s}: vring %.5f V, %.4f mA (fit error %+.3f uA), %.5f GHz (fit error %+.4f MHz, %+.3f LSB), %d cycles" \
+            $setting [dict get $level vring] [expr {[dict get $level current] * 1e3}] [expr {$current_error * 1e6}] \
+            [expr {[dict get $level frequency] * 1e-9}] [expr {$frequency_error * 1e-6}] [expr {$frequency_error / $kfine}] \
+            [dict get $level cycles]]
+        set worst_current [expr {max($worst_current, abs($current_error))}]
+        set worst_frequency [expr {max($worst_frequency, abs($frequency_error))}]
+    }
+    puts stderr "fit $fit"
+    # the model extends each fit straight beyond its span, so both must rise at both ends
+    foreach quantity {current frequency} {
+        lassign [dict get $fit $quantity] - first second third
+        foreach end {vlow vhigh} {
+            set offset [expr {[dict get $fit $end] - $center}]
+            if {$first + 2 * $second * $offset + 3 * $third * $offset * $offset <= 0} {
+                error "settle: the fitted $quantity does not rise with vring at $end"
+            }
+        }
+    }
+    bench::figure fit_settings [llength $fit_settings]
+    bench::figure fit_current_error_ua [expr {$worst_current * 1e6}]
+    bench::figure fit_frequency_error_mhz [expr {$worst_frequency * 1e-6}]
+    bench::figure fit_cpu_s [dict get $fit_run cpu]
+
+    # fbclk's edges as div58 drives the detector: tanh edges of time constant tedge rise 10 to 90%
+    # in 2.2 tedge
+    set tedge [expr {[dict get $fit_run fbclk_rise] / 2.2}]
+    bench::figure fbclk_rise_ps [expr {[dict get $fit_run fbclk_rise] * 1e12}]
+    set model "[model_parameters $fit] capacitance=$capacitance n=$ratio fnominal=$fout vdd=[bench::param vdd] tedge=$tedge"
+    return [dict create model $model settings $fit_settings run $fit_run]
+}
+
 # Model parameters of ring_model from a fit
 proc ::settle::model_parameters {fit} {
     set text "vcenter=[dict get $fit vcenter] vlow=[dict get $fit vlow] vhigh=[dict get $fit vhigh]"
@@ -489,6 +557,20 @@ proc ::settle::dac_run {name settings model windows} {
     return [dict create results $results cpu [blocks::cpu_seconds $log]]
 }
 
+# The reference period that puts the lock point of the fitted ring MODEL, on the transistor DACs,
+# halfway between fine CODE and the code above at the range and band of CODES, with the kick at its
+# mean, KPROP above the DACs alone. Each code is held 8 ns and read over its last 4 ns.
+proc ::settle::boundary_period {name codes model code kprop} {
+    variable ratio
+    set settings [lmap fine [list $code [expr {$code + 1}]] {list [dict get $codes range] [dict get $codes band] $fine}]
+    set run [dac_run $name $settings $model {{0 4e-9 8e-9} {8e-9 12e-9 16e-9}}]
+    lassign [lmap result [dict get $run results] {dict get $result frequency}] low high
+    if {$high <= $low} {
+        error "$name: fine code [expr {$code + 1}] runs no faster than $code on the model"
+    }
+    return [dict create period [expr {$ratio / (($low + $high) / 2.0 + $kprop)}] low $low high $high cpu [dict get $run cpu]]
+}
+
 # One parameter's value from a model parameter string
 proc ::settle::model_value {model name} {
     if {![regexp "(?:^|\\s)$name=(\\S+)" $model -> value]} {
@@ -576,11 +658,11 @@ proc ::settle::stop_cycle {errors_ps tracking_cycle lock_cycles hold_cycles limi
 # cycles, half a cycle after an edge, and writes the waveforms that the stop rule reads, which
 # can be watched while it goes, until the rule (stop_cycle) is met or the run reaches STOP.
 # Returns the session, ready for its last commands, and the stop cycle (-1 where none).
-proc ::settle::steer {circuit reference_delay stop max_step fnominal lock_cycles hold_cycles limit_ps} {
+proc ::settle::steer {name circuit reference_delay stop max_step fnominal lock_cycles hold_cycles limit_ps} {
     variable tref
     variable chunk
-    set session [bench::session settle_main $circuit]
-    set watch [file join [bench::dir] settle_main_watch.txt]
+    set session [bench::session $name $circuit]
+    set watch [file join [bench::dir] ${name}_watch.txt]
     set watched {refclk drift tracking}
     bench::session_do $session {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"}
     set started 0
@@ -597,7 +679,7 @@ proc ::settle::steer {circuit reference_delay stop max_step fnominal lock_cycles
         set started 1
         lassign [errors [measure::read_wrdata $watch $watched] $fnominal] ref_edges fb_edges errors_ps tracking_cycle
         set last [stop_cycle $errors_ps $tracking_cycle $lock_cycles $hold_cycles $limit_ps]
-        puts stderr [format "settle: %d cycles, tracking from %d, held %d, last errors %s ps" [llength $errors_ps] \
+        puts stderr [format "%s: %d cycles, tracking from %d, held %d, last errors %s ps" $name [llength $errors_ps] \
             $tracking_cycle [measure::held_cycles $errors_ps $limit_ps] \
             [join [lmap error [lrange $errors_ps end-7 end] {format %.1f $error}]]]
         if {$pause >= $stop} {
@@ -612,8 +694,10 @@ proc ::settle::steer {circuit reference_delay stop max_step fnominal lock_cycles
 # gear request rises before reference cycle TRACK_CYCLE. The run goes on CHUNK cycles at a time
 # until it holds HOLD_CYCLES within LIMIT_PS in tracking gear (and LOCK_CYCLES since the error last
 # left LIMIT_PS), at most to cycle CAP. The last LOCK_CYCLES give the lock error, and the hold
-# gives TIE and spurs of clk0 from the model's phase.
-proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps} {
+# gives TIE and spurs of clk0 from the model's phase. With TRACK_CYCLE below 0 the gear request
+# follows lock detection's settled flag, as the sequencer's does, and a run that never reaches
+# tracking gear holds no cycle. NAME prefixes the runs' files.
+proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles cap lock_cycles hold_cycles limit_ps {name settle}} {
     variable tref
     variable ratio
     variable main_attempts
@@ -621,43 +705,45 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
     set half [expr {$vdd / 2}]
     set fnominal [model_value $model fnominal]
 
-    set probe [probe settle_probe $settings $model]
+    set probe [probe ${name}_probe $settings $model]
     set rx_delay [blocks::refrx_delay]
     set reference_delay [expr {[dict get $probe first] - $start_error_ps * 1e-12 - $rx_delay - 25e-12}]
-    set track_start [expr {$reference_delay + ($track_cycle - 0.5) * $tref}]
     set rst_end [expr {$reference_delay + 0.5 * $tref}]
     set stop [expr {$reference_delay + ($cap + 0.5) * $tref}]
+    set on_settled [expr {$track_cycle < 0}]
+    dict set settings gear_on_settled $on_settled
+    set track_start [expr {$on_settled ? 2 * $stop : $reference_delay + ($track_cycle - 0.5) * $tref}]
 
     set retry_cpu 0.0
     foreach attempt $main_attempts {
         lassign $attempt solver max_step spacing
         set circuit [deck $settings $model $reference_delay $track_start $rst_end $stop $spacing]
         regsub {^\.option [^\n]*} $circuit ".option $solver" circuit
-        if {![catch {steer $circuit $reference_delay $stop $max_step $fnominal $lock_cycles $hold_cycles $limit_ps} result]} {
+        if {![catch {steer ${name}_main $circuit $reference_delay $stop $max_step $fnominal $lock_cycles $hold_cycles $limit_ps} result]} {
             break
         }
-        set retry_cpu [expr {$retry_cpu + [retry_cost settle_main $result \
+        set retry_cpu [expr {$retry_cpu + [retry_cost ${name}_main $result \
             "$solver at a step limit of [format %.3g $max_step] s and guide corners [format %.3g $spacing] s apart" \
             [expr {$attempt eq [lindex $main_attempts end]}]]}]
     }
     lassign $result session last
-    set path [file join [bench::dir] settle_main.txt]
+    set path [file join [bench::dir] ${name}_main.txt]
     bench::session_do $session [list "wrdata $path [join [lmap wave [waves_names] {string cat v( $wave )}]]" "rusage everything"]
     set log [bench::session_end $session]
     set waves [measure::read_wrdata $path [waves_names]]
     lassign [errors $waves $fnominal] ref_edges fb_edges errors_ps tracking_cycle
     if {$last < 0} {
         set last [expr {min($cap, [llength $errors_ps] - 1)}]
-        puts stderr "settle: no stop by the rule within $cap cycles"
+        puts stderr "$name: no stop by the rule within $cap cycles"
     }
     if {[llength $errors_ps] <= $last} {
-        error "settle: [llength $errors_ps] reference edges measured, short of cycle $last"
+        error "$name: [llength $errors_ps] reference edges measured, short of cycle $last"
     }
     set ref_edges [lrange $ref_edges 0 $last]
     set errors_ps [lrange $errors_ps 0 $last]
 
     set checked [lmap edge $ref_edges {expr {$edge > $rst_end ? $edge : [continue]}}]
-    loopmodel::check_rails settle_main $waves [loop::logic_nets] $checked $vdd
+    loopmodel::check_rails ${name}_main $waves [loop::logic_nets] $checked $vdd
 
     # the analog fbclk that the detector sees must cross within a small part of a picosecond of
     # the model's feedback edges
@@ -676,17 +762,17 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
         set mismatch [expr {max($mismatch, $gap)}]
     }
     if {abs([llength $analog_edges] - [llength $fb_edges]) > 1} {
-        error "settle: fbclk rose [llength $analog_edges] times against [llength $fb_edges] feedback edges of the phase"
+        error "$name: fbclk rose [llength $analog_edges] times against [llength $fb_edges] feedback edges of the phase"
     }
 
     if {abs([lindex $errors_ps 0] - $start_error_ps) > 2.0} {
-        error "settle: the run started [format %.2f [lindex $errors_ps 0]] ps off, not $start_error_ps ps"
+        error "$name: the run started [format %.2f [lindex $errors_ps 0]] ps off, not $start_error_ps ps"
     }
-    if {$tracking_cycle != $track_cycle + $gear_cycles} {
-        error "settle: tracking gear from cycle $tracking_cycle, not [expr {$track_cycle + $gear_cycles}] as the rule gives"
+    if {!$on_settled && $tracking_cycle != $track_cycle + $gear_cycles} {
+        error "$name: tracking gear from cycle $tracking_cycle, not [expr {$track_cycle + $gear_cycles}] as the rule gives"
     }
 
-    set held [measure::held_cycles $errors_ps $limit_ps]
+    set held [expr {$tracking_cycle < 0 ? 0 : [measure::held_cycles $errors_ps $limit_ps]}]
     set lock_error [expr {abs([measure::worst_abs [lrange $errors_ps end-[expr {$lock_cycles - 1}] end]])}]
     set gear_peak [expr {abs([measure::worst_abs [lrange $errors_ps $tracking_cycle end]])}]
     set result [dict create lock_error_ps $lock_error held_cycles $held settle_cycle [expr {[llength $errors_ps] - $held}] \
@@ -696,10 +782,10 @@ proc ::settle::settling {settings model start_error_ps track_cycle gear_cycles c
         cpu_s [expr {[blocks::cpu_seconds $log] + $retry_cpu}] points [blocks::time_points $log] \
         probe_cpu_s [dict get $probe cpu] errors_ps $errors_ps]
 
-    # the hold: the last HOLD_CYCLES, all in tracking gear
+    # the hold: the last HOLD_CYCLES, all in tracking gear where the run reached it
     set window_index [expr {$last - $hold_cycles}]
-    if {$window_index < $tracking_cycle} {
-        error "settle: the run holds [expr {$last - $tracking_cycle}] cycles in tracking gear, fewer than $hold_cycles"
+    if {$window_index < $tracking_cycle || (!$on_settled && $tracking_cycle < 0)} {
+        error "$name: the run holds [expr {$last - $tracking_cycle}] cycles in tracking gear, fewer than $hold_cycles"
     }
     lassign [dict get $waves drift] drift_times drifts
     set window_start [lindex $ref_edges $window_index]
