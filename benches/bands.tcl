@@ -504,6 +504,85 @@ set nominal [fine_codes fine_nominal 1 0]
 set lsb [expr {([lindex $nominal 63] - [lindex $nominal 0]) / 63.0}]
 note [format "fine DAC at vring %.4f V: code 0 %.4f uA, code 63 %.4f uA, LSB %.2f nA" $vring_target \
     [expr {[lindex $nominal 0] * 1e6}] [expr {[lindex $nominal 63] * 1e6}] [expr {$lsb * 1e9}]]
+
+# Fine DAC steps in time. The nominal cell, at the chosen range code and the 4 GHz vring, walks
+# every code boundary up from 0 to 63 and back down, each code held one 4 ns reference period as
+# the modulator holds it, its bits driven through the cell's own inverters with the logic's
+# edges. A step's charge error is the integral over its hold of the current less the current at
+# the hold's end, in LSB ns, signed positive where the current lags or first moves the wrong
+# way. One LSB held for a period is 4 LSB ns.
+set walk_hold 4e-9
+set walk_lead 1e-9
+
+# Trap's error control at chgtol 1e-17, reltol 1e-4 and trtol 1 cuts the step at each code
+# change and lets it grow to 20 ps in the holds. Against fixed 1 ps steps at tt every figure
+# agreed within 0.07 LSB ns, at a tenth of the analysis time.
+set walk_options "method=trap noopiter gmin=1e-10 rshunt=1e11 chgtol=1e-17 reltol=1e-4 trtol=1"
+set walk_max_step 20e-12
+
+proc walk_deck {codes starts stop data} {
+    global vdd best_code vring_target walk_options walk_max_step
+    set lines [list ".options $walk_options" "vsupply vdd 0 {vdd}"]
+    foreach bit {1 0} {
+        lappend lines "vrange$bit range$bit 0 [expr {$vdd * (($best_code >> $bit) & 1)}]"
+    }
+    set settings [lmap code $codes {list $code}]
+    foreach bit {5 4 3 2 1 0} {
+        lappend lines [bit_wave fine $settings 0 $bit $starts]
+    }
+    lappend lines \
+        "xbias range1 range0 pbias nbias vdd 0 bias" \
+        "xfine fine5 fine4 fine3 fine2 fine1 fine0 pbias vring vdd 0 fine_dac" \
+        "vring vring 0 [format %.6g $vring_target]" \
+        ".tran 1p [format %.6g $stop] 0 [format %.6g $walk_max_step]" \
+        ".control" "run" "rusage everything" "set wr_singlescale" "wrdata $data i(vring)" ".endc"
+    return [join $lines \n]
+}
+
+# Charge errors of every step of the walk, as {from to error}
+proc fine_walk {name} {
+    global folder walk_hold walk_lead lsb
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend codes $code
+    }
+    for {set code 62} {$code >= 0} {incr code -1} {
+        lappend codes $code
+    }
+    set starts [list 0.0]
+    for {set index 1} {$index < [llength $codes]} {incr index} {
+        lappend starts [expr {$walk_lead + ($index - 1) * $walk_hold}]
+    }
+    set stop [expr {[lindex $starts end] + $walk_hold}]
+    set data [file join $folder $name.data]
+    set cpu_before $::cpu_total
+    set log [bench::run $name [walk_deck $codes $starts $stop $data]]
+    add_cpu $name $log
+    # a transient from 0 V standing in for the operating point would start the walk unsettled
+    if {[regexp {Transient op started} $log]} {
+        error "$name: no operating point at code 0, so the walk would start unsettled"
+    }
+    note [format "%s: ngspice analysis time %.1f s" $name [expr {$::cpu_total - $cpu_before}]]
+    lassign [dict get [measure::read_wrdata $data {current}] current] times currents
+    set errors {}
+    foreach from [lrange $codes 0 end-1] to [lrange $codes 1 end] start [lrange $starts 1 end] {
+        set end [expr {$start + $walk_hold}]
+        set final [measure::value_at $times $currents $end]
+        set charge [expr {([measure::average $times $currents $start $end] - $final) * $walk_hold}]
+        set error [expr {($to > $from ? -$charge : $charge) / ($lsb * 1e-9)}]
+        lappend errors [list $from $to $error]
+    }
+    return $errors
+}
+
+set walk [fine_walk fine_walk]
+set glitch 0.0
+for {set code 0} {$code < 63} {incr code} {
+    set up [lindex $walk $code 2]
+    set down [lindex $walk end-$code 2]
+    note [format "fine step %d/%d: up %+.3f, down %+.3f LSB ns" $code [expr {$code + 1}] $up $down]
+    set glitch [expr {max($glitch, abs($up), abs($down))}]
+}
 set step_min 1e9
 set step_max -1e9
 for {set seed 1} {$seed <= 20} {incr seed} {
@@ -533,3 +612,4 @@ bench::figure fmax_ghz [expr {$fmax * 1e-9}]
 bench::figure overlap_pct [dict get $overlaps $best_code]
 bench::figure fine_step_min_lsb $step_min
 bench::figure fine_step_max_lsb $step_max
+bench::figure fine_glitch_lsb_ns $glitch
