@@ -9,9 +9,9 @@ Xfine2 vss vdd fine2 fine2_n INVx2_ASAP7_75t_R
 Xfine1 vss vdd fine1 fine1_n INVx2_ASAP7_75t_R
 Xfine0 vss vdd fine0 fine0_n INVx2_ASAP7_75t_R
 
-* thermometer from fine5 and fine4
-Xeither vss vdd fine5_n fine4_n either NAND2xp33_ASAP7_75t_R
-Xboth vss vdd fine5_n fine4_n both NOR2xp33_ASAP7_75t_R
+* active-low thermometer from fine5 and fine4, one gate from the pins as fineN_n
+Xeither vss vdd fine5 fine4 either_n NOR2xp33_ASAP7_75t_R
+Xboth vss vdd fine5 fine4 both_n NAND2xp33_ASAP7_75t_R
 
 * unit gate from a degenerated replica
 Nrefsource fgate pbias vdd vdd pmos_lvt l=400n nfin=128 delvtrand={mm*sigvt1/sqrt(128)*agauss(0,1,1)} $ 16 LSB units; fins, not length, set its offset in weak inversion
@@ -21,7 +21,8 @@ Rreplica sref vss {3.75k*rscale}
 * units, 48 fins and 60k a LSB of 2 uA
 * Degeneration drops about 0.1 V at ff and 0.25 V at ss on range 3. At ff the units run in
 * weak inversion, where an undegenerated unit would see its whole offset over n*kT/q.
-* Each unit steers between fsum and vdd, so its source and fgate stay still when the code moves.
+* Each unit switches into fsum through a PMOS and is dumped by an NMOS follower from vdd, so its
+* drain stays near fsum in both states and its source and fgate stay still when the code moves.
 Nunit_keep fsum fgate s_keep vss nmos_slvt l=150n nfin=96 delvtrand={mm*sigvt1/sqrt(96)*agauss(0,1,1)} $ always on, keeps fsum alive at code 0
 Rdegen_keep s_keep vss {30k*rscale}
 Nunit_bit0 d_bit0 fgate s_bit0 vss nmos_slvt l=150n nfin=48 delvtrand={mm*sigvt1/sqrt(48)*agauss(0,1,1)} $ short gate keeps the load on fgate small
@@ -42,16 +43,16 @@ Non_bit3 d_bit3 fine3_n fsum vdd pmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqr
 Ndump_bit3 vdd fine3_n d_bit3 vss nmos_slvt l=20n nfin=2 delvtrand={mm*sigvt1/sqrt(2)*agauss(0,1,1)}
 Nunit_either d_either fgate s_either vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)}
 Rdegen_either s_either vss {3.75k*rscale}
-Non_either fsum either d_either vss nmos_slvt l=20n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)} $ active-high units switch with the opposite pair; 32 fins keep the unit drain up at ss
-Ndump_either d_either either vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+Non_either d_either either_n fsum vdd pmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ as upper, same unit current
+Ndump_either vdd either_n d_either vss nmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)} $ as upper
 Nunit_upper d_upper fgate s_upper vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)}
 Rdegen_upper s_upper vss {3.75k*rscale}
 Non_upper d_upper fine5_n fsum vdd pmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
 Ndump_upper vdd fine5_n d_upper vss nmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)}
 Nunit_both d_both fgate s_both vss nmos_slvt l=150n nfin=768 delvtrand={mm*sigvt1/sqrt(768)*agauss(0,1,1)}
 Rdegen_both s_both vss {3.75k*rscale}
-Non_both fsum both d_both vss nmos_slvt l=20n nfin=32 delvtrand={mm*sigvt1/sqrt(32)*agauss(0,1,1)}
-Ndump_both d_both both vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)}
+Non_both d_both both_n fsum vdd pmos_slvt l=20n nfin=8 delvtrand={mm*sigvt1/sqrt(8)*agauss(0,1,1)} $ as upper
+Ndump_both vdd both_n d_both vss nmos_slvt l=20n nfin=4 delvtrand={mm*sigvt1/sqrt(4)*agauss(0,1,1)} $ as upper
 
 * output mirror, degenerated against its offset in weak inversion
 * Rsum drops about 30 mV at full scale at ff and 70 mV on ss range 3, within the units' headroom.
@@ -65,8 +66,8 @@ Cw1 fgate vss {cwire}
 Cw2 sref vss {cwire}
 Cw3 fsum vss {cwire}
 Cw4 s_keep vss {cwire}
-Cw5 either vss {cwire}
-Cw6 both vss {cwire}
+Cw5 either_n vss {cwire}
+Cw6 both_n vss {cwire}
 Cw7 s_bit0 vss {cwire}
 Cw8 d_bit0 vss {cwire}
 Cw9 s_bit1 vss {cwire}
