@@ -257,3 +257,9 @@ plan against a cycle model of the loop arithmetic.
      - Stages of 8 cycles: the integral shift drops by one a stage, then k by one LSB a stage, and tracking is set as
        k reaches 0.
      - loop bench's model runs at tt, ss and ff (row gear_peak_ps); the settling run's gear change.
+   * - R24
+     - Fine 15/16 and 47/48: the thermometer units' drains swung to vdd, so those steps first moved the current
+       the wrong way (4.8 LSB·ns).
+     - high
+     - PMOS switches, NMOS dumps, as the binary units.
+     - bands bench fine_glitch; loop bench boundary runs; make loop-boundary.

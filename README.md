@@ -182,6 +182,15 @@ too small (`tcl/settle/settle.tcl`); in CI at tt and ss the first setting runs, 
 (the sparse solver) and the settling run at its third (guide corners 2 ps apart in place of 5 ps), with the failed
 attempts' CPU counted.
 
+The settling part then runs the same form twice more, with its lock point on the boundaries of the fine DAC's
+thermometer units, where a search at another temperature or supply can leave it: halfway between fine 15 and 16, and
+between 47 and 48. The fitted ring on the transistor DACs gives both codes' frequencies (each held 8 ns), and the
+reference period is moved so that their mean, with the kick at its mean, is 16 times the reference. Each run starts
+one count slow and 50 ps late, as the main run does, but its gear request waits for lock_detect's settled flag (32
+cycles with no run of one early sign over 8), as the sequencer's does, so a limit cycle that never settles reaches no
+tracking gear and holds no cycle. The worse of the two runs gives boundary_lock_error_ps (last 32 cycles),
+boundary_held_cycles and boundary_tie_pp_ps (last 64 cycles).
+
 The transistor runs use the whole transistor deck (every block, the PHY load, the RTL through d_cosim). Two open-loop
 probes of that same deck, the logic held in reset and the reference held low, at the integer fine code and one above
 give the fine step and place the reference on the first feedback edge after 5 ns; the preset fraction puts the mean
@@ -223,6 +232,7 @@ checks.
 | `make loop-settle CORNER=tt` | the settling run alone, after the block measurements |
 | `make loop-locked CORNER=tt` | the transistor runs alone, after the block measurements |
 | `make loop-full CORNER=tt` | the whole transistor loop from a 50 ps start, settled and held (figures named `full_*`), outside CI |
+| `make loop-boundary CORNER=tt BOUNDARY=47` | the whole transistor loop with its lock point halfway between fine 47 and 48, the gear request on lock detection's settled flag (figures named `boundary_*`), outside CI |
 
 CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
 on a clean clone of commit 4efe2c7 took 1,847 s (31 minutes) and was green (SIGNOFF OPEN, 21 of 33 rows met, the
@@ -281,6 +291,11 @@ DAC current. The same enable holds div58 in reset, so its first fbclk rise comes
 release. Released, the ring starts in its differential mode. Every bench computes its operating point (or ramps its
 supply) with the ring held and the counter in reset and then releases both; no deck puts a source on a phase or on
 any other block's net.
+
+Every unit of the fine DAC switches into its summing node through a PMOS and is dumped by an NMOS follower from the
+supply, so its drain stays near the summing node in both states and a code step moves the current the right way from
+its first nanosecond. The bands bench holds the charge that any step misses against its final current within 2 LSB·ns
+(fine_glitch), half of what a one-LSB step carries over one reference period.
 
 The kick's trim is GAIN's field (reset 1), which neither the logic nor the driver changes with the range the search
 picks. The rule trim = range, a quarter of the base current a range step on top of the scaling that the range code
@@ -367,8 +382,9 @@ told to time out, never lock, fail calibration or return a wrong ID; `make test`
 
 The loop bench's transistor and settling decks start from preset codes, so they run the integral path alone,
 `loop_core`, through d_cosim. ngspice's bridge generator reads no port wider than 32 bits and orders ports its own
-way, so loop_core has a 32-bit input vector and a 10-bit preset fraction, and the decks take the order from the
-generated `inputs.h`.
+way, so loop_core has a 32-bit input vector, a 10-bit preset fraction and the bit gear_on_settled, and the decks take
+the order from the generated `inputs.h`. With gear_on_settled high the gear request comes from lock_detect's settled
+flag, as the sequencer raises it, and input bit 3 is not used.
 
 | loop_core input bits | Field | loop_core output bits | Field |
 |---|---|---|---|
@@ -401,7 +417,7 @@ missing or unreadable.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| bands | bias, DACs, ring, lvlup and div2: range codes 1 and 2 at their two ends (0 or 3 too where it could win), every band at the chosen range at fine 0 and 63, the fine DAC at every code over 20 seeds | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb |
+| bands | bias, DACs, ring, lvlup and div2: range codes 1 and 2 at their two ends (0 or 3 too where it could win), every band at the chosen range at fine 0 and 63, the fine DAC at every code over 20 seeds, and the nominal fine DAC into the 4 GHz vring stepping through every code up and down, each held 4 ns | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb, fine_glitch_lsb_ns |
 | startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds; a seeded run ends at its fifth rise | failures |
 | clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds (each clock's eight PHY inverters as one kit INVx4 and a source that draws seven more times its input current) | duty_error_pct, quadrature_error_ps |
 | dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change | count_errors |
@@ -409,7 +425,7 @@ missing or unreadable.
 | detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session, or runs both cycles in one run where the restart leaves the first cycle's time grid | offset_ps, window_ps, clk_to_early_ps, whole_probe_runs |
 | model | the oscillator's fit (ring runs at 13 settings over every range code, DC sweeps of the DACs and kick, the detector's offset), then eight cold starts through the driver and the start with no reachable band (see Cold start) | lock_time_us, cal_fail_us; fit and start figures |
 | logic | the logic bench and the reset test in Icarus, with no corners (an RTL simulation) | failures, unknown_outputs |
-| loop | the loop's block measurements at 4.0 GHz, then side by side the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles, the settling run and the transistor runs (see The loop bench) | lock_error_ps, held_cycles, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct, model_gear_peak_ps, preset_error_lsb; model_*, settle_*, transistor_* |
+| loop | the loop's block measurements at 4.0 GHz, then side by side the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles, the settling run and the transistor runs (see The loop bench) | lock_error_ps, held_cycles, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct, model_gear_peak_ps, preset_error_lsb, boundary_lock_error_ps, boundary_held_cycles, boundary_tie_pp_ps; model_*, settle_*, transistor_* |
 
 The measurements follow the architecture's definitions. TIE is each edge's error against an ideal clock of period
 Tref/N with only the mean removed. A run counts as settled once the phase error stays within 5 ps, and held cycles

@@ -83,8 +83,9 @@ in weak inversion, where a mirror's error is its threshold offset over n·kT/q, 
 sigma), on top of the units' spread at the major carries. The output mirror is now degenerated and wider, the
 reference wider, and the units doubled, which brings the smallest step to 0.57 LSB at ff. Two further faults showed
 on the way. The 8-fin thermometer switches starved the unit drains at ss on range 3 (steps of 0.61 LSB at 15 to 16
-and 47 to 48), and long unit gates left nanosecond tails on the unit gate after a code change. The switches are now
-32 fins and the gates 150 nm.
+and 47 to 48), and long unit gates left nanosecond tails on the unit gate after a code change. Those switches were
+widened then, and the gates are now 150 nm; the thermometer units have since taken PMOS switches like the binary
+units (below), whose 8 fins give steps of 0.75 to 1.09 LSB at ss on range 3 (DC, nominal).
 
 ## No operating point with the ring held and div2 loaded
 
@@ -628,3 +629,23 @@ fine 63 stepping down), and a step into band 0 or 31 first probes its far end; a
 the search at once. The model bench's start now fails at 15.0 µs at tt, ss and ff (clean-clone CI run of commit
 4ef781e, model), and the logic bench's three no-reach starts at 3,193, 3,713 and 3,982 cycles, each checked against
 6,250.
+
+## The fine DAC's thermometer units stepped the wrong way first
+
+The fine DAC's 'either' and 'both' units, the 16-LSB units that codes 16 and 48 add, were switched into fsum by an
+active-high NMOS and dumped to vdd by a PMOS, so their 768-fin drains swung between fsum and vdd at every code change
+across 15/16 or 47/48. Each swing put the drain's charge into fsum, and the output current first moved the wrong way
+for about 1.5 ns. In the bands bench's walk (tt, range 1, the 4 GHz vring, each code held 4 ns) the step 47→48
+missed 4.84 LSB·ns against its final current and 48→47 3.91, 15/16 2.92 and 2.25, every other step at most 0.50,
+where a one-LSB step held one reference period carries 4 LSB·ns; at ss and ff 47→48 missed 4.15 and 5.37. So each
+acquisition step across those codes moved the ring the wrong way for most of its first period. The DC transfer stayed
+monotonic, so no DC sweep showed it. Both units now switch through a PMOS and are dumped by an NMOS follower from vdd,
+as 'upper' and the binary units are, at the same sizes, driven active low by a NOR2 and a NAND2 of fine5 and fine4,
+one gate from the pins like the other bits. The largest miss of any step is now 0.72, 0.95 and 0.56 LSB·ns at tt, ss
+and ff (bands bench runs by hand, schematic), and the bands rows and the kick's steps moved by less than their
+run-to-run spread.
+
+The settling-run form does not show the fault as a failure. With the old cell at tt, its runs at 15/16 and 47/48
+with the gear request on lock detection's settled flag reached tracking gear at cycles 118 and 128 and held 65 and 72
+cycles (TIE 7.24 and 5.36 ps), and a run at 40/41 reached it at cycle 118, although the 47/48 run's own waveforms
+carried the wrong-way steps (47→48 lost 12.6 MHz·ns of the ring's frequency integral over 3.5 ns, 4.8 LSB·ns).
