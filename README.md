@@ -26,52 +26,59 @@ never changes gear.
 ## Results
 
 Every figure below comes from the schematic netlists (nothing is drawn on ASAP7), printed by the named bench in a
-run of `.ci/run` on a clean clone (see Running it), through `signoff run` at each corner: the model and logic benches'
-rows from the run of commit 4ef781e, the others from the run of commit 4efe2c7. The kick, clocks,
-start-up and detector benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run (the
+run of `.ci/run` on a clean clone of commit 2da6434 (see Running it), through `signoff run` at each corner. The kick,
+clocks, start-up and detector benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run (the
 detector its spread).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.078 | 2.238 | 1.901 | bands, schematic |
-| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.060 | 4.695 | 5.042 | bands, schematic |
-| least band overlap | ≥ 20 % | 91.9 | 93.5 | 92.1 | bands, schematic |
+| lowest frequency, band 0, fine 0 | ≤ 2.5 GHz | 2.077 | 2.238 | 1.901 | bands, schematic |
+| highest frequency, band 31, fine 63 | ≥ 4.0 GHz | 5.064 | 4.694 | 5.044 | bands, schematic |
+| least band overlap | ≥ 20 % | 92.9 | 97.3 | 98.2 | bands, schematic |
 | range code picked | | 1 | 1 | 1 | bands, schematic |
-| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.675 | 0.730 | 0.595 | bands, schematic |
+| smallest fine step, 20 seeds | ≥ 0.25 LSB | 0.670 | 0.749 | 0.589 | bands, schematic |
 | largest fine step, 20 seeds | ≤ 2 LSB | 1.279 | 1.230 | 1.348 | bands, schematic |
+| largest charge a fine step misses, every step up and down (fine_glitch) | ≤ 2 LSB·ns | 0.72 | 0.95 | 0.56 | bands, schematic |
 | runs that fail to start, 42 | 0 | 0 | 0 | 0 | startup, schematic |
-| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.238 to 0.283 | 0.198 to 0.227 | 0.243 to 0.294 | kick, schematic |
-| ring gain near 4 GHz | | 0.635 MHz/µA | 0.448 MHz/µA | 0.672 MHz/µA | kick, schematic |
+| kick step, nominal and 20 seeds | 0.1 to 0.4 MHz | 0.236 to 0.283 | 0.200 to 0.224 | 0.242 to 0.293 | kick, schematic |
+| ring gain near 4 GHz | | 0.635 MHz/µA | 0.449 MHz/µA | 0.672 MHz/µA | kick, schematic |
 | duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 0.599 | 0.723 | 0.602 | clocks, schematic |
-| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 1.857 | 2.333 | 2.487 | clocks, schematic |
+| 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 1.868 | 2.332 | 2.487 | clocks, schematic |
 | feedback count errors | 0 | 0 | 0 | 0 | dividers, schematic |
 | detector offset | ≤ 1 ps | 0.387 | 0.386 | 0.227 | detector, schematic |
 | detector window | ≤ 1 ps | 0.0068 | 0.0090 | 0.0079 | detector, schematic |
 | detector offset sigma, 20 seeds | | 0.48 ps | 0.68 ps | 0.34 ps | detector, schematic |
-| lock error (lock_typical at tt, lock) | ≤ 20 ps | 4.36 | 6.67 | 6.72 | worse of settling run (last 32 cycles) and transistor runs (ten cycles) |
-| settling run, last 32 cycles | | 3.65 | 3.57 | 1.01 | settling run, ring model on transistor blocks |
-| transistor runs, largest error of ten cycles | | 4.36 | 6.67 | 6.72 | transistor runs, schematic |
-| cycles held within ±5 ps (lock_hold) | ≥ 32 | 65 | 66 | 65 | settling run |
-| TIE of clk0, peak to peak | ≤ 10 ps | 5.70 | 5.56 | 7.18 | worse of settling run's hold (4.09, 4.43, 4.31) and transistor runs |
-| spur (at ss; stretch −35 dBc) | ≤ −30 dBc | −39.6 | −44.3 | −41.2 | worse of settling run's hold and transistor runs, below |
+| lock error (lock_typical at tt, lock) | ≤ 20 ps | 4.48 | 6.58 | 6.73 | worse of settling run (last 32 cycles) and transistor runs (ten cycles) |
+| settling run, last 32 cycles | | 3.83 | 3.79 | 1.80 | settling run, ring model on transistor blocks |
+| transistor runs, largest error of ten cycles | | 4.48 | 6.58 | 6.73 | transistor runs, schematic |
+| cycles held within ±5 ps (lock_hold) | ≥ 32 | 72 | 66 | 65 | settling run |
+| TIE of clk0, peak to peak | ≤ 10 ps | 5.81 | 5.60 | 6.54 | worse of settling run's hold (5.25, 4.09, 4.39) and transistor runs |
+| spur (at ss; stretch −35 dBc) | ≤ −30 dBc | −39.5 | −43.8 | −38.6 | worse of settling run's hold and transistor runs, below |
 | power of the analog blocks | ≤ 12 mW at tt | 5.75 mW | 5.14 mW | 7.04 mW | transistor runs, schematic |
-| kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 1.4 | 5.6 | 17.5 | transistor runs, schematic |
-| largest phase error after tracking is set (gear_peak_ps) | ≤ 10 ps | 7.31 | 6.54 | 6.68 | model, worst of 32 runs |
-| whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.55 | 0.66 | 0.16 | transistor probes against the settling run's fit |
-| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | 17.18 µs | 17.18 µs | 17.26 µs | model bench, worst of 8 starts |
+| kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 2.6 | 7.2 | 14.7 | transistor runs, schematic |
+| largest phase error after tracking is set (gear_peak_ps) | ≤ 10 ps | 5.70 | 6.18 | 6.34 | model, worst of 32 runs |
+| whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.21 | 0.39 | 0.17 | transistor probes against the settling run's fit |
+| lock point on fine 15/16 and 47/48: lock error (boundary_lock) | ≤ 20 ps | 2.85 | 2.98 | 2.32 | settling-run form, worse of two runs |
+| the same: cycles held within ±5 ps (boundary_hold) | ≥ 32 | 65 | 65 | 67 | settling-run form, fewer of two runs |
+| the same: TIE of clk0 over the last 64 cycles (boundary_tie) | ≤ 10 ps | 6.18 | 6.38 | 5.53 | settling-run form, worse of two runs |
+| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | 17.20 µs | 17.31 µs | 17.27 µs | model bench, worst of 8 starts |
 | start with no reachable band to calibration-fail (cal_fail_time) | ≤ 25 µs | 15.00 µs | 15.00 µs | 15.00 µs | model bench |
 | failed checks of the logic bench (logic_bench) | 0 | 0 | | | logic bench, RTL in Icarus |
 | outputs unknown after reset (logic_reset) | 0 | 0 | | | logic bench, RTL in Icarus |
 
 The spur row is the larger of two runs and two lines each. The settling run's hold (64 cycles) gives the reference
 spur (the larger line at fref and 2 fref either side) and the largest tone anywhere in the spectrum: at tt the
-largest tone, −39.6 dBc at +13.9 MHz from the carrier, sets the row (reference spur −98.1 dBc); at ss the
-transistor runs' largest line at multiples of fref/2, −44.3 dBc, sets it (the settling run's largest tone −46.0 dBc
-at −103.4 MHz, reference spur −88.5 dBc); at ff the transistor runs' −41.2 dBc (settling run: tone −56.8 dBc at
-+36.7 MHz, reference spur −95.3 dBc). The transistor runs' ten cycles resolve only multiples of fref/2.
+largest tone, −39.5 dBc at +11.4 MHz from the carrier, sets the row (reference spur −93.9 dBc); at ss the
+transistor runs' largest line at multiples of fref/2, −43.8 dBc, sets it (the settling run's largest tone −47.0 dBc
+at −95.8 MHz, reference spur −89.3 dBc); at ff the settling run's largest tone, −38.6 dBc at −10.6 MHz (reference
+spur −94.7 dBc; transistor runs −41.3 dBc). The transistor runs' ten cycles resolve only multiples of fref/2.
 
-The kick_model figure at ff, 17.5%, is the transistor runs' 0.209 MHz against the kick bench's 0.253 MHz at the same
-codes; at tt and ss the two agree within 1.4% and 5.6%. The design notes keep the earlier finding that the step in the
+The two boundary runs of each corner reached tracking gear at cycles 118 and 118 (tt), 127 and 128 (ss), 117 and 118
+(ff), for 15/16 and 47/48 in turn; the main settling run, whose request comes at cycle 32, reaches it at 95 (103 at
+ss).
+
+The kick_model figure at ff, 14.7%, is the transistor runs' 0.216 MHz against the kick bench's 0.254 MHz at the same
+codes; at tt and ss the two agree within 2.6% and 7.2%. The design notes keep the earlier finding that the step in the
 whole loop reads lower than the kick bench's.
 
 The loop bench runs the behavioural loop (the Verilog-A oscillator on the corner's measured Kfine and kick, the RTL
@@ -81,14 +88,14 @@ at each of cycles 32 to 39, at a 40 ps maximum step. These are model figures, th
 | Model figure | tt | ss | ff |
 |---|---|---|---|
 | Kfine, measured | 2.65 MHz | 2.12 MHz | 2.76 MHz |
-| kick step, measured | 0.253 MHz | 0.200 MHz | 0.253 MHz |
+| kick step, measured | 0.253 MHz | 0.200 MHz | 0.254 MHz |
 | k, acquisition shift, tracking shift | 2, 8, 2 | 3, 8, 2 | 2, 8, 2 |
 | gear change, request to tracking | 63 cycles | 71 cycles | 63 cycles |
-| lock error, last 32 cycles of the run | 2.74 ps (166 cycles) | 4.38 ps (174) | 4.74 ps (166) |
-| last cycle beyond ±5 ps | 114 | 137 | 129 |
-| cycles held within ±5 ps | 52 | 37 | 37 |
+| lock error, last 32 cycles of the run | 3.43 ps (166 cycles) | 4.92 ps (174) | 2.19 ps (166) |
+| last cycle beyond ±5 ps | 107 | 140 | 102 |
+| cycles held within ±5 ps | 59 | 34 | 64 |
 | peak phase error | 61.5 ps | 59.7 ps | 60.9 ps |
-| largest phase error after tracking is set | 7.31 ps | 6.54 ps | 6.68 ps |
+| largest phase error after tracking is set | 5.70 ps | 6.18 ps | 6.34 ps |
 
 ### Cold start: the model bench
 
@@ -112,20 +119,18 @@ start that fails a check gives its row the run's 30 µs and says why.
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| cold start to lock flag, worst of 8 (lock_time, ≤ 25 µs) | 17.18 µs | 17.18 µs | 17.26 µs |
-| N = 16, four starting phases | 15.55 to 16.46 µs | 15.96 to 16.66 µs | 15.56 to 16.58 µs |
-| N = 10, four starting phases | 17.03 to 17.18 µs | 16.72 to 17.18 µs | 16.66 to 17.26 µs |
-| codes at the lock flag, N = 16, first starting phase (range, band, fine) | 1, 16, 42 | 1, 18, 34 | 1, 18, 19 |
+| cold start to lock flag, worst of 8 (lock_time, ≤ 25 µs) | 17.20 µs | 17.31 µs | 17.27 µs |
+| N = 16, four starting phases | 15.56 to 16.47 µs | 16.05 to 16.68 µs | 15.59 to 16.82 µs |
+| N = 10, four starting phases | 16.83 to 17.20 µs | 16.59 to 17.31 µs | 16.63 to 17.27 µs |
+| codes at the lock flag, N = 16, first starting phase (range, band, fine) | 1, 16, 42 | 1, 18, 34 | 1, 18, 18 |
 | codes at the lock flag, N = 10, first starting phase | 0, 5, 31 | 0, 4, 24 | 0, 7, 21 |
-| largest phase error over 32 cycles after the flag | 2.86 ps | 2.62 ps | 2.80 ps |
+| largest phase error over 32 cycles after the flag | 3.05 ps | 2.90 ps | 2.75 ps |
 | start with no reachable band to calibration-fail (cal_fail_time, ≤ 25 µs) | 15.00 µs | 15.00 µs | 15.00 µs |
-| whole model against the transistor runs, worst setting | 1.30 LSB | 0.85 LSB | 0.97 LSB |
-| fit's ngspice CPU, cold starts' CPU | 712 s, 351 s | 680 s, 365 s | 852 s, 463 s |
+| whole model against the transistor runs, worst setting | 1.28 LSB | 0.82 LSB | 0.33 LSB |
+| fit's ngspice CPU, cold starts' CPU | 676 s, 431 s | 620 s, 444 s | 881 s, 539 s |
 
 The lock times come mostly from the search's counted windows, which are the same at every corner: the bias settles
-for 1 µs, the range takes two 128-cycle windows, the band five of 256 and the fine code two of 256 and two of 512. The
-largest fit errors lie at range 3, band 31, fine 63, the top of the span; near 4 GHz on range 1 the model is within
-0.4 LSB of the transistor runs.
+for 1 µs, the range takes two 128-cycle windows, the band five of 256 and the fine code two of 256 and two of 512.
 
 ### Long runs on the model
 
@@ -235,24 +240,17 @@ checks.
 | `make loop-boundary CORNER=tt BOUNDARY=47` | the whole transistor loop with its lock point halfway between fine 47 and 48, the gear request on lock detection's settled flag (figures named `boundary_*`), outside CI |
 
 CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
-on a clean clone of commit 4efe2c7 took 1,847 s (31 minutes) and was green (SIGNOFF OPEN, 21 of 33 rows met, the
-rest in signoff/pending); the figures above come from that run. It shared the 8-core machine with one other
-ngspice process (the `make loop-full` run below). The sign-off reported 1,760 s for its benches and 76 s for the
-kick fault, which runs after them. The specification aims CI at 30 minutes, and CI misses that aim by the loop bench:
-it took 22 minutes at tt and at ss, both started with the sign-off, and 25 minutes at ff, which started 3.7 minutes
-in, when a slot freed, and set the end. In each loop bench the settling run (8.5 to 11 CPU-minutes with its fit) runs
-beside the transistor runs (two probes, then the placing pair and the judged pair, each pair two ngspice processes
-at once; 33 to 35 CPU-minutes), so the transistor runs set each corner's time. The sign-off starts the benches in the
-order of their first row, and the locked limits file's rows come first, so bands and clocks start before the loop;
-the loop's own rows come first among the project's own. With the kick bench's seeds four at a time and each loop
-bench's four processes, more than eight ngspice processes run at once for most of the run (a load of about 17 on 8
-cores was read 10 minutes in), and the CPU figures above are read on a machine that runs them all.
-
-A later run on a clean clone of commit 4ef781e, with the model and logic benches added, took 2,565 s (43 minutes)
-and was green (SIGNOFF OPEN, 25 of 33 rows met, the rest in signoff/pending); the model and logic figures above come
-from it. The sign-off reported 2,412 s for its benches and 114 s for the two faults. The model bench ran beside the
-others at all three corners, so the loop bench at ff ended last, and the model bench's CPU figures in that run (fit
-680 to 852 s) are about twice what the same fit takes on a quiet machine (320 s at tt).
+on a clean clone of commit 2da6434 took 3,349 s (56 minutes) and was green (SIGNOFF OPEN, 29 of 37 rows met, the
+rest in signoff/pending); the figures above come from that run. The sign-off reported 3,240 s for its benches and
+76 s for the two faults, which run after them. For the whole run the machine also ran three `make loop-boundary`
+runs outside CI, one ngspice process each, so the CPU figures above are read on a loaded machine. The specification
+aims CI at 30 minutes, and CI misses that aim by the loop bench. In each loop bench the settling part (the ring fit,
+the settling run and the two boundary runs, 31 to 44 CPU-minutes) runs beside the transistor runs (two probes, then
+the placing pair and the judged pair, each pair two ngspice processes at once; 52 to 57 CPU-minutes in this run). The
+sign-off starts the benches in the order of their first row, and the locked limits file's rows come first, so bands
+and clocks start before the loop; the loop's own rows come first among the project's own. With the kick bench's
+seeds four at a time and each loop bench's four processes, more than eight ngspice processes run at once for most of
+the run.
 
 The whole transistor loop (`make loop-full CORNER=tt`) ran once on the resized ring, on commit 7b72f59, sharing the
 machine with two CI runs for about an hour of its 114 minutes: every block on transistors and the RTL through

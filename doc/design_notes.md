@@ -648,4 +648,9 @@ run-to-run spread.
 The settling-run form does not show the fault as a failure. With the old cell at tt, its runs at 15/16 and 47/48
 with the gear request on lock detection's settled flag reached tracking gear at cycles 118 and 128 and held 65 and 72
 cycles (TIE 7.24 and 5.36 ps), and a run at 40/41 reached it at cycle 118, although the 47/48 run's own waveforms
-carried the wrong-way steps (47→48 lost 12.6 MHz·ns of the ring's frequency integral over 3.5 ns, 4.8 LSB·ns).
+carried the wrong-way steps (47→48 lost 12.6 MHz·ns of the ring's frequency integral over 3.5 ns, 4.8 LSB·ns). The
+whole transistor loop shows it (`make loop-boundary CORNER=tt BOUNDARY=47`, old cell, commit 2126601, reference
+period 3.985 ns from the deck's own probes at fine 47 and 48): it left acquisition with a limit cycle of −14 to +14 ps,
+reached tracking gear at cycle 128, and then, with the modulator toggling between 47 and 48, the phase walked from
+about 3 ps to 10.6 ps over the last 50 cycles without turning, so it held no cycle within ±5 ps (lock error 10.57 ps
+over the last 32 cycles, TIE 7.04 ps, largest line −33.8 dBc; 8,642 CPU seconds, schematic).
