@@ -260,6 +260,19 @@ error of 2.70 ps over the last 32, TIE 2.91 ps peak to peak and a largest line o
 over those 32 cycles, and 5.75 mW. It took 6,439 CPU seconds at 11.3 ms a time point (schematic). ss and ff were not
 run.
 
+`make loop-boundary CORNER=tt` ran the whole transistor loop (every block, the PHY load, the RTL through d_cosim)
+with its lock point halfway across a thermometer boundary of the fine DAC, the reference period set from the deck's
+own open-loop probes at the two codes, from one count slow and 50 ps late, the gear request on lock detection's
+settled flag and 176 reference edges. With the fine DAC of commit 2da6434 (schematic, about 8,300 CPU seconds each,
+run beside the CI run above):
+
+| Lock point | Reference period | Tracking gear from | Held within ±5 ps | Lock error, last 32 | TIE, last 32 | Largest line | Power |
+|---|---|---|---|---|---|---|---|
+| fine 47/48 | 3.985 ns | cycle 118 | 64 cycles | 3.40 ps | 3.52 ps | −42.4 dBc | 5.76 mW |
+| fine 15/16 | 4.071 ns | cycle 112 | 51 cycles | 2.93 ps | 4.03 ps | −41.3 dBc | 5.66 mW |
+
+The same run at 47/48 with the earlier fine DAC held no cycle within ±5 ps (design notes). ss and ff were not run.
+
 ## Blocks
 
 Each analog block is one hand-written SPICE subcircuit in `cells/`, with the reasons for its sizes beside the

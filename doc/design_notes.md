@@ -654,3 +654,6 @@ period 3.985 ns from the deck's own probes at fine 47 and 48): it left acquisiti
 reached tracking gear at cycle 128, and then, with the modulator toggling between 47 and 48, the phase walked from
 about 3 ps to 10.6 ps over the last 50 cycles without turning, so it held no cycle within ±5 ps (lock error 10.57 ps
 over the last 32 cycles, TIE 7.04 ps, largest line −33.8 dBc; 8,642 CPU seconds, schematic).
+With the mended cell the same run at 47/48 reached tracking gear at cycle 118 and held the last 64 cycles within
+±5 ps (lock error 3.40 ps, TIE 3.52 ps), and at 15/16 it held 51 (2.93 ps, TIE 4.03 ps; both on commit 2da6434's
+cells, schematic).
