@@ -302,6 +302,22 @@ proc ::loop::probe {name settings} {
         early [expr {[lindex $values end] > $half ? 1 : 0}] cpu $cpu points [blocks::time_points $log]]
 }
 
+# The first of the reference edges EDGES at whose middle, half of PERIOD later, the logic's
+# tracking output in WAVES is high; -1 for none. Edges whose middle lies past the data are not read.
+proc ::loop::tracking_cycle {waves edges period} {
+    set half [expr {[bench::param vdd] / 2}]
+    lassign [dict get $waves tracking] times values
+    set middles [lmap edge $edges {expr {$edge + $period / 2 <= [lindex $times end] ? $edge + $period / 2 : [continue]}}]
+    set cycle 0
+    foreach value [measure::values_at $times $values $middles] {
+        if {$value > $half} {
+            return $cycle
+        }
+        incr cycle
+    }
+    return -1
+}
+
 # The probe's frequency with the kick at its mean: the step is half the difference of early low
 # and high, so the idle state sits one step of KPROP off
 proc ::loop::mean_frequency {probe kprop} {
@@ -351,17 +367,7 @@ proc ::loop::full {codes gear kprop kfine start_error_ps track_cycle cycles hold
     set errors_ps [lmap error $errors {expr {$error * 1e12}}]
     puts stderr "loop_main: phase errors, ps: [lmap error $errors_ps {format %.2f $error}]"
     set held [measure::held_cycles $errors_ps $limit_ps]
-    lassign [dict get $waves tracking] times values
-    set tracking_cycle -1
-    set cycle 0
-    set middles [lmap edge $ref_edges {expr {$edge + $tref / 2 <= [lindex $times end] ? $edge + $tref / 2 : [continue]}}]
-    foreach value [measure::values_at $times $values $middles] {
-        if {$value > $half} {
-            set tracking_cycle $cycle
-            break
-        }
-        incr cycle
-    }
+    set tracking_cycle [tracking_cycle $waves $ref_edges $tref]
     set window_start [lindex $ref_edges end-$hold_cycles]
     set window_end [expr {$window_start + $hold_cycles * $tref}]
 

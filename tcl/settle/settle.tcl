@@ -621,18 +621,7 @@ proc ::settle::errors {waves fnominal} {
     lassign [dict get $waves drift] drift_times drifts
     set fb_edges [phase_crossings $drift_times $drifts $fnominal $ratio 0]
     set errors_ps [lmap error [measure::phase_errors $ref_edges $fb_edges] {expr {$error * 1e12}}]
-    lassign [dict get $waves tracking] times values
-    set middles [lmap edge $ref_edges {expr {$edge + $tref / 2}}]
-    set tracking_cycle -1
-    set cycle 0
-    foreach value [measure::values_at $times $values $middles] {
-        if {$value > $half} {
-            set tracking_cycle $cycle
-            break
-        }
-        incr cycle
-    }
-    return [list $ref_edges $fb_edges $errors_ps $tracking_cycle]
+    return [list $ref_edges $fb_edges $errors_ps [loop::tracking_cycle $waves $ref_edges $tref]]
 }
 
 # The first cycle at which the settling run may stop: LOCK_CYCLES after the error last left
