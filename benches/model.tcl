@@ -7,7 +7,12 @@ package require schooner::modelbench
 
 set lock_limit_ps 20.0
 set lock_cycles 32
-set phases {0.125 0.375 0.625 0.875}
+# The phase at the start of acquisition is arbitrary, so N = 16 starts from 32 first-edge phases
+# of one feedback period; N = 10 from four of them.
+set phases [dict create 16 {} 10 {0.125 0.375 0.625 0.875}]
+for {set step 1} {$step <= 32} {incr step} {
+    dict lappend phases 16 [expr {$step / 32.0}]
+}
 # A forced range's target must lie this far outside every band it reaches.
 set unreachable_margin 0.05
 
@@ -53,8 +58,8 @@ foreach {range n} {0 16 0 14 1 16 3 10 3 12 2 10} {
 set runs {}
 foreach n {16 10} {
     set gear [dict get $gains $n]
-    foreach phase $phases {
-        lappend runs [dict create name start_n${n}_phase[lsearch $phases $phase] n $n n_code [expr {$n / 2 - 5}] \
+    foreach phase [dict get $phases $n] {
+        lappend runs [dict create name start_n${n}_phase[lsearch [dict get $phases $n] $phase] n $n n_code [expr {$n / 2 - 5}] \
             scenario 0 forced_range 0 k [dict get $gear k] shift_acq [dict get $gear shift_acq] \
             shift_trk [dict get $gear shift_trk] trim $trim start $phase]
     }
@@ -64,7 +69,7 @@ if {$unreachable ne ""} {
     set gear [dict get $gains 16]
     lappend runs [dict create name cal_fail n $forced_n n_code [expr {$forced_n / 2 - 5}] scenario 1 \
         forced_range $forced_range k [dict get $gear k] shift_acq [dict get $gear shift_acq] \
-        shift_trk [dict get $gear shift_trk] trim $trim start [lindex $phases 1]]
+        shift_trk [dict get $gear shift_trk] trim $trim start [lindex [dict get $phases 10] 1]]
 }
 set results [modelbench::starts $runs $model $offset]
 
@@ -72,6 +77,7 @@ set results [modelbench::starts $runs $model $offset]
 # specification's limit, and says why; each row fails on its own.
 set run_us [expr {$modelbench::run_time * 1e6}]
 set lock_time 0.0
+set hangs 0
 set cal_fail_us 0.0
 set start_cpu 0.0
 foreach run $runs result $results {
@@ -81,6 +87,7 @@ foreach run $runs result $results {
     set failures {}
     if {[dict get $run scenario] == 0} {
         if {[dict get $result lock_cycle] < 0} {
+            incr hangs
             lappend failures "no lock flag within [format %.1f $run_us] us of por's release"
         } else {
             set after [dict get $result errors_after]
@@ -139,6 +146,7 @@ bench::figure fit_cpu_s $fit_cpu
 bench::figure starts_cpu_s $start_cpu
 
 bench::figure lock_time_us $lock_time
+bench::figure starts_without_lock $hangs %d
 if {$unreachable eq ""} {
     error "model: no forced range leaves an N's target [expr {100 * $unreachable_margin}]% outside every band at [bench::corner], so the no-reachable-band start has no case"
 }

@@ -68,9 +68,14 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
     parameter real capacitance = 10e-12 from [0:inf);
 
     // Divider: n if above 0, else 2 (mod + 5) from the mod input. The first fbclk rise comes
-    // start feedback cycles of enabled time after the ring's enable.
+    // start feedback cycles of enabled time after the ring's enable. fbclk is high for high5 to
+    // high8 d2 cycles of each modulus 5 to 8, as div58 counts them.
     parameter integer n = 0 from [0:inf);
     parameter real start = 0.5 from (0:1];
+    parameter real high5 = 2.5 from (0:5);
+    parameter real high6 = 3 from (0:6);
+    parameter real high7 = 3.5 from (0:7);
+    parameter real high8 = 4 from (0:8);
 
     // Reference for the detector and the phase error: its first edge at tref, and the
     // detector's offset (fbclk against refclk at the pins where the decision turns)
@@ -85,7 +90,7 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
 
     real v, x, span_x, outside, ring_current, frequency, dac, band, code, codefraction;
     real weight0, weight1, weight2, weight3, high1, high0;
-    real divide, phase, behind, on, ramp;
+    real divide, phase, behind, on, ramp, modulus1, modulus0, duty, ahead;
 
     // smooth threshold at vdd/2
     analog function real level;
@@ -101,6 +106,16 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
         real x, c0, c1, c2, c3;
         begin
             cubic = c0 + x * (c1 + x * (c2 + x * c3));
+        end
+    endfunction
+
+    // Above zero while the fraction of x lies in (0, duty), scaled to x's slope at the edges:
+    // a square wave of that duty, smooth for the solver
+    analog function real square;
+        input x, duty;
+        real x, duty;
+        begin
+            square = (cos(2 * `M_PI * (x - duty / 2)) - cos(`M_PI * duty)) / (2 * `M_PI * sin(`M_PI * duty));
         end
     endfunction
 
@@ -193,21 +208,30 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
         // Feedback phase in feedback cycles, integrated only while the ring is enabled. A second
         // enable goes on from the held phase; the divider's reset is not modelled.
         if (n > 0) begin
-            divide = n;
+            modulus1 = n >= 14 ? 1 : 0;
+            modulus0 = (n == 12 || n == 16) ? 1 : 0;
         end else begin
-            divide = 10 + 4 * level(V(mod1), vdd) + 2 * level(V(mod0), vdd);
+            modulus1 = level(V(mod1), vdd);
+            modulus0 = level(V(mod0), vdd);
         end
+        divide = 10 + 4 * modulus1 + 2 * modulus0;
+        duty = ((1 - modulus1) * (1 - modulus0) * high5 + (1 - modulus1) * modulus0 * high6
+              + modulus1 * (1 - modulus0) * high7 + modulus1 * modulus0 * high8) / (divide / 2);
         phase = idt(level(V(enable), vdd) * frequency / divide, 0) - start;
 
-        // fbclk rises where the phase crosses a whole number, low before the first rise
-        V(fbclk) <+ vdd / 2 * (1 + tanh(sin(2 * `M_PI * phase) / (2 * `M_PI * frequency / divide * tedge)))
+        // fbclk rises where the phase crosses a whole number and falls duty later, low before
+        // the first rise
+        V(fbclk) <+ vdd / 2 * (1 + tanh(square(phase, duty) / (frequency / divide * tedge)))
                   * 0.5 * (1 + tanh(40 * (phase + 0.25)));
 
         // Feedback phase against the ideal reference, in reference cycles, positive when fbclk
-        // lags. lead is high while fbclk leads the reference edge by more than the detector's
-        // offset; lag is fbclk's delay in picoseconds (1 V a ps), not wrapped.
+        // lags; lag is fbclk's delay in picoseconds (1 V a ps), not wrapped. The detector decides
+        // early when fbclk, moved by its offset, is high at the reference edge: lead is that
+        // level, read from the slow difference of the two phases, which at each reference edge
+        // equals fbclk's phase plus the offset.
         behind = fref * ($abstime - tref) - phase;
-        V(lead) <+ vdd / 2 * (1 - tanh(sin(2 * `M_PI * (behind - fref * offset)) / (2 * `M_PI * fref * tlead)));
+        ahead = fref * offset - behind;
+        V(lead) <+ vdd / 2 * (1 + tanh(square(ahead, duty) / (fref * tlead)));
         V(lag) <+ behind / fref * 1e12;
         V(rate) <+ frequency * 1e-9;
     end

@@ -21,6 +21,11 @@ namespace eval ::modelbench {
     variable por_release 20.5e-9
     variable run_time 30e-6
     variable max_step 40e-12
+    # cold starts run side by side, one ngspice process each
+    variable parallel 4
+
+    # fbclk's high time in d2 cycles at each modulus 5 to 8, as div58 counts it
+    variable fbclk_high {2 3 4 5}
 
     # DC sweep of the DACs' output against a held vring
     variable vring_low 0.2
@@ -833,6 +838,7 @@ proc ::modelbench::start_deck {run model offset} {
     variable por_release
     variable run_time
     variable max_step
+    variable fbclk_high
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $fref}]
@@ -849,7 +855,8 @@ proc ::modelbench::start_deck {run model offset} {
     lappend lines "* oscillator, its codes from the logic"
     set pins {range1 range0 band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 enable early mod1 mod0}
     lappend lines "Nosc [join $pins] vring fbclk lead lag rate osc_fit"
-    lappend lines ".model osc_fit osc start=$start tref=$tref offset=[expr {$offset * 1e-12}] fref=$fref vdd=$vdd [osc_parameters $model]"
+    set highs [join [lmap modulus {5 6 7 8} high $fbclk_high {string cat high$modulus = $high}]]
+    lappend lines ".model osc_fit osc start=$start tref=$tref offset=[expr {$offset * 1e-12}] fref=$fref vdd=$vdd $highs [osc_parameters $model]"
 
     lappend lines "* bridges and the sampled detector; lead changes slowly, so the bridge's step does not move the decision"
     lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=$bridge_delay fall_delay=$bridge_delay"
@@ -994,13 +1001,15 @@ proc ::modelbench::start_result {prepared log} {
     return $result
 }
 
-# Cold starts RUNS (dicts of straps, start and name) two at a time; returns their results in order
+# Cold starts RUNS (dicts of straps, start and name), parallel at a time; returns their results
+# in order
 proc ::modelbench::starts {runs model offset} {
+    variable parallel
     set results {}
-    for {set first 0} {$first < [llength $runs]} {incr first 2} {
+    for {set first 0} {$first < [llength $runs]} {incr first $parallel} {
         set prepared {}
         set bodies {}
-        foreach run [lrange $runs $first [expr {$first + 1}]] {
+        foreach run [lrange $runs $first [expr {$first + $parallel - 1}]] {
             set one [start_prepare $run $model $offset]
             lappend prepared $one
             lappend bodies [dict get $one name] [dict get $one body]
