@@ -212,14 +212,16 @@ note "range code $best_code"
 
 # Count run at the chosen range, first at band 31 and fine 63, then at band 0 and fine 0. A
 # two-bit counter of the bench steps the modulus through 5, 6, 7, 8 on each falling fbclk edge,
-# three d2 periods before the next reload, so every feedback period follows a change made
-# mid-count. The counter's XSPICE gates get 1 ps delays, since their 1 ns defaults would bring
+# half a feedback period (2.5 to 4 d2 periods) before the next reload, so every feedback period
+# follows a change made mid-count. The counter's XSPICE gates get 1 ps delays, since their 1 ns defaults would bring
 # the change near the reload. The mod pins are driven through kit inverters, as from the logic.
 # The bench's logic also moves both codes together, through one kit inverter, on the first
-# falling fbclk edge after four counted periods at the top setting; that edge comes four d2
-# periods before a reload, so the ring settles before the first period counted at the bottom
-# setting. The run stops on the fifth fbclk rise after the change, and the stop time stays as
-# the bound. One run in place of one for each setting saves a ring start.
+# falling fbclk edge after four counted periods at the top setting; that edge comes half a
+# feedback period before a reload, so the ring settles before the first period counted at the
+# bottom setting. The run stops on the fifth fbclk rise after the change, and the stop time stays
+# as the bound. One run in place of one for each setting saves a ring start. Each checked
+# period's high time is read against half the period, where the detector's early region is as
+# wide as its late one.
 proc count_run {name fmax fmin} {
     global best_code folder periods_per_modulus vdd edge half measure_from release
     set counted [expr {4 * $periods_per_modulus}]
@@ -342,6 +344,9 @@ proc count_run {name fmax fmin} {
     set fb_rises [lmap rise [measure::crossings $times $fbclk $half rise] {
         expr {$rise > $release ? $rise : [continue]}
     }]
+    set fb_falls [lmap fall [measure::crossings $times $fbclk $half fall] {
+        expr {$fall > $release ? $fall : [continue]}
+    }]
 
     # The first fbclk rise after the release must come on the first d2 rise.
     if {[llength $fb_rises] == 0} {
@@ -390,6 +395,7 @@ proc count_run {name fmax fmin} {
     set errors [dict create top 0 bottom 0 change 0]
     set checked [dict create top [dict create 5 0 6 0 7 0 8 0] bottom [dict create 5 0 6 0 7 0 8 0]]
     set reloads {}
+    set duty_error 0.0
     foreach from [lrange $fb_rises 0 end-1] to [lrange $fb_rises 1 end] {
         if {$to <= $change_at} {
             set phase top
@@ -429,6 +435,14 @@ proc count_run {name fmax fmin} {
             note [format "%s: fbclk period from %.4f ns holds %d ring periods, modulus %s" $name [expr {$from * 1e9}] $count $allowed]
         } elseif {[llength $allowed] == 1 && $phase ne "change"} {
             dict set checked $phase $allowed [expr {[dict get $checked $phase $allowed] + 1}]
+            set falls [lmap fall $fb_falls {expr {$fall > $from && $fall < $to ? $fall : [continue]}}]
+            if {[llength $falls] != 1} {
+                error [format "%s: %d fbclk falls in the period from %.4f ns" $name [llength $falls] [expr {$from * 1e9}]]
+            }
+            set duty [expr {([lindex $falls 0] - $from) / ($to - $from)}]
+            note [format "%s: modulus %d period from %.4f ns high %.2f%% of %.1f ps" $name $allowed \
+                [expr {$from * 1e9}] [expr {100 * $duty}] [expr {($to - $from) * 1e12}]]
+            set duty_error [expr {max($duty_error, abs($duty - 0.5))}]
         }
     }
 
@@ -491,14 +505,15 @@ proc count_run {name fmax fmin} {
         incr total
         note "$name: the first fbclk rise came on d2 rise $first_rise_edges after the release, not the first"
     }
-    return [list $bottom_frequency $top_frequency $total]
+    return [list $bottom_frequency $top_frequency $total $duty_error]
 }
 
 set fmin [dict get $fmin_of $best_code]
 set fmax [lindex $fmaxes $best_code]
-lassign [count_run count $fmax $fmin] f_low f_high count_errors
+lassign [count_run count $fmax $fmin] f_low f_high count_errors duty_error
 note [format "ngspice analysis time %.1f s" $cpu_total]
 
 bench::figure count_errors $count_errors %d
 bench::figure f_low_ghz [expr {$f_low * 1e-9}] %.4f
 bench::figure f_high_ghz [expr {$f_high * 1e-9}] %.4f
+bench::figure fbclk_duty_error_pct [expr {100 * $duty_error}] %.3f

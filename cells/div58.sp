@@ -15,7 +15,7 @@ Ngate_p2 clock_n run vdd vdd pmos_lvt l=20n nfin=4
 Ngate_n1 clock_n clk gate_stack vss nmos_lvt l=20n nfin=4 $ d2 sees 8 fins
 Ngate_n2 gate_stack run vss vss nmos_lvt l=20n nfin=4
 Ngate_rest gate_stack reset vss vss nmos_lvt l=20n nfin=1 $ else the stack floats between two off devices
-Nclock_p clock clock_n vdd vdd pmos_lvt l=20n nfin=4 $ 16 fins of flip-flop clock each phase
+Nclock_p clock clock_n vdd vdd pmos_lvt l=20n nfin=4 $ 18 fins of flip-flop and latch clock each phase
 Nclock_n clock clock_n vss vss nmos_lvt l=20n nfin=4
 
 * The count runs up from 3 - mod to 7 and reloads there, so mod is read only at
@@ -131,12 +131,24 @@ Nnext2_n2 next2_foot1 carry_n vss vss nmos_lvt l=20n nfin=1
 Nnext2_n3 next2_n bit2_n next2_foot2 vss nmos_lvt l=20n nfin=1
 Nnext2_n4 next2_foot2 carry vss vss nmos_lvt l=20n nfin=1
 
-* The output flip-flop rises on the reload edge and stays high from the loaded
-* count to 3, so every rising edge sits at the same place in the count.
-Nnext_out_p1 next_out_stack bit2_n vdd vdd pmos_lvt l=20n nfin=1
-Nnext_out_p2 next_out_n carry next_out_stack vdd pmos_lvt l=20n nfin=1
-Nnext_out_n1 next_out_n bit2_n vss vss nmos_lvt l=20n nfin=1
-Nnext_out_n2 next_out_n carry vss vss nmos_lvt l=20n nfin=1
+* fbclk is high half of every feedback period, so the detector, which decides early
+* while fbclk is high, has an early region as wide as its late one. The output
+* flip-flop rises on the reload edge and stays high for half the count rounded down:
+* after the terminal state and the states up to 3 (moduli 5, 6) or 2 (7, 8). The odd
+* moduli 5 and 7 add half a d2 cycle through the latch below. mod is read live here,
+* so a change mid-count moves only that period's falling edge.
+* next_out_n = not (bit2 and carry, or bit2_n and (mod1_n or carry_n))
+Nnext_out_n1 next_out_n bit2 next_out_foot1 vss nmos_lvt l=20n nfin=1
+Nnext_out_n2 next_out_foot1 carry vss vss nmos_lvt l=20n nfin=1
+Nnext_out_n3 next_out_n bit2_n next_out_foot2 vss nmos_lvt l=20n nfin=1
+Nnext_out_n4 next_out_foot2 mod1_n vss vss nmos_lvt l=20n nfin=1
+Nnext_out_n5 next_out_foot2 carry_n vss vss nmos_lvt l=20n nfin=1
+Nnext_out_rest next_out_foot2 reset vss vss nmos_lvt l=20n nfin=1 $ else it floats in reset at N = 14, 16
+Nnext_out_p1 next_out_stack1 bit2 vdd vdd pmos_lvt l=20n nfin=2 $ two groups in series
+Nnext_out_p2 next_out_stack1 carry vdd vdd pmos_lvt l=20n nfin=2
+Nnext_out_p3 next_out_n bit2_n next_out_stack1 vdd pmos_lvt l=20n nfin=2
+Nnext_out_p4 next_out_n mod1_n next_out_stack2 vdd pmos_lvt l=20n nfin=2
+Nnext_out_p5 next_out_stack2 carry_n next_out_stack1 vdd pmos_lvt l=20n nfin=2
 Nout_in_n next_out_n clock_n out_master vss nmos_lvt l=20n nfin=1
 Nout_in_p next_out_n clock out_master vdd pmos_lvt l=20n nfin=1
 Nout_master_n out_master_n out_master vss vss nmos_lvt l=20n nfin=1
@@ -155,9 +167,28 @@ Nout_keep_n out clock_n out_slave vss nmos_lvt l=20n nfin=1
 Nout_keep_p out clock out_slave vdd pmos_lvt l=20n nfin=1
 Nout_clear out_slave reset vss vss nmos_lvt l=20n nfin=2 $ fbclk low in reset
 
-* output buffer
-Nbuffer_p fbclk_n out vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n fbclk_n out vss vss nmos_lvt l=20n nfin=2
+* Half-cycle latch, open while the clock is low: tail is out and an odd modulus, half
+* a d2 cycle late, and low in reset. mod0 is taken in before the latch, so a change
+* after out falls cannot raise fbclk again.
+Ntail_nand_p1 tail_in_n out vdd vdd pmos_lvt l=20n nfin=1
+Ntail_nand_p2 tail_in_n mod0_n vdd vdd pmos_lvt l=20n nfin=1
+Ntail_nand_n1 tail_in_n out tail_nand_foot vss nmos_lvt l=20n nfin=1
+Ntail_nand_n2 tail_nand_foot mod0_n vss vss nmos_lvt l=20n nfin=1
+Ntail_nand_rest tail_nand_foot reset vss vss nmos_lvt l=20n nfin=1 $ else it floats in reset at even moduli
+Ntail_in_n tail_in_n clock_n tail_master vss nmos_lvt l=20n nfin=1
+Ntail_in_p tail_in_n clock tail_master vdd pmos_lvt l=20n nfin=1
+Ntail_out_n tail tail_master vss vss nmos_lvt l=20n nfin=1
+Ntail_out_p tail tail_master vdd vdd pmos_lvt l=20n nfin=1
+Ntail_hold_n tail_hold tail vss vss nmos_lvt l=20n nfin=1
+Ntail_hold_p tail_hold tail vdd vdd pmos_lvt l=20n nfin=1
+Ntail_loop_n tail_hold clock tail_master vss nmos_lvt l=20n nfin=1 $ loop closed while the clock is high
+Ntail_loop_p tail_hold clock_n tail_master vdd pmos_lvt l=20n nfin=1
+
+* output buffer: fbclk_n = not (out or tail)
+Nbuffer_n fbclk_n out vss vss nmos_lvt l=20n nfin=2 $ fbclk's rising edge, as a plain inverter's
+Nbuffer_tail_n fbclk_n tail vss vss nmos_lvt l=20n nfin=2
+Nbuffer_p fbclk_n out buffer_stack vdd pmos_lvt l=20n nfin=4 $ in series, so twice the inverter's 2 fins
+Nbuffer_tail_p buffer_stack tail vdd vdd pmos_lvt l=20n nfin=4
 Ndriver_p fbclk fbclk_n vdd vdd pmos_lvt l=20n nfin=5 $ edges of about 10 ps into the detector's 16-fin input pair and a logic INVx2
 Ndriver_n fbclk fbclk_n vss vss nmos_lvt l=20n nfin=5
 
@@ -205,7 +236,10 @@ Cnext2_stack next2_stack vss {cwire}
 Cnext2_foot1 next2_foot1 vss {cwire}
 Cnext2_foot2 next2_foot2 vss {cwire}
 Cnext2_n next2_n vss {cwire}
-Cnext_out_stack next_out_stack vss {cwire}
+Cnext_out_foot1 next_out_foot1 vss {cwire}
+Cnext_out_foot2 next_out_foot2 vss {cwire}
+Cnext_out_stack1 next_out_stack1 vss {cwire}
+Cnext_out_stack2 next_out_stack2 vss {cwire}
 Cnext_out_n next_out_n vss {cwire}
 Cout_master out_master vss {cwire}
 Cout_master_n out_master_n vss {cwire}
@@ -213,5 +247,11 @@ Cout_hold out_hold vss {cwire}
 Cout_slave out_slave vss {cwire}
 Cout_n out_n vss {cwire}
 Cout out vss {cwire}
+Ctail_in_n tail_in_n vss {cwire}
+Ctail_nand_foot tail_nand_foot vss {cwire}
+Ctail_master tail_master vss {cwire}
+Ctail tail vss {cwire}
+Ctail_hold tail_hold vss {cwire}
+Cbuffer_stack buffer_stack vss {cwire}
 Cfbclk_n fbclk_n vss {cwire}
 .ends div58

@@ -263,3 +263,8 @@ plan against a cycle model of the loop arithmetic.
      - high
      - PMOS switches, NMOS dumps, as the binary units.
      - bands bench fine_glitch; loop bench boundary runs; make loop-boundary.
+   * - R25
+     - bbpd decides early while fbclk is high, and div58 held fbclk 62.5% of the period at N = 16: cold starts hung.
+     - high
+     - fbclk high half of every period.
+     - model bench, 32 phases; dividers bench fbclk_duty.

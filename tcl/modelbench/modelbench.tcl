@@ -25,7 +25,7 @@ namespace eval ::modelbench {
     variable parallel 4
 
     # fbclk's high time in d2 cycles at each modulus 5 to 8, as div58 counts it
-    variable fbclk_high {2 3 4 5}
+    variable fbclk_high {2.5 3 3.5 4}
 
     # DC sweep of the DACs' output against a held vring
     variable vring_low 0.2

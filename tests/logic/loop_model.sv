@@ -26,6 +26,8 @@ module loop_model #(
     localparam real StepShrinkHz  = 1.0e6;
     localparam real ReadDelayNs   = 1.0e-6;
     localparam int  HistoryLength = 4096;
+    // fbclk's high time, a fraction of the feedback period, as div58 gives it at every modulus
+    localparam real FbclkHigh     = 0.5;
 
     // Knobs, from the parameters; the bench may change them between cycles. The corner scales
     // every bank current, as the bias does, and the drift moves the ring by that many hertz a cycle.
@@ -114,24 +116,29 @@ module loop_model #(
         return decision ? -size : size;
     endfunction
 
-    // fbclk edges of one segment of constant frequency, from phase start over duration
+    // fbclk edges of one segment of constant frequency, from phase start over duration: rising
+    // at whole phases, falling FbclkHigh after them
     task automatic place_edges(input real start, input real hz, input real from_ns, input real duration_ns);
         real rate;
         real target;
         real delay;
+        bit  rising;
         rate = hz / divide * 1.0e-9;
-        target = $floor(start * 2.0) / 2.0 + 0.5;
+        if (start - $floor(start) < FbclkHigh) begin
+            target = $floor(start) + FbclkHigh;
+            rising = 1'b0;
+        end else begin
+            target = $floor(start) + 1.0;
+            rising = 1'b1;
+        end
         while (target <= start + rate * duration_ns) begin
             delay = from_ns + (target - start) / rate;
             if (delay < 0.0) begin
                 delay = 0.0;
             end
-            if (target == $floor(target)) begin
-                fbclk <= #(delay) 1'b1;
-            end else begin
-                fbclk <= #(delay) 1'b0;
-            end
-            target = target + 0.5;
+            fbclk <= #(delay) rising;
+            target = rising ? target + FbclkHigh : target + 1.0 - FbclkHigh;
+            rising = !rising;
         end
     endtask
 
@@ -159,9 +166,9 @@ module loop_model #(
         end
         divide = 2 * (mod + 5);
 
-        // detector: early when the feedback edge came first
+        // detector: early when fbclk is high at refclk's rise
         fraction = phase - $floor(phase);
-        decision = running && fraction < 0.5;
+        decision = running && fraction < FbclkHigh;
         if (running) begin
             phase_error_ps = (fraction < 0.5 ? fraction : fraction - 1.0) * divide / frequency * 1.0e12;
         end else begin

@@ -105,13 +105,14 @@ and the dividers, fed by the transistor bias, DACs and kick, at 13 settings over
 to 31), and fits the ring's current and frequency against vring with quartics. DC sweeps of bias, band_dac, fine_dac
 and kick into a held vring give each DAC bit's current at each range code. The oscillator solves vring where the
 ring's fitted current meets the DACs', so the range, band and fine codes move it as the transistors do, and it
-divides by N from the modulus code. Three runs of 16 probes measure the detector's offset (refrx and bbpd), which the
-behavioural detector adds. The output buffers and the PHY load are not in the fit runs, since the lvlups keep them
+divides by N from the modulus code, with fbclk high for div58's count, half the period. Three runs of 16 probes
+measure the detector's offset (refrx and bbpd). The behavioural detector decides as bbpd does: early when fbclk,
+moved by that offset, is high at the reference edge. The output buffers and the PHY load are not in the fit runs, since the lvlups keep them
 off the ring.
 
 The logic, the bus master and the driver run through d_cosim as one library (`make bringup`). Each start lasts
-30 µs from the release of power-on reset. Eight starts, N = 16 and N = 10 with the ring's first feedback edge at four
-points of its period, must raise lock and keep it, hold the phase within 20 ps for 32 cycles after the flag, and see
+30 µs from the release of power-on reset. The phase at the start of acquisition is arbitrary, so N = 16 starts with
+the ring's first feedback edge at 32 points of its period and N = 10 at four; each of the 36 must raise lock and keep it, hold the phase within 20 ps for 32 cycles after the flag, and see
 the driver report lock; lock_time_us is the worst time from the release to the flag. The start with no reachable
 band fixes the range through the driver (range 3 with N = 10, whose 2.5 GHz lies below band 0 at fine 0 of that range
 by the margin printed) and must raise calibration-fail with no lock flag; cal_fail_us is the time to that flag. A
@@ -157,8 +158,9 @@ hop back held the row. The open item is in signoff/pending.
 
 The logic bench (`tests/logic/`, Icarus Verilog) closes the loop of `pll_logic` around a behavioural loop in
 SystemVerilog: the ring's frequency from the range, band and fine codes with the plan's steps and spreads, the kick,
-a drift of every bank current, a divider by N and fbclk's edges placed to the femtosecond, and a bang-bang decision
-that settles 40 ps after refclk. Each named check prints pass or FAIL with its detail, and the bench prints the count
+a drift of every bank current, a divider by N and fbclk's edges placed to the femtosecond, high half of each
+period as div58 holds it, and a bang-bang decision, early while fbclk is high at refclk's rise, that settles 40 ps
+after refclk. Each named check prints pass or FAIL with its detail, and the bench prints the count
 of failed checks. Its 34 checks cover cold starts at N = 10, 12, 14 and 16 with the target at a band's low and high
 edge; no reachable band above the bank, below it with the range fixed, and in a gap between bands, each failing
 within 6,250 cycles of reset (the specification's 25 µs); a dead ring and a ring stuck at one frequency; lock points at 1.2 and 62.1 behind the search's rail results; a first drift hop with a
@@ -288,7 +290,7 @@ devices. Digital inputs from the logic enter each block through a kit inverter i
 | kick | early trim1 trim0 pbias nbias vring vdd vss | one degenerated source steered into vring while early is low, else into a dump at vring |
 | lvlup | inp inn outp outn vdd vss | differential restorer from 0-to-vring to full swing, one on each phase pair |
 | div2 | clk d2 vdd vss | TSPC divide-by-2, a leakage keeper on its dynamic node so it has one state while the ring is held |
-| div58 | clk mod1 mod0 enable fbclk vdd vss | hand-written /5 to /8 counter of static flip-flops, modulus read at its terminal count, held in reset while enable is low |
+| div58 | clk mod1 mod0 enable fbclk vdd vss | hand-written /5 to /8 counter of static flip-flops, modulus read at its terminal count, fbclk high half of every period, held in reset while enable is low |
 | bbpd | refclk fbclk early vdd vss | sense-amplifier flip-flop and NAND latch, every sense node and the tail reset while refclk is low; early = 1 when fbclk leads |
 | obuf | inp inn clk vdd vss | cross-coupled inverter chains driving eight kit INVx4 inputs and 10 fF |
 
@@ -431,10 +433,10 @@ missing or unreadable.
 | bands | bias, DACs, ring, lvlup and div2: range codes 1 and 2 at their two ends (0 or 3 too where it could win), every band at the chosen range at fine 0 and 63, the fine DAC at every code over 20 seeds, and the nominal fine DAC into the 4 GHz vring stepping through every code up and down, each held 4 ns | fmin_ghz, fmax_ghz, overlap_pct, fine_step_min_lsb, fine_step_max_lsb, fine_glitch_lsb_ns |
 | startup | supply ramped from 0 V over 20 ns with the ring held, released after the bias has settled, at the lowest (range 0, band 0, fine 0) and highest (range 3, band 31, fine 63) setting, nominal and 20 seeds; a seeded run ends at its fifth rise | failures |
 | clocks | ring, lvlup and two obuf with the PHY load at 2.5 and 4.0 GHz, nominal and 20 seeds (each clock's eight PHY inverters as one kit INVx4 and a source that draws seven more times its input current) | duty_error_pct, quadrature_error_ps |
-| dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change | count_errors |
+| dividers | the chain from the ring to fbclk in one run, at the ring's highest and then lowest frequency, every modulus after a mid-count change, with fbclk's high time | count_errors, fbclk_duty_error_pct |
 | kick | the kick on the ring with its four lvlup at the loop's own codes near 4 GHz, early low, high and low again, nominal and 20 seeds (four at a time, one ngspice process each, from the nominal's operating point as a guess; 3 ps steps, 1.5 ps at ff, edge times from cubics) | step_track_mhz (every run) |
 | detector | refrx and bbpd; offset and window by bisection on the input skew, 20 seeds for the offset's spread; each probe restarts from a first cycle run once a session, or runs both cycles in one run where the restart leaves the first cycle's time grid | offset_ps, window_ps, clk_to_early_ps, whole_probe_runs |
-| model | the oscillator's fit (ring runs at 13 settings over every range code, DC sweeps of the DACs and kick, the detector's offset), then eight cold starts through the driver and the start with no reachable band (see Cold start) | lock_time_us, cal_fail_us; fit and start figures |
+| model | the oscillator's fit (ring runs at 13 settings over every range code, DC sweeps of the DACs and kick, the detector's offset), then 36 cold starts through the driver, four at a time, and the start with no reachable band (see Cold start) | lock_time_us, starts_without_lock, cal_fail_us; fit and start figures |
 | logic | the logic bench and the reset test in Icarus, with no corners (an RTL simulation) | failures, unknown_outputs |
 | loop | the loop's block measurements at 4.0 GHz, then side by side the behavioural loop from ±50 ps and ±one count (7.8 MHz) with the gear request at each of eight cycles, the settling run and the transistor runs (see The loop bench) | lock_error_ps, held_cycles, tie_pp_ps, spur_dbc, power_mw, kick_step_error_pct, model_gear_peak_ps, preset_error_lsb, boundary_lock_error_ps, boundary_held_cycles, boundary_tie_pp_ps; model_*, settle_*, transistor_* |
 

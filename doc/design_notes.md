@@ -435,7 +435,8 @@ div58 is now a transistor counter with four static master-slave flip-flops of tr
 gate and an enable port. While enable is low the gate holds the flip-flops' clock low, the count is set to 7 (its
 terminal state) and the output flip-flop is cleared, so the counter has one operating point and fbclk is low. The
 first d2 rise after the release reloads and raises fbclk, 41.0, 56.6 and 30.2 ps after that d2 rise at tt, ss and ff
-(dividers bench), since d2 is low while the ring is held. A first cut with TSPC flip-flops was dropped: a TSPC output
+(dividers bench), since d2 is low while the ring is held; with the half-cycle latch and NOR output of the later
+note on cold starts, 44.8, 62.5 and 33.3 ps (dividers bench runs by hand, before the two reset pull-downs). A first cut with TSPC flip-flops was dropped: a TSPC output
 dips when it holds a high level through a clock edge (0.27 V on a count bit at ff), which on the output flip-flop is a
 glitch on fbclk. Its count runs also stopped trap at reload edges, but with the bench's unloaded stand-in described
 below, so that is not held against it. Clocked-inverter latches came next, and the counter alone then had no operating
@@ -443,10 +444,11 @@ point at ff (NaN in every node). Replacing parts of it with sources pointed at t
 between two off devices while held, at −40 °C. Transmission-gate latches have no series node, and the NAND's
 stack node is now pulled to ground in reset; the counter alone then finds its operating point at ff.
 
-The counter has 135 FinFETs, 147 R and 122 C (the R and 69 of the C belong to the three kit INVx2 on mod1, mod0 and
+The counter had 135 FinFETs, 147 R and 122 C (the R and 69 of the C belong to the three kit INVx2 on mod1, mod0 and
 enable), against 162 FinFETs, 2,327 R and 2,130 C for the kit counter. In the dividers bench at tt, the count run
 cost 208.4 s for 10,350 time points (20.1 ms a point) with the kit counter and 127.3 s for 9,999 points (12.7 ms a
-point) with this one, both at 4 ps on a shared machine; an earlier run of the same deck took 161.0 s.
+point) with this one, both at 4 ps on a shared machine; an earlier run of the same deck took 161.0 s. With the
+half-cycle latch it has 157 FinFETs, 147 R and 131 C.
 
 ## The dividers bench's stand-in loads stopped trap
 
@@ -657,3 +659,31 @@ over the last 32 cycles, TIE 7.04 ps, largest line −33.8 dBc; 8,642 CPU second
 With the mended cell the same run at 47/48 reached tracking gear at cycle 118 and held the last 64 cycles within
 ±5 ps (lock error 3.40 ps, TIE 3.52 ps), and at 15/16 it held 51 (2.93 ps, TIE 4.03 ps; both on commit 2da6434's
 cells, schematic).
+
+## Cold starts at N = 16 hung from some starting phases
+
+bbpd is a sense-amplifier flip-flop: at refclk's rise it decides early whenever fbclk is high, not only when fbclk's
+rising edge came first. div58's output was high from the reload through count 4, 2 + mod of its 5 + mod d2 cycles:
+62.5% of the feedback period at N = 16, 57% at 14, 50% at 12 and 40% at 10. While acquisition slips through whole
+cycles, the decisions then average towards early at N = 16, the integral path winds towards slow, the fine code
+reaches the bottom clamp and the phase never stops slipping. Acquisition leaves only on lock detection's settled flag,
+so no flag rises and the driver sees only its own time-out. The model bench's detector decided on a 50% region at
+every N and tried four phases at N = 16, so it could not show this. Its oscillator now gives fbclk div58's own high
+time, its detector decides early while fbclk (moved by the measured offset) is high, and N = 16 starts from 32
+first-edge phases. With the old count (commit e74fe2b, model bench runs by hand), 4 of 32 starts at tt never raised
+lock within 30 µs (phases 10, 28, 29 and 30 of 32: fine code 0 to 8 at the end, the phase still slipping about ten
+cycles in 400); none hung at ss or ff.
+
+div58 now holds fbclk high half of every period. The output flip-flop's next-state gate ends the high time one count
+earlier at moduli 7 and 8, and for the odd moduli a latch open while the clock is low adds half a d2 cycle, which is
+one ring period. mod0 enters before that latch, so a modulus change after out falls cannot raise fbclk again; the
+first cut took it after the latch, where such a change would have raised fbclk for up to half a d2 cycle, and was
+changed before any run. The next-state gate and the latch's NAND each had a stack node between two off devices in reset at N = 16, and
+the model bench's ring run at range 3 then found no operating point at ff with any of its four solver settings; a
+1-fin pull-down on reset on each node, as on the clock gate's stack, gives the point again (the first setting still
+misses it at three of the four ranges at ff, as it missed range 3 with the old cell, and the second finds it). In the
+dividers bench fbclk's high time is within 0.13, 0.27 and 0.11% of half the period at tt, ss and ff (runs by hand,
+before the pull-downs; row fbclk_duty, at most 1%, an eighth of the 12.5% that hung). With the model's fbclk high
+half the period, all 36 starts lock at every corner (model bench runs by hand): N = 16 in 15.46 to 16.94 µs at tt,
+15.95 to 16.83 at ss and 15.46 to 16.98 at ff. The logic bench's loop model already decided on half the period and
+placed fbclk's fall there; it now names that as div58's high time.
