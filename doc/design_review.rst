@@ -95,8 +95,8 @@ A second reading of the plan and the specification raised five more cases. None 
      - Restart the dividers in step with refclk before acquisition, change gear on detected settling, and measure
        lock_time from the worst starting phase.
      - The gear request follows detected settling (32 cycles with no run of one sign over 8), and the model bench's
-       cold starts put the ring's first feedback edge at four points of its period (lock_time). The dividers are not
-       restarted in step with refclk. Listed as pending.
+       cold starts put the ring's first feedback edge at 32 points of its period at N = 16 (lock_time). The dividers
+       are not restarted in step with refclk. Listed as pending.
    * - S2
      - A binary fine DAC under mismatch: code 31 to 32 switches 63 units, so that step has a sigma of about 2.4 LSB. A
        reversed step gives the integral path positive feedback, and a wide one adds dither jitter.

@@ -44,9 +44,9 @@ namespace eval ::loop {
 
     # Solvers of the whole deck's operating point, tried in turn. Its gmin and source stepping
     # missed the point erratically, with small changes of any cell; KLU and the sparse solver
-    # each found it where the other failed (KLU at tt and ff, the sparse solver at ss, on the
-    # present cells), and 1000 direct Newton iterations found it where 100 had sent KLU to
-    # stepping that failed.
+    # each found it where the other failed (on the present cells KLU at tt, the sparse solver at
+    # ss and ff), and 1000 direct Newton iterations found it where 100 had sent KLU to stepping
+    # that failed.
     variable op_solvers {"method=trap klu itl1=1000" "method=trap itl1=1000"}
 }
 

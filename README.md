@@ -26,7 +26,7 @@ never changes gear.
 ## Results
 
 Every figure below comes from the schematic netlists (nothing is drawn on ASAP7), printed by the named bench in a
-run of `.ci/run` on a clean clone of commit 2da6434 (see Running it), through `signoff run` at each corner. The kick,
+run of `.ci/run` on a clean clone of commit 2fcb201 (see Running it), through `signoff run` at each corner. The kick,
 clocks, start-up and detector benches draw threshold mismatch with fixed seeds 1 to 20 and report the worst run (the
 detector its spread).
 
@@ -45,40 +45,41 @@ detector its spread).
 | duty cycle error, 2.5 and 4.0 GHz, 20 seeds | ≤ 2 % | 0.599 | 0.723 | 0.602 | clocks, schematic |
 | 0°-to-90° spacing error, 20 seeds | ≤ 3 ps | 1.868 | 2.332 | 2.487 | clocks, schematic |
 | feedback count errors | 0 | 0 | 0 | 0 | dividers, schematic |
+| fbclk's high time against half its period, every modulus (fbclk_duty) | ≤ 1 % | 0.125 | 0.268 | 0.107 | dividers, schematic |
 | detector offset | ≤ 1 ps | 0.387 | 0.386 | 0.227 | detector, schematic |
 | detector window | ≤ 1 ps | 0.0068 | 0.0090 | 0.0079 | detector, schematic |
 | detector offset sigma, 20 seeds | | 0.48 ps | 0.68 ps | 0.34 ps | detector, schematic |
-| lock error (lock_typical at tt, lock) | ≤ 20 ps | 4.48 | 6.58 | 6.73 | worse of settling run (last 32 cycles) and transistor runs (ten cycles) |
-| settling run, last 32 cycles | | 3.83 | 3.79 | 1.80 | settling run, ring model on transistor blocks |
-| transistor runs, largest error of ten cycles | | 4.48 | 6.58 | 6.73 | transistor runs, schematic |
+| lock error (lock_typical at tt, lock) | ≤ 20 ps | 4.50 | 6.69 | 6.81 | worse of settling run (last 32 cycles) and transistor runs (ten cycles) |
+| settling run, last 32 cycles | | 3.61 | 3.51 | 2.02 | settling run, ring model on transistor blocks |
+| transistor runs, largest error of ten cycles | | 4.50 | 6.69 | 6.81 | transistor runs, schematic |
 | cycles held within ±5 ps (lock_hold) | ≥ 32 | 72 | 66 | 65 | settling run |
-| TIE of clk0, peak to peak | ≤ 10 ps | 5.81 | 5.60 | 6.54 | worse of settling run's hold (5.25, 4.09, 4.39) and transistor runs |
-| spur (at ss; stretch −35 dBc) | ≤ −30 dBc | −39.5 | −43.8 | −38.6 | worse of settling run's hold and transistor runs, below |
+| TIE of clk0, peak to peak | ≤ 10 ps | 5.29 | 5.61 | 6.91 | worse of settling run's hold (5.05, 3.89, 6.91) and transistor runs |
+| spur (at ss; stretch −35 dBc) | ≤ −30 dBc | −39.5 | −43.9 | −36.3 | worse of settling run's hold and transistor runs, below |
 | power of the analog blocks | ≤ 12 mW at tt | 5.75 mW | 5.14 mW | 7.04 mW | transistor runs, schematic |
-| kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 2.6 | 7.2 | 14.7 | transistor runs, schematic |
+| kick's step in the loop against the kick bench (kick_model) | ≤ 20 % | 1.3 | 4.7 | 8.7 | transistor runs, schematic |
 | largest phase error after tracking is set (gear_peak_ps) | ≤ 10 ps | 5.70 | 6.18 | 6.34 | model, worst of 32 runs |
-| whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.21 | 0.39 | 0.17 | transistor probes against the settling run's fit |
-| lock point on fine 15/16 and 47/48: lock error (boundary_lock) | ≤ 20 ps | 2.85 | 2.98 | 2.32 | settling-run form, worse of two runs |
+| whole deck at the preset against the ring model (preset_model) | ≤ 1 LSB | 0.23 | 0.39 | 0.18 | transistor probes against the settling run's fit |
+| lock point on fine 15/16 and 47/48: lock error (boundary_lock) | ≤ 20 ps | 2.79 | 2.99 | 2.40 | settling-run form, worse of two runs |
 | the same: cycles held within ±5 ps (boundary_hold) | ≥ 32 | 65 | 65 | 67 | settling-run form, fewer of two runs |
-| the same: TIE of clk0 over the last 64 cycles (boundary_tie) | ≤ 10 ps | 6.18 | 6.38 | 5.53 | settling-run form, worse of two runs |
-| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | 17.20 µs | 17.31 µs | 17.27 µs | model bench, worst of 8 starts |
+| the same: TIE of clk0 over the last 64 cycles (boundary_tie) | ≤ 10 ps | 6.19 | 6.38 | 5.61 | settling-run form, worse of two runs |
+| cold start to lock flag through the driver (lock_time) | ≤ 25 µs | 17.20 µs | 17.31 µs | 17.26 µs | model bench, worst of 36 starts |
 | start with no reachable band to calibration-fail (cal_fail_time) | ≤ 25 µs | 15.00 µs | 15.00 µs | 15.00 µs | model bench |
 | failed checks of the logic bench (logic_bench) | 0 | 0 | | | logic bench, RTL in Icarus |
 | outputs unknown after reset (logic_reset) | 0 | 0 | | | logic bench, RTL in Icarus |
 
 The spur row is the larger of two runs and two lines each. The settling run's hold (64 cycles) gives the reference
 spur (the larger line at fref and 2 fref either side) and the largest tone anywhere in the spectrum: at tt the
-largest tone, −39.5 dBc at +11.4 MHz from the carrier, sets the row (reference spur −93.9 dBc); at ss the
-transistor runs' largest line at multiples of fref/2, −43.8 dBc, sets it (the settling run's largest tone −47.0 dBc
-at −95.8 MHz, reference spur −89.3 dBc); at ff the settling run's largest tone, −38.6 dBc at −10.6 MHz (reference
-spur −94.7 dBc; transistor runs −41.3 dBc). The transistor runs' ten cycles resolve only multiples of fref/2.
+largest tone, −39.5 dBc at +11.2 MHz from the carrier, sets the row (reference spur −94.1 dBc); at ss the
+transistor runs' largest line at multiples of fref/2, −43.9 dBc, sets it (the settling run's largest tone −46.3 dBc
+at −99.6 MHz, reference spur −89.3 dBc); at ff the settling run's largest tone, −36.3 dBc at −13.1 MHz (reference
+spur −95.5 dBc; transistor runs −41.3 dBc). The transistor runs' ten cycles resolve only multiples of fref/2.
 
 The two boundary runs of each corner reached tracking gear at cycles 118 and 118 (tt), 127 and 128 (ss), 117 and 118
 (ff), for 15/16 and 47/48 in turn; the main settling run, whose request comes at cycle 32, reaches it at 95 (103 at
 ss).
 
-The kick_model figure at ff, 14.7%, is the transistor runs' 0.216 MHz against the kick bench's 0.254 MHz at the same
-codes; at tt and ss the two agree within 2.6% and 7.2%. The design notes keep the earlier finding that the step in the
+The kick_model figure at ff, 8.7%, is the transistor runs' 0.231 MHz against the kick bench's 0.254 MHz at the same
+codes; at tt and ss the two agree within 1.3% and 4.7%. The design notes keep the earlier finding that the step in the
 whole loop reads lower than the kick bench's.
 
 The loop bench runs the behavioural loop (the Verilog-A oscillator on the corner's measured Kfine and kick, the RTL
@@ -100,35 +101,37 @@ at each of cycles 32 to 39, at a 40 ps maximum step. These are model figures, th
 ### Cold start: the model bench
 
 The model bench fits a Verilog-A oscillator (`model/osc.va`, continuous time, phase by `idt`) to transistor runs at
-the corner and then starts the PLL from power-up through the C driver. The fit takes the ring with its four lvlup
-and the dividers, fed by the transistor bias, DACs and kick, at 13 settings over every range code (the bands from 0
-to 31), and fits the ring's current and frequency against vring with quartics. DC sweeps of bias, band_dac, fine_dac
-and kick into a held vring give each DAC bit's current at each range code. The oscillator solves vring where the
-ring's fitted current meets the DACs', so the range, band and fine codes move it as the transistors do, and it
-divides by N from the modulus code, with fbclk high for div58's count, half the period. Three runs of 16 probes
-measure the detector's offset (refrx and bbpd). The behavioural detector decides as bbpd does: early when fbclk,
-moved by that offset, is high at the reference edge. The output buffers and the PHY load are not in the fit runs, since the lvlups keep them
-off the ring.
+the corner and then starts the PLL from power-up through the C driver. The fit takes the ring with its four lvlup and
+the dividers, fed by the transistor bias, DACs and kick, at 13 settings over every range code (the bands from 0 to
+31), and fits the ring's current and frequency against vring with quartics. DC sweeps of bias, band_dac, fine_dac and
+kick into a held vring give each DAC bit's current at each range code. The oscillator solves vring where the ring's
+fitted current meets the DACs', so the range, band and fine codes move it as the transistors do, and it divides by N
+from the modulus code, with fbclk high for div58's count, half the period. Three runs of 16 probes measure the
+detector's offset (refrx and bbpd). The behavioural detector decides as bbpd does: early when fbclk, moved by that
+offset, is high at the reference edge. The output buffers and the PHY load are not in the fit runs, since the lvlups
+keep them off the ring.
 
-The logic, the bus master and the driver run through d_cosim as one library (`make bringup`). Each start lasts
-30 µs from the release of power-on reset. The phase at the start of acquisition is arbitrary, so N = 16 starts with
-the ring's first feedback edge at 32 points of its period and N = 10 at four; each of the 36 must raise lock and keep it, hold the phase within 20 ps for 32 cycles after the flag, and see
-the driver report lock; lock_time_us is the worst time from the release to the flag. The start with no reachable
-band fixes the range through the driver (range 3 with N = 10, whose 2.5 GHz lies below band 0 at fine 0 of that range
-by the margin printed) and must raise calibration-fail with no lock flag; cal_fail_us is the time to that flag. A
-start that fails a check gives its row the run's 30 µs and says why.
+The logic, the bus master and the driver run through d_cosim as one library (`make bringup`). Each start lasts 30 µs
+from the release of power-on reset. The phase at the start of acquisition is arbitrary, so N = 16 starts with the
+ring's first feedback edge at 32 points of its period and N = 10 at four; each of the 36 must raise lock and keep it,
+hold the phase within 20 ps for 32 cycles after the flag, and see the driver report lock; lock_time_us is the worst
+time from the release to the flag. The start with no reachable band fixes the range through the driver (range 3
+with N = 10, whose 2.5 GHz lies below band 0 at fine 0 of that range by the margin printed) and must raise calibration-fail
+with no lock flag; cal_fail_us is the time to that flag. A start that fails a check gives its row the run's 30 µs and
+says why.
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| cold start to lock flag, worst of 8 (lock_time, ≤ 25 µs) | 17.20 µs | 17.31 µs | 17.27 µs |
-| N = 16, four starting phases | 15.56 to 16.47 µs | 16.05 to 16.68 µs | 15.59 to 16.82 µs |
-| N = 10, four starting phases | 16.83 to 17.20 µs | 16.59 to 17.31 µs | 16.63 to 17.27 µs |
-| codes at the lock flag, N = 16, first starting phase (range, band, fine) | 1, 16, 42 | 1, 18, 34 | 1, 18, 18 |
-| codes at the lock flag, N = 10, first starting phase | 0, 5, 31 | 0, 4, 24 | 0, 7, 21 |
-| largest phase error over 32 cycles after the flag | 3.05 ps | 2.90 ps | 2.75 ps |
+| cold start to lock flag, worst of 36 (lock_time, ≤ 25 µs) | 17.20 µs | 17.31 µs | 17.26 µs |
+| starts with no lock flag within 30 µs | 0 | 0 | 0 |
+| N = 16, 32 starting phases | 15.46 to 16.89 µs | 15.95 to 16.83 µs | 15.46 to 16.98 µs |
+| N = 10, four starting phases | 16.83 to 17.20 µs | 16.59 to 17.31 µs | 16.63 to 17.26 µs |
+| codes at the lock flag, N = 16, first starting phase (range, band, fine) | 1, 16, 42 | 1, 18, 34 | 1, 18, 19 |
+| codes at the lock flag, N = 10, first starting phase | 0, 5, 31 | 0, 4, 24 | 0, 7, 20 |
+| largest phase error over 32 cycles after the flag | 3.10 ps | 2.78 ps | 2.95 ps |
 | start with no reachable band to calibration-fail (cal_fail_time, ≤ 25 µs) | 15.00 µs | 15.00 µs | 15.00 µs |
 | whole model against the transistor runs, worst setting | 1.28 LSB | 0.82 LSB | 0.33 LSB |
-| fit's ngspice CPU, cold starts' CPU | 676 s, 431 s | 620 s, 444 s | 881 s, 539 s |
+| fit's ngspice CPU, cold starts' CPU | 928 s, 2,298 s | 763 s, 2,149 s | 1,194 s, 2,492 s |
 
 The lock times come mostly from the search's counted windows, which are the same at every corner: the bias settles
 for 1 µs, the range takes two 128-cycle windows, the band five of 256 and the fine code two of 256 and two of 512.
@@ -157,17 +160,18 @@ hop back held the row. The open item is in signoff/pending.
 ### The logic bench
 
 The logic bench (`tests/logic/`, Icarus Verilog) closes the loop of `pll_logic` around a behavioural loop in
-SystemVerilog: the ring's frequency from the range, band and fine codes with the plan's steps and spreads, the kick,
-a drift of every bank current, a divider by N and fbclk's edges placed to the femtosecond, high half of each
-period as div58 holds it, and a bang-bang decision, early while fbclk is high at refclk's rise, that settles 40 ps
-after refclk. Each named check prints pass or FAIL with its detail, and the bench prints the count
-of failed checks. Its 34 checks cover cold starts at N = 10, 12, 14 and 16 with the target at a band's low and high
-edge; no reachable band above the bank, below it with the range fixed, and in a gap between bands, each failing
-within 6,250 cycles of reset (the specification's 25 µs); a dead ring and a ring stuck at one frequency; lock points at 1.2 and 62.1 behind the search's rail results; a first drift hop with a
-two-count error in its counted size and a hop across a learned boundary; both accumulator rails held for 4,000
-cycles in each gear; reset and stop during calibration; a change of N while locked; refused register writes; and
-early changing 10 ps either side of refclk's falling edge. The reset test runs the logic from power-up with reset
-asserted and released, starts calibration, and counts every output bit that is X or Z at any of 6,000 sampled cycles.
+SystemVerilog: the ring's frequency from the range, band and fine codes with the plan's steps and spreads, the kick, a
+drift of every bank current, a divider by N and fbclk's edges placed to the femtosecond, high half of each period as
+div58 holds it, and a bang-bang decision, early while fbclk is high at refclk's rise, that settles 40 ps after refclk.
+Each named check prints pass or FAIL with its detail, and the bench prints the count of failed checks. Its 34 checks
+cover cold starts at N = 10, 12, 14 and 16 with the target at a band's low and high edge; no reachable band above the
+bank, below it with the range fixed, and in a gap between bands, each failing within 6,250 cycles of reset (the
+specification's 25 µs); a dead ring and a ring stuck at one frequency; lock points at 1.2 and 62.1 behind the search's
+rail results; a first drift hop with a two-count error in its counted size and a hop across a learned boundary; both
+accumulator rails held for 4,000 cycles in each gear; reset and stop during calibration; a change of N while locked;
+refused register writes; and early changing 10 ps either side of refclk's falling edge. The reset test runs the logic
+from power-up with reset asserted and released, starts calibration, and counts every output bit that is X or Z at any
+of 6,000 sampled cycles.
 
 ### The loop bench
 
@@ -242,17 +246,17 @@ checks.
 | `make loop-boundary CORNER=tt BOUNDARY=47` | the whole transistor loop with its lock point halfway between fine 47 and 48, the gear request on lock detection's settled flag (figures named `boundary_*`), outside CI |
 
 CI runs `.ci/run`, which calls `make deps` and `make test`; `make test` runs the tcltests beside the sign-off. A run
-on a clean clone of commit 2da6434 took 3,349 s (56 minutes) and was green (SIGNOFF OPEN, 29 of 37 rows met, the
-rest in signoff/pending); the figures above come from that run. The sign-off reported 3,240 s for its benches and
-76 s for the two faults, which run after them. For the whole run the machine also ran three `make loop-boundary`
-runs outside CI, one ngspice process each, so the CPU figures above are read on a loaded machine. The specification
-aims CI at 30 minutes, and CI misses that aim by the loop bench. In each loop bench the settling part (the ring fit,
-the settling run and the two boundary runs, 31 to 44 CPU-minutes) runs beside the transistor runs (two probes, then
-the placing pair and the judged pair, each pair two ngspice processes at once; 52 to 57 CPU-minutes in this run). The
-sign-off starts the benches in the order of their first row, and the locked limits file's rows come first, so bands
-and clocks start before the loop; the loop's own rows come first among the project's own. With the kick bench's
-seeds four at a time and each loop bench's four processes, more than eight ngspice processes run at once for most of
-the run.
+on a clean clone of commit 2fcb201 took 3,830 s (64 minutes) and was green (SIGNOFF OPEN, 30 of 38 rows met, the rest
+in signoff/pending); the figures above come from that run, on a machine that ran nothing else. The sign-off reported
+3,671 s for its benches and 124 s for the two faults, which run after them. The specification aims CI at 30 minutes,
+and CI misses that aim by the loop bench. In each loop bench the settling part (the ring fit, the settling run and the
+two boundary runs, 38 to 51 CPU-minutes) runs beside the transistor runs (two probes, then the placing pair and the
+judged pair, each pair two ngspice processes at once; 62 to 67 CPU-minutes in this run). At ss and ff KLU misses the
+whole deck's operating point and the sparse solver, the second setting, finds it. The model bench runs its 37 starts
+four at a time. The sign-off starts the benches in the order of their first row, and the locked limits file's rows
+come first, so bands and clocks start before the loop; the loop's own rows come first among the project's own. With
+the kick bench's seeds four at a time and each loop bench's four processes, more than eight ngspice processes run at
+once for most of the run.
 
 The whole transistor loop (`make loop-full CORNER=tt`) ran once on the resized ring, on commit 7b72f59, sharing the
 machine with two CI runs for about an hour of its 114 minutes: every block on transistors and the RTL through

@@ -431,18 +431,19 @@ hold is leakage, about 35 nS at ff, and the precharge stage's foot still floats 
 
 ## The hand-written counter
 
-div58 is now a transistor counter with four static master-slave flip-flops of transmission-gate latches, a clock
-gate and an enable port. While enable is low the gate holds the flip-flops' clock low, the count is set to 7 (its
-terminal state) and the output flip-flop is cleared, so the counter has one operating point and fbclk is low. The
-first d2 rise after the release reloads and raises fbclk, 41.0, 56.6 and 30.2 ps after that d2 rise at tt, ss and ff
-(dividers bench), since d2 is low while the ring is held; with the half-cycle latch and NOR output of the later
-note on cold starts, 44.8, 62.5 and 33.3 ps (dividers bench runs by hand, before the two reset pull-downs). A first cut with TSPC flip-flops was dropped: a TSPC output
-dips when it holds a high level through a clock edge (0.27 V on a count bit at ff), which on the output flip-flop is a
-glitch on fbclk. Its count runs also stopped trap at reload edges, but with the bench's unloaded stand-in described
-below, so that is not held against it. Clocked-inverter latches came next, and the counter alone then had no operating
-point at ff (NaN in every node). Replacing parts of it with sources pointed at the clock gate's NAND stack, a node
-between two off devices while held, at −40 °C. Transmission-gate latches have no series node, and the NAND's
-stack node is now pulled to ground in reset; the counter alone then finds its operating point at ff.
+div58 is now a transistor counter with four static master-slave flip-flops of transmission-gate latches, a clock gate
+and an enable port. While enable is low the gate holds the flip-flops' clock low, the count is set to 7 (its terminal
+state) and the output flip-flop is cleared, so the counter has one operating point and fbclk is low. The first d2 rise
+after the release reloads and raises fbclk, 41.0, 56.6 and 30.2 ps after that d2 rise at tt, ss and ff (dividers
+bench), since d2 is low while the ring is held; with the half-cycle latch and NOR output of the later note on cold
+starts, 44.8, 62.5 and 33.3 ps (dividers bench, CI run of commit 2fcb201). A first cut with TSPC flip-flops was
+dropped: a TSPC output dips when it holds a high level through a clock edge (0.27 V on a count bit at ff), which on
+the output flip-flop is a glitch on fbclk. Its count runs also stopped trap at reload edges, but with the bench's
+unloaded stand-in described below, so that is not held against it. Clocked-inverter latches came next, and the counter
+alone then had no operating point at ff (NaN in every node). Replacing parts of it with sources pointed at the clock
+gate's NAND stack, a node between two off devices while held, at −40 °C. Transmission-gate latches have no series
+node, and the NAND's stack node is now pulled to ground in reset; the counter alone then finds its operating point at
+ff.
 
 The counter had 135 FinFETs, 147 R and 122 C (the R and 69 of the C belong to the three kit INVx2 on mod1, mod0 and
 enable), against 162 FinFETs, 2,327 R and 2,130 C for the kit counter. In the dividers bench at tt, the count run
@@ -678,12 +679,20 @@ div58 now holds fbclk high half of every period. The output flip-flop's next-sta
 earlier at moduli 7 and 8, and for the odd moduli a latch open while the clock is low adds half a d2 cycle, which is
 one ring period. mod0 enters before that latch, so a modulus change after out falls cannot raise fbclk again; the
 first cut took it after the latch, where such a change would have raised fbclk for up to half a d2 cycle, and was
-changed before any run. The next-state gate and the latch's NAND each had a stack node between two off devices in reset at N = 16, and
-the model bench's ring run at range 3 then found no operating point at ff with any of its four solver settings; a
-1-fin pull-down on reset on each node, as on the clock gate's stack, gives the point again (the first setting still
-misses it at three of the four ranges at ff, as it missed range 3 with the old cell, and the second finds it). In the
-dividers bench fbclk's high time is within 0.13, 0.27 and 0.11% of half the period at tt, ss and ff (runs by hand,
-before the pull-downs; row fbclk_duty, at most 1%, an eighth of the 12.5% that hung). With the model's fbclk high
-half the period, all 36 starts lock at every corner (model bench runs by hand): N = 16 in 15.46 to 16.94 µs at tt,
-15.95 to 16.83 at ss and 15.46 to 16.98 at ff. The logic bench's loop model already decided on half the period and
-placed fbclk's fall there; it now names that as div58's high time.
+changed before any run. The next-state gate and the latch's NAND each had a stack node between two off devices in
+reset at N = 16, and the model bench's ring run at range 3 then found no operating point at ff with any of its four
+solver settings; a 1-fin pull-down on reset on each node, as on the clock gate's stack, gives the point again. The
+first solver setting now misses more held points: of the 30 held decks of one CI run that hold div58 (the model
+bench's four ring runs, the loop bench's four whole-deck operating points and its ring fit, and the dividers bench's
+count run, at each corner), it missed 17 with this cell and 1 with the old one (the model bench's range 3 at ff), and
+the next setting found every one, in runs of those decks' operating points by hand with each cell. With the pull-downs
+left out, or made pull-ups, the first setting missed 2 and 8 and one deck found no point at any setting; with the
+pull-down on the next-state gate's node only it missed 6 and found every point; on the latch's NAND only, or with
+parallel devices on bit2 and out_n in their place, it missed 10 to 13 and 1 to 7 decks found none. The misses follow
+no pattern that these nodes explain. The cell keeps both pull-downs, so that no node floats in reset, as none did in
+the old cell, and the benches keep their lists of settings. In the CI run of commit 2fcb201, fbclk's high time is
+within 0.125, 0.268 and 0.107% of half the period at tt, ss and ff (dividers bench, row fbclk_duty, at most 1%, an
+eighth of the 12.5% that hung), and with the model's fbclk high half the period all 36 starts lock at every corner
+(model bench): N = 16 in 15.46 to 16.89 µs at tt, 15.95 to 16.83 at ss and 15.46 to 16.98 at ff. Every other row held
+at every corner. The logic bench's loop model already decided on half the period and placed fbclk's fall there; it now
+names that as div58's high time.
