@@ -67,10 +67,10 @@ module osc(range1, range0, band4, band3, band2, band1, band0, fine5, fine4, fine
     // charge stored against vring, which sets how fast vring follows a code
     parameter real capacitance = 10e-12 from [0:inf);
 
-    // Divider: n if above 0, else 2 (mod + 5) from the mod input. The first fbclk rise comes
-    // start feedback cycles of enabled time after the ring's enable. fbclk is high for high5 to
-    // high8 d2 cycles of each modulus 5 to 8, as div58 counts them.
-    parameter integer n = 0 from [0:inf);
+    // Divider: n (10, 12, 14 or 16) if above 0, else 2 (mod + 5) from the mod input. The first
+    // fbclk rise comes start feedback cycles of enabled time after the ring's enable. fbclk is
+    // high for high5 to high8 d2 cycles of each modulus 5 to 8, as div58 counts them.
+    parameter integer n = 0 from [0:16] exclude (0:10) exclude 11 exclude 13 exclude 15;
     parameter real start = 0.5 from (0:1];
     parameter real high5 = 2.5 from (0:5);
     parameter real high6 = 3 from (0:6);

@@ -24,9 +24,6 @@ namespace eval ::modelbench {
     # cold starts run side by side, one ngspice process each
     variable parallel 4
 
-    # fbclk's high time in d2 cycles at each modulus 5 to 8, as div58 counts it
-    variable fbclk_high {2.5 3 3.5 4}
-
     # DC sweep of the DACs' output against a held vring
     variable vring_low 0.2
     variable vring_high 0.6
@@ -838,7 +835,6 @@ proc ::modelbench::start_deck {run model offset} {
     variable por_release
     variable run_time
     variable max_step
-    variable fbclk_high
     set vdd [bench::param vdd]
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $fref}]
@@ -855,8 +851,7 @@ proc ::modelbench::start_deck {run model offset} {
     lappend lines "* oscillator, its codes from the logic"
     set pins {range1 range0 band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0 enable early mod1 mod0}
     lappend lines "Nosc [join $pins] vring fbclk lead lag rate osc_fit"
-    set highs [join [lmap modulus {5 6 7 8} high $fbclk_high {string cat high$modulus = $high}]]
-    lappend lines ".model osc_fit osc start=$start tref=$tref offset=[expr {$offset * 1e-12}] fref=$fref vdd=$vdd $highs [osc_parameters $model]"
+    lappend lines ".model osc_fit osc start=$start tref=$tref offset=[expr {$offset * 1e-12}] fref=$fref vdd=$vdd [osc_parameters $model]"
 
     lappend lines "* bridges and the sampled detector; lead changes slowly, so the bridge's step does not move the decision"
     lappend lines ".model to_digital adc_bridge in_low=$half in_high=$half rise_delay=$bridge_delay fall_delay=$bridge_delay"
